@@ -1,0 +1,157 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build, test and sign off the felane library
+# ----------------------------------------------------------------------------
+
+SHELL           := /bin/bash
+.SHELLFLAGS     := -eu -o pipefail -c
+.DEFAULT_GOAL   := all
+.DELETE_ON_ERROR:
+
+CELLS           := $(sort $(basename $(notdir $(wildcard felane/sticks/*.toml))))
+LAYOUT_CODE     := felane/template.py $(wildcard felane/layout/*.py)
+SCHEMATIC_CODE  := $(wildcard felane/schematic/*.py)
+
+VENV            := .venv
+VENV_HDL        := .venv-hdl21
+VENV_STAMP      := $(VENV)/.felane-setup
+VENV_HDL_STAMP  := $(VENV_HDL)/.felane-setup
+PYTHON          := $(VENV)/bin/python
+PYTHON_HDL      := $(VENV_HDL)/bin/python
+PIP_FLAGS       := --disable-pip-version-check -q
+
+KIT_KLAYOUT     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS             := $(CELLS:%=build/gds/%.gds)
+LEF             := build/lef/felane_site.lef $(CELLS:%=build/lef/%.lef)
+
+# A PDK variable left in the shell by another project must not reach the
+# tools, so it is pinned to this kit.
+export PDK      := ihp-sg13g2
+
+.PHONY: all test setup views update-views schematics layout lef doc-template \
+        unit signoff budget clean
+
+# ----------------------------------------------------------------------------
+# Top level
+# ----------------------------------------------------------------------------
+
+all:
+	$(MAKE) --no-print-directory views
+	$(MAKE) --no-print-directory signoff
+
+test:
+	@for stage in setup views unit signoff; do \
+	  start=$$(date +%s); \
+	  status=0; \
+	  $(MAKE) --no-print-directory $$stage || status=$$?; \
+	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	  if [ $$status -ne 0 ]; then echo "stage $$stage failed" >&2; exit $$status; fi; \
+	done
+
+views: schematics layout lef doc-template
+
+# ----------------------------------------------------------------------------
+# Virtual environments
+# ----------------------------------------------------------------------------
+
+# CI runs with an empty HOME, where pyenv shims may not resolve, so the
+# interpreter is also looked up under PYENV_ROOT.
+define make_venv
+@if [ ! -x $(1)/bin/python ]; then \
+	  python=$$(command -v python3.11 || true); \
+	  "$$python" -V >/dev/null 2>&1 || \
+	    python=$$(ls -d $${PYENV_ROOT:-/root/.pyenv}/versions/3.11*/bin/python3.11 2>/dev/null | tail -n 1 || true); \
+	  if [ -z "$$python" ]; then echo "python3.11 not found" >&2; exit 1; fi; \
+	  echo "$$python -m venv $(1)"; \
+	  "$$python" -m venv $(1); \
+	fi
+endef
+
+setup: $(VENV_STAMP) $(VENV_HDL_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	$(call make_venv,$(VENV))
+	$(PYTHON) -m pip install $(PIP_FLAGS) -r requirements.txt
+	@touch $@
+
+$(VENV_HDL_STAMP): felane/schematic/requirements.txt
+	$(call make_venv,$(VENV_HDL))
+	$(PYTHON_HDL) -m pip install $(PIP_FLAGS) -r felane/schematic/requirements.txt
+	@touch $@
+
+# ----------------------------------------------------------------------------
+# Schematics
+# ----------------------------------------------------------------------------
+
+schematics: build/cells/.exported
+
+build/cells/.exported: $(SCHEMATIC_CODE) | $(VENV_HDL_STAMP)
+	@rm -rf build/cells
+	@mkdir -p build/cells
+	$(PYTHON_HDL) -m felane.schematic.export --out build/cells
+	@touch $@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: $(GDS)
+
+build/gds/%.gds: felane/sticks/%.toml $(LAYOUT_CODE)
+	@test -d $(KIT_KLAYOUT) || { echo "no kit at $(KIT_KLAYOUT), set PDK_ROOT" >&2; exit 1; }
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r felane/layout/convert.py \
+	  -rd stick_file=$< -rd out=$@
+
+# ----------------------------------------------------------------------------
+# LEF
+# ----------------------------------------------------------------------------
+
+lef: $(LEF)
+
+# Committed views are refreshed only on request; signoff's rebuilt check
+# compares them with the ones just built.
+update-views: views
+	@mkdir -p cells lef
+	cp build/cells/*.spice cells/
+	cp $(LEF) lef/
+
+build/lef/felane_site.lef: $(LAYOUT_CODE) | $(VENV_STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) felane/layout/lef.py --site $@
+
+build/lef/%.lef: felane/sticks/%.toml build/gds/%.gds $(LAYOUT_CODE) | $(VENV_STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) felane/layout/lef.py --stick $< --gds build/gds/$*.gds --out $@
+
+# ----------------------------------------------------------------------------
+# Documents
+# ----------------------------------------------------------------------------
+
+doc-template: doc/template.rst
+
+doc/template.rst: felane/template.py felane/template_doc.py | $(VENV_STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) felane/template_doc.py --out $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+# Both runs go ahead before the verdict. pytest exits 5 when it collects
+# nothing, and that fails the target like any other status.
+unit: | $(VENV_STAMP) $(VENV_HDL_STAMP)
+	@status=0; \
+	echo "$(PYTHON) -m pytest -q tests --ignore=tests/test_schematic_export.py"; \
+	$(PYTHON) -m pytest -q tests --ignore=tests/test_schematic_export.py || status=$$?; \
+	echo "$(PYTHON_HDL) -m pytest -q tests/test_schematic_export.py"; \
+	$(PYTHON_HDL) -m pytest -q tests/test_schematic_export.py || status=$$?; \
+	exit $$status
+
+signoff:
+	signoff run signoff/felane.toml
+
+budget:
+	bash felane/characterise/budget_probe.sh
+
+clean:
+	rm -rf build

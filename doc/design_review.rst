@@ -1,0 +1,149 @@
+=======================
+Design review findings
+=======================
+
+This page holds the design-review findings of felane and the status of each
+in this repository. Findings R1 to R15 come from Design review of the felane
+plan, which was held on the plan before design work began. Three further
+cases were read from the plan and the specification, and nothing was
+simulated for them. Section numbers refer to the felane architecture, and
+every limit named here is the specification's. Each status names the issue
+or release that will build the covering test or run.
+
+1 Findings of the plan review
+=============================
+
+The findings of Design review of the felane plan are listed in the table
+below with the change made to the design and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 22 15
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+     - status
+   * - R1
+     - high
+     - At 2.375 V and -40 C the switching-pair emitter node of qcml_latch sits at 0.515 V, below the 0.57 V to 0.62 V that clock switch, tail slice and degeneration need. The tail slice falls into triode and the clock level sets the tail current.
+     - VCC raised to 2.7 V and held within 5%, and L2 high set at VCC - 2 vbe + 0.55. The worst-corner stack closes with 0.09 V of margin (the felane architecture, section 2).
+     - Specification rows for tail current and swing at 2.565 V and -40 C at both corners, and the stress bench.
+     - not built yet (issue: latches)
+   * - R2
+     - high
+     - The ef_follower emitter sits near 1.6 V, so a tail slice hung from it sees up to 1.75 V of Vds at the stress corner, above the 1.50 V MOS limit. One slice design cannot serve both followers and latches.
+     - A series rppd drop above every slice hung from a node above 1.3 V keeps its Vds under 1.2 V. The stress bench adds the fast corner (ff, bcs).
+     - Stress bench MOS-voltage figure on ef_follower and ch_preamp at 2.835 V, 125 C and the fast corner.
+     - not built yet (issue: characterisation)
+   * - R3
+     - high
+     - With the ch_preamp input common mode at VCC - 1.0 V, the stacked Vce of the Cherry-Hooper loop at -40 C leave one HBT with at least 1.43 V, above the 1.40 V steady-state Vce limit.
+     - Input common mode raised to VCC - 0.75 V and a common-mode drop placed on the stage-2 loads, so that no HBT exceeds 1.3 V at -40 C. Case 2 of section 2 reopens this fix.
+     - Stress bench at -40 C on ch_preamp.
+     - not built yet (release 0.2)
+   * - R4
+     - high
+     - Signoff levels written from the nominal 25 C swing fail the logic check on most cells. A slow-corner active-inductor 0 misses its bound, and an L0 bound of exactly VCC is never reached.
+     - A vbe parameter for each locked corner, levels written in VCC and vbe, and output bounds 50 mV inside the nominal swing. The swing is held by its own specification row.
+     - Signoff logic check at tt and slow, and the swing specification rows.
+     - not built yet (issue: characterisation)
+   * - R5
+     - medium
+     - A delay bench that loads ch_preamp with copies of itself puts an L0 output on inputs built for a common mode 0.75 V lower. The load then saturates at a forward Vbc of about 0.48 V and the delay is not that of the lane.
+     - Each cell drives two inputs of the cell that follows it in a lane, and drives copies of itself only where output and input levels match.
+     - Datasheet delay benches, each naming its load.
+     - not built yet (issue: characterisation)
+   * - R6
+     - medium
+     - With a 0.1 mA bleed and RL sized for 250 mV, the off side adds VT ln 11 and the swing reaches 352 mV at slow. A cell driving its twin then sits at the 0.35 V forward-Vbc limit.
+     - RL sized for I x RL = 190 mV, which gives 250 mV at tt and about 285 mV at slow. The bleed is stated and counted in every current figure.
+     - Swing rows (200 mV to 320 mV) at both corners and the stress bench forward-Vbc figure.
+     - not built yet (issue: characterisation)
+   * - R7
+     - medium
+     - Clock tracks that join at abutment short the L1 clock of an hbt_latch to the L2 clock of a neighbouring qcml_latch. A Metal3 clock row across 31 lanes also takes 76 ps end to end.
+     - Clock pins stop one track inside each cell edge, which is a rule of the lane template. Each row is fed from a Metal5 clock spine with a via stack per lane (the felane architecture, section 4).
+     - Routed block with an hbt_latch beside a qcml_latch through signoff DRC and LVS, and the macro post-layout run with the row clock wiring.
+     - not built yet (issue: routed block)
+   * - R8
+     - high
+     - A 1 mA ladder in 2 um rppd cannot step below 100 mV, against the 37.5 mV that eight lanes need. Preamp pairs without degeneration have almost no gain at a 262 mV threshold.
+     - Full scale stated as 600 mVpp differential, ladder segments of 37.5 ohm drawn about 10 um wide, and preamp pairs emitter-degenerated to stay linear over 300 mV differential.
+     - Macro post-layout run reporting the crossing of each lane against its designed threshold.
+     - not built yet (release 0.2)
+   * - R9
+     - high
+     - A CI budget of the full 60 minutes left no room for the routed block or the macro, and latch setup and hold alone need about 14 minutes on 2 cores.
+     - Budget lines for the routed block and the macro with 12 minutes free (the felane architecture, section 12). The CI budget probe times one ngspice transient and one kit DRC on 2 cores. Liberty is run only on the signoff netlist and the datasheet on klayout-pex with one cross-check point.
+     - Stage times printed by every CI run.
+     - in progress: budget probe in doc/ci_budget.rst
+   * - R10
+     - medium
+     - A 1 mA collector current along the 0.24 um Metal1 strip of the npn13G2 PCell is more than the strip may carry, and neither signoff nor the stress bench measures current density.
+     - Construction rules in the lane template give the least width and cut count for each current, and collector current leaves through Via1 cuts along the strip. No own current-density check exists.
+     - A pending row until an own check exists.
+     - pending row (no own check)
+   * - R11
+     - high
+     - No cell makes the L2 clock, and the lowest L1 level lies above the highest L2 level. cml_div2 therefore cannot clock another cml_div2 or the latches of a lane.
+     - The macro clock pins take L2 from outside and say so. Release 0.3 adds cml_clkdrv, which takes an L1 clock and drives an L2 row spine (the felane architecture, section 10).
+     - Bench of cml_clkdrv driving a row of qcml_latch, and until then a pending row naming the missing driver.
+     - not built yet (release 0.3)
+   * - R12
+     - medium
+     - The lane and macro had no bias source and VBN was an island in each row. Eight latches switching together kick VBN through their tail Cgd with nothing to hold it.
+     - A bias_mirror at each row end, fed from the reference-current pin of the macro, with a MOS capacitor on VBN. The routed block routes VBN as a net, and that part belongs to the routed block issue.
+     - Macro post-layout run printing VBN ripple and the tail current of each lane.
+     - not built yet (release 0.2)
+   * - R13
+     - medium
+     - ihp-hdl21 passes bare numbers in device parameters to ngspice as metres, and a generic Bipolar compiles with Nx forced to 1 and bn left open.
+     - Cells use the kit device classes (NPN13G2, LV_NMOS, RPPD) with every size written with its unit prefix (the felane architecture, section 11).
+     - A unit test holding every exported device size to the stick description.
+     - in progress: unit test holds exported sizes to the stick description
+   * - R14
+     - medium
+     - Lane 2k+1 reads 1 below its negative threshold, which breaks the thermometer code. Its kick on the shared tap is also left uncancelled while lane 2k is at threshold, and a slow ramp cannot show this.
+     - The macro crosses the output pairs of the odd lanes, and the post-layout run adds a full-scale step at the clock rate.
+     - Macro post-layout step run reporting the disturbance on each shared tap.
+     - not built yet (release 0.2)
+   * - R15
+     - medium
+     - A Liberty delay taken at the differential crossing differs from the single-ended 50% measurement of signoff by about 1.4 ps on a 5.9 ps delay, which is most of the 2 ps allowance.
+     - The characteriser measures as signoff does, and the differential delay of the datasheet is a separate, labelled figure.
+     - Signoff arcs check at both corners.
+     - not built yet (issue: characterisation)
+
+A status changes only when the named test or run exists in the repository.
+
+2 Cases from the plan and specification
+=======================================
+
+The three cases read from the plan and the specification are listed in the
+table below with the direction suggested for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - case
+     - failing case
+     - suggested direction
+     - status
+   * - 1
+     - Rows at -40 C keep the vbe parameter of their corner, but the real Vbe at that temperature is higher. The bench then drives L1 and L2 too high and a headroom failure stays hidden.
+     - The benches derive L1 and L2 from a replica npn13G2 at 1 mA at the temperature and process of each row.
+     - not built yet (issue: characterisation), listed in the pending list
+   * - 2
+     - The common-mode drop on the ch_preamp stage-2 loads moves its output off L0, which conflicts with the pin levels and with the headroom of the qcml_latch stack.
+     - The ch_preamp description returns the stage-2 loads to VCC and limits Vce another way, shown in a worked table at -40 C.
+     - not built yet (release 0.2), listed in the pending list
+   * - 3
+     - With the bias off, the series rppd above a follower tail slice carries no current and drops nothing, so the slice sees about 2.2 V, above the 1.50 V MOS limit.
+     - ef_follower gets a clamp that holds at zero current, and the stress bench adds supply-on, reference-off and power-up cases.
+     - not built yet (release 0.2), listed in the pending list
+
+A status changes only when the named test or run exists in the repository.

@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# felane/layout/sizes.py
+# Schematic device sizes against the stick description
+# ----------------------------------------------------------------------------
+#
+# Standard library only, so the check runs in either venv.
+
+import re
+
+# Kit subcircuit of each PCell, and the sizes both views must give
+MODELS = {
+    "npn13G2": ("npn13G2", ("Nx", "le", "we")),
+    "nmos":    ("sg13_lv_nmos", ("w", "l", "ng")),
+    "rppd":    ("rppd", ("w", "l")),
+    "rhigh":   ("rhigh", ("w", "l")),
+    "rsil":    ("rsil", ("w", "l")),
+    "cmim":    ("cap_cmim", ("w", "l")),
+}
+
+# Drawn but not in the schematic: LVS takes a substrate tie as a wire.
+NO_INSTANCE = ("ptap1",)
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+VALUE = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([fpnum]?)$")
+LENGTHS = ("w", "l", "le", "we")
+
+
+class SizeError(Exception):
+    pass
+
+
+def value(text, key):
+    """A SPICE or PCell value in SI units; lengths must carry a unit."""
+    text = str(text).strip("'\"")
+    match = VALUE.match(text)
+    if not match:
+        raise SizeError("%s=%s is not a number" % (key, text))
+    number, prefix = match.groups()
+    if key in LENGTHS and not prefix and "e" not in number.lower():
+        raise SizeError("%s=%s has no unit, so ngspice would read metres" % (key, text))
+    return float(number) * SCALE.get(prefix, 1.0)
+
+
+def instances(text, cell):
+    """Device lines of one subcircuit: {name: (model, {param: text})}."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    found = {}
+    inside = False
+    for line in joined:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1] == cell
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if inside and head.startswith("x"):
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            nodes = [word for word in words[1:] if "=" not in word]
+            found[words[0][1:].lower()] = (nodes[-1], params)
+    if not found:
+        raise SizeError("no instance of subcircuit %s" % cell)
+    return found
+
+
+def compare(stick_data, netlist_text):
+    """Every mismatch between a stick's devices and the schematic, as text."""
+    cell = stick_data["cell"]
+    problems = []
+    schematic = instances(netlist_text, cell)
+    drawn = {}
+    for device in stick_data.get("device", []):
+        if device["pcell"] in NO_INSTANCE:
+            continue
+        drawn[device["name"].lower()] = device
+    for name in sorted(set(schematic) - set(drawn)):
+        problems.append("%s: %s is in the schematic but not in the stick" % (cell, name))
+    for name in sorted(set(drawn) - set(schematic)):
+        problems.append("%s: %s is in the stick but not in the schematic" % (cell, name))
+    for name in sorted(set(drawn) & set(schematic)):
+        device = drawn[name]
+        model, keys = MODELS[device["pcell"]]
+        netlist_model, params = schematic[name]
+        if netlist_model != model:
+            problems.append("%s: %s is %s in the schematic, %s in the stick"
+                            % (cell, name, netlist_model, model))
+            continue
+        for key in keys:
+            try:
+                want = value(device["params"][key], key)
+                have = value(params.get(key, "1" if key in ("Nx", "ng") else ""), key)
+            except SizeError as error:
+                problems.append("%s: %s: %s" % (cell, name, error))
+                continue
+            if abs(want - have) > 1e-9 * max(abs(want), 1e-12):
+                problems.append("%s: %s %s is %s in the schematic, %s in the stick"
+                                % (cell, name, key, params.get(key).strip("'\""), device["params"][key]))
+    return problems

@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# tests/cases/stick_nokit.toml
+# A kit name that is not this library's kit
+# ----------------------------------------------------------------------------
+
+cell  = "case_good"
+kit   = "nokit"
+sites = 30
+ports = ["A", "VBN", "VCC", "VEE"]
+
+[rows]
+tie  = 0.185
+pair = 10.0
+
+[[device]]
+name   = "tie"
+pcell  = "ptap1"
+params = { w = "14.03u", l = "0.36u" }
+row    = "tie"
+x      = 0.185
+
+# right edge of the PCell lands exactly on the cell edge
+[[device]]
+name   = "q1"
+pcell  = "npn13G2"
+params = { Nx = 1, le = "0.9u", we = "0.07u" }
+row    = "pair"
+x      = 11.05
+
+[[pin]]
+net   = "A"
+layer = "Metal2"
+track = 10
+span  = [8.4, 10.6]

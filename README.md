@@ -1,0 +1,66 @@
+# felane
+
+felane is a library of current-mode logic cells for IHP SG13G2 and the
+comparator lanes built from them. Every cell is a row cell on one lane
+template, so cells abut in rows that share supply rails and a bias rail, and a
+column of cells forms one comparator lane. Each leaf has an Hdl21 schematic,
+exported as SPICE for LVS and simulation, and a stick description that the
+project's converter turns into layout with the kit's SG13_dev PCells.
+
+## 1 Building and sign-off
+
+Two commands are used, both from the repository root.
+
+| command | effect |
+|---|---|
+| `make` | rebuilds every cell from source and runs `signoff run signoff/felane.toml` |
+| `make test` | sets up both venvs, rebuilds every cell, runs the unit tests and runs signoff whole, printing the time of each stage |
+
+The cell list is taken from `felane/sticks/*.toml`, so a cell is added by
+adding its stick description. The stages can also be run alone with
+`make setup`, `make schematics`, `make layout`, `make lef`,
+`make doc-template`, `make unit` and `make signoff`. Generated views go to
+`build/`. `make update-views` copies them into the committed `cells/` and
+`lef/`, and signoff's rebuilt check fails while the two differ.
+CI runs `.ci/run`, which installs what is missing, prints the version of
+every tool and calls `make test`.
+
+## 2 Tools
+
+The tools below must be on PATH, and `PDK_ROOT` must point at the folder that
+holds `ihp-sg13g2`.
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off, whose last line is the verdict. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending` |
+| KLayout | layout from stick descriptions, with the kit's SG13_dev PCells at `$PDK_ROOT/ihp-sg13g2` |
+| Magic, Netgen | extraction and LVS, run by signoff |
+| ngspice | simulation of benches and characterisation |
+| Python 3.11 | `.venv` with klayout, numpy and pytest, and `.venv-hdl21` with hdl21 and ihp-hdl21 |
+
+Both venvs are made by `make setup` from `requirements.txt` and
+`felane/schematic/requirements.txt`, where every package is pinned. Python
+3.11 is taken from PATH, or from `$PYENV_ROOT/versions` when no pyenv shim
+resolves (CI runs with an empty HOME).
+
+## 3 Repository
+
+The repository is laid out as given in the following table.
+
+| path | contents |
+|---|---|
+| `felane/template.py` | lane template numbers |
+| `felane/schematic/` | one Hdl21 module per leaf and the SPICE exporter, run in `.venv-hdl21` |
+| `felane/sticks/` | one stick description per leaf (TOML) |
+| `felane/layout/` | stick converter and LEF writer |
+| `cells/` | committed SPICE netlists, copied from `build/cells` by `make update-views` |
+| `lef/` | committed site and cell LEF, copied from `build/lef` by `make update-views` |
+| `signoff/` | `felane.toml`, `felane.limits.toml` (locked copy) and `pending` |
+| `tests/` | pytest, with `tests/cases`, `tests/fixtures` and `tests/faults` |
+| `doc/` | datasheet pages in reStructuredText, `template.rst` written by `make doc-template` |
+
+## 4 Specification limits
+
+The specification's limits in `signoff/felane.limits.toml` are a locked copy.
+A developer refreshes it with `rsync -rl --exclude pending ../shared/lock/ .`,
+and CI never does.
