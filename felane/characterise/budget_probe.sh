@@ -1,0 +1,39 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# felane/characterise/budget_probe.sh
+# Times one ngspice transient and one kit DRC
+# ----------------------------------------------------------------------------
+#
+# Both runs are pinned to two cores with taskset, as on the CI machine.
+
+set -euo pipefail
+cd "$(dirname "$(readlink -f "${BASH_SOURCE[0]}")")/../.."
+
+out=build/budget
+rm -rf "$out"
+mkdir -p "$out/tran" "$out/drc"
+cores=0,1
+export PDK=ihp-sg13g2
+export OMP_NUM_THREADS=1
+
+# extracted netlist
+signoff extract signoff/felane.toml cml_buf_x1 >/dev/null
+
+# transient
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$out/tran/"
+cp benches/budget_tran.sp "$out/tran/"
+start=$(date +%s.%N)
+( cd "$out/tran" && taskset -c "$cores" ngspice -b budget_tran.sp >tran.out 2>&1 )
+tran_s=$(echo "$(date +%s.%N) - $start" | bc)
+grep -q '^ymax' "$out/tran/tran.out" || { echo "transient failed, see $out/tran/tran.out" >&2; exit 1; }
+
+# kit DRC on two cores
+start=$(date +%s.%N)
+taskset -c "$cores" "${PYTHON_EXE:-python3}" \
+  "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
+  --path=build/gds/cml_buf_x1.gds --topcell=cml_buf_x1 --run_dir="$out/drc" \
+  --mp=2 --no_density >"$out/drc/drc.out" 2>&1
+drc_s=$(echo "$(date +%s.%N) - $start" | bc)
+
+printf 'transient %.1f s: taskset -c %s ngspice -b benches/budget_tran.sp (10 ns, 1 ps step, one thread)\n' "$tran_s" "$cores"
+printf 'kit DRC %.1f s: taskset -c %s run_drc.py --path=build/gds/cml_buf_x1.gds --mp=2 --no_density\n' "$drc_s" "$cores"
