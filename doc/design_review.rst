@@ -79,7 +79,7 @@ below with the change made to the design and the test or run that covers each.
      - A CI budget of the full 60 minutes left no room for the routed block or the macro, and latch setup and hold alone need about 14 minutes on 2 cores.
      - Budget lines for the routed block and the macro with 12 minutes free (the felane architecture, section 12). The CI budget probe times one ngspice transient and one kit DRC on 2 cores. Liberty is run only on the signoff netlist and the datasheet on klayout-pex with one cross-check point.
      - Stage times printed by every CI run.
-     - in progress: budget probe in doc/ci_budget.rst
+     - built: the budget probe and the CI stage times (CI budget, sections 1 and 2)
    * - R10
      - medium
      - A 1 mA collector current along the 0.24 um Metal1 strip of the npn13G2 PCell is more than the strip may carry, and neither signoff nor the stress bench measures current density.
@@ -103,7 +103,7 @@ below with the change made to the design and the test or run that covers each.
      - ihp-hdl21 passes bare numbers in device parameters to ngspice as metres, and a generic Bipolar compiles with Nx forced to 1 and bn left open.
      - Cells use the kit device classes (NPN13G2, LV_NMOS, RPPD) with every size written with its unit prefix (the felane architecture, section 11).
      - A unit test holding every exported device size to the stick description.
-     - in progress: unit test holds exported sizes to the stick description
+     - built: a unit test holds the exported and the committed sizes of every device to its stick description
    * - R14
      - medium
      - Lane 2k+1 reads 1 below its negative threshold, which breaks the thermometer code. Its kick on the shared tap is also left uncancelled while lane 2k is at threshold, and a slow ramp cannot show this.
@@ -136,7 +136,7 @@ table below with the direction suggested for each.
    * - 1
      - Rows at -40 C keep the vbe parameter of their corner, but the real Vbe at that temperature is higher. The bench then drives L1 and L2 too high and a headroom failure stays hidden.
      - The benches derive L1 and L2 from a replica npn13G2 at 1 mA at the temperature and process of each row.
-     - not built yet (issue: characterisation), listed in the pending list
+     - held for the plan: the replica run gives 0.940 V at hbt wcs and -40 C against the slow parameter of 0.82 V, and 0.925 V at hbt typ and -40 C against 0.88 V. No bench exists yet (issue: characterisation), and the case is listed in the pending list
    * - 2
      - The common-mode drop on the ch_preamp stage-2 loads moves its output off L0, which conflicts with the pin levels and with the headroom of the qcml_latch stack.
      - The ch_preamp description returns the stage-2 loads to VCC and limits Vce another way, shown in a worked table at -40 C.
@@ -147,3 +147,27 @@ table below with the direction suggested for each.
      - not built yet (release 0.2), listed in the pending list
 
 A status changes only when the named test or run exists in the repository.
+
+The replica figures of case 1 were made by ``bash felane/study/vbe_replica.sh``
+on the development machine on 2026-12-19, which simulates one npn13G2 at
+1 mA and a Vce of 1.2 V with the kit's models. Its full table is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - hbt corner
+     - -40 C
+     - 25 C
+     - 125 C
+   * - typ
+     - 0.925 V
+     - 0.876 V
+     - 0.795 V
+   * - wcs
+     - 0.940 V
+     - 0.892 V
+     - 0.813 V
+   * - bcs
+     - 0.912 V
+     - 0.862 V
+     - 0.779 V

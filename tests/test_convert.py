@@ -37,6 +37,7 @@ def convert(name, tmp_path):
     ("stick_missing_param", "device q1", "needs parameter 'we'"),
     ("stick_pin_off_track", "pin A", "track 11 is not allowed"),
     ("stick_nokit", "kit", "kit 'nokit'"),
+    ("stick_clock_at_edge", "pin CK", "must stop 0.48 um inside"),
 ])
 def test_refused(name, entry, words):
     path = os.path.join(CASES, name + ".toml")
@@ -50,6 +51,10 @@ def test_refused(name, entry, words):
 def test_missing_file():
     with pytest.raises(stick.StickError, match="no such stick"):
         stick.load(os.path.join(CASES, "no_such_stick.toml"))
+
+
+def test_clock_pin_inset_loads():
+    stick.load(os.path.join(CASES, "stick_clock_inset.toml"))
 
 
 def test_good_stick_loads():

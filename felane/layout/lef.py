@@ -45,6 +45,8 @@ def site_lef():
 
 
 def cell_lef(gds, data):
+    if not os.path.isfile(gds):
+        raise LefError("no layout %s" % gds)
     layout = db.Layout()
     layout.read(gds)
     cell = layout.cell(data["cell"])

@@ -204,6 +204,11 @@ def check_pin(path, entry, pin, data):
                          % (pin["track"], net, allowed[1]))
     if len(pin["span"]) != 2 or pin["span"][0] >= pin["span"][1]:
         raise StickError(path, entry, "span must be [low, high]")
+    # clock pins stop short of both edges, so abutted cells on other clocks never join
+    if net in template.CLOCK_TRACKS:
+        inset = template.CLOCK_EDGE_INSET_TRACKS * template.TRACK_PITCH[template.DATA_LAYER]
+        if pin["span"][0] < inset - 1e-6 or pin["span"][1] > cell_width(data) - inset + 1e-6:
+            raise StickError(path, entry, "clock pin must stop %.2f um inside each cell edge" % inset)
 
 
 def check_inside(path, entry, box, width, height):

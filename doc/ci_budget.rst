@@ -1,0 +1,82 @@
+=========
+CI budget
+=========
+
+CI must finish within 60 minutes on a 2-core machine, with 20% of that kept
+free. This page records the probe that sizes the characterisation grids and
+the stage times of a whole CI run. Every figure names the run that made it.
+
+1 Budget probe
+==============
+
+One transient of the extracted cml_buf_x1 and one kit DRC of cml_buf_x1 were
+timed on two cores, as the budget stage of the felane architecture, section
+12 asks. Both were run by ``make budget`` (``felane/characterise/budget_probe.sh``)
+at commit 91e2874 on 2026-12-19. The figures are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - run
+     - wall time
+     - command
+   * - ngspice transient, 10 ns, 1 ps step, one thread
+     - 10.0 s
+     - ``taskset -c 0,1 ngspice -b benches/budget_tran.sp`` on the netlist
+       that ``signoff extract signoff/felane.toml cml_buf_x1`` writes, with
+       a second cml_buf_x1 as load
+   * - kit DRC of cml_buf_x1, extra rules on, density off
+     - 91.9 s
+     - ``taskset -c 0,1 $PYTHON_EXE run_drc.py --path=build/gds/cml_buf_x1.gds
+       --topcell=cml_buf_x1 --mp=2 --no_density`` with the kit's
+       ``run_drc.py``
+
+The transient costs about 1 s of one core per simulated nanosecond at a
+1 ps step. The characterisation stage has 10 minutes on two cores, which is
+1,200 core-seconds, or about 600 runs of a 2 ns window. The setup and hold
+bisection of both latches at two corners, estimated at 1,700 runs in the
+design review (finding R9), would take about 28 minutes at that cost, so
+the grids of the characterisation issue must be sized down from that
+estimate, for example to a fixed count of 6 bisection steps for each
+constraint at one grid point, with the 3 x 3 delay grids run as one
+transient for each input slew.
+
+signoff's own DRC of both cells took 30 s inside the CI run below, because
+it runs without the kit's extra rules. A kit DRC with extra rules on a
+whole cell set would cost about 90 s a cell and is not part of CI.
+
+2 Stage times
+=============
+
+A clean clone of commit 91e2874 was run with
+``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-19.
+The stage times that ``make test`` printed are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15
+
+   * - stage
+     - time
+     - budget
+   * - setup (both venvs, from PyPI)
+     - 77 s
+     - 4 min
+   * - views (schematics, layouts, LEF, template page)
+     - 14 s
+     - 2 min
+   * - unit tests
+     - 18 s
+     - 2 min
+   * - signoff run, whole
+     - 43 s
+     - 17 min
+   * - total of .ci/run
+     - 154 s
+     - 48 min
+
+The signoff run of that clone found no ``../shared/lock`` beside it, so its
+lock check was not applicable there. In CI the shared folder is present and
+the lock is compared.

@@ -59,7 +59,31 @@ The repository is laid out as given in the following table.
 | `tests/` | pytest, with `tests/cases`, `tests/fixtures` and `tests/faults` |
 | `doc/` | datasheet pages in reStructuredText, `template.rst` written by `make doc-template` |
 
-## 4 Specification limits
+## 4 Cells
+
+The cells drawn so far are listed in the following table. What is not met
+or not built yet stands in `signoff/pending`, a row each.
+
+| cell | function | drawn checks |
+|---|---|---|
+| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA | drc, abutment, lvs, pex, lef, original pass |
+| lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original pass |
+
+The 0.1 mA bleed of each active-inductor load is an rhigh resistor (about
+18.5 kOhm in 7 um) rather than rppd, which would need about 36 um of
+0.5 um wide poly in a 30.24 um row. The architecture names rppd and rsil
+for resistors, so this is a departure. The rhigh temperature coefficient
+moves the bleed by about 30% over -40 C to 125 C, and by the swing formula
+VT ln(1 + I/Ibl) that moves the swing by about 6 mV.
+
+## 5 Other runs
+
+`make budget` times one ngspice transient of the extracted cml_buf_x1 and
+one kit DRC on two cores (see `doc/ci_budget.rst`).
+`bash felane/study/vbe_replica.sh` prints the npn13G2 Vbe at 1 mA over the
+HBT corners and -40, 25 and 125 C.
+
+## 6 Specification limits
 
 The specification's limits in `signoff/felane.limits.toml` are a locked copy.
 A developer refreshes it with `rsync -rl --exclude pending ../shared/lock/ .`,
