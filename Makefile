@@ -114,6 +114,7 @@ update-views: views
 	@mkdir -p cells lef
 	cp build/cells/*.spice cells/
 	cp $(LEF) lef/
+	cp build/doc/template.rst doc/template.rst
 
 build/lef/felane_site.lef: $(LAYOUT_CODE) | $(VENV_STAMP)
 	@mkdir -p $(@D)
@@ -127,9 +128,9 @@ build/lef/%.lef: felane/sticks/%.toml build/gds/%.gds $(LAYOUT_CODE) | $(VENV_ST
 # Documents
 # ----------------------------------------------------------------------------
 
-doc-template: doc/template.rst
+doc-template: build/doc/template.rst
 
-doc/template.rst: felane/template.py felane/template_doc.py | $(VENV_STAMP)
+build/doc/template.rst: felane/template.py felane/template_doc.py | $(VENV_STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) felane/template_doc.py --out $@
 

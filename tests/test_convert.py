@@ -38,6 +38,7 @@ def convert(name, tmp_path):
     ("stick_pin_off_track", "pin A", "track 11 is not allowed"),
     ("stick_nokit", "kit", "kit 'nokit'"),
     ("stick_clock_at_edge", "pin CK", "must stop 0.48 um inside"),
+    ("stick_row_order", "device q1", "row pair lists it after q2"),
 ])
 def test_refused(name, entry, words):
     path = os.path.join(CASES, name + ".toml")

@@ -62,7 +62,7 @@ def build(data, out):
             if name not in known:
                 raise stick.StickError(path, entry, "PCell %s has no parameter '%s'"
                                        % (device["pcell"], name))
-        y = data["rows"][device["row"]] + device.get("dy", 0.0)
+        y = data["rows"][device["row"]]
         transform = pya.Trans(TRANSFORMS[device.get("orient", "R0")], to_dbu(device["x"]), to_dbu(y))
         extent = pcell.bbox().transformed(transform)
         stick.check_inside(path, entry, (extent.left * DBU, extent.bottom * DBU,
@@ -96,13 +96,7 @@ def build(data, out):
         top.shapes(layer(item["layer"])).insert(box(coordinates))
         pin(top, layer, item["layer"], coordinates, item["net"])
 
-    # labels for ports whose metal the stick names outright
-    for label in data.get("label", []):
-        x, y = label["at"]
-        top.shapes(layer(label["layer"], stick.TEXT_DATATYPE)).insert(
-            pya.Text(label["net"], pya.Trans(to_dbu(x), to_dbu(y))))
-
-    top.shapes(layout.layer(189, 0)).insert(pya.Box(0, 0, to_dbu(width), to_dbu(height)))
+    top.shapes(layout.layer(*stick.BOUNDARY)).insert(pya.Box(0, 0, to_dbu(width), to_dbu(height)))
     layout.write(out)
 
 

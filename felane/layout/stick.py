@@ -45,6 +45,7 @@ LAYERS = {
     "TopVia1":   (125, 0),
     "TopMetal1": (126, 0),
 }
+BOUNDARY      = (189, 0)       # prBoundary
 PIN_DATATYPE  = 2
 TEXT_DATATYPE = 25
 
@@ -136,6 +137,16 @@ def check(data):
             raise StickError(path, entry, "row '%s' is not in [rows]" % device["row"])
         if device.get("orient", "R0") not in ORIENTATIONS:
             raise StickError(path, entry, "orientation '%s' unknown" % device["orient"])
+
+    # a stick lists each row's devices left to right
+    last = {}
+    for device in data.get("device", []):
+        row = device["row"]
+        if row in last and device["x"] < last[row][1]:
+            raise StickError(path, "device %s" % device["name"],
+                             "row %s lists it after %s, which lies to its right"
+                             % (row, last[row][0]))
+        last[row] = (device["name"], device["x"])
 
     for index, strap in enumerate(data.get("strap", [])):
         entry = "strap %d (%s)" % (index + 1, strap.get("net", "?"))

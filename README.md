@@ -57,7 +57,7 @@ The repository is laid out as given in the following table.
 | `lef/` | committed site and cell LEF, copied from `build/lef` by `make update-views` |
 | `signoff/` | `felane.toml`, `felane.limits.toml` (locked copy) and `pending` |
 | `tests/` | pytest, with `tests/cases`, `tests/fixtures` and `tests/faults` |
-| `doc/` | datasheet pages in reStructuredText, `template.rst` written by `make doc-template` |
+| `doc/` | datasheet pages in reStructuredText; `template.rst` is generated into `build/doc` by `make doc-template` and copied by `make update-views` |
 
 ## 4 Cells
 
