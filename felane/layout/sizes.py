@@ -41,18 +41,22 @@ def value(text, key):
     return float(number) * SCALE.get(prefix, 1.0)
 
 
-def instances(text, cell):
-    """Device lines of one subcircuit: {name: (model, {param: text})}."""
+def statements(text):
+    """SPICE lines with continuations joined and comments dropped, as words."""
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             joined.append(line)
+    return [line.split() for line in joined]
+
+
+def instances(text, cell):
+    """Device lines of one subcircuit: {name: (model, {param: text})}."""
     found = {}
     inside = False
-    for line in joined:
-        words = line.split()
+    for words in statements(text):
         head = words[0].lower()
         if head == ".subckt":
             inside = words[1] == cell
