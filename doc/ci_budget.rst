@@ -50,7 +50,7 @@ whole cell set would cost about 90 s a cell and is not part of CI.
 2 Stage times
 =============
 
-A clean clone of commit 91e2874 was run with
+A clean clone of commit 2828560 was run with
 ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-19.
 The stage times that ``make test`` printed are listed in the following table.
 
@@ -62,21 +62,22 @@ The stage times that ``make test`` printed are listed in the following table.
      - time
      - budget
    * - setup (both venvs, from PyPI)
-     - 77 s
+     - 78 s
      - 4 min
    * - views (schematics, layouts, LEF, template page)
      - 14 s
      - 2 min
    * - unit tests
-     - 18 s
+     - 19 s
      - 2 min
    * - signoff run, whole
-     - 43 s
+     - 41 s
      - 17 min
    * - total of .ci/run
-     - 154 s
+     - 153 s
      - 48 min
 
 The signoff run of that clone found no ``../shared/lock`` beside it, so its
-lock check was not applicable there. In CI the shared folder is present and
-the lock is compared.
+lock check was not applicable there. A second clone of the same commit with
+a copy of the shared folder beside it passed the lock check
+(``signoff run signoff/felane.toml --only lock``).
