@@ -144,9 +144,13 @@ table below with the direction suggested for each.
    * - 3
      - With the bias off, the series rppd above a follower tail slice carries no current and drops nothing, so the slice sees about 2.2 V, above the 1.50 V MOS limit.
      - ef_follower gets a clamp that holds at zero current, and the stress bench adds supply-on, reference-off and power-up cases.
-     - not built yet (release 0.2), listed in the pending list
+     - held for the plan: a follower with its base at VCC over a 1.6 um rppd and one off slice gives a slice Vds of 2.21 V at -40 C and 2.37 V at 125 C (fast corner, 2.835 V). The cell is not built yet (release 0.2), and the case is listed in the pending list
 
 A status changes only when the named test or run exists in the repository.
+
+The case 3 figures were made by ``ngspice -b benches/review_case3.sp`` on
+the development machine on 2026-12-19, with the kit's ``.spiceinit`` beside
+the deck and PDK set to ihp-sg13g2.
 
 The replica figures of case 1 were made by ``bash felane/study/vbe_replica.sh``
 on the development machine on 2026-12-19, which simulates one npn13G2 at
