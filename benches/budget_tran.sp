@@ -11,14 +11,13 @@
 
 .param vcc = 2.7
 .param vbe = 0.88
-.options num_threads = 1
 .temp 25
 
 * supply and a stand-in bias: diode-connected nmos at one fifth of a slice
 vcc VCC 0 {vcc}
 iref VCC VBN 50u
 xbias VBN VBN sbias 0 sg13_lv_nmos w=0.8u l=0.5u ng=1
-rbias sbias 0 1.6k
+rbias sbias 0 2k
 
 * L1 drive, 1 GHz toggle
 va  A   0 pulse({vcc-vbe-0.20} {vcc-vbe+0.05} 0.1n 20p 20p 0.48n 1n)
