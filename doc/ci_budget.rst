@@ -12,7 +12,7 @@ the stage times of a whole CI run. Every figure names the run that made it.
 One transient of the extracted cml_buf_x1 and one kit DRC of cml_buf_x1 were
 timed on two cores, as the budget stage of the felane architecture, section
 12 asks. Both were run by ``make budget`` (``felane/characterise/budget_probe.sh``)
-at commit 91e2874 on 2026-12-19. The figures are listed in the following
+at commit 6e13928 on 2026-12-19. The figures are listed in the following
 table.
 
 .. list-table::
@@ -23,21 +23,21 @@ table.
      - wall time
      - command
    * - ngspice transient, 10 ns, 1 ps step, one thread
-     - 10.0 s
+     - 12.6 s
      - ``taskset -c 0,1 ngspice -b benches/budget_tran.sp`` on the netlist
        that ``signoff extract signoff/felane.toml cml_buf_x1`` writes, with
        a second cml_buf_x1 as load
    * - kit DRC of cml_buf_x1, extra rules on, density off
-     - 91.9 s
+     - 114.2 s
      - ``taskset -c 0,1 $PYTHON_EXE run_drc.py --path=build/gds/cml_buf_x1.gds
        --topcell=cml_buf_x1 --mp=2 --no_density`` with the kit's
        ``run_drc.py``
 
-The transient costs about 1 s of one core per simulated nanosecond at a
+The transient costs about 1.3 s of one core per simulated nanosecond at a
 1 ps step. The characterisation stage has 10 minutes on two cores, which is
-1,200 core-seconds, or about 600 runs of a 2 ns window. The setup and hold
+1,200 core-seconds, or about 480 runs of a 2 ns window. The setup and hold
 bisection of both latches at two corners, estimated at 1,700 runs in the
-design review (finding R9), would take about 28 minutes at that cost, so
+design review (finding R9), would take about 36 minutes at that cost, so
 the grids of the characterisation issue must be sized down from that
 estimate, for example to a fixed count of 6 bisection steps for each
 constraint at one grid point, with the 3 x 3 delay grids run as one
@@ -45,7 +45,7 @@ transient for each input slew.
 
 signoff's own DRC of both cells took 30 s inside the CI run below, because
 it runs without the kit's extra rules. A kit DRC with extra rules on a
-whole cell set would cost about 90 s a cell and is not part of CI.
+whole cell set would cost about 110 s a cell and is not part of CI.
 
 2 Stage times
 =============
