@@ -10,17 +10,43 @@
 KIT = "ihp-sg13g2"
 
 # ----------------------------------------------------------------------------
-# Tracks, from the kit's technology LEF
+# Tracks and wires, from the kit's technology LEF
 # ----------------------------------------------------------------------------
 
 TRACK_PITCH = {
-    "Metal1": 0.42,
-    "Metal2": 0.48,
-    "Metal3": 0.42,
-    "Metal4": 0.48,
-    "Metal5": 0.42,
+    "Metal1":    0.42,
+    "Metal2":    0.48,
+    "Metal3":    0.42,
+    "Metal4":    0.48,
+    "Metal5":    0.42,
+    "TopMetal1": 3.28,
 }
-TRACK_OFFSET = 0.0
+TRACK_OFFSET = {
+    "Metal1":    0.0,
+    "Metal2":    0.0,
+    "Metal3":    0.0,
+    "Metal4":    0.0,
+    "Metal5":    0.0,
+    "TopMetal1": 1.64,
+}
+LAYER_DIRECTION = {
+    "Metal1":    "horizontal",
+    "Metal2":    "vertical",
+    "Metal3":    "horizontal",
+    "Metal4":    "vertical",
+    "Metal5":    "horizontal",
+    "TopMetal1": "vertical",
+}
+
+# Width of a one-track wire; a wire of n tracks is (n - 1) pitches wider.
+WIRE_WIDTH = {
+    "Metal2":    0.20,
+    "Metal3":    0.20,
+    "Metal4":    0.20,
+    "Metal5":    0.20,
+    "TopMetal1": 1.64,
+}
+TRACK_LAYERS = tuple(WIRE_WIDTH)
 MANUFACTURING_GRID = 0.005
 
 # ----------------------------------------------------------------------------
@@ -47,6 +73,9 @@ RAIL_STITCH_PITCH = 0.96       # Via1 and Via2 stacks along the rail
 RAIL_STITCH_START = 0.48
 RAIL_NET_BOTTOM   = "VEE"
 RAIL_NET_TOP      = "VCC"
+
+# Metal3 tracks whose wire would sit 0.11 um from a rail, closer than M3.b
+RAIL_GAP_TRACKS   = {2: RAIL_NET_BOTTOM, 70: RAIL_NET_TOP}
 
 # ----------------------------------------------------------------------------
 # Bias rail and clock tracks (Metal3, horizontal)
@@ -110,7 +139,17 @@ LANE_TAP_MAX_LANES  = 8        # lane_tap at both row ends and at least this oft
 
 def track_position(layer, track):
     """Centre line of a routing track, in um from the cell origin."""
-    return round(TRACK_OFFSET + track * TRACK_PITCH[layer], 4)
+    return round(TRACK_OFFSET[layer] + track * TRACK_PITCH[layer], 4)
+
+
+def wire_width(layer, tracks=1):
+    """Width of a wire that takes a number of neighbouring tracks."""
+    return round((tracks - 1) * TRACK_PITCH[layer] + WIRE_WIDTH[layer], 4)
+
+
+def wire_centre(layer, track, tracks=1):
+    """Centre line of a wire whose lowest track is the one given."""
+    return track_position(layer, track + (tracks - 1) / 2)
 
 
 def rail_inner_width():

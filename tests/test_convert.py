@@ -92,7 +92,7 @@ def test_refusal_reaches_converter(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_via_pads_meet_area():
-    shapes = stick.via_shapes({"layers": ["Metal1", "Metal3"], "at": [1.0, 1.0]})
+    shapes = stick.via_shapes({"layers": ["Metal1", "Metal3"]}, (1.0, 1.0))
     pads = {layer: box for layer, box in shapes if layer.startswith("Metal")}
     for layer, least in (("Metal1", 0.09), ("Metal2", 0.144), ("Metal3", 0.144)):
         x0, y0, x1, y1 = pads[layer]
@@ -100,8 +100,7 @@ def test_via_pads_meet_area():
 
 
 def test_via_in_wire_keeps_thin_side():
-    shapes = stick.via_shapes({"layers": ["Metal2", "Metal3"], "at": [0.0, 1.68],
-                               "enclose": {"Metal3": "x"}})
+    shapes = stick.via_shapes({"layers": ["Metal2", "Metal3"], "enclose": {"Metal3": "x"}}, (0.0, 1.68))
     x0, y0, x1, y1 = [box for layer, box in shapes if layer == "Metal3"][0]
     assert y1 - y0 == pytest.approx(0.20)
     assert x1 - x0 == pytest.approx(0.29)

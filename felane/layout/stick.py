@@ -1,16 +1,17 @@
 # ----------------------------------------------------------------------------
 # felane/layout/stick.py
-# Stick description reader and checker
+# Stick description reader, geometry and track claims
 # ----------------------------------------------------------------------------
 #
 # Runs under both the project venv and KLayout's own Python, so it uses
-# the standard library alone. Geometry that needs a PCell's extent is
-# checked by the converter after the PCell is made.
+# the standard library alone. Whatever needs a placed PCell (its extent,
+# terminals and metal) is handed in by the converter.
 
-import os
+import math
 import tomllib
 
 from felane import template
+from felane.layout import rules
 
 # ----------------------------------------------------------------------------
 # Kit vocabulary
@@ -26,6 +27,20 @@ PCELL_PARAMETERS = {
     "rsil":    ("w", "l"),
     "ptap1":   ("w", "l"),
     "cmim":    ("w", "l"),
+}
+
+# Terminals of each PCell and how its pin shapes name them: by the label
+# inside the pin, or by the order of the pins along x or y in R0. The MIM
+# PCell draws no pins, so its plates stand for them.
+TERMINALS = {
+    "npn13G2": {"c": ("Metal1", "label", "C"), "b": ("Metal1", "label", "B"),
+                "e": ("Metal2", "label", "E")},
+    "nmos":    {"s": ("Metal1", "x", 0), "d": ("Metal1", "x", 1), "g": ("GatPoly", "x", 0)},
+    "rppd":    {"p": ("Metal1", "y", 0), "n": ("Metal1", "y", 1)},
+    "rhigh":   {"p": ("Metal1", "y", 0), "n": ("Metal1", "y", 1)},
+    "rsil":    {"p": ("Metal1", "y", 0), "n": ("Metal1", "y", 1)},
+    "ptap1":   {"sub": ("Metal1", "x", 0)},
+    "cmim":    {"p": ("TopMetal1", "plate", 0), "n": ("Metal5", "plate", 0)},
 }
 
 # GDS layer and datatype of each drawn layer the sticks may name.
@@ -48,6 +63,7 @@ LAYERS = {
 BOUNDARY      = (189, 0)       # prBoundary
 PIN_DATATYPE  = 2
 TEXT_DATATYPE = 25
+LABEL_LAYER   = (63, 0)        # TEXT, where the PCells write C, B and E
 
 # Routing stack, bottom up, with the cut between each pair.
 STACK = ("GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
@@ -60,20 +76,10 @@ CUTS = {
     ("Metal4", "Metal5"):    "Via4",
     ("Metal5", "TopMetal1"): "TopVia1",
 }
-
-# Cut rules: size, pitch in an array, least enclosure by the layer below
-# and above (on every side), and least pad area of a landing layer.
-CUT_RULES = {
-    "Cont":    {"size": 0.16, "pitch": 0.36, "below": 0.07, "above": 0.07},
-    "Via1":    {"size": 0.19, "pitch": 0.48, "below": 0.05, "above": 0.05},
-    "Via2":    {"size": 0.19, "pitch": 0.48, "below": 0.05, "above": 0.05},
-    "Via3":    {"size": 0.19, "pitch": 0.48, "below": 0.05, "above": 0.05},
-    "Via4":    {"size": 0.19, "pitch": 0.48, "below": 0.05, "above": 0.05},
-    "TopVia1": {"size": 0.42, "pitch": 0.84, "below": 0.10, "above": 0.42},
-}
-THIN_ENCLOSURE = 0.005
-MIN_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144,
-            "Metal4": 0.144, "Metal5": 0.144, "GatPoly": 0.09}
+RECT_LAYERS = ("Metal1", "GatPoly")
+ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY")
+TOP_KEYS = ("cell", "kit", "sites", "ports", "outputs", "bias_rail", "extra_layers", "rows",
+            "device", "rect", "wire", "via", "pin")
 
 
 class StickError(Exception):
@@ -91,7 +97,7 @@ class StickError(Exception):
 
 
 def load(path):
-    """Read and check one stick description; returns a plain dict."""
+    """Read, expand and check one stick description; returns a plain dict."""
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
@@ -105,7 +111,7 @@ def load(path):
 
 
 def check(data):
-    """Structural checks that need no PCell."""
+    """Structural checks that need no PCell; expands repeated entries."""
     path = data.get("_path", "<stick>")
 
     for key in ("cell", "kit", "sites", "ports"):
@@ -115,17 +121,51 @@ def check(data):
         raise StickError(path, "kit", "kit '%s' is not %s" % (data["kit"], template.KIT))
     if not isinstance(data["sites"], int) or data["sites"] <= 0:
         raise StickError(path, "sites", "sites must be a positive whole number")
+    for key in data:
+        if key not in TOP_KEYS and key != "_path":
+            raise StickError(path, key, "unknown key; entries are %s" % ", ".join(TOP_KEYS))
+    for name, y in data.get("rows", {}).items():
+        check_grid(path, "row %s" % name, y)
 
+    data["device"] = expand_devices(path, data)
+    data["rect"] = expand_rects(path, data)
+    names = {device["name"] for device in data["device"]}
+    shapes = {rect["name"] for rect in data["rect"] if rect.get("name")}
+
+    data["wire"] = expand_repeats(path, "wire", data.get("wire", []), "track")
+    data["via"] = expand_repeats(path, "via", data.get("via", []), "column")
+    for wire in data["wire"]:
+        check_wire(path, wire, data)
+        check_terminals(path, wire["entry"], wire.get("carries", []), data, "carries")
+        check_terminals(path, wire["entry"], wire.get("lands", []), data, "lands")
+
+    for via in data["via"]:
+        check_via(path, via, data, names, shapes)
+        check_terminals(path, via["entry"], via.get("carries", []), data, "carries")
+
+    for index, pin in enumerate(data.get("pin", [])):
+        pin["entry"] = "pin %s" % pin.get("net", "#%d" % (index + 1))
+        check_pin(path, pin["entry"], pin, data)
+
+    width = cell_width(data)
+    for kind in ("rect", "wire", "pin"):
+        for item in data.get(kind, []):
+            check_inside(path, item["entry"], item_box(item), width, template.SITE_HEIGHT)
+
+
+def expand_devices(path, data):
+    """Device entries with repeats written out, each with its own x."""
     rows = data.get("rows", {})
-    names = set()
+    devices = []
+    seen = set()
     for index, device in enumerate(data.get("device", [])):
-        entry = "device %s" % device.get("name", "#%d" % (index + 1))
-        for key in ("name", "pcell", "params", "row", "x"):
+        entry = "device %s" % device.get("name", device.get("names", ["#%d" % (index + 1)])[0])
+        for key in ("pcell", "params", "row", "x"):
             if key not in device:
                 raise StickError(path, entry, "missing key '%s'" % key)
-        if device["name"] in names:
-            raise StickError(path, entry, "name used twice")
-        names.add(device["name"])
+        names = repeat_names(path, entry, device)
+        step = repeat_step(path, entry, device, len(names))
+        check_grid(path, entry, device["x"])
         required = PCELL_PARAMETERS.get(device["pcell"])
         if required is None:
             raise StickError(path, entry, "unknown PCell '%s'" % device["pcell"])
@@ -137,55 +177,143 @@ def check(data):
             raise StickError(path, entry, "row '%s' is not in [rows]" % device["row"])
         if device.get("orient", "R0") not in ORIENTATIONS:
             raise StickError(path, entry, "orientation '%s' unknown" % device["orient"])
+        for number, name in enumerate(names):
+            if name in seen:
+                raise StickError(path, "device %s" % name, "name used twice")
+            seen.add(name)
+            devices.append({
+                "name": name, "pcell": device["pcell"], "params": dict(device["params"]),
+                "row": device["row"], "orient": device.get("orient", "R0"),
+                "x": round(device["x"] + number * step, 4), "entry": "device %s" % name,
+            })
 
     # a stick lists each row's devices left to right
     last = {}
-    for device in data.get("device", []):
+    for device in devices:
         row = device["row"]
         if row in last and device["x"] < last[row][1]:
-            raise StickError(path, "device %s" % device["name"],
-                             "row %s lists it after %s, which lies to its right"
+            raise StickError(path, device["entry"], "row %s lists it after %s, which lies to its right"
                              % (row, last[row][0]))
         last[row] = (device["name"], device["x"])
+    return devices
 
-    for index, strap in enumerate(data.get("strap", [])):
-        entry = "strap %d (%s)" % (index + 1, strap.get("net", "?"))
-        if strap.get("layer") not in LAYERS:
-            raise StickError(path, entry, "layer '%s' unknown" % strap.get("layer"))
-        if "rect" in strap:
-            if len(strap["rect"]) != 4:
-                raise StickError(path, entry, "rect needs x0, y0, x1, y1")
-        elif "path" in strap:
-            if "width" not in strap or len(strap["path"]) < 2:
-                raise StickError(path, entry, "a path needs two points and a width")
+
+def expand_rects(path, data):
+    """Metal1 and GatPoly rectangles with repeats written out."""
+    rects = []
+    for index, rect in enumerate(data.get("rect", [])):
+        entry = "rect %d (%s)" % (index + 1, rect.get("net", ",".join(rect.get("nets", ["?"]))))
+        if rect.get("layer") not in RECT_LAYERS:
+            raise StickError(path, entry, "layer '%s' can't take a rectangle; only %s do, and wiring above "
+                             "them goes on tracks" % (rect.get("layer"), " and ".join(RECT_LAYERS)))
+        if "box" not in rect or len(rect["box"]) != 4:
+            raise StickError(path, entry, "box needs x0, y0, x1, y1")
+        for value in rect["box"]:
+            check_grid(path, entry, value)
+        if "nets" in rect:
+            nets = list(rect["nets"])
+        elif "net" in rect:
+            nets = [rect["net"]] * rect.get("count", 1)
         else:
-            raise StickError(path, entry, "needs rect or path")
-        check_layer_allowed(path, entry, strap["layer"], data)
-
-    for index, via in enumerate(data.get("via", [])):
-        entry = "via %d (%s)" % (index + 1, via.get("net", "?"))
-        layers = via.get("layers", [])
-        if len(layers) != 2 or layers[0] not in STACK + ("Activ",) or layers[1] not in STACK:
-            raise StickError(path, entry, "layers must name two routing layers")
-        if "at" not in via or len(via["at"]) != 2:
-            raise StickError(path, entry, "needs at = [x, y]")
-        for layer in via_layers(layers):
-            check_layer_allowed(path, entry, layer, data)
-
-    for index, pin in enumerate(data.get("pin", [])):
-        entry = "pin %s" % pin.get("net", "#%d" % (index + 1))
-        check_pin(path, entry, pin, data)
-
-    width = cell_width(data)
-    for kind in ("strap", "via", "pin"):
-        for index, item in enumerate(data.get(kind, [])):
-            entry = "%s %d (%s)" % (kind, index + 1, item.get("net", "?"))
-            box = pin_box(item) if kind == "pin" else item_box(item)
-            if box is not None:
-                check_inside(path, entry, box, width, template.SITE_HEIGHT)
+            raise StickError(path, entry, "needs net or nets")
+        if "." in str(rect.get("name", "")):
+            raise StickError(path, entry, "a rect name can't hold a dot, which marks a device terminal")
+        step = repeat_step(path, entry, rect, len(nets))
+        x0, y0, x1, y1 = rect["box"]
+        for number, net in enumerate(nets):
+            shift = number * step
+            item = {"net": net, "layer": rect["layer"], "name": rect.get("name") if len(nets) == 1 else None,
+                    "box": (round(min(x0, x1) + shift, 4), min(y0, y1), round(max(x0, x1) + shift, 4), max(y0, y1)),
+                    "entry": entry if len(nets) == 1 else "%s, copy %d" % (entry, number + 1)}
+            rects.append(item)
+    return rects
 
 
-ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY")
+def expand_repeats(path, kind, items, position):
+    """Wires or vias with repeats written out, each copy moved by step tracks.
+
+    A repeated entry gives nets (or net with count) and step. Its at,
+    carries and lands may hold one value for every copy, or a list with
+    one value a copy.
+    """
+    copies = []
+    for index, item in enumerate(items):
+        entry = "%s %d (%s)" % (kind, index + 1, item.get("net", ",".join(map(str, item.get("nets", ["?"])))))
+        if "nets" in item:
+            if "net" in item or "count" in item:
+                raise StickError(path, entry, "give nets, or net with count, not both")
+            nets = list(item["nets"])
+        else:
+            count = item.get("count", 1)
+            if not isinstance(count, int) or count < 1:
+                raise StickError(path, entry, "count must be a positive whole number")
+            nets = [item.get("net")] * count
+        count = len(nets)
+        step = 0
+        if count > 1:
+            step = item.get("step")
+            if not isinstance(step, int) or step <= 0:
+                raise StickError(path, entry, "a repeated entry needs step, a positive whole number of tracks")
+            if position not in item:
+                raise StickError(path, entry, "a repeated entry needs %s, which step moves" % position)
+        for number, net in enumerate(nets):
+            copy = {key: value for key, value in item.items() if key not in ("nets", "count", "step")}
+            if net is not None:
+                copy["net"] = net
+            copy["entry"] = entry if count == 1 else "%s %d (%s), copy %d" % (kind, index + 1, net, number + 1)
+            if position in item and count > 1:
+                copy[position] = item[position] + number * step
+            for key in ("at", "carries", "lands"):
+                if key in item:
+                    copy[key] = per_copy(path, entry, key, item[key], count, number)
+            copies.append(copy)
+    return copies
+
+
+def per_copy(path, entry, key, value, count, number):
+    """The value of one copy: shared, or taken from a list of one a copy."""
+    per = isinstance(value, list) and value and all(isinstance(part, list) for part in value)
+    if key == "at":
+        per = isinstance(value, list)
+    if not per or count == 1 and key != "at":
+        return value
+    if len(value) != count:
+        raise StickError(path, entry, "%s lists %d values for %d copies" % (key, len(value), count))
+    return value[number]
+
+
+def repeat_names(path, entry, device):
+    if "names" in device:
+        if "name" in device or "count" in device:
+            raise StickError(path, entry, "give names, or name with count, not both")
+        return list(device["names"])
+    if "name" not in device:
+        raise StickError(path, entry, "missing key 'name'")
+    count = device.get("count", 1)
+    if not isinstance(count, int) or count < 1:
+        raise StickError(path, entry, "count must be a positive whole number")
+    if count == 1:
+        return [device["name"]]
+    return ["%s%d" % (device["name"], number + 1) for number in range(count)]
+
+
+def repeat_step(path, entry, item, count):
+    """Step of a repeated entry in um, from a whole number of sites."""
+    if count == 1:
+        return 0.0
+    step = item.get("step")
+    if not isinstance(step, int) or step <= 0:
+        raise StickError(path, entry, "a repeated entry needs step, a positive whole number of sites")
+    return step * template.SITE_WIDTH
+
+
+def check_grid(path, entry, value):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise StickError(path, entry, "%r is not a number" % (value,))
+    steps = value / template.MANUFACTURING_GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise StickError(path, entry, "%s um is off the %.3f um manufacturing grid"
+                         % (value, template.MANUFACTURING_GRID))
 
 
 def check_layer_allowed(path, entry, layer, data):
@@ -193,6 +321,78 @@ def check_layer_allowed(path, entry, layer, data):
     allowed |= {"GatPoly", "Activ", "Cont", "Via1", "Via2"}
     if layer not in allowed:
         raise StickError(path, entry, "layer %s is kept free of cells" % layer)
+
+
+def check_wire(path, wire, data):
+    entry = wire["entry"]
+    for key in ("net", "layer", "track", "span"):
+        if key not in wire:
+            raise StickError(path, entry, "missing key '%s'" % key)
+    if wire["layer"] not in template.TRACK_LAYERS:
+        raise StickError(path, entry, "layer %s has no tracks; wires go on %s"
+                         % (wire["layer"], ", ".join(template.TRACK_LAYERS)))
+    check_layer_allowed(path, entry, wire["layer"], data)
+    if not isinstance(wire["track"], int) or wire["track"] < 0:
+        raise StickError(path, entry, "track must be a whole track index")
+    tracks = wire.setdefault("tracks", 1)
+    if not isinstance(tracks, int) or tracks < 1:
+        raise StickError(path, entry, "tracks must be a positive whole number")
+    if len(wire["span"]) != 2 or wire["span"][0] >= wire["span"][1]:
+        raise StickError(path, entry, "span must be [low, high]")
+    for value in wire["span"]:
+        check_grid(path, entry, value)
+    if wire["layer"] in ("Metal2", "Metal3"):
+        for track in range(wire["track"], wire["track"] + tracks):
+            reserved = reserved_track(wire["layer"], track, data)
+            if reserved and reserved != wire["net"]:
+                raise StickError(path, entry, "%s track %d is the template's %s track"
+                                 % (wire["layer"], track, reserved))
+
+
+def check_via(path, via, data, devices, shapes):
+    entry = via["entry"]
+    layers = via.get("layers", [])
+    if len(layers) != 2 or layers[0] not in STACK + ("Activ",) or layers[1] not in STACK \
+            or STACK.index(layers[1]) <= (STACK.index(layers[0]) if layers[0] in STACK else 0):
+        raise StickError(path, entry, "layers must name two routing layers, bottom first")
+    if "net" not in via:
+        raise StickError(path, entry, "missing key 'net'")
+    for layer in via_layers(layers):
+        check_layer_allowed(path, entry, layer, data)
+    if "at" in via and not isinstance(via["at"], str):
+        raise StickError(path, entry, "at names a device terminal (dev.term) or a named rect")
+    if "at" not in via and ("column" not in via or "row" not in via):
+        raise StickError(path, entry, "a via sits at a track crossing (column and row) or at a terminal (at)")
+    if "at" in via and "." not in via["at"] and via["at"] not in shapes:
+        raise StickError(path, entry, "no terminal or named rect '%s'" % via["at"])
+    if "at" in via and "." in via["at"]:
+        check_terminals(path, entry, [via["at"]], data, "at")
+    for key in ("column", "row"):
+        value = via.get(key)
+        if value is None or (key == "row" and value in (template.RAIL_NET_BOTTOM, template.RAIL_NET_TOP)):
+            continue
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or abs(value * 2 - round(value * 2)) > 1e-9:
+            raise StickError(path, entry, "%s must be a track index (halves allowed) or a rail name" % key)
+    cuts = via.setdefault("cuts", [1, 1])
+    if len(cuts) != 2 or not all(isinstance(count, int) and count >= 1 for count in cuts):
+        raise StickError(path, entry, "cuts must be [columns, rows]")
+    for layer, direction in via.get("enclose", {}).items():
+        if direction not in ("x", "y"):
+            raise StickError(path, entry, "enclose %s must be x or y" % layer)
+
+
+def check_terminals(path, entry, terminals, data, key):
+    devices = {device["name"]: device for device in data["device"]}
+    if not isinstance(terminals, list):
+        raise StickError(path, entry, "%s must be a list of terminals" % key)
+    for terminal in terminals:
+        name, _, pin = str(terminal).partition(".")
+        if name not in devices:
+            raise StickError(path, entry, "%s names %s, but there is no device %s" % (key, terminal, name))
+        known = TERMINALS[devices[name]["pcell"]]
+        if pin not in known:
+            raise StickError(path, entry, "%s names %s, but %s has terminals %s"
+                             % (key, terminal, devices[name]["pcell"], ", ".join(sorted(known))))
 
 
 def check_pin(path, entry, pin, data):
@@ -215,6 +415,9 @@ def check_pin(path, entry, pin, data):
                          % (pin["track"], net, allowed[1]))
     if len(pin["span"]) != 2 or pin["span"][0] >= pin["span"][1]:
         raise StickError(path, entry, "span must be [low, high]")
+    for value in pin["span"]:
+        check_grid(path, entry, value)
+    pin["tracks"] = 1
     # clock pins stop short of both edges, so abutted cells on other clocks never join
     if net in template.CLOCK_TRACKS:
         inset = template.CLOCK_EDGE_INSET_TRACKS * template.TRACK_PITCH[template.DATA_LAYER]
@@ -232,7 +435,30 @@ def check_inside(path, entry, box, width, height):
 
 
 # ----------------------------------------------------------------------------
-# Geometry helpers
+# Template tracks
+# ----------------------------------------------------------------------------
+
+
+def reserved_tracks(data):
+    """Metal3 tracks the template keeps, as {track: net}."""
+    tracks = dict(template.RAIL_GAP_TRACKS)
+    if data.get("bias_rail", True):
+        tracks[template.BIAS_TRACK] = template.BIAS_NET
+        for track in template.BIAS_GUARD_TRACKS + template.CLOCK_GUARD_TRACKS:
+            tracks[track] = template.RAIL_NET_BOTTOM
+        for net, track in template.CLOCK_TRACKS.items():
+            tracks[track] = net
+    return tracks
+
+
+def reserved_track(layer, track, data):
+    if layer != template.BIAS_LAYER:
+        return None
+    return reserved_tracks(data).get(track)
+
+
+# ----------------------------------------------------------------------------
+# Geometry
 # ----------------------------------------------------------------------------
 
 
@@ -248,21 +474,63 @@ def via_layers(layers):
     return list(STACK[STACK.index(bottom):STACK.index(top) + 1])
 
 
+def wire_box(wire):
+    layer = wire["layer"]
+    centre = template.wire_centre(layer, wire["track"], wire.get("tracks", 1))
+    half = template.wire_width(layer, wire.get("tracks", 1)) / 2
+    low, high = wire["span"]
+    if template.LAYER_DIRECTION[layer] == "vertical":
+        return (round(centre - half, 4), low, round(centre + half, 4), high)
+    return (low, round(centre - half, 4), high, round(centre + half, 4))
+
+
 def item_box(item):
-    if "rect" in item:
-        x0, y0, x1, y1 = item["rect"]
-        return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-    if "path" in item:
-        half = item["width"] / 2
-        xs = [point[0] for point in item["path"]]
-        ys = [point[1] for point in item["path"]]
-        return (min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half)
+    if "box" in item:
+        return item["box"]
+    return wire_box(item)
+
+
+pin_box = wire_box
+
+
+def crossing_layer(layers, direction):
+    """Layer whose tracks place a via along one direction: the one nearest the top."""
+    for layer in reversed(via_layers(layers)):
+        if template.LAYER_DIRECTION.get(layer) == direction:
+            return layer
     return None
 
 
-def via_shapes(via):
+def via_centre(via, terminals, data):
+    """Centre of a via stack from its tracks, its terminal, or both."""
+    path = data.get("_path", "<stick>")
+    x = y = None
+    if "at" in via:
+        if via["at"] not in terminals:
+            raise StickError(path, via["entry"], "terminal %s was not found on the placed PCell" % via["at"])
+        x0, y0, x1, y1 = terminals[via["at"]]
+        x, y = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+    if "column" in via:
+        layer = crossing_layer(via["layers"], "vertical")
+        if layer is None:
+            raise StickError(path, via["entry"], "no vertical layer in the stack to take column from")
+        x = template.track_position(layer, via["column"])
+    if "row" in via:
+        if via["row"] == template.RAIL_NET_BOTTOM:
+            y = template.rail_inner_width() / 2
+        elif via["row"] == template.RAIL_NET_TOP:
+            y = template.SITE_HEIGHT - template.rail_inner_width() / 2
+        else:
+            layer = crossing_layer(via["layers"], "horizontal")
+            if layer is None:
+                raise StickError(path, via["entry"], "no horizontal layer in the stack to take row from")
+            y = template.track_position(layer, via["row"])
+    return round(x, 4), round(y, 4)
+
+
+def via_shapes(via, centre):
     """Rectangles of a via stack: list of (layer, (x0, y0, x1, y1))."""
-    x, y = via["at"]
+    x, y = centre
     columns, rows = via.get("cuts", [1, 1])
     layers = via_layers(via["layers"])
     along = via.get("enclose", {})
@@ -270,28 +538,29 @@ def via_shapes(via):
     pads = {}
     for lower, upper in zip(layers, layers[1:]):
         cut = CUTS[(lower, upper)]
-        rule = CUT_RULES[cut]
+        rule = rules.CUT_RULES[cut]
         span_x = rule["size"] + (columns - 1) * rule["pitch"]
         span_y = rule["size"] + (rows - 1) * rule["pitch"]
+        half = rule["size"] / 2
         for column in range(columns):
             for row in range(rows):
-                cx = x - span_x / 2 + rule["size"] / 2 + column * rule["pitch"]
-                cy = y - span_y / 2 + rule["size"] / 2 + row * rule["pitch"]
-                half = rule["size"] / 2
+                cx = x - span_x / 2 + half + column * rule["pitch"]
+                cy = y - span_y / 2 + half + row * rule["pitch"]
                 shapes.append((cut, snap_box((cx - half, cy - half, cx + half, cy + half))))
         for layer, margin in ((lower, rule["below"]), (upper, rule["above"])):
             half_x = span_x / 2 + margin
             half_y = span_y / 2 + margin
-            # a pad inside a wire keeps the long enclosure along the wire only
+            # a pad inside a wire keeps the endcap along the wire only
+            thin = rules.THIN_ENCLOSURE.get(layer, margin)
             if along.get(layer) == "x":
-                half_y = span_y / 2 + THIN_ENCLOSURE
+                half_y = span_y / 2 + thin
             elif along.get(layer) == "y":
-                half_x = span_x / 2 + THIN_ENCLOSURE
+                half_x = span_x / 2 + thin
             previous = pads.get(layer, (0, 0))
             pads[layer] = (max(previous[0], half_x), max(previous[1], half_y))
     for layer, (half_x, half_y) in pads.items():
         area = 4 * half_x * half_y
-        least = MIN_AREA.get(layer, 0)
+        least = rules.MIN_AREA.get(layer, 0)
         if area < least and layer not in along:
             grow = (least / area) ** 0.5
             half_x *= grow
@@ -308,7 +577,7 @@ def snap(value, outward=0):
     elif outward < 0:
         steps = steps // 1 if abs(steps - round(steps)) > 1e-6 else round(steps)
     else:
-        steps = round(steps)
+        steps = math.floor(steps + 0.5 + 1e-9)
     return round(steps * grid, 4)
 
 
@@ -338,8 +607,8 @@ def template_shapes(data):
             shapes.append((layer, (0.0, y0, width, y1), net, True))
         x = template.RAIL_STITCH_START
         while x < width - template.RAIL_STITCH_START / 2:
-            stack = {"layers": ["Metal1", "Metal3"], "at": [x, (y0 + y1) / 2]}
-            for layer, box in via_shapes(stack):
+            stack = {"layers": ["Metal1", "Metal3"]}
+            for layer, box in via_shapes(stack, (x, (y0 + y1) / 2)):
                 shapes.append((layer, box, net, False))
             x = round(x + template.RAIL_STITCH_PITCH, 4)
 
@@ -347,7 +616,7 @@ def template_shapes(data):
         return shapes
 
     # bias rail between two VEE guards
-    wire = 0.2
+    wire = template.WIRE_WIDTH[template.BIAS_LAYER]
     for track, net in ((template.BIAS_TRACK, template.BIAS_NET),
                        (template.BIAS_GUARD_TRACKS[0], template.RAIL_NET_BOTTOM),
                        (template.BIAS_GUARD_TRACKS[1], template.RAIL_NET_BOTTOM)):
@@ -360,17 +629,70 @@ def template_shapes(data):
     shapes.append(("Metal2", (x - 0.15, half / 2, x + 0.15, top_guard), template.RAIL_NET_BOTTOM, False))
     for track in template.BIAS_GUARD_TRACKS:
         y = template.track_position(template.BIAS_LAYER, track)
-        guard_via = {"layers": ["Metal2", "Metal3"], "at": [x, y], "enclose": {"Metal3": "x"}}
-        for layer, box in via_shapes(guard_via):
+        guard_via = {"layers": ["Metal2", "Metal3"], "enclose": {"Metal3": "x"}}
+        for layer, box in via_shapes(guard_via, (x, y)):
             shapes.append((layer, box, template.RAIL_NET_BOTTOM, False))
     return shapes
 
 
-def pin_box(pin):
-    """Metal of a pin on its template track."""
-    width = pin.get("width", 0.2)
-    centre = template.track_position(pin["layer"], pin["track"])
-    low, high = pin["span"]
-    if pin["layer"] == template.DATA_LAYER:
-        return (centre - width / 2, low, centre + width / 2, high)
-    return (low, centre - width / 2, high, centre + width / 2)
+def template_claims(data):
+    """Reserved Metal3 tracks across the cell, as (layer, box, net, owner)."""
+    width = cell_width(data)
+    claims = []
+    for track, net in sorted(reserved_tracks(data).items()):
+        y = template.track_position(template.BIAS_LAYER, track)
+        half = template.WIRE_WIDTH[template.BIAS_LAYER] / 2
+        claims.append((template.BIAS_LAYER, (0.0, y - half, width, y + half), net,
+                       "template track %d" % track))
+    for layer, box, net, _ in template_shapes(data):
+        if layer in template.TRACK_LAYERS:
+            claims.append((layer, box, net, "template"))
+    return claims
+
+
+# ----------------------------------------------------------------------------
+# Claims: a stretch of metal belongs to one net
+# ----------------------------------------------------------------------------
+
+
+class Claims:
+    """Metal on the tracked layers, each shape with its net and owner."""
+
+    def __init__(self, path):
+        self.path = path
+        self.shapes = []
+
+    def add(self, layer, box, net, owner):
+        if layer not in template.TRACK_LAYERS:
+            return
+        for other_layer, other_box, other_net, other_owner in self.shapes:
+            if other_layer != layer or other_net == net:
+                continue
+            gap, needed = clearance(layer, box, other_box)
+            if gap < needed - 1e-6:
+                if gap <= 0:
+                    how = "overlaps"
+                else:
+                    how = "comes %.3f um from" % gap
+                raise StickError(self.path, owner, "net %s on %s %s net %s of %s (needs %.2f um)"
+                                 % (net, layer, how, other_net, other_owner, needed))
+        self.shapes.append((layer, box, net, owner))
+
+
+def clearance(layer, first, second):
+    """Gap between two rectangles and the space the kit asks there."""
+    dx = max(first[0] - second[2], second[0] - first[2])
+    dy = max(first[1] - second[3], second[1] - first[3])
+    if dx <= 1e-9 and dy <= 1e-9:
+        return 0.0, rules.SPACING[layer]
+    if dx > 1e-9 and dy > 1e-9:
+        return math.hypot(dx, dy), rules.SPACING[layer]
+    gap = max(dx, dy)
+    if dx > 1e-9:
+        run = min(first[3], second[3]) - max(first[1], second[1])
+    else:
+        run = min(first[2], second[2]) - max(first[0], second[0])
+    wide = max(min(box[2] - box[0], box[3] - box[1]) for box in (first, second))
+    if layer in rules.WIDE_SPACING and wide > rules.WIDE_LINE and run > rules.WIDE_RUN:
+        return gap, rules.WIDE_SPACING[layer]
+    return gap, rules.SPACING[layer]
