@@ -113,6 +113,26 @@ def rails():
                    [20, 32, 20, 14])
 
 
+def routing_tracks():
+    rows = []
+    for layer in t.TRACK_PITCH:
+        width = um(t.WIRE_WIDTH[layer]) if layer in t.WIRE_WIDTH else "rectangles only"
+        rows.append([layer, t.LAYER_DIRECTION[layer], um(t.TRACK_PITCH[layer]),
+                     um(t.TRACK_OFFSET[layer]), width])
+    gaps = " and ".join(f"{number} ({net})" for number, net in sorted(t.RAIL_GAP_TRACKS.items()))
+    text = paragraph(
+        "Wiring above Metal1 lies on tracks of the kit's technology LEF.",
+        "A wire that takes n neighbouring tracks is n - 1 pitches wider than",
+        "a one-track wire and is centred between its outer tracks.",
+        f"Metal3 tracks {gaps} sit too close to the rails for another net",
+        "and belong to the rail beside them.",
+        "The tracks of each layer are listed in the following table.",
+    )
+    return section("3 Routing tracks", text,
+                   ["layer", "direction", "pitch", "offset", "one-track wire"], rows,
+                   [16, 14, 12, 12, 18])
+
+
 def pin_tracks():
     rows = []
     for name, number in sorted(t.DATA_TRACKS.items(), key=lambda item: item[1]):
@@ -139,7 +159,7 @@ def pin_tracks():
         "Positions are track centre lines measured from the cell origin, as",
         "given in the following table.",
     )
-    return section("3 Pin tracks", text,
+    return section("4 Pin tracks", text,
                    ["pin", "layer", "track", "position"], rows,
                    [20, 14, 10, 20])
 
@@ -173,7 +193,7 @@ def slice_and_pitch():
         "centre spacings below, which pass the kit DRC and signoff LVS.",
         "The values are listed in the following table.",
     )
-    return section("4 Tail slice and device pitch", text,
+    return section("5 Tail slice and device pitch", text,
                    ["item", "value", "note"], rows, [28, 18, 40])
 
 
@@ -194,6 +214,7 @@ def page():
         intro,
         site_and_lane(),
         rails(),
+        routing_tracks(),
         pin_tracks(),
         slice_and_pitch(),
     ]

@@ -3,10 +3,12 @@
 # Stick converter: refused inputs and one drawn cell
 # ----------------------------------------------------------------------------
 
+import glob
 import os
 import shutil
 import subprocess
 
+import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT
@@ -15,14 +17,17 @@ from felane.layout import stick
 KLAYOUT_PATH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 
 
-def convert(name, tmp_path):
+STICKS = sorted(glob.glob(os.path.join(ROOT, "felane", "sticks", "*.toml")))
+
+
+def convert(name, tmp_path, folder=CASES):
     """Run the converter under KLayout; returns (exit code, output, gds)."""
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on PATH")
     gds = tmp_path / (name + ".gds")
     result = subprocess.run(
         ["klayout", "-zz", "-r", os.path.join(ROOT, "felane", "layout", "convert.py"),
-         "-rd", "stick_file=" + os.path.join(CASES, name + ".toml"), "-rd", "out=" + str(gds)],
+         "-rd", "stick_file=" + os.path.join(folder, name + ".toml"), "-rd", "out=" + str(gds)],
         capture_output=True, text=True, env={**os.environ, "KLAYOUT_PATH": KLAYOUT_PATH},
         timeout=120)
     return result.returncode, result.stdout + result.stderr, gds
@@ -85,6 +90,63 @@ def test_refusal_reaches_converter(tmp_path):
     code, output, _ = convert("stick_nokit", tmp_path)
     assert code == 1
     assert "stick_nokit.toml: kit: kit 'nokit'" in output
+
+
+# ----------------------------------------------------------------------------
+# Claims against PCell metal and wide wires
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, entry, words", [
+    ("stick_wire_over_plate", "wire 1 (A)", "net A on Metal2 overlaps net q1.e of q1.e (PCell metal)"),
+    ("stick_beside_wide_metal3", "wire 2 (Q)", "net Q on Metal3 comes 0.220 um from net P of wire 1 (P) "
+                                               "(needs 0.24 um)"),
+])
+def test_claim_refused(name, entry, words, tmp_path):
+    code, output, gds = convert(name, tmp_path)
+    assert code == 1, output
+    assert "%s.toml: %s: %s" % (name, entry, words) in output
+    assert not gds.exists()
+
+
+@pytest.mark.parametrize("name", [
+    "stick_wire_beside_plate",
+    "stick_wire_lands_on_plate",
+    "stick_clear_of_wide_metal3",
+    "stick_beside_wide_metal2",
+])
+def test_claim_clear(name, tmp_path):
+    code, output, gds = convert(name, tmp_path)
+    assert code == 0, output
+    assert gds.exists()
+
+
+def layer_regions(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    return {(info.layer, info.datatype): db.Region(top.begin_shapes_rec(index))
+            for index, info in ((index, layout.get_info(index)) for index in layout.layer_indexes())}
+
+
+def test_array_draws_as_written_list(tmp_path):
+    code, output, repeated = convert("stick_array", tmp_path)
+    assert code == 0, output
+    code, output, written = convert("stick_array_written", tmp_path)
+    assert code == 0, output
+    first, second = layer_regions(repeated), layer_regions(written)
+    assert set(first) == set(second)
+    for key in first:
+        assert (first[key] ^ second[key]).is_empty(), key
+
+
+@pytest.mark.parametrize("path", STICKS, ids=os.path.basename)
+def test_committed_stick_converts(path, tmp_path):
+    data = stick.load(path)
+    assert stick.cell_width(data) == pytest.approx(14.40)
+    name = os.path.splitext(os.path.basename(path))[0]
+    code, output, gds = convert(name, tmp_path, folder=os.path.dirname(path))
+    assert code == 0, output
+    assert gds.exists()
 
 
 # ----------------------------------------------------------------------------

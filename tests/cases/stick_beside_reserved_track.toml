@@ -1,0 +1,25 @@
+# ----------------------------------------------------------------------------
+# tests/cases/stick_beside_reserved_track.toml
+# The same wire one track above the clock guard
+# ----------------------------------------------------------------------------
+
+cell  = "case_reserved"
+kit   = "ihp-sg13g2"
+sites = 30
+ports = ["A", "VBN", "VCC", "VEE"]
+
+[rows]
+tie = 0.185
+
+[[device]]
+name   = "tie"
+pcell  = "ptap1"
+params = { w = "14.03u", l = "0.36u" }
+row    = "tie"
+x      = 0.185
+
+[[wire]]
+net   = "P"
+layer = "Metal3"
+track = 10
+span  = [1.0, 5.0]

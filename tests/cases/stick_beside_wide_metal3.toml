@@ -1,0 +1,32 @@
+# ----------------------------------------------------------------------------
+# tests/cases/stick_beside_wide_metal3.toml
+# A second net on the track beside a two-track Metal3 wire
+# ----------------------------------------------------------------------------
+
+cell  = "case_wide"
+kit   = "ihp-sg13g2"
+sites = 30
+ports = ["A", "VBN", "VCC", "VEE"]
+
+[rows]
+tie = 0.185
+
+[[device]]
+name   = "tie"
+pcell  = "ptap1"
+params = { w = "14.03u", l = "0.36u" }
+row    = "tie"
+x      = 0.185
+
+[[wire]]
+net    = "P"
+layer  = "Metal3"
+track  = 20
+tracks = 2
+span   = [1.0, 5.0]
+
+[[wire]]
+net   = "Q"
+layer = "Metal3"
+track = 22
+span  = [1.0, 5.0]

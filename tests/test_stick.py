@@ -1,0 +1,257 @@
+# ----------------------------------------------------------------------------
+# tests/test_stick.py
+# Stick reader: tracks, repeats, grid, reserved tracks and clearances
+# ----------------------------------------------------------------------------
+
+import os
+
+import pytest
+
+from conftest import CASES
+from felane import template
+from felane.layout import rules, stick
+
+
+def case(name):
+    return os.path.join(CASES, name + ".toml")
+
+
+def minimal(**entries):
+    """A stick as plain data, checked as the reader would."""
+    data = {"_path": "inline.toml", "cell": "inline", "kit": "ihp-sg13g2", "sites": 30,
+            "ports": ["VBN", "VCC", "VEE"], "rows": {"row": 3.8}}
+    data.update(entries)
+    stick.check(data)
+    return data
+
+
+def refused(words, **entries):
+    with pytest.raises(stick.StickError) as caught:
+        minimal(**entries)
+    assert words in str(caught.value)
+    return str(caught.value)
+
+
+# ----------------------------------------------------------------------------
+# Wires on tracks
+# ----------------------------------------------------------------------------
+
+def test_wire_width_grows_by_pitch():
+    assert template.wire_width("Metal3", 1) == pytest.approx(0.20)
+    assert template.wire_width("Metal3", 2) == pytest.approx(0.62)
+    assert template.wire_width("Metal2", 3) == pytest.approx(1.16)
+    assert template.wire_width("TopMetal1", 1) == pytest.approx(1.64)
+
+
+def test_wire_box_vertical_and_horizontal():
+    vertical = stick.wire_box({"layer": "Metal2", "track": 6, "tracks": 3, "span": [6.73, 9.6]})
+    assert vertical == pytest.approx((2.78, 6.73, 3.94, 9.6))
+    horizontal = stick.wire_box({"layer": "Metal3", "track": 16, "tracks": 2, "span": [1.25, 10.27]})
+    assert horizontal == pytest.approx((1.25, 6.62, 10.27, 7.24))
+
+
+def test_topmetal_track_offset():
+    assert template.track_position("TopMetal1", 2) == pytest.approx(8.20)
+
+
+def test_wire_on_untracked_layer_refused():
+    refused("layer Metal1 has no tracks", wire=[{"net": "P", "layer": "Metal1", "track": 5, "span": [1.0, 2.0]}])
+
+
+def test_rect_above_metal1_refused():
+    refused("can't take a rectangle", rect=[{"net": "P", "layer": "Metal2", "box": [1.0, 1.0, 2.0, 2.0]}])
+
+
+def test_old_strap_entry_refused():
+    refused("unknown key", strap=[{"net": "P", "layer": "Metal2", "rect": [1.0, 1.0, 2.0, 2.0]}])
+
+
+# ----------------------------------------------------------------------------
+# Manufacturing grid
+# ----------------------------------------------------------------------------
+
+def test_off_grid_case_names_entry():
+    path = case("stick_off_grid")
+    with pytest.raises(stick.StickError) as caught:
+        stick.load(path)
+    assert str(caught.value) == path + ": wire 1 (P): 5.002 um is off the 0.005 um manufacturing grid"
+
+
+@pytest.mark.parametrize("value, good", [(5.005, True), (5.004, False), (5.006, False), (0.0, True)])
+def test_grid_edge(value, good):
+    if good:
+        stick.check_grid("inline.toml", "entry", value)
+    else:
+        with pytest.raises(stick.StickError, match="off the 0.005 um"):
+            stick.check_grid("inline.toml", "entry", value)
+
+
+def test_off_grid_row_refused():
+    data = {"_path": "inline.toml", "cell": "inline", "kit": "ihp-sg13g2", "sites": 30,
+            "ports": [], "rows": {"pair": 10.001}}
+    with pytest.raises(stick.StickError, match="row pair: 10.001 um is off"):
+        stick.check(data)
+
+
+# ----------------------------------------------------------------------------
+# Reserved template tracks
+# ----------------------------------------------------------------------------
+
+def test_reserved_track_case_names_entry():
+    path = case("stick_reserved_track")
+    with pytest.raises(stick.StickError) as caught:
+        stick.load(path)
+    assert str(caught.value) == path + ": wire 1 (P): Metal3 track 9 is the template's VEE track"
+
+
+def test_one_track_above_reserved_loads():
+    stick.load(case("stick_beside_reserved_track"))
+
+
+@pytest.mark.parametrize("track, owner", [(2, "VEE"), (70, "VCC"), (4, "VBN"), (7, "CK"), (8, "CK_N")])
+def test_template_tracks_reserved(track, owner):
+    refused("track %d is the template's %s track" % (track, owner),
+            wire=[{"net": "P", "layer": "Metal3", "track": track, "span": [1.0, 2.0]}])
+
+
+def test_own_net_may_use_reserved_track():
+    minimal(wire=[{"net": "VCC", "layer": "Metal3", "track": 70, "span": [1.0, 2.0]}])
+
+
+# ----------------------------------------------------------------------------
+# Repeated entries
+# ----------------------------------------------------------------------------
+
+def strip_entries(items):
+    return [{key: value for key, value in item.items() if key != "entry"} for item in items]
+
+
+def test_array_expands_to_written_list():
+    repeated = stick.load(case("stick_array"))
+    written = stick.load(case("stick_array_written"))
+    for kind in ("device", "rect", "via", "wire"):
+        assert strip_entries(repeated[kind]) == strip_entries(written[kind]), kind
+
+
+def test_repeat_needs_step():
+    refused("needs step", wire=[{"net": "P", "count": 2, "layer": "Metal2", "track": 3, "span": [1.0, 2.0]}])
+
+
+def test_per_copy_list_must_match_count():
+    device = {"names": ["m1", "m2"], "pcell": "nmos", "params": {"w": "4u", "l": "0.5u", "ng": 2},
+              "row": "row", "x": 0.41, "step": 6}
+    refused("carries lists 3 values for 2 copies", device=[device],
+            wire=[{"net": "P", "count": 2, "layer": "Metal2", "track": 3, "step": 6, "span": [1.0, 2.0],
+                   "carries": [["m1.d"], ["m2.d"], ["m2.s"]]}])
+
+
+def test_device_step_in_whole_sites():
+    device = {"names": ["m1", "m2"], "pcell": "nmos", "params": {"w": "4u", "l": "0.5u", "ng": 2},
+              "row": "row", "x": 0.41, "step": 5.5}
+    refused("positive whole number of sites", device=[device])
+
+
+# ----------------------------------------------------------------------------
+# Vias and terminals
+# ----------------------------------------------------------------------------
+
+NMOS = {"name": "m1", "pcell": "nmos", "params": {"w": "4u", "l": "0.5u", "ng": 2}, "row": "row", "x": 0.41}
+
+
+def test_via_needs_a_place():
+    refused("track crossing", via=[{"net": "P", "layers": ["Metal2", "Metal3"], "column": 3}])
+
+
+def test_unknown_terminal_refused():
+    refused("nmos has terminals d, g, s",
+            device=[dict(NMOS)], via=[{"net": "P", "layers": ["Metal1", "Metal2"], "at": "m1.c"}])
+
+
+def test_carries_unknown_device_refused():
+    refused("there is no device m9", device=[dict(NMOS)],
+            wire=[{"net": "P", "layer": "Metal2", "track": 3, "span": [1.0, 2.0], "carries": ["m9.d"]}])
+
+
+def test_carries_kept_with_entry():
+    data = minimal(device=[dict(NMOS)],
+                   wire=[{"net": "tail", "layer": "Metal2", "track": 3, "span": [1.0, 2.0], "carries": ["m1.d"]}])
+    assert data["wire"][0]["carries"] == ["m1.d"]
+
+
+def test_via_centre_from_crossing_terminal_and_rail():
+    data = minimal()
+    crossing = {"entry": "via", "layers": ["Metal2", "Metal3"], "column": 7, "row": 16.5}
+    assert stick.via_centre(crossing, {}, data) == pytest.approx((3.36, 6.93))
+    terminal = {"entry": "via", "layers": ["Metal1", "Metal2"], "at": "q.c", "column": 7}
+    assert stick.via_centre(terminal, {"q.c": (2.58, 11.01, 4.43, 11.25)}, data) == pytest.approx((3.36, 11.13))
+    rail = {"entry": "via", "layers": ["Metal2", "Metal3"], "column": 7, "row": "VCC"}
+    assert stick.via_centre(rail, {}, data) == pytest.approx((3.36, 29.925))
+    top = {"entry": "via", "layers": ["Metal5", "TopMetal1"], "column": 2, "row": 68}
+    assert stick.via_centre(top, {}, data) == pytest.approx((8.20, 28.56))
+
+
+def test_metal1_keeps_its_own_via1_enclosure():
+    shapes = dict(stick.via_shapes({"layers": ["Metal1", "Metal2"], "cuts": [3, 1],
+                                    "enclose": {"Metal1": "x", "Metal2": "x"}}, (3.36, 11.17)))
+    assert shapes["Metal1"][3] - shapes["Metal1"][1] == pytest.approx(0.19 + 2 * rules.THIN_ENCLOSURE["Metal1"])
+    assert shapes["Metal2"][3] - shapes["Metal2"][1] == pytest.approx(0.19 + 2 * rules.THIN_ENCLOSURE["Metal2"])
+
+
+# ----------------------------------------------------------------------------
+# Clearances between nets
+# ----------------------------------------------------------------------------
+
+def claims_with(layer, first, second):
+    claims = stick.Claims("inline.toml")
+    claims.add(layer, first, "P", "first")
+    claims.add(layer, second, "Q", "second")
+
+
+def test_space_exactly_met_passes():
+    claims_with("Metal2", (0.0, 0.0, 0.2, 3.0), (0.41, 0.0, 0.61, 3.0))
+
+
+def test_space_just_short_fails():
+    with pytest.raises(stick.StickError, match="second: net Q on Metal2 comes 0.205 um from net P"):
+        claims_with("Metal2", (0.0, 0.0, 0.2, 3.0), (0.405, 0.0, 0.605, 3.0))
+
+
+@pytest.mark.parametrize("run, needed", [(1.0, 0.21), (1.005, 0.24)])
+def test_wide_rule_starts_past_one_micron_of_run(run, needed):
+    wide = (0.0, 0.0, 5.0, 0.62)
+    beside = (0.0, 0.84, run, 1.04)
+    assert stick.clearance("Metal3", wide, beside) == pytest.approx((0.22, needed))
+
+
+@pytest.mark.parametrize("width, needed", [(0.39, 0.21), (0.395, 0.24)])
+def test_wide_rule_starts_past_0_39_um(width, needed):
+    assert stick.clearance("Metal3", (0.0, 0.0, 5.0, width), (0.0, width + 0.22, 5.0, width + 0.42))[1] \
+        == pytest.approx(needed)
+
+
+def test_wide_rule_either_order():
+    wide = (0.0, 0.0, 5.0, 0.62)
+    narrow = (0.0, 0.84, 5.0, 1.04)
+    assert stick.clearance("Metal3", wide, narrow) == stick.clearance("Metal3", narrow, wide)
+    with pytest.raises(stick.StickError):
+        claims_with("Metal3", wide, narrow)
+    with pytest.raises(stick.StickError):
+        claims_with("Metal3", narrow, wide)
+
+
+def test_corner_gap_is_diagonal():
+    gap, needed = stick.clearance("Metal2", (0.0, 0.0, 1.0, 1.0), (1.15, 1.15, 2.0, 2.0))
+    assert gap == pytest.approx(0.2121, abs=1e-4)
+    assert needed == pytest.approx(0.21)
+
+
+def test_same_net_may_touch():
+    claims = stick.Claims("inline.toml")
+    claims.add("Metal2", (0.0, 0.0, 1.0, 1.0), "P", "first")
+    claims.add("Metal2", (0.5, 0.5, 2.0, 2.0), "P", "second")
+
+
+def test_template_claims_hold_rail_gap_tracks():
+    claims = stick.template_claims({"sites": 30})
+    owners = {owner for _, _, _, owner in claims}
+    assert {"template track 2", "template track 70"} <= owners
