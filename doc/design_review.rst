@@ -6,9 +6,11 @@ This page holds the design-review findings of felane and the status of each
 in this repository. Findings R1 to R15 come from Design review of the felane
 plan, which was held on the plan before design work began. Three further
 cases were read from the plan and the specification, and nothing was
-simulated for them. Section numbers refer to the felane architecture, and
-every limit named here is the specification's. Each status names the issue
-or release that will build the covering test or run.
+simulated for them. Findings F2, S1 and S2 come from the later reviews of
+the first landed cells and of wiring on tracks in the same document.
+Section numbers refer to the felane architecture, and every limit named
+here is the specification's. Each status names the issue or release that
+will build the covering test or run.
 
 1 Findings of the plan review
 =============================
@@ -175,3 +177,126 @@ on the development machine on 2026-12-19, which simulates one npn13G2 at
      - 0.912 V
      - 0.862 V
      - 0.779 V
+
+3 Findings on the first landed cells
+====================================
+
+The finding of Design review of the felane plan, section Review of the
+first landed cells, that this repository has acted on is listed in the
+table below. Findings F1 and F3 to F6 stand in the pending list until the
+electrical repairs of cml_buf_x1 are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 22 15
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+     - status
+   * - F2
+     - high
+     - The first cml_buf_x1 carried 1.0 mA to 1.2 mA through single Via1 and Via2 cuts of 0.4 mA each, through 0.2 um Metal2 and Metal3 output straps of 0.4 mA and 0.3 um Metal2 emitter straps of 0.6 mA, and took its collector current along the 0.24 um Metal1 strip of the npn13G2 PCell.
+     - Wiring on template tracks, with three-track Metal2 risers and three-cut via rows on every path of 1 mA or more. Each collector current leaves its strip through three Via1 cuts along it. The paths are worked in section 5.
+     - The current-density check of the converter, which is not built yet. Signoff drc, lvs and abutment of the redrawn cell.
+     - drawn; automatic check not built yet (issue: current density)
+
+4 Findings on wiring on tracks
+==============================
+
+The findings of Design review of the felane plan, section Review of the
+stick-on-tracks change, that this repository has built are listed in the
+table below. Findings S3 to S5 concern the current check and stand in the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 22 15
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+     - status
+   * - S1
+     - high
+     - A 1.1 mA Metal3 wire needs two tracks (0.62 um). The next track lies 0.22 um away, and rule M3.e asks 0.24 um beside a line wider than 0.39 um over a run of more than 1 um.
+     - The converter asks 0.24 um between nets wherever either shape is wider than 0.39 um and they run side by side for more than 1.0 um. A two-track Metal3 wire therefore claims the track on each side, while a two-track Metal2 wire keeps 0.28 um and claims none.
+     - test_claim_refused and test_claim_clear with stick_beside_wide_metal3, stick_clear_of_wide_metal3 and stick_beside_wide_metal2; the run-length and width edges in test_stick.py.
+     - built
+   * - S2
+     - medium
+     - The claims held only template tracks and stick entries. The npn13G2 emitter plate (Metal2, 1.85 um by 1.555 um) covers Y pin track 17, a grown via pad overlaps track 8, and Metal3 tracks 2 and 70 sit 0.11 um from the rails.
+     - Template tracks, with Metal3 tracks 2 and 70 held for the rails, PCell metal on every tracked layer and every via pad are claimed before a wire is judged. PCell metal belongs to the net of a wire that lands on it or a via placed at it.
+     - test_claim_refused with stick_wire_over_plate and stick_wire_beside_via_pad, test_claim_clear with stick_wire_beside_plate, stick_wire_lands_on_plate and stick_wire_clear_of_via_pad, and test_template_tracks_reserved.
+     - built
+
+5 Current paths of cml_buf_x1
+=============================
+
+The redrawn cml_buf_x1 carries the currents below, worked as a hand
+calculation from four tail slices of 0.25 mA and a bleed of 0.1 mA a side.
+A branch carries the whole tail when the input is fully switched, and its
+load resistor then carries the tail and its own bleed. The capacities
+follow from the plan's limits (Metal1 1 mA/um, Metal2 and Metal3 2 mA/um,
+Via1 and Via2 0.4 mA a cut). The tail bus carries at most three slices,
+because the emitter risers meet it between the drains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 14
+
+   * - path
+     - current
+     - drawn
+     - capacity
+   * - slice drain to tail bus (each)
+     - 0.25 mA
+     - one Via1 cut, one-track Metal2 (0.20 um), one Via2 cut
+     - 0.40 mA
+   * - tail bus, Metal3 tracks 16 and 17
+     - 0.75 mA
+     - two-track Metal3 (0.62 um)
+     - 1.24 mA
+   * - tail bus to emitter plate (each)
+     - 1.0 mA
+     - three Via2 cuts, three-track Metal2 (1.16 um)
+     - 1.2 mA, 2.32 mA
+   * - collector strip to output riser (each)
+     - 1.0 mA
+     - three Via1 cuts along the strip
+     - 1.2 mA
+   * - output riser (each)
+     - 1.1 mA
+     - three-track Metal2 (1.16 um)
+     - 2.32 mA
+   * - output riser to load resistor (each)
+     - 1.1 mA
+     - three Via1 cuts on the resistor head
+     - 1.2 mA
+   * - load resistor to load emitter (each)
+     - 1.1 mA
+     - three Via1 cuts, three-track Metal2 (1.16 um)
+     - 1.2 mA, 2.32 mA
+   * - load collector to VCC rail (each)
+     - 1.1 mA
+     - three Via1 cuts, three-track Metal2, three Via2 cuts into the rail
+     - 1.2 mA
+   * - bleed taps (each)
+     - 0.1 mA
+     - one-track Metal2 and Metal3, one cut each
+     - 0.40 mA
+   * - degeneration to VEE rail (each)
+     - 0.25 mA
+     - Metal1, 0.96 um
+     - 0.96 mA
+   * - slice source to degeneration (each)
+     - 0.25 mA
+     - Metal1 bar 0.45 um, stubs 0.16 um at 0.125 mA
+     - 0.45 mA, 0.16 mA
+
+Once the converter holds every entry to the currents of a DC operating
+point, that check takes the place of this table.

@@ -100,6 +100,7 @@ def test_refusal_reaches_converter(tmp_path):
     ("stick_wire_over_plate", "wire 1 (A)", "net A on Metal2 overlaps net q1.e of q1.e (PCell metal)"),
     ("stick_beside_wide_metal3", "wire 2 (Q)", "net Q on Metal3 comes 0.220 um from net P of wire 1 (P) "
                                                "(needs 0.24 um)"),
+    ("stick_wire_beside_via_pad", "wire 1 (Q)", "net Q on Metal2 comes 0.190 um from net P of via 1 (P)"),
 ])
 def test_claim_refused(name, entry, words, tmp_path):
     code, output, gds = convert(name, tmp_path)
@@ -113,6 +114,7 @@ def test_claim_refused(name, entry, words, tmp_path):
     "stick_wire_lands_on_plate",
     "stick_clear_of_wide_metal3",
     "stick_beside_wide_metal2",
+    "stick_wire_clear_of_via_pad",
 ])
 def test_claim_clear(name, tmp_path):
     code, output, gds = convert(name, tmp_path)
