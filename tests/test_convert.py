@@ -101,6 +101,7 @@ def test_refusal_reaches_converter(tmp_path):
     ("stick_beside_wide_metal3", "wire 2 (Q)", "net Q on Metal3 comes 0.220 um from net P of wire 1 (P) "
                                                "(needs 0.24 um)"),
     ("stick_wire_beside_via_pad", "wire 1 (Q)", "net Q on Metal2 comes 0.190 um from net P of via 1 (P)"),
+    ("stick_terminal_two_nets", "via 1 (A)", "puts net A on terminal q1.e, which wire 1 (tail) gave net tail"),
 ])
 def test_claim_refused(name, entry, words, tmp_path):
     code, output, gds = convert(name, tmp_path)

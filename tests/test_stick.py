@@ -255,3 +255,51 @@ def test_template_claims_hold_rail_gap_tracks():
     claims = stick.template_claims({"sites": 30})
     owners = {owner for _, _, _, owner in claims}
     assert {"template track 2", "template track 70"} <= owners
+
+
+# ----------------------------------------------------------------------------
+# Malformed repeats and keys
+# ----------------------------------------------------------------------------
+
+RECT = {"layer": "Metal1", "box": [1.0, 1.0, 2.0, 2.0]}
+
+
+@pytest.mark.parametrize("extra, words", [
+    ({"net": "P", "nets": ["P", "Q"], "step": 6}, "not both"),
+    ({"net": "P", "count": 0}, "count must be a positive whole number"),
+    ({"net": "P", "count": 1.5}, "count must be a positive whole number"),
+    ({"nets": [], "step": 6}, "at least one net"),
+    ({"nets": ["P", "Q"], "step": 6, "name": "bar"}, "a name belongs to one rect"),
+    ({"net": "P", "name": "q.c"}, "can't hold a dot"),
+])
+def test_malformed_rect_refused(extra, words):
+    refused(words, rect=[dict(RECT, **extra)])
+
+
+def test_empty_device_names_refused():
+    device = {key: value for key, value in NMOS.items() if key != "name"}
+    refused("names must list at least one name", device=[dict(device, names=[])])
+
+
+def test_single_entry_takes_one_element_list():
+    data = minimal(device=[dict(NMOS)],
+                   wire=[{"net": "tail", "layer": "Metal2", "track": 3, "span": [1.0, 2.0], "carries": [["m1.d"]]}])
+    assert data["wire"][0]["carries"] == ["m1.d"]
+
+
+def test_enclose_outside_stack_refused():
+    refused("enclose names Metal1, which is not a metal of this stack",
+            via=[{"net": "P", "layers": ["Metal2", "Metal3"], "column": 3, "row": 20, "enclose": {"Metal1": "x"}}])
+
+
+def test_column_is_no_rail():
+    refused("column must be a track index, halves allowed",
+            via=[{"net": "P", "layers": ["Metal2", "Metal3"], "column": "VCC", "row": 20}])
+
+
+def test_output_must_be_port():
+    refused("output Z is not a port", outputs=["Z"])
+
+
+def test_bias_rail_must_be_boolean():
+    refused("bias_rail must be true or false", bias_rail="no")

@@ -108,12 +108,13 @@ def terminal_boxes(layout, data, placed):
 def pcell_claims(layout, data, placed, terminals):
     """Metal of the PCells on tracked layers, each under its terminal's net."""
     bound = {}
-    for item in data.get("wire", []):
-        for terminal in item.get("lands", []):
-            bound.setdefault(terminal, (item["net"], item["entry"]))
-    for via in data.get("via", []):
-        if "." in via.get("at", ""):
-            bound.setdefault(via["at"], (via["net"], via["entry"]))
+    binders = [(item, terminal) for item in data.get("wire", []) for terminal in item.get("lands", [])]
+    binders += [(via, via["at"]) for via in data.get("via", []) if "." in via.get("at", "")]
+    for item, terminal in binders:
+        net, entry = bound.setdefault(terminal, (item["net"], item["entry"]))
+        if net != item["net"]:
+            raise stick.StickError(data["_path"], item["entry"], "puts net %s on terminal %s, which %s gave net %s"
+                                   % (item["net"], terminal, entry, net))
 
     claims = []
     for device in data["device"]:
@@ -128,7 +129,7 @@ def pcell_claims(layout, data, placed, terminals):
                     if terminal_layer == layer and overlaps(shape, terminals[name]):
                         owner = name
                 net, _ = bound.get(owner, (owner, None))
-                claims.append((layer, shape, net, "%s (PCell metal)" % owner))
+                claims.append((layer, shape, net, "%s (PCell metal)" % owner, device["name"]))
     return claims
 
 
@@ -162,8 +163,8 @@ def build(data, out):
     claims = stick.Claims(path)
     for layer, coordinates, net, owner in stick.template_claims(data):
         claims.add(layer, coordinates, net, owner)
-    for layer, coordinates, net, owner in pcell_claims(layout, data, placed, terminals):
-        claims.add(layer, coordinates, net, owner)
+    for layer, coordinates, net, owner, device in pcell_claims(layout, data, placed, terminals):
+        claims.add(layer, coordinates, net, owner, device)
     vias = []
     for via in data.get("via", []):
         centre = stick.via_centre(via, terminals, data)

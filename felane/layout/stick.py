@@ -126,6 +126,11 @@ def check(data):
             raise StickError(path, key, "unknown key; entries are %s" % ", ".join(TOP_KEYS))
     for name, y in data.get("rows", {}).items():
         check_grid(path, "row %s" % name, y)
+    for port in data.get("outputs", []):
+        if port not in data["ports"]:
+            raise StickError(path, "outputs", "output %s is not a port" % port)
+    if not isinstance(data.get("bias_rail", True), bool):
+        raise StickError(path, "bias_rail", "bias_rail must be true or false")
 
     data["device"] = expand_devices(path, data)
     data["rect"] = expand_rects(path, data)
@@ -159,7 +164,9 @@ def expand_devices(path, data):
     devices = []
     seen = set()
     for index, device in enumerate(data.get("device", [])):
-        entry = "device %s" % device.get("name", device.get("names", ["#%d" % (index + 1)])[0])
+        names = device.get("names")
+        label = device.get("name", names[0] if isinstance(names, list) and names else "#%d" % (index + 1))
+        entry = "device %s" % label
         for key in ("pcell", "params", "row", "x"):
             if key not in device:
                 raise StickError(path, entry, "missing key '%s'" % key)
@@ -202,7 +209,7 @@ def expand_rects(path, data):
     """Metal1 and GatPoly rectangles with repeats written out."""
     rects = []
     for index, rect in enumerate(data.get("rect", [])):
-        entry = "rect %d (%s)" % (index + 1, rect.get("net", ",".join(rect.get("nets", ["?"]))))
+        entry = "rect %d (%s)" % (index + 1, rect.get("net", ",".join(map(str, rect.get("nets", ["?"])))))
         if rect.get("layer") not in RECT_LAYERS:
             raise StickError(path, entry, "layer '%s' can't take a rectangle; only %s do, and wiring above "
                              "them goes on tracks" % (rect.get("layer"), " and ".join(RECT_LAYERS)))
@@ -210,23 +217,37 @@ def expand_rects(path, data):
             raise StickError(path, entry, "box needs x0, y0, x1, y1")
         for value in rect["box"]:
             check_grid(path, entry, value)
-        if "nets" in rect:
-            nets = list(rect["nets"])
-        elif "net" in rect:
-            nets = [rect["net"]] * rect.get("count", 1)
-        else:
-            raise StickError(path, entry, "needs net or nets")
-        if "." in str(rect.get("name", "")):
-            raise StickError(path, entry, "a rect name can't hold a dot, which marks a device terminal")
+        nets = repeat_nets(path, entry, rect)
+        name = rect.get("name")
+        if name is not None and (len(nets) > 1 or "." in str(name)):
+            raise StickError(path, entry, "a name belongs to one rect and can't hold a dot, which marks a terminal")
         step = repeat_step(path, entry, rect, len(nets))
         x0, y0, x1, y1 = rect["box"]
         for number, net in enumerate(nets):
             shift = number * step
-            item = {"net": net, "layer": rect["layer"], "name": rect.get("name") if len(nets) == 1 else None,
-                    "box": (round(min(x0, x1) + shift, 4), min(y0, y1), round(max(x0, x1) + shift, 4), max(y0, y1)),
-                    "entry": entry if len(nets) == 1 else "%s, copy %d" % (entry, number + 1)}
-            rects.append(item)
+            rects.append({
+                "net": net, "layer": rect["layer"], "name": name,
+                "box": (round(min(x0, x1) + shift, 4), min(y0, y1), round(max(x0, x1) + shift, 4), max(y0, y1)),
+                "entry": entry if len(nets) == 1 else "%s, copy %d" % (entry, number + 1),
+            })
     return rects
+
+
+def repeat_nets(path, entry, item):
+    """Net of every copy, from nets or from net with count."""
+    if "nets" in item:
+        if "net" in item or "count" in item:
+            raise StickError(path, entry, "give nets, or net with count, not both")
+        nets = item["nets"]
+        if not isinstance(nets, list) or not nets:
+            raise StickError(path, entry, "nets must list at least one net")
+        return list(nets)
+    count = item.get("count", 1)
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise StickError(path, entry, "count must be a positive whole number")
+    if "net" not in item:
+        raise StickError(path, entry, "missing key 'net'")
+    return [item["net"]] * count
 
 
 def expand_repeats(path, kind, items, position):
@@ -239,27 +260,18 @@ def expand_repeats(path, kind, items, position):
     copies = []
     for index, item in enumerate(items):
         entry = "%s %d (%s)" % (kind, index + 1, item.get("net", ",".join(map(str, item.get("nets", ["?"])))))
-        if "nets" in item:
-            if "net" in item or "count" in item:
-                raise StickError(path, entry, "give nets, or net with count, not both")
-            nets = list(item["nets"])
-        else:
-            count = item.get("count", 1)
-            if not isinstance(count, int) or count < 1:
-                raise StickError(path, entry, "count must be a positive whole number")
-            nets = [item.get("net")] * count
+        nets = repeat_nets(path, entry, item)
         count = len(nets)
         step = 0
         if count > 1:
             step = item.get("step")
-            if not isinstance(step, int) or step <= 0:
+            if not isinstance(step, int) or isinstance(step, bool) or step <= 0:
                 raise StickError(path, entry, "a repeated entry needs step, a positive whole number of tracks")
             if position not in item:
                 raise StickError(path, entry, "a repeated entry needs %s, which step moves" % position)
         for number, net in enumerate(nets):
             copy = {key: value for key, value in item.items() if key not in ("nets", "count", "step")}
-            if net is not None:
-                copy["net"] = net
+            copy["net"] = net
             copy["entry"] = entry if count == 1 else "%s %d (%s), copy %d" % (kind, index + 1, net, number + 1)
             if position in item and count > 1:
                 copy[position] = item[position] + number * step
@@ -272,10 +284,11 @@ def expand_repeats(path, kind, items, position):
 
 def per_copy(path, entry, key, value, count, number):
     """The value of one copy: shared, or taken from a list of one a copy."""
-    per = isinstance(value, list) and value and all(isinstance(part, list) for part in value)
     if key == "at":
         per = isinstance(value, list)
-    if not per or count == 1 and key != "at":
+    else:
+        per = isinstance(value, list) and bool(value) and all(isinstance(part, list) for part in value)
+    if not per:
         return value
     if len(value) != count:
         raise StickError(path, entry, "%s lists %d values for %d copies" % (key, len(value), count))
@@ -286,11 +299,13 @@ def repeat_names(path, entry, device):
     if "names" in device:
         if "name" in device or "count" in device:
             raise StickError(path, entry, "give names, or name with count, not both")
+        if not isinstance(device["names"], list) or not device["names"]:
+            raise StickError(path, entry, "names must list at least one name")
         return list(device["names"])
     if "name" not in device:
         raise StickError(path, entry, "missing key 'name'")
     count = device.get("count", 1)
-    if not isinstance(count, int) or count < 1:
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
         raise StickError(path, entry, "count must be a positive whole number")
     if count == 1:
         return [device["name"]]
@@ -302,7 +317,7 @@ def repeat_step(path, entry, item, count):
     if count == 1:
         return 0.0
     step = item.get("step")
-    if not isinstance(step, int) or step <= 0:
+    if not isinstance(step, int) or isinstance(step, bool) or step <= 0:
         raise StickError(path, entry, "a repeated entry needs step, a positive whole number of sites")
     return step * template.SITE_WIDTH
 
@@ -372,11 +387,15 @@ def check_via(path, via, data, devices, shapes):
         if value is None or (key == "row" and value in (template.RAIL_NET_BOTTOM, template.RAIL_NET_TOP)):
             continue
         if not isinstance(value, (int, float)) or isinstance(value, bool) or abs(value * 2 - round(value * 2)) > 1e-9:
-            raise StickError(path, entry, "%s must be a track index (halves allowed) or a rail name" % key)
+            rails = " or a rail name (%s, %s)" % (template.RAIL_NET_BOTTOM, template.RAIL_NET_TOP)
+            raise StickError(path, entry, "%s must be a track index, halves allowed%s"
+                             % (key, rails if key == "row" else ""))
     cuts = via.setdefault("cuts", [1, 1])
     if len(cuts) != 2 or not all(isinstance(count, int) and count >= 1 for count in cuts):
         raise StickError(path, entry, "cuts must be [columns, rows]")
     for layer, direction in via.get("enclose", {}).items():
+        if layer not in via_layers(layers) or layer not in rules.THIN_ENCLOSURE:
+            raise StickError(path, entry, "enclose names %s, which is not a metal of this stack" % layer)
         if direction not in ("x", "y"):
             raise StickError(path, entry, "enclose %s must be x or y" % layer)
 
@@ -662,11 +681,14 @@ class Claims:
         self.path = path
         self.shapes = []
 
-    def add(self, layer, box, net, owner):
+    def add(self, layer, box, net, owner, device=None):
         if layer not in template.TRACK_LAYERS:
             return
-        for other_layer, other_box, other_net, other_owner in self.shapes:
+        for other_layer, other_box, other_net, other_owner, other_device in self.shapes:
             if other_layer != layer or other_net == net:
+                continue
+            # the kit's own PCell metal is the kit's to space
+            if device is not None and device == other_device:
                 continue
             gap, needed = clearance(layer, box, other_box)
             if gap < needed - 1e-6:
@@ -676,7 +698,7 @@ class Claims:
                     how = "comes %.3f um from" % gap
                 raise StickError(self.path, owner, "net %s on %s %s net %s of %s (needs %.2f um)"
                                  % (net, layer, how, other_net, other_owner, needed))
-        self.shapes.append((layer, box, net, owner))
+        self.shapes.append((layer, box, net, owner, device))
 
 
 def clearance(layer, first, second):

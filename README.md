@@ -51,8 +51,8 @@ The repository is laid out as given in the following table.
 |---|---|
 | `felane/template.py` | lane template numbers |
 | `felane/schematic/` | one Hdl21 module per leaf and the SPICE exporter, run in `.venv-hdl21` |
-| `felane/sticks/` | one stick description per leaf (TOML) |
-| `felane/layout/` | stick converter and LEF writer |
+| `felane/sticks/` | one stick description per leaf (TOML), wired on template tracks as `doc/stick_format.rst` describes |
+| `felane/layout/` | stick reader with its track claims, converter, kit rule values and LEF writer |
 | `cells/` | committed SPICE netlists, copied from `build/cells` by `make update-views` |
 | `lef/` | committed site and cell LEF, copied from `build/lef` by `make update-views` |
 | `signoff/` | `felane.toml`, `felane.limits.toml` (locked copy) and `pending` |
