@@ -43,16 +43,21 @@ estimate, for example to a fixed count of 6 bisection steps for each
 constraint at one grid point, with the 3 x 3 delay grids run as one
 transient for each input slew.
 
-signoff's own DRC of both cells took 30 s inside the CI run below, because
-it runs without the kit's extra rules. A kit DRC with extra rules on a
-whole cell set would cost about 110 s a cell and is not part of CI.
+signoff's own DRC of both cells took 32 s inside the CI run below. Its
+command files in ``build/signoff/felane/drc`` show three KLayout runs over
+the checked layout: the kit's ``ihp-sg13g2.drc`` once for the front end and
+once for the back end, and the kit's maximal deck ``sg13g2_maximal.drc``,
+which is the deck that ``run_drc.py`` adds as its extra rules. Density rules
+run only on cells that set density, and antenna rules are not run.
 
 2 Stage times
 =============
 
-A clean clone of commit 2828560 was run with
+A clean clone of commit 225b238 was run with
 ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-19.
 The stage times that ``make test`` printed are listed in the following table.
+The unit stage makes sixteen conversions of test sticks under KLayout, and each start of
+KLayout with the kit's PCells takes about 4 s.
 
 .. list-table::
    :header-rows: 1
@@ -62,19 +67,19 @@ The stage times that ``make test`` printed are listed in the following table.
      - time
      - budget
    * - setup (both venvs, from PyPI)
-     - 78 s
+     - 65 s
      - 4 min
    * - views (schematics, layouts, LEF, template page)
-     - 14 s
+     - 12 s
      - 2 min
    * - unit tests
-     - 19 s
+     - 75 s
      - 2 min
    * - signoff run, whole
-     - 41 s
+     - 36 s
      - 17 min
    * - total of .ci/run
-     - 153 s
+     - 190 s
      - 48 min
 
 The signoff run of that clone found no ``../shared/lock`` beside it, so its

@@ -181,9 +181,9 @@ on the development machine on 2026-12-19, which simulates one npn13G2 at
 3 Findings on the first landed cells
 ====================================
 
-The finding of Design review of the felane plan, section Review of the
-first landed cells, that this repository has acted on is listed in the
-table below. Findings F1 and F3 to F6 stand in the pending list until the
+The findings of Design review of the felane plan, section Review of the
+first landed cells, that this repository has acted on are listed in the
+table below. Findings F1 and F3 to F5 stand in the pending list until the
 electrical repairs of cml_buf_x1 are built.
 
 .. list-table::
@@ -202,6 +202,12 @@ electrical repairs of cml_buf_x1 are built.
      - Wiring on template tracks, with three-track Metal2 risers and three-cut via rows on every path of 1 mA or more. Each collector current leaves its strip through three Via1 cuts along it. The paths are worked in section 5.
      - The current-density check of the converter, which is not built yet. Signoff drc, lvs and abutment of the redrawn cell.
      - drawn; automatic check not built yet (issue: current density)
+   * - F6
+     - low
+     - The CI budget page said that signoff's DRC runs without the kit's extra rules, but its run log shows the kit's maximal deck on every cell.
+     - The CI budget page, section 1, says what signoff runs, read from its command files.
+     - None, a wording repair.
+     - built
 
 4 Findings on wiring on tracks
 ==============================
