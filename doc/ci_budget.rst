@@ -56,8 +56,8 @@ run only on cells that set density, and antenna rules are not run.
 A clean clone of commit 225b238 was run with
 ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-19.
 The stage times that ``make test`` printed are listed in the following table.
-The unit stage makes sixteen conversions of test sticks under KLayout, and each start of
-KLayout with the kit's PCells takes about 4 s.
+The unit stage makes sixteen conversions of test sticks under KLayout, and
+each start of KLayout with the kit's PCells takes about 4 s.
 
 .. list-table::
    :header-rows: 1
