@@ -363,9 +363,13 @@ edge, and along y by their bottom edge and then their left edge. A resistor
 turned by MX therefore has its p head at the top. The cmim PCell draws no
 pins, so its plates stand for its terminals.
 
-The carries key is read and kept with each wire and via, and it is checked
-only for naming a device and a terminal that exist. Nothing checks current
-yet.
+A terminal named in at, lands or carries must lie on the entry's own net in
+the schematic, because a wire carries current only from terminals of its
+net. Resistors are therefore mirrored where the schematic puts p on the upper
+head. The converter checks only that the device and terminal exist, and the
+unit tests hold every committed stick to the nets of its netlist under
+``cells``. The carries key is read and kept with each wire and via, and
+nothing checks current yet.
 
 6 Claims
 ========

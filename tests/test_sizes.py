@@ -43,3 +43,36 @@ def test_garbled_value():
 def test_unknown_subcircuit():
     with pytest.raises(sizes.SizeError, match="no instance"):
         sizes.instances(case("sizes_mismatch.spice"), "no_such_cell")
+
+
+# ----------------------------------------------------------------------------
+# Terminal names against the schematic's nets
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("path", STICKS, ids=lambda path: os.path.basename(path))
+def test_committed_terminals_on_their_nets(path):
+    data = stick.load(path)
+    netlist = os.path.join(ROOT, "cells", data["cell"] + ".spice")
+    with open(netlist) as handle:
+        assert sizes.compare_terminals(data, handle.read()) == []
+
+
+def test_swapped_resistor_head_found():
+    data = stick.load(os.path.join(ROOT, "felane", "sticks", "cml_buf_x1.toml"))
+    bleed = next(via for via in data["via"] if via.get("at") == "rbyn.p")
+    bleed["at"] = "rbyn.n"
+    with open(os.path.join(ROOT, "cells", "cml_buf_x1.spice")) as handle:
+        problems = sizes.compare_terminals(data, handle.read())
+    assert any("on net Y_N names rbyn.n, which the schematic puts on VEE" in problem for problem in problems)
+
+
+def test_terminal_nets_of_schematic():
+    nets = sizes.terminal_nets(case("sizes_mismatch.spice"), "cml_buf_x1")
+    assert nets["qa.c"] == "Y_N"
+    assert nets["qa.e"] == "tail"
+
+
+def test_short_device_line_refused():
+    text = ".subckt one A B\nxq1 A B npn13G2 Nx=1 le=0.9u we=0.07u\n.ends\n"
+    with pytest.raises(sizes.SizeError, match="q1 has 2 nodes, a npn13G2 has 4"):
+        sizes.terminal_nets(text, "one")

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # felane/layout/sizes.py
-# Schematic device sizes against the stick description
+# Schematic device sizes and terminal nets against the stick
 # ----------------------------------------------------------------------------
 #
 # Standard library only, so the check runs in either venv.
@@ -15,6 +15,16 @@ MODELS = {
     "rhigh":   ("rhigh", ("w", "l")),
     "rsil":    ("rsil", ("w", "l")),
     "cmim":    ("cap_cmim", ("w", "l")),
+}
+
+# Terminal order of each kit subcircuit in the netlist
+NODE_ORDER = {
+    "npn13G2":      ("c", "b", "e", "bn"),
+    "sg13_lv_nmos": ("d", "g", "s", "b"),
+    "rppd":         ("p", "n", "b"),
+    "rhigh":        ("p", "n", "b"),
+    "rsil":         ("p", "n", "b"),
+    "cap_cmim":     ("p", "n"),
 }
 
 # Drawn but not in the schematic: LVS takes a substrate tie as a wire.
@@ -52,7 +62,7 @@ def statements(text):
     return [line.split() for line in joined]
 
 
-def instances(text, cell):
+def instances(text, cell, with_nodes=False):
     """Device lines of one subcircuit: {name: (model, {param: text})}."""
     found = {}
     inside = False
@@ -67,7 +77,10 @@ def instances(text, cell):
         if inside and head.startswith("x"):
             params = dict(word.split("=", 1) for word in words if "=" in word)
             nodes = [word for word in words[1:] if "=" not in word]
-            found[words[0][1:].lower()] = (nodes[-1], params)
+            if with_nodes:
+                found[words[0][1:].lower()] = (nodes[-1], params, nodes[:-1])
+            else:
+                found[words[0][1:].lower()] = (nodes[-1], params)
     if not found:
         raise SizeError("no instance of subcircuit %s" % cell)
     return found
@@ -105,4 +118,41 @@ def compare(stick_data, netlist_text):
             if abs(want - have) > 1e-9 * max(abs(want), 1e-12):
                 problems.append("%s: %s %s is %s in the schematic, %s in the stick"
                                 % (cell, name, key, params.get(key).strip("'\""), device["params"][key]))
+    return problems
+
+
+def terminal_nets(netlist_text, cell):
+    """Net of every device terminal of one subcircuit: {"qa.c": "Y_N"}."""
+    nets = {}
+    for name, (model, _, nodes) in instances(netlist_text, cell, with_nodes=True).items():
+        order = NODE_ORDER.get(model)
+        if order is None:
+            raise SizeError("%s: %s is a %s, whose terminal order is unknown" % (cell, name, model))
+        if len(nodes) != len(order):
+            raise SizeError("%s: %s has %d nodes, a %s has %d" % (cell, name, len(nodes), model, len(order)))
+        for terminal, node in zip(order, nodes):
+            nets["%s.%s" % (name, terminal)] = node
+    return nets
+
+
+def compare_terminals(stick_data, netlist_text):
+    """Every stick entry that names a terminal on another net than its own."""
+    cell = stick_data["cell"]
+    nets = terminal_nets(netlist_text, cell)
+    drawn_only = {device["name"] for device in stick_data.get("device", []) if device["pcell"] in NO_INSTANCE}
+    problems = []
+    for kind in ("wire", "via"):
+        for item in stick_data.get(kind, []):
+            named = list(item.get("carries", [])) + list(item.get("lands", []))
+            if "." in item.get("at", ""):
+                named.append(item["at"])
+            for terminal in named:
+                if terminal.split(".")[0] in drawn_only:
+                    continue
+                node = nets.get(terminal.lower())
+                if node is None:
+                    problems.append("%s: %s names %s, which the schematic lacks" % (cell, item["entry"], terminal))
+                elif node != item["net"]:
+                    problems.append("%s: %s on net %s names %s, which the schematic puts on %s"
+                                    % (cell, item["entry"], item["net"], terminal, node))
     return problems
