@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # tests/test_sizes.py
-# Schematic device sizes held to the stick descriptions
+# Schematic device sizes and terminal nets held to the sticks
 # ----------------------------------------------------------------------------
 
 import glob
@@ -19,7 +19,9 @@ def test_committed_netlist_matches_stick(path):
     data = stick.load(path)
     netlist = os.path.join(ROOT, "cells", data["cell"] + ".spice")
     with open(netlist) as handle:
-        assert sizes.compare(data, handle.read()) == []
+        text = handle.read()
+    assert sizes.compare(data, text) == []
+    assert sizes.compare_terminals(data, text) == []
 
 
 def case(name):
@@ -48,14 +50,6 @@ def test_unknown_subcircuit():
 # ----------------------------------------------------------------------------
 # Terminal names against the schematic's nets
 # ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("path", STICKS, ids=lambda path: os.path.basename(path))
-def test_committed_terminals_on_their_nets(path):
-    data = stick.load(path)
-    netlist = os.path.join(ROOT, "cells", data["cell"] + ".spice")
-    with open(netlist) as handle:
-        assert sizes.compare_terminals(data, handle.read()) == []
-
 
 def test_swapped_resistor_head_found():
     data = stick.load(os.path.join(ROOT, "felane", "sticks", "cml_buf_x1.toml"))
