@@ -262,13 +262,9 @@ def expand_repeats(path, kind, items, position):
         entry = "%s %d (%s)" % (kind, index + 1, item.get("net", ",".join(map(str, item.get("nets", ["?"])))))
         nets = repeat_nets(path, entry, item)
         count = len(nets)
-        step = 0
-        if count > 1:
-            step = item.get("step")
-            if not isinstance(step, int) or isinstance(step, bool) or step <= 0:
-                raise StickError(path, entry, "a repeated entry needs step, a positive whole number of tracks")
-            if position not in item:
-                raise StickError(path, entry, "a repeated entry needs %s, which step moves" % position)
+        step = repeat_count(path, entry, item, count, "tracks")
+        if count > 1 and position not in item:
+            raise StickError(path, entry, "a repeated entry needs %s, which step moves" % position)
         for number, net in enumerate(nets):
             copy = {key: value for key, value in item.items() if key not in ("nets", "count", "step")}
             copy["net"] = net
@@ -312,14 +308,19 @@ def repeat_names(path, entry, device):
     return ["%s%d" % (device["name"], number + 1) for number in range(count)]
 
 
-def repeat_step(path, entry, item, count):
-    """Step of a repeated entry in um, from a whole number of sites."""
+def repeat_count(path, entry, item, count, unit):
+    """Step of a repeated entry as a whole number of sites or tracks."""
     if count == 1:
-        return 0.0
+        return 0
     step = item.get("step")
     if not isinstance(step, int) or isinstance(step, bool) or step <= 0:
-        raise StickError(path, entry, "a repeated entry needs step, a positive whole number of sites")
-    return step * template.SITE_WIDTH
+        raise StickError(path, entry, "a repeated entry needs step, a positive whole number of %s" % unit)
+    return step
+
+
+def repeat_step(path, entry, item, count):
+    """Step of a repeated device or rect in um, from whole sites."""
+    return repeat_count(path, entry, item, count, "sites") * template.SITE_WIDTH
 
 
 def check_grid(path, entry, value):
