@@ -10,6 +10,8 @@ SHELL           := /bin/bash
 CELLS           := $(sort $(basename $(notdir $(wildcard felane/sticks/*.toml))))
 LAYOUT_CODE     := felane/template.py $(wildcard felane/layout/*.py)
 SCHEMATIC_CODE  := $(wildcard felane/schematic/*.py)
+CURRENT_CODE    := felane/characterise/currents.py felane/characterise/currents.toml \
+                   felane/layout/sizes.py benches/bias_stand_in.sp
 
 VENV            := .venv
 VENV_HDL        := .venv-hdl21
@@ -21,14 +23,15 @@ PIP_FLAGS       := --disable-pip-version-check -q
 
 KIT_KLAYOUT     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS             := $(CELLS:%=build/gds/%.gds)
+CURRENTS        := $(CELLS:%=build/currents/%.json)
 LEF             := build/lef/felane_site.lef $(CELLS:%=build/lef/%.lef)
 
 # A PDK variable left in the shell by another project must not reach the
 # tools, so it is pinned to this kit.
 export PDK      := ihp-sg13g2
 
-.PHONY: all test setup views update-views schematics layout lef doc-template \
-        unit signoff budget clean
+.PHONY: all test setup views update-views schematics currents layout lef \
+        doc-template unit signoff budget clean
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -47,7 +50,7 @@ test:
 	  if [ $$status -ne 0 ]; then echo "stage $$stage failed" >&2; exit $$status; fi; \
 	done
 
-views: schematics layout lef doc-template
+views: schematics currents layout lef doc-template
 
 # ----------------------------------------------------------------------------
 # Virtual environments
@@ -91,14 +94,30 @@ build/cells/.exported: $(SCHEMATIC_CODE) | $(VENV_HDL_STAMP)
 	@touch $@
 
 # ----------------------------------------------------------------------------
+# Terminal currents
+# ----------------------------------------------------------------------------
+
+# Operating points of the committed schematic at the stress corners, two
+# ngspice runs at a time, each in its own folder.
+currents: $(CURRENTS)
+
+build/currents/%.json: cells/%.spice $(CURRENT_CODE) | $(VENV_STAMP)
+	@rm -rf build/currents/$*
+	$(PYTHON) -m felane.characterise.currents --cell $* --netlist $< \
+	  --config felane/characterise/currents.toml --work build/currents/$* --jobs 2 --out $@
+
+# ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 
+# The current check refuses a stick before anything is drawn.
 layout: $(GDS)
 
-build/gds/%.gds: felane/sticks/%.toml $(LAYOUT_CODE)
+build/gds/%.gds: felane/sticks/%.toml build/currents/%.json $(LAYOUT_CODE) | $(VENV_STAMP)
 	@test -d $(KIT_KLAYOUT) || { echo "no kit at $(KIT_KLAYOUT), set PDK_ROOT" >&2; exit 1; }
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) build/current
+	$(PYTHON) -m felane.layout.current --stick $< --currents build/currents/$*.json \
+	  --report build/current/$*.txt
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r felane/layout/convert.py \
 	  -rd stick_file=$< -rd out=$@
 

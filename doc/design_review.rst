@@ -6,7 +6,7 @@ This page holds the design-review findings of felane and the status of each
 in this repository. Findings R1 to R15 come from Design review of the felane
 plan, which was held on the plan before design work began. Three further
 cases were read from the plan and the specification, and nothing was
-simulated for them. Findings F2, S1 and S2 come from the later reviews of
+simulated for them. Findings F2, F6 and S1 to S5 come from the later reviews of
 the first landed cells and of wiring on tracks in the same document.
 Section numbers refer to the felane architecture, and every limit named
 here is the specification's. Each status names the issue or release that
@@ -200,8 +200,8 @@ electrical repairs of cml_buf_x1 are built.
      - high
      - The first cml_buf_x1 carried 1.0 mA to 1.2 mA through single Via1 and Via2 cuts of 0.4 mA each, through 0.2 um Metal2 and Metal3 output straps of 0.4 mA and 0.3 um Metal2 emitter straps of 0.6 mA, and took its collector current along the 0.24 um Metal1 strip of the npn13G2 PCell.
      - Wiring on template tracks, with three-track Metal2 risers and three-cut via rows on every path of 1 mA or more. Each collector current leaves its strip through three Via1 cuts along it. The paths are worked in section 5.
-     - The current-density check of the converter, which is not built yet. Signoff drc, lvs and abutment of the redrawn cell.
-     - drawn; automatic check not built yet (issue: current density)
+     - The current check of the layout step, which holds every wire and via to the operating points of section 5 (test_committed_stick_within_limits). test_first_straps_refused_as_worked_in_review computes the capacities of this row and refuses the first construction. Signoff drc, lvs and abutment of the redrawn cell.
+     - built
    * - F6
      - low
      - The CI budget page said that signoff's DRC runs without the kit's extra rules, but its run log shows the kit's maximal deck on every cell.
@@ -214,8 +214,8 @@ electrical repairs of cml_buf_x1 are built.
 
 The findings of Design review of the felane plan, section Review of the
 stick-on-tracks change, that this repository has built are listed in the
-table below. Findings S3 to S5 concern the current check and stand in the
-pending list.
+table below. Findings S3 to S5 concern the current check, which is
+described in Current check of stick wiring.
 
 .. list-table::
    :header-rows: 1
@@ -239,17 +239,36 @@ pending list.
      - Template tracks, with Metal3 tracks 2 and 70 held for the rails, PCell metal on every tracked layer and every via pad are claimed before a wire is judged. PCell metal belongs to the net of a wire that lands on it or a via placed at it.
      - test_claim_refused with stick_wire_over_plate and stick_wire_beside_via_pad, test_claim_clear with stick_wire_beside_plate, stick_wire_lands_on_plate and stick_wire_clear_of_via_pad, and test_template_tracks_reserved.
      - built
+   * - S3
+     - high
+     - Summing both ends of one series path asks 2.1 mA where 1.1 mA flows. Taking the largest terminal lets a VEE bar of four slices pass at 0.25 mA where 1.0 mA flows, and per-terminal maxima over all states charge a tail 2.0 mA where 1.0 mA flows.
+     - carries names the terminals on one side of the entry. Their signed currents are added within each operating point, and the entry is held to the largest sum. The currents file keeps every operating point apart. A list that names every terminal of its net is refused, because its sum is zero.
+     - test_series_path_charged_once, test_merge_of_four_charged_their_sum and test_unequal_currents_summed_per_run (both orders of terminals and of points) in tests/test_current.py, with current_case.toml and current_case.json. Both ends of a series path named without the rest of the net still cancel, which test_both_ends_of_a_series_path_refused lists as a miss.
+     - built, with one listed miss
+   * - S4
+     - high
+     - A symmetric latch in hold, solved without a stored value, settles at its balanced point with 0.5 mA a side, so two cuts pass where the storing side carries 1.0 mA.
+     - A cell with a storing loop is solved once for each stored value in each clock state, with .nodeset on the outputs and a pulling current swept to zero, because ngspice drops .nodeset when it falls back to gmin stepping (section 3 of Current check of stick wiring).
+     - test_stored_values_hold_at_every_corner and test_unset_pair_settles_balanced in tests/test_currents.py, on the cross-coupled case currents_latch.spice. The currents of hbt_latch and qcml_latch come with the latches.
+     - built; latches not drawn yet
+   * - S5
+     - high
+     - An entry without carries held to the largest single terminal of its net lets a VEE bar gathering 1.2 mA pass at 0.25 mA.
+     - Such an entry is held to the whole current entering its net in the worst operating point, ports included.
+     - test_unnamed_supply_bar_charged_net_total and test_net_total_takes_the_larger_side in tests/test_current.py.
+     - built
 
 5 Current paths of cml_buf_x1
 =============================
 
-The redrawn cml_buf_x1 carries the currents below, worked as a hand
-calculation from four tail slices of 0.25 mA and a bleed of 0.1 mA a side.
-A branch carries the whole tail when the input is fully switched, and its
-load resistor then carries the tail and its own bleed. The capacities
-follow from the plan's limits (Metal1 1 mA/um, Metal2 and Metal3 2 mA/um,
-Via1 and Via2 0.4 mA a cut). The tail bus carries at most three slices,
-because the emitter risers meet it between the drains.
+The current check (Current check of stick wiring) holds every wire, via,
+rppd and npn13G2 of cml_buf_x1 to its operating points at tt, slow and fast,
+2.835 V, -40 C and 125 C. The largest current of each path, with its drawn
+capacity, is listed in the table below, from build/current/cml_buf_x1.txt of
+``make layout`` at the commit that brought this table. A branch carries the
+whole tail when its input is fully switched, and its load resistor then
+carries the tail and its own bleed. The tail bus is charged all four
+slices, although the emitter risers meet it between the drains.
 
 .. list-table::
    :header-rows: 1
@@ -260,49 +279,73 @@ because the emitter risers meet it between the drains.
      - drawn
      - capacity
    * - slice drain to tail bus (each)
-     - 0.25 mA
+     - 0.268 mA
      - one Via1 cut, one-track Metal2 (0.20 um), one Via2 cut
      - 0.40 mA
    * - tail bus, Metal3 tracks 16 and 17
-     - 0.75 mA
+     - 1.073 mA
      - two-track Metal3 (0.62 um)
      - 1.24 mA
    * - tail bus to emitter plate (each)
-     - 1.0 mA
+     - 1.073 mA
      - three Via2 cuts, three-track Metal2 (1.16 um)
-     - 1.2 mA, 2.32 mA
+     - 1.20 mA, 2.32 mA
    * - collector strip to output riser (each)
-     - 1.0 mA
+     - 1.071 mA
      - three Via1 cuts along the strip
-     - 1.2 mA
+     - 1.20 mA
    * - output riser (each)
-     - 1.1 mA
+     - 1.071 mA
      - three-track Metal2 (1.16 um)
      - 2.32 mA
    * - output riser to load resistor (each)
-     - 1.1 mA
+     - 1.193 mA
      - three Via1 cuts on the resistor head
-     - 1.2 mA
+     - 1.20 mA
    * - load resistor to load emitter (each)
-     - 1.1 mA
+     - 1.193 mA
      - three Via1 cuts, three-track Metal2 (1.16 um)
-     - 1.2 mA, 2.32 mA
+     - 1.20 mA, 2.32 mA
    * - load collector to VCC rail (each)
-     - 1.1 mA
+     - 1.192 mA
      - three Via1 cuts, three-track Metal2, three Via2 cuts into the rail
-     - 1.2 mA
+     - 1.20 mA
    * - bleed taps (each)
-     - 0.1 mA
+     - 0.154 mA
      - one-track Metal2 and Metal3, one cut each
      - 0.40 mA
+   * - load resistor rly, rlyn (rppd, 2 um)
+     - 1.193 mA
+     - rppd w = 2 um
+     - 2.40 mA
+
+The load path peaks at fast and 125 C, where the bleed of rhigh is largest,
+and its three-cut via rows then run within 0.6% of their limit. A larger
+tail or bleed, or a change of load that raises the output level, needs a
+fourth cut on those rows.
+
+The Metal1 rects are outside the check, and their currents are worked below
+as a hand calculation from the largest slice current above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 14
+
+   * - path
+     - current
+     - drawn
+     - capacity
    * - degeneration to VEE rail (each)
-     - 0.25 mA
+     - 0.268 mA
      - Metal1, 0.96 um
      - 0.96 mA
    * - slice source to degeneration (each)
-     - 0.25 mA
-     - Metal1 bar 0.45 um, stubs 0.16 um at 0.125 mA
+     - 0.268 mA
+     - Metal1 bar 0.45 um, stubs 0.16 um at half a slice (0.134 mA)
      - 0.45 mA, 0.16 mA
-
-Once the converter holds every entry to the currents of a DC operating
-point, that check takes the place of this table.
+   * - collector raise (each)
+     - 1.071 mA
+     - Metal1 0.32 um by 1.85 um over the strip. The current rises through it
+       into three Via1 cuts spread along the strip, so only the share between
+       neighbouring cuts runs along it
+     - not worked

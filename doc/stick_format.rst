@@ -151,9 +151,10 @@ keys are listed in the following table.
        lands, step
      - A wire on a tracked layer over tracks track to track + tracks - 1
        (tracks defaults to 1), from span = [low, high] along the wire.
-       carries lists the device terminals whose current the wire carries,
-       and lands lists the terminals whose PCell metal it lands on. step is
-       in tracks.
+       carries lists the device terminals on one side of the wire, whose
+       current flows through it, or a port whose current leaves the cell
+       there. lands lists the terminals whose PCell metal it lands on. step
+       is in tracks.
    * - via
      - net, nets or net with count, layers, column, row, at, cuts, enclose,
        carries, step
@@ -368,8 +369,9 @@ the schematic, because a wire carries current only from terminals of its
 net. Resistors are therefore mirrored where the schematic puts p on the upper
 head. The converter checks only that the device and terminal exist, and the
 unit tests hold every committed stick to the nets of its netlist under
-``cells``. The carries key is read and kept with each wire and via, and
-nothing checks current yet.
+``cells``. carries may also name a port of the cell by its bare name, and
+only carries may. The layout step holds each wire and via to the current
+that carries names, as Current check of stick wiring describes.
 
 6 Claims
 ========
@@ -600,7 +602,8 @@ when the stick is read are listed in the following table.
    * - an at that names neither a terminal nor a named rect
      - via
      - the name
-   * - at, carries or lands naming a device or terminal that does not exist
+   * - at, carries or lands naming a device or terminal that does not exist,
+       or a bare name in carries that is not a port
      - wire, via
      - the terminal, and the terminals of the PCell where the device exists
    * - carries or lands that is not a list

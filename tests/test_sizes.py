@@ -70,3 +70,12 @@ def test_short_device_line_refused():
     text = ".subckt one A B\nxq1 A B npn13G2 Nx=1 le=0.9u we=0.07u\n.ends\n"
     with pytest.raises(sizes.SizeError, match="q1 has 2 nodes, a npn13G2 has 4"):
         sizes.terminal_nets(text, "one")
+
+
+def test_port_named_on_another_net_found():
+    data = stick.load(os.path.join(ROOT, "felane", "sticks", "cml_buf_x1.toml"))
+    pin_via = next(via for via in data["via"] if via.get("carries") == ["Y_N"])
+    pin_via["carries"] = ["Y"]
+    with open(os.path.join(ROOT, "cells", "cml_buf_x1.spice")) as handle:
+        problems = sizes.compare_terminals(data, handle.read())
+    assert any("on net Y_N names port Y" in problem for problem in problems)

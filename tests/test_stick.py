@@ -172,6 +172,21 @@ def test_carries_unknown_device_refused():
             wire=[{"net": "P", "layer": "Metal2", "track": 3, "span": [1.0, 2.0], "carries": ["m9.d"]}])
 
 
+def test_carries_may_name_a_port():
+    data = minimal(wire=[{"net": "VBN", "layer": "Metal2", "track": 3, "span": [1.0, 2.0], "carries": ["VBN"]}])
+    assert data["wire"][0]["carries"] == ["VBN"]
+
+
+def test_carries_of_a_name_that_is_no_port_refused():
+    refused("there is no device Y", wire=[{"net": "Y", "layer": "Metal2", "track": 3, "span": [1.0, 2.0],
+                                            "carries": ["Y"]}])
+
+
+def test_at_may_not_name_a_port():
+    refused("no terminal or named rect 'VBN'",
+            via=[{"net": "VBN", "layers": ["Metal2", "Metal3"], "at": "VBN", "column": 3}])
+
+
 def test_carries_kept_with_entry():
     data = minimal(device=[dict(NMOS)],
                    wire=[{"net": "tail", "layer": "Metal2", "track": 3, "span": [1.0, 2.0], "carries": ["m1.d"]}])

@@ -149,6 +149,11 @@ def compare_terminals(stick_data, netlist_text):
             for terminal in named:
                 if terminal.split(".")[0] in drawn_only:
                     continue
+                if "." not in terminal:
+                    if terminal != item["net"]:
+                        problems.append("%s: %s on net %s names port %s"
+                                        % (cell, item["entry"], item["net"], terminal))
+                    continue
                 node = nets.get(terminal.lower())
                 if node is None:
                     problems.append("%s: %s names %s, which the schematic lacks" % (cell, item["entry"], terminal))

@@ -406,7 +406,10 @@ def check_terminals(path, entry, terminals, data, key):
     if not isinstance(terminals, list):
         raise StickError(path, entry, "%s must be a list of terminals" % key)
     for terminal in terminals:
-        name, _, pin = str(terminal).partition(".")
+        name, dot, pin = str(terminal).partition(".")
+        # a port in carries stands for the current leaving the cell there
+        if key == "carries" and not dot and name in data["ports"]:
+            continue
         if name not in devices:
             raise StickError(path, entry, "%s names %s, but there is no device %s" % (key, terminal, name))
         known = TERMINALS[devices[name]["pcell"]]

@@ -18,8 +18,11 @@ Two commands are used, both from the repository root.
 
 The cell list is taken from `felane/sticks/*.toml`, so a cell is added by
 adding its stick description. The stages can also be run alone with
-`make setup`, `make schematics`, `make layout`, `make lef`,
-`make doc-template`, `make unit` and `make signoff`. Generated views go to
+`make setup`, `make schematics`, `make currents`, `make layout`, `make lef`,
+`make doc-template`, `make unit` and `make signoff`. `make currents` solves
+each committed schematic at the stress corners, and `make layout` refuses a
+stick whose wires or vias are too narrow for those currents before it draws
+(`doc/current_check.rst`). Generated views go to
 `build/`. `make update-views` copies them into the committed `cells/` and
 `lef/`, and signoff's rebuilt check fails while the two differ.
 CI runs `.ci/run`, which installs what is missing, prints the version of
@@ -35,7 +38,7 @@ holds `ihp-sg13g2`.
 | signoff | the project's sign-off, whose last line is the verdict. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending` |
 | KLayout | layout from stick descriptions, with the kit's SG13_dev PCells at `$PDK_ROOT/ihp-sg13g2` |
 | Magic, Netgen | extraction and LVS, run by signoff |
-| ngspice | simulation of benches and characterisation |
+| ngspice | simulation of benches, characterisation and the terminal currents of the current check |
 | Python 3.11 | `.venv` with klayout, numpy and pytest, and `.venv-hdl21` with hdl21 and ihp-hdl21 |
 
 Both venvs are made by `make setup` from `requirements.txt` and
@@ -52,7 +55,9 @@ The repository is laid out as given in the following table.
 | `felane/template.py` | lane template numbers |
 | `felane/schematic/` | one Hdl21 module per leaf and the SPICE exporter, run in `.venv-hdl21` |
 | `felane/sticks/` | one stick description per leaf (TOML), wired on template tracks as `doc/stick_format.rst` describes |
-| `felane/layout/` | stick reader with its track claims, converter, kit rule values and LEF writer |
+| `felane/layout/` | stick reader with its track claims, converter, current check, kit rule values and LEF writer |
+| `felane/characterise/` | terminal currents at the stress corners (`currents.py`, with port roles in `currents.toml`) |
+| `benches/` | SPICE decks, and the VBN reference that stands in for bias_mirror |
 | `cells/` | committed SPICE netlists, copied from `build/cells` by `make update-views` |
 | `lef/` | committed site and cell LEF, copied from `build/lef` by `make update-views` |
 | `signoff/` | `felane.toml`, `felane.limits.toml` (locked copy) and `pending` |
