@@ -265,7 +265,7 @@ The current check (Current check of stick wiring) holds every wire, via,
 rppd and npn13G2 of cml_buf_x1 to its operating points at tt, slow and fast,
 2.835 V, -40 C and 125 C. The largest current of each path, with its drawn
 capacity, is listed in the table below, from build/current/cml_buf_x1.txt of
-``make layout`` at the commit that brought this table. A branch carries the
+``make layout`` at d221812. A branch carries the
 whole tail when its input is fully switched, and its load resistor then
 carries the tail and its own bleed. The tail bus is charged all four
 slices, although the emitter risers meet it between the drains.
