@@ -43,7 +43,7 @@ estimate, for example to a fixed count of 6 bisection steps for each
 constraint at one grid point, with the 3 x 3 delay grids run as one
 transient for each input slew.
 
-signoff's own DRC of both cells took 32 s inside the CI run below. Its
+signoff's own DRC of both cells took 31 s inside the CI run below. Its
 command files in ``build/signoff/felane/drc`` show three KLayout runs over
 the checked layout: the kit's ``ihp-sg13g2.drc`` once for the front end and
 once for the back end, and the kit's maximal deck ``sg13g2_maximal.drc``,
@@ -53,11 +53,15 @@ run only on cells that set density, and antenna rules are not run.
 2 Stage times
 =============
 
-A clean clone of commit 225b238 was run with
-``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-19.
-The stage times that ``make test`` printed are listed in the following table.
-The unit stage makes sixteen conversions of test sticks under KLayout, and
-each start of KLayout with the kit's PCells takes about 4 s.
+A clean clone of commit 8887301 was run with
+``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-19,
+with a copy of the shared folder beside it. The stage times that ``make
+test`` printed are listed in the following table. The views stage now
+includes the terminal currents of both cells (18 ngspice operating points,
+two at a time) and the current check. The unit stage makes sixteen
+conversions of test sticks under KLayout, each start of KLayout with the
+kit's PCells taking about 4 s, and solves the cross-coupled test case at 18
+operating points.
 
 .. list-table::
    :header-rows: 1
@@ -67,22 +71,17 @@ each start of KLayout with the kit's PCells takes about 4 s.
      - time
      - budget
    * - setup (both venvs, from PyPI)
-     - 65 s
+     - 70 s
      - 4 min
-   * - views (schematics, layouts, LEF, template page)
-     - 12 s
+   * - views (schematics, currents, layouts, LEF, template page)
+     - 16 s
      - 2 min
    * - unit tests
-     - 75 s
+     - 82 s
      - 2 min
-   * - signoff run, whole
-     - 36 s
+   * - signoff run, whole, lock check included
+     - 37 s
      - 17 min
    * - total of .ci/run
-     - 190 s
+     - 207 s
      - 48 min
-
-The signoff run of that clone found no ``../shared/lock`` beside it, so its
-lock check was not applicable there. A second clone of the same commit with
-a copy of the shared folder beside it passed the lock check
-(``signoff run signoff/felane.toml --only lock``).
