@@ -160,12 +160,9 @@ def measured_devices(text, cell):
     """Device lines with every terminal on its own node, and the probe list."""
     lines = []
     probes = []
-    for name, (model, params, nodes) in sorted(sizes.instances(text, cell, with_nodes=True).items()):
-        order = sizes.NODE_ORDER.get(model)
-        if order is None or len(order) != len(nodes):
-            raise CurrentsError("%s: %s is a %s, whose terminals are unknown" % (cell, name, model))
+    for name, model, params, terminals in sizes.devices(text, cell):
         inner = []
-        for terminal, node in zip(order, nodes):
+        for terminal, node in terminals:
             index = len(probes)
             probes.append(("%s.%s" % (name, terminal), node))
             inner.append("t%d" % index)

@@ -107,19 +107,24 @@ def entry_current(item, currents):
         raise CurrentError("carries every terminal of net %s, whose currents add to nothing; "
                            "name the terminals on one side" % net)
 
-    worst = None
-    for run in currents["runs"]:
-        values = run["currents"]
+    def amount(values):
         if named:
-            amount = abs(sum(values[terminal] for terminal in named))
-        else:
-            into = sum(values[terminal] for terminal in on_net if values[terminal] > 0)
-            out_of = -sum(values[terminal] for terminal in on_net if values[terminal] < 0)
-            amount = max(into, out_of)
-        if worst is None or amount > worst[0]:
-            worst = (amount, run)
-    amount, run = worst
-    return amount * 1e3, run
+            return abs(sum(values[terminal] for terminal in named))
+        into = sum(values[terminal] for terminal in on_net if values[terminal] > 0)
+        out_of = -sum(values[terminal] for terminal in on_net if values[terminal] < 0)
+        return max(into, out_of)
+
+    return worst(currents, amount)
+
+
+def worst(currents, amount):
+    """Largest amount(currents of a run) over all runs, in mA, and its run."""
+    found = None
+    for run in currents["runs"]:
+        value = amount(run["currents"])
+        if found is None or value > found[0]:
+            found = (value, run)
+    return found[0] * 1e3, found[1]
 
 
 # ----------------------------------------------------------------------------
@@ -176,12 +181,7 @@ def check_entry(item, kind, currents):
 
 def largest(currents, terminal):
     """Largest magnitude of one terminal's current, in mA, and its run."""
-    worst = None
-    for run in currents["runs"]:
-        amount = abs(run["currents"][terminal])
-        if worst is None or amount > worst[0]:
-            worst = (amount, run)
-    return worst[0] * 1e3, worst[1]
+    return worst(currents, lambda values: abs(values[terminal]))
 
 
 def check_device(device, currents):

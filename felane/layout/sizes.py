@@ -121,16 +121,24 @@ def compare(stick_data, netlist_text):
     return problems
 
 
-def terminal_nets(netlist_text, cell):
-    """Net of every device terminal of one subcircuit: {"qa.c": "Y_N"}."""
-    nets = {}
-    for name, (model, _, nodes) in instances(netlist_text, cell, with_nodes=True).items():
+def devices(netlist_text, cell):
+    """Devices of one subcircuit by name: (name, model, params, [(terminal, node)])."""
+    found = []
+    for name, (model, params, nodes) in sorted(instances(netlist_text, cell, with_nodes=True).items()):
         order = NODE_ORDER.get(model)
         if order is None:
             raise SizeError("%s: %s is a %s, whose terminal order is unknown" % (cell, name, model))
         if len(nodes) != len(order):
             raise SizeError("%s: %s has %d nodes, a %s has %d" % (cell, name, len(nodes), model, len(order)))
-        for terminal, node in zip(order, nodes):
+        found.append((name, model, params, list(zip(order, nodes))))
+    return found
+
+
+def terminal_nets(netlist_text, cell):
+    """Net of every device terminal of one subcircuit: {"qa.c": "Y_N"}."""
+    nets = {}
+    for name, _, _, terminals in devices(netlist_text, cell):
+        for terminal, node in terminals:
             nets["%s.%s" % (name, terminal)] = node
     return nets
 
