@@ -62,7 +62,7 @@ temperature. VBN is made by a 50 uA reference into a fifth of a tail slice
 slice degeneration resistors in series) until bias_mirror is drawn. Outputs
 are left open, so an output port carries no current in these points. The
 inputs of two following cells would draw their base currents, which reach
-5 uA each in these points.
+5 uA each in the points that ``make currents`` wrote at d221812.
 
 Every device terminal and every port is fed through its own 0 V source, and
 the current through it is written with the sense given in the following
@@ -91,8 +91,8 @@ lane_tap file 6.
 A cell with a storing loop lists its stored pair in ``currents.toml`` and is
 solved once for each stored value in each input and clock state. Left to
 the solver, a symmetric pair settles at its balanced point with half the
-tail in each side, which the cross-coupled test case shows at all six
-conditions.
+tail in each side, as test_unset_pair_settles_balanced in
+tests/test_currents.py shows on a cross-coupled case at all six conditions.
 
 Each stored value is set with ``.nodeset`` on the pair. ngspice keeps a
 nodeset only while its first Newton solve converges, and at 125 C that
@@ -172,10 +172,12 @@ worst operating point to ``build/current/CELL.txt``.
 
 A refusal names the stick file, the entry, the net, the current with its
 basis and operating point, and the capacity. A wire refusal adds the width
-it needs and a via refusal the cuts it needs, for example::
+it needs and a via refusal the cuts it needs. The test case
+``tests/cases/current_case.toml`` with its currents file is refused as
+follows (test_command_refuses in tests/test_current.py)::
 
-   felane/sticks/cml_buf_x1.toml: via 9 (Y_N): net Y_N carries 1.193 mA
-   (net total, run fast_125_s0) but 1 Via2 cut holds 0.400 mA; needs 3 cuts
+   tests/cases/current_case.toml: wire 2 (Z): net Z carries 0.420 mA
+   (named terminals, run s0) but Metal2 0.20 um holds 0.400 mA; needs 0.210 um
 
 The cases refused are listed in the following table.
 
