@@ -25,13 +25,17 @@ KIT_KLAYOUT     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS             := $(CELLS:%=build/gds/%.gds)
 CURRENTS        := $(CELLS:%=build/currents/%.json)
 LEF             := build/lef/felane_site.lef $(CELLS:%=build/lef/%.lef)
+BENCH_CELLS     := cml_buf_x1
+EXTRACTED       := $(BENCH_CELLS:%=build/extracted/%.spice) $(BENCH_CELLS:%=build/extracted_c/%.spice)
+BENCH_CODE      := felane/characterise/bench.py felane/characterise/corners.py \
+                   felane/characterise/benches.toml $(wildcard benches/*.sp)
 
 # A PDK variable left in the shell by another project must not reach the
 # tools, so it is pinned to this kit.
 export PDK      := ihp-sg13g2
 
 .PHONY: all test setup views update-views schematics currents layout lef \
-        doc-template unit signoff budget clean
+        doc-template unit signoff extracted benches budget clean
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -40,9 +44,10 @@ export PDK      := ihp-sg13g2
 all:
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory benches
 
 test:
-	@for stage in setup views unit signoff; do \
+	@for stage in setup views unit signoff benches; do \
 	  start=$$(date +%s); \
 	  status=0; \
 	  $(MAKE) --no-print-directory $$stage || status=$$?; \
@@ -169,6 +174,25 @@ unit: | $(VENV_STAMP) $(VENV_HDL_STAMP)
 
 signoff:
 	signoff run signoff/felane.toml
+
+# ----------------------------------------------------------------------------
+# Benches on the extracted netlists
+# ----------------------------------------------------------------------------
+
+# signoff's own extraction, on RC as signed off and on C only for comparison
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds signoff/felane.toml
+	signoff extract signoff/felane.toml --out build/extract/rc/$* $*
+
+build/extracted_c/%.spice: build/gds/%.gds signoff/felane.toml
+	signoff extract signoff/felane.toml -D parasitics=c --to build/extracted_c --out build/extract/c/$* $*
+
+# Misses stand in signoff/pending; any other miss fails.
+benches: $(EXTRACTED) $(BENCH_CODE) | $(VENV_STAMP)
+	@rm -rf build/bench
+	$(PYTHON) -m felane.characterise.bench --config felane/characterise/benches.toml \
+	  --work build/bench --pending signoff/pending --out build/bench/results.json --jobs 2
 
 budget:
 	bash felane/characterise/budget_probe.sh

@@ -6,8 +6,8 @@ This page holds the design-review findings of felane and the status of each
 in this repository. Findings R1 to R15 come from Design review of the felane
 plan, which was held on the plan before design work began. Three further
 cases were read from the plan and the specification, and nothing was
-simulated for them. Findings F2, F6 and S1 to S5 come from the later reviews of
-the first landed cells and of wiring on tracks in the same document.
+simulated for them. Findings F1 to F6 and S1 to S5 come from the later reviews
+of the first landed cells and of wiring on tracks in the same document.
 Section numbers refer to the felane architecture, and every limit named
 here is the specification's. Each status names the issue or release that
 will build the covering test or run.
@@ -150,7 +150,7 @@ table below with the direction suggested for each.
 
 A status changes only when the named test or run exists in the repository.
 
-The case 3 figures were made by ``ngspice -b benches/review_case3.sp`` on
+The case 3 figures were made by ``ngspice -b benches/follower_slice_bias_off.sp`` on
 the development machine on 2026-12-19, with the kit's ``.spiceinit`` beside
 the deck and PDK set to ihp-sg13g2.
 
@@ -182,9 +182,8 @@ on the development machine on 2026-12-19, which simulates one npn13G2 at
 ====================================
 
 The findings of Design review of the felane plan, section Review of the
-first landed cells, that this repository has acted on are listed in the
-table below. Findings F1 and F3 to F5 stand in the pending list until the
-electrical repairs of cml_buf_x1 are built.
+first landed cells, are listed in the table below. The figures of F1, F3
+and F4 after the repairs are given in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -196,11 +195,35 @@ electrical repairs of cml_buf_x1 are built.
      - fix
      - covering test or run
      - status
+   * - F1
+     - high
+     - At 1 GHz and fanout 2 the settled low output of cml_buf_x1 sat at 1.692 V at tt against the L1 highest-0 bound of 1.690 V, and at 1.614 V at slow against 1.615 V. The drawn load (rppd 2 um by 0.6 um) was far below the RL of the plan.
+     - The load is sized on the RC extraction. rly and rlyn are now 2 um by 0.68 um, and the tail bleed of F3 adds its current to the low side. The Y_N pin sits nine tracks from its riser, and signoff's extraction places the collector of qa at the pin, so that path is a three-track Metal3 wire with six and two Via2 cuts. Its series resistance fell from 26.3 ohm to 11.5 ohm, against 5.0 ohm on Y.
+     - Bench cml_buf_x1_levels of ``make benches``, which holds both settled levels 25 mV inside the L1 bounds at tt and slow and the swing within 200 mV to 320 mV at tt, slow and -40 C with replica levels. The settled levels are cross-checked against the operating point.
+     - built
    * - F2
      - high
      - The first cml_buf_x1 carried 1.0 mA to 1.2 mA through single Via1 and Via2 cuts of 0.4 mA each, through 0.2 um Metal2 and Metal3 output straps of 0.4 mA and 0.3 um Metal2 emitter straps of 0.6 mA, and took its collector current along the 0.24 um Metal1 strip of the npn13G2 PCell.
-     - Wiring on template tracks, with three-track Metal2 risers and three-cut via rows on every path of 1 mA or more. Each collector current leaves its strip through three Via1 cuts along it. The paths are worked in section 5.
+     - Wiring on template tracks, with Metal2 risers of three or four tracks and via rows of four or six cuts on every path of 1 mA or more. Each collector current leaves its strip through six Via1 cuts in two rows. The paths are worked in section 5.
      - The current check of the layout step, which holds every wire and via to the operating points of section 5 (test_committed_stick_within_limits). test_first_straps_refused_as_worked_in_review computes the capacities of this row and refuses the first construction. Signoff drc, lvs and abutment of the redrawn cell.
+     - built
+   * - F3
+     - high
+     - With VBN at 0 V and VCC at 2.835 V, driven by an unbiased cml_buf_x1, the tail node floated to 1.57 V at -40 C and to 1.64 V to 1.71 V at 125 C, so the tail slices saw that much drain and gate-drain voltage against 1.50 V.
+     - A tail bleed rtb, the rhigh of the output bleeds (0.5 um by 7 um, 23 kohm at 27 C), runs from the tail to VEE. With no slice current the pair carries 40 uA to 80 uA into it, which holds the tail one Vbe of that current below the inputs. In normal operation it adds up to 0.095 mA to the switched current (fast, 2.835 V, 125 C, from the current check). It sits beside the slices and adds no device in series, so the headroom at 2.565 V and -40 C of architecture section 2 is unchanged. Thick-oxide slices would have needed their own VBN in every row, and a gated clamp three more devices.
+     - Bench cml_buf_x1_bias_off of ``make benches`` at tt, slow and fast, 2.835 V, -40 C and 125 C, with VBN at 0 V and with the reference 20 ns after a 10 ns supply ramp. It prints mos_off_v, the highest voltage between any two terminals of any sg13_lv_nmos. Its search is cross-checked against the tail node, and tested on held voltages in tests/test_bench.py. The stress bench of the characterisation issue takes the cases over for every cell.
+     - built
+   * - F4
+     - medium
+     - RC extraction added 56 ohm (Y) and 57 ohm (Y_N) of via and strap resistance in series with the 113 ohm load. The swing at slow reached 323 mV with an ideal drive, against 320 mV, and C-only extraction hid it.
+     - cml_buf_x1 signs off with ``parasitics = "rc"`` in signoff/felane.toml, and lane_tap keeps C only. The load is sized with the series resistance counted (F1).
+     - Signoff lvs and pex on the RC netlist, the levels bench on it, and bench cml_buf_x1_delay on both netlists.
+     - built
+   * - F5
+     - medium
+     - A ring of four C-only cml_buf_x1 and a deck with two extracted loads failed the operating point at the default gmin, because nets are tied only through 1e15 ohm.
+     - Every deck with two or more extracted cells sets ``.options gmin=1e-10`` and says why. signoff gets the same through ``[spice] options`` in signoff/felane.toml. The decks driven by the stand-in bias also set ``.nodeset v(VBN)=0.7``, without which the tt operating point of the levels bench was singular.
+     - Every run of ``make benches``.
      - built
    * - F6
      - low

@@ -19,6 +19,7 @@ import subprocess
 import sys
 import tomllib
 
+from felane.characterise.corners import CORNERS, environment, model_lines, spiceinit
 from felane.layout import sizes
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -31,13 +32,6 @@ STAND_IN = os.path.join(ROOT, "benches", "bias_stand_in.sp")
 
 VCC          = 2.835
 TEMPERATURES = (-40, 125)
-CORNERS = {
-    "tt":   {"mos": "mos_tt", "res": "res_typ", "hbt": "hbt_typ", "cap": "cap_typ"},
-    "slow": {"mos": "mos_ss", "res": "res_wcs", "hbt": "hbt_wcs", "cap": "cap_wcs"},
-    "fast": {"mos": "mos_ff", "res": "res_bcs", "hbt": "hbt_bcs", "cap": "cap_bcs"},
-}
-LIBRARIES = (("cornerMOSlv.lib", "mos"), ("cornerHBT.lib", "hbt"),
-             ("cornerRES.lib", "res"), ("cornerCAP.lib", "cap"))
 
 SUPPLIES = ("VCC", "VEE")
 BIAS     = "VBN"
@@ -193,10 +187,8 @@ def level_value(text, vbe):
 
 
 def deck(cell, netlist_lines, levels, entry, corner, temperature, inputs, stored):
-    pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
     lines = ["* currents of %s at %s, %d C, %s" % (cell, corner, temperature, state_label(inputs, stored))]
-    for library, kind in LIBRARIES:
-        lines.append(".lib %s %s" % (os.path.join(pdk, library), CORNERS[corner][kind]))
+    lines += model_lines(corner)
     lines.append(".include %s" % STAND_IN)
     lines.append(".temp %d" % temperature)
     lines += [
@@ -222,14 +214,6 @@ def deck(cell, netlist_lines, levels, entry, corner, temperature, inputs, stored
     lines += netlist_lines
     analysis = "dc vforce 1 0 %g" % (-1.0 / FORCE_STEPS) if stored else "op"
     lines += [".control", "set filetype=ascii", analysis, "write op.raw", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def spiceinit():
-    base = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
-    lines = ["set num_threads=1"]
-    for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
-        lines.append("osdi '%s'" % os.path.join(base, "osdi", name + ".osdi"))
     return "\n".join(lines) + "\n"
 
 
@@ -276,10 +260,9 @@ def run_one(folder, text):
     raw = os.path.join(folder, "op.raw")
     if os.path.exists(raw):
         os.remove(raw)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     with open(os.path.join(folder, "ngspice.out"), "w") as out:
         status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, env=environment).returncode
+                                stderr=subprocess.STDOUT, env=environment()).returncode
     if status != 0:
         raise CurrentsError("%s: ngspice exited with %d" % (folder, status))
     return read_raw(raw)

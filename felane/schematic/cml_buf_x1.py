@@ -18,7 +18,7 @@ from felane.schematic import (
 # Device sizes
 hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 feed         = IhpResParams(w=0.5 * µ, l=0.7 * µ)
-load         = IhpResParams(w=2 * µ, l=0.6 * µ)
+load         = IhpResParams(w=2 * µ, l=0.68 * µ)
 bleed        = IhpResParams(w=0.5 * µ, l=7 * µ)
 tail_slice   = IhpMosParams(w=4 * µ, l=0.5 * µ, ng=2)
 degeneration = IhpResParams(w=1 * µ, l=1.27 * µ)
@@ -44,6 +44,10 @@ class cml_buf_x1:
     # Bleed, 0.1 mA a side
     rby  = RHIGH(bleed)(p=Y,   n=VEE, b=VEE)
     rbyn = RHIGH(bleed)(p=Y_N, n=VEE, b=VEE)
+
+    # Tail bleed: with the bias off it holds the tail node, and so the
+    # slice drains, below 1.50 V (design review row F3)
+    rtb  = RHIGH(bleed)(p=tail, n=VEE, b=VEE)
 
     # Tail, four 0.25 mA slices
     m1   = LV_NMOS(tail_slice)(d=tail, g=VBN, s=s1, b=VEE)

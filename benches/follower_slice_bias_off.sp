@@ -1,6 +1,6 @@
-* review_case3.sp: follower over a series rppd and a tail slice, bias off
+* follower_slice_bias_off.sp: follower over a series rppd and a tail slice, bias off
 * ----------------------------------------------------------------------------
-* benches/review_case3.sp
+* benches/follower_slice_bias_off.sp
 * Slice voltage of a follower tail with VBN at 0 V
 * ----------------------------------------------------------------------------
 * Fast corner at 2.835 V. The follower base sits at VCC because the

@@ -13,18 +13,23 @@ Two commands are used, both from the repository root.
 
 | command | effect |
 |---|---|
-| `make` | rebuilds every cell from source and runs `signoff run signoff/felane.toml` |
-| `make test` | sets up both venvs, rebuilds every cell, runs the unit tests and runs signoff whole, printing the time of each stage |
+| `make` | rebuilds every cell from source, runs `signoff run signoff/felane.toml` and the project's benches |
+| `make test` | sets up both venvs, rebuilds every cell, runs the unit tests, signoff whole and the benches, printing the time of each stage |
 
 The cell list is taken from `felane/sticks/*.toml`, so a cell is added by
 adding its stick description. The stages can also be run alone with
 `make setup`, `make schematics`, `make currents`, `make layout`, `make lef`,
-`make doc-template`, `make unit` and `make signoff`. `make currents` solves
+`make doc-template`, `make unit`, `make signoff`, `make extracted` and
+`make benches`. `make currents` solves
 each committed schematic at the stress corners, and `make layout` refuses a
 stick whose wires or vias are too narrow for those currents before it draws
 (`doc/current_check.rst`). Generated views go to
 `build/`. `make update-views` copies them into the committed `cells/` and
 `lef/`, and signoff's rebuilt check fails while the two differ.
+`make benches` runs the decks listed in `felane/characterise/benches.toml`
+on the netlists that `signoff extract` writes (RC, as signed off, and C only
+for comparison), judges their figures against the limits and cross-checks
+listed there, and fails on a miss that `signoff/pending` does not list.
 CI runs `.ci/run`, which installs what is missing, prints the version of
 every tool and calls `make test`.
 
@@ -56,8 +61,8 @@ The repository is laid out as given in the following table.
 | `felane/schematic/` | one Hdl21 module per leaf and the SPICE exporter, run in `.venv-hdl21` |
 | `felane/sticks/` | one stick description per leaf (TOML), wired on template tracks as `doc/stick_format.rst` describes |
 | `felane/layout/` | stick reader with its track claims, converter, current check, kit rule values and LEF writer |
-| `felane/characterise/` | terminal currents at the stress corners (`currents.py`, with port roles in `currents.toml`) |
-| `benches/` | SPICE decks, and the VBN reference that stands in for bias_mirror |
+| `felane/characterise/` | terminal currents at the stress corners (`currents.py`, with port roles in `currents.toml`), and the bench runner (`bench.py`, with benches, cases, limits and cross-checks in `benches.toml`) |
+| `benches/` | SPICE decks, named after the circuit they test, and the VBN reference that stands in for bias_mirror |
 | `cells/` | committed SPICE netlists, copied from `build/cells` by `make update-views` |
 | `lef/` | committed site and cell LEF, copied from `build/lef` by `make update-views` |
 | `signoff/` | `felane.toml`, `felane.limits.toml` (locked copy) and `pending` |
@@ -71,7 +76,7 @@ or not built yet stands in `signoff/pending`, a row each.
 
 | cell | function | drawn checks |
 |---|---|---|
-| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA | drc, abutment, lvs, pex, lef, original pass |
+| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original pass |
 | lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original pass |
 
 The 0.1 mA bleed of each active-inductor load is an rhigh resistor (about
@@ -81,12 +86,23 @@ for resistors, so this is a departure. The rhigh temperature coefficient
 moves the bleed by about 30% over -40 C to 125 C, and by the swing formula
 VT ln(1 + I/Ibl) that moves the swing by about 6 mV.
 
+cml_buf_x1 also bleeds its tail node to VEE through the same rhigh, which
+the architecture's device list does not name. With the bias off and no
+slice current, the tail would otherwise float to one small-current Vbe
+below the inputs, which put up to 1.71 V on the slices against their
+1.50 V limit. The bleed holds it at 1.457 V or less at 2.835 V (tt, slow
+and fast, -40 C and 125 C). An rhigh is used because it is the one resistor
+of the right value that fits beside the output bleeds, with their implants
+merged. Thick-oxide slices would have needed their own VBN in every row.
+
 ## 5 Other runs
 
 `make budget` times one ngspice transient of the extracted cml_buf_x1 and
 one kit DRC on two cores (see `doc/ci_budget.rst`).
 `bash felane/study/vbe_replica.sh` prints the npn13G2 Vbe at 1 mA over the
 HBT corners and -40, 25 and 125 C.
+`ngspice -b benches/follower_slice_bias_off.sp`, with the kit's `.spiceinit`
+beside it, prints the slice Vds of a follower tail with the bias off.
 
 ## 6 Specification limits
 
