@@ -43,7 +43,7 @@ estimate, for example to a fixed count of 6 bisection steps for each
 constraint at one grid point, with the 3 x 3 delay grids run as one
 transient for each input slew.
 
-signoff's own DRC of both cells took 31 s inside the CI run below. Its
+signoff's own DRC of both cells took 37 s inside the CI run below. Its
 command files in ``build/signoff/felane/drc`` show three KLayout runs over
 the checked layout: the kit's ``ihp-sg13g2.drc`` once for the front end and
 once for the back end, and the kit's maximal deck ``sg13g2_maximal.drc``,
@@ -53,15 +53,17 @@ run only on cells that set density, and antenna rules are not run.
 2 Stage times
 =============
 
-A clean clone of commit 8887301 was run with
+A clean clone of commit e59d007 was run with
 ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-19,
 with a copy of the shared folder beside it. The stage times that ``make
-test`` printed are listed in the following table. The views stage now
-includes the terminal currents of both cells (18 ngspice operating points,
-two at a time) and the current check. The unit stage makes sixteen
-conversions of test sticks under KLayout, each start of KLayout with the
-kit's PCells taking about 4 s, and solves the cross-coupled test case at 18
-operating points.
+test`` printed are listed in the following table. The views stage includes
+the terminal currents of both cells (18 ngspice operating points, two at a
+time) and the current check. The unit stage makes sixteen conversions of
+test sticks under KLayout, each start of KLayout with the kit's PCells
+taking about 4 s, and solves the cross-coupled test case at 18 operating
+points. The benches stage extracts cml_buf_x1 twice (RC and C only) and runs
+13 ngspice cases two at a time, of which the RC delay transient is the
+longest at about 70 s.
 
 .. list-table::
    :header-rows: 1
@@ -71,17 +73,20 @@ operating points.
      - time
      - budget
    * - setup (both venvs, from PyPI)
-     - 70 s
+     - 76 s
      - 4 min
    * - views (schematics, currents, layouts, LEF, template page)
-     - 16 s
+     - 17 s
      - 2 min
    * - unit tests
-     - 82 s
+     - 89 s
      - 2 min
    * - signoff run, whole, lock check included
-     - 37 s
+     - 42 s
      - 17 min
+   * - benches (extraction and the project's decks)
+     - 194 s
+     - 10 min, shared with characterisation
    * - total of .ci/run
-     - 207 s
+     - 420 s
      - 48 min

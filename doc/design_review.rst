@@ -198,7 +198,7 @@ and F4 after the repairs are given in section 6.
    * - F1
      - high
      - At 1 GHz and fanout 2 the settled low output of cml_buf_x1 sat at 1.692 V at tt against the L1 highest-0 bound of 1.690 V, and at 1.614 V at slow against 1.615 V. The drawn load (rppd 2 um by 0.6 um) was far below the RL of the plan.
-     - The load is sized on the RC extraction. rly and rlyn are now 2 um by 0.68 um, and the tail bleed of F3 adds its current to the low side. The Y_N pin sits nine tracks from its riser, and signoff's extraction places the collector of qa at the pin, so that path is a three-track Metal3 wire with six and two Via2 cuts. Its series resistance fell from 26.3 ohm to 11.5 ohm, against 5.0 ohm on Y.
+     - The load is sized on the RC extraction. rly and rlyn are now 2 um by 0.68 um, and the tail bleed of F3 adds its current to the low side. The Y_N pin sits nine tracks from its riser, and signoff's extraction places the collector of qa at the pin, so that path is a three-track Metal3 wire with six and two Via2 cuts. Its wiring from the rlyn head to the pin fell from 26.3 ohm to 11.5 ohm, against 5.0 ohm from rly to Y (section 6).
      - Bench cml_buf_x1_levels of ``make benches``, which holds both settled levels 25 mV inside the L1 bounds at tt and slow and the swing within 200 mV to 320 mV at tt, slow and -40 C with replica levels. The settled levels are cross-checked against the operating point.
      - built
    * - F2
@@ -288,10 +288,10 @@ The current check (Current check of stick wiring) holds every wire, via,
 rppd and npn13G2 of cml_buf_x1 to its operating points at tt, slow and fast,
 2.835 V, -40 C and 125 C. The largest current of each path, with its drawn
 capacity, is listed in the table below, from build/current/cml_buf_x1.txt of
-``make layout`` at d221812. A branch carries the
-whole tail when its input is fully switched, and its load resistor then
-carries the tail and its own bleed. The tail bus is charged all four
-slices, although the emitter risers meet it between the drains.
+``make layout`` at e59d007. A branch carries the whole tail and the tail
+bleed when its input is fully switched, and its load resistor then also
+carries its own bleed. The tail bus is charged all four slices, although the
+emitter risers meet it between the drains.
 
 .. list-table::
    :header-rows: 1
@@ -305,47 +305,51 @@ slices, although the emitter risers meet it between the drains.
      - 0.268 mA
      - one Via1 cut, one-track Metal2 (0.20 um), one Via2 cut
      - 0.40 mA
-   * - tail bus, Metal3 tracks 16 and 17
+   * - tail bus, Metal3 tracks 16 to 18
      - 1.073 mA
-     - two-track Metal3 (0.62 um)
-     - 1.24 mA
+     - three-track Metal3 (1.04 um)
+     - 2.08 mA
    * - tail bus to emitter plate (each)
-     - 1.073 mA
-     - three Via2 cuts, three-track Metal2 (1.16 um)
-     - 1.20 mA, 2.32 mA
+     - 1.150 mA
+     - six Via2 cuts, three-track Metal2 (1.16 um)
+     - 2.40 mA, 2.32 mA
+   * - tail bleed to tail bus
+     - 0.095 mA
+     - one Via1 cut, one-track Metal2, one Via2 cut
+     - 0.40 mA
    * - collector strip to output riser (each)
-     - 1.071 mA
-     - three Via1 cuts along the strip
-     - 1.20 mA
+     - 1.148 mA
+     - six Via1 cuts in two rows over the strip
+     - 2.40 mA
    * - output riser (each)
-     - 1.071 mA
+     - 1.148 mA
      - three-track Metal2 (1.16 um)
      - 2.32 mA
    * - output riser to load resistor (each)
-     - 1.193 mA
-     - three Via1 cuts on the resistor head
-     - 1.20 mA
+     - 1.286 mA
+     - four Via1 cuts on the resistor head, under four-track Metal2 (1.64 um)
+     - 1.60 mA
    * - load resistor to load emitter (each)
-     - 1.193 mA
-     - three Via1 cuts, three-track Metal2 (1.16 um)
-     - 1.20 mA, 2.32 mA
+     - 1.286 mA
+     - four Via1 cuts, four-track and then three-track Metal2
+     - 1.60 mA, 2.32 mA
    * - load collector to VCC rail (each)
-     - 1.192 mA
-     - three Via1 cuts, three-track Metal2, three Via2 cuts into the rail
-     - 1.20 mA
+     - 1.284 mA
+     - six Via1 cuts, three-track Metal2, four Via2 cuts into the rail
+     - 2.40 mA, 2.32 mA, 1.60 mA
    * - bleed taps (each)
      - 0.154 mA
      - one-track Metal2 and Metal3, one cut each
      - 0.40 mA
    * - load resistor rly, rlyn (rppd, 2 um)
-     - 1.193 mA
+     - 1.286 mA
      - rppd w = 2 um
      - 2.40 mA
 
-The load path peaks at fast and 125 C, where the bleed of rhigh is largest,
-and its three-cut via rows then run within 0.6% of their limit. A larger
-tail or bleed, or a change of load that raises the output level, needs a
-fourth cut on those rows.
+The load path peaks at fast and 125 C, where the tail slices and the rhigh
+bleeds carry most, and its four-cut rows then run at 80% of their limit.
+Before the tail bleed the same rows had three cuts and ran within 0.6% of
+their limit.
 
 The Metal1 rects are outside the check, and their currents are worked below
 as a hand calculation from the largest slice current above.
@@ -367,8 +371,176 @@ as a hand calculation from the largest slice current above.
      - Metal1 bar 0.45 um, stubs 0.16 um at half a slice (0.134 mA)
      - 0.45 mA, 0.16 mA
    * - collector raise (each)
-     - 1.071 mA
-     - Metal1 0.32 um by 1.85 um over the strip. The current rises through it
-       into three Via1 cuts spread along the strip, so only the share between
-       neighbouring cuts runs along it
+     - 1.148 mA
+     - Metal1 0.80 um by 1.85 um over the strip. The current rises through it
+       into six Via1 cuts in two rows, so only the share between neighbouring
+       cuts runs along it
      - not worked
+
+6 Electrical figures of cml_buf_x1
+==================================
+
+The figures of findings F1, F3 and F4 after the repairs are given in this
+section. They were printed by ``make benches`` at COMMIT, which runs the
+decks of ``felane/characterise/benches.toml`` on the netlist that
+``signoff extract signoff/felane.toml cml_buf_x1`` writes, with RC
+extraction unless a table says otherwise. VBN comes from the stand-in bias
+(``benches/bias_stand_in.sp``), and every buffer under test drives the
+inputs of two further extracted cml_buf_x1.
+
+The settled levels and swings at 1 GHz (``benches/cml_buf_x1_levels.sp``)
+are listed in the following table. A settled level is read 20 ps before the
+next input edge, after 6 ns of toggling, and the swing is the
+peak-to-peak of one output from 5 ns to 7 ns. At tt and slow the drive and
+the bounds use the corner's vbe, as signoff's levels do. At -40 C and
+2.565 V both follow a replica npn13G2 at 1 mA (0.927 V at tt, 0.942 V at
+slow), because the corner's vbe is too low there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - case
+     - low, Y and Y_N
+     - highest-0 bound
+     - least low margin
+     - high, Y and Y_N
+     - lowest-1 bound
+     - least high margin
+     - swing, Y and Y_N
+   * - tt, 2.7 V, 25 C
+     - 1.660 V, 1.648 V
+     - 1.690 V
+     - 30.2 mV
+     - 1.909 V, 1.903 V
+     - 1.800 V
+     - 103.0 mV
+     - 279.5 mV, 280.1 mV
+   * - slow, 2.565 V, 125 C
+     - 1.579 V, 1.568 V
+     - 1.615 V
+     - 36.1 mV
+     - 1.860 V, 1.855 V
+     - 1.725 V
+     - 129.5 mV
+     - 306.0 mV, 304.9 mV
+   * - tt, 2.565 V, -40 C
+     - 1.484 V, 1.472 V
+     - 1.508 V
+     - 23.6 mV
+     - 1.721 V, 1.715 V
+     - 1.618 V
+     - 96.9 mV
+     - 267.1 mV, 268.2 mV
+   * - slow, 2.565 V, -40 C
+     - 1.461 V, 1.449 V
+     - 1.493 V
+     - 32.1 mV
+     - 1.720 V, 1.713 V
+     - 1.603 V
+     - 110.2 mV
+     - 292.2 mV, 290.6 mV
+
+The margins of 25 mV are held at tt and slow, and the swing rows at all four
+cases. At -40 C on tt the low output sits 23.6 mV inside its replica bound,
+which no limit holds. Y_N sits about 12 mV lower than Y, because the
+extraction places the collector of qa at the Y_N pin, whose wiring from the
+rlyn head is longer than that of Y. The settled levels at tt agree with the
+operating point of the same circuit with A held low
+(``benches/cml_buf_x1_levels_dc.sp``: 1.662 V and 1.901 V) within 5 mV, and
+the peak-to-peak of Y exceeds its static swing of 239.5 mV by the 40 mV of
+active-inductor overshoot.
+
+The wiring between each load resistor and its output pin, worked by
+``python felane/study/series_resistance.py`` on the RC netlist, is listed in
+the following table. The earlier figures are those of the layout at
+23f8993, extracted with the same RC setting.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - path
+     - 23f8993
+     - COMMIT
+   * - rly head to Y
+     - 5.70 ohm
+     - 4.96 ohm
+   * - rlyn head to Y_N
+     - 26.25 ohm
+     - 11.49 ohm
+   * - load emitter to resistor head (each)
+     - 6.98 ohm
+     - 6.25 ohm
+
+The highest voltage between any two terminals of any sg13_lv_nmos with the
+bias off (``benches/cml_buf_x1_bias_off.sp``, 2.835 V) is listed in the
+following table, against the 1.50 V limit. Each case holds a cml_buf_x1
+driven by an unbiased cml_buf_x1, once with VBN at 0 V and once with VCC
+ramped in 10 ns and the 50 uA reference arriving 20 ns later. Both cells of
+each circuit count. In every case the highest pair is a slice drain to its
+gate, whose voltage equals the tail node within 1 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - corner and temperature
+     - VBN at 0 V
+     - reference 20 ns late
+     - mos_off_v
+   * - tt, -40 C
+     - 1.152 V
+     - 1.153 V
+     - 1.153 V
+   * - tt, 125 C
+     - 1.457 V
+     - 1.452 V
+     - 1.457 V
+   * - slow, -40 C
+     - 1.151 V
+     - 1.154 V
+     - 1.154 V
+   * - slow, 125 C
+     - 1.454 V
+     - 1.449 V
+     - 1.454 V
+   * - fast, -40 C
+     - 1.148 V
+     - 1.147 V
+     - 1.148 V
+   * - fast, 125 C
+     - 1.449 V
+     - 1.445 V
+     - 1.449 V
+
+The fanout-2 delay at tt (``benches/cml_buf_x1_delay.sp``, behind a first
+cml_buf_x1 that shapes the input edges) is listed in the following table for
+both extractions. The delay runs from the 50% crossing of the input
+difference to that of the output difference. The single-ended figure takes
+each pin at 50% of its own swing, as signoff measures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - netlist
+     - rising
+     - falling
+     - mean
+     - single-ended mean
+   * - RC (``parasitics = "rc"``)
+     - 3.93 ps
+     - 4.04 ps
+     - 3.98 ps
+     - 5.32 ps
+   * - C only (``-D parasitics=c``)
+     - 3.90 ps
+     - 3.91 ps
+     - 3.91 ps
+     - 3.62 ps
+
+Wire resistance now adds 2% to the delay, against 16% in the review of the
+first cell (3.8 ps C only, 4.4 ps RC), because the paths of 1 mA carry four
+or six cuts. The single-ended figure on RC is 1.3 ps above the differential
+one, which is the gap that finding R15 describes.
