@@ -9,6 +9,10 @@
 .lib cornerRES.lib res_typ
 .include ../../extracted/cml_buf_x1.spice
 
+* Two extracted cells share nets, and their operating point needs gmin
+* 1e-10 (design review row F5).
+.options gmin=1e-10
+
 .param vcc = 2.7
 .param vbe = 0.88
 .temp 25

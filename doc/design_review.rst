@@ -381,7 +381,7 @@ as a hand calculation from the largest slice current above.
 ==================================
 
 The figures of findings F1, F3 and F4 after the repairs are given in this
-section. They were printed by ``make benches`` at COMMIT, which runs the
+section. They were printed by ``make benches`` at a173849, which runs the
 decks of ``felane/characterise/benches.toml`` on the netlist that
 ``signoff extract signoff/felane.toml cml_buf_x1`` writes, with RC
 extraction unless a table says otherwise. VBN comes from the stand-in bias
@@ -462,7 +462,7 @@ the following table. The earlier figures are those of the layout at
 
    * - path
      - 23f8993
-     - COMMIT
+     - a173849
    * - rly head to Y
      - 5.70 ohm
      - 4.96 ohm

@@ -224,3 +224,10 @@ def test_cross_check_of_bench_left_out_is_marked_not_run():
     cross = {"name": "c", "figure": "b:tt:swing_mv", "against": "other:tt:x", "within": 0.1}
     rows = bench.judge(limit_bench(max=1e9), [cross], results, set())
     assert [row.get("skipped") for row in rows if row["key"] == "cross:c"] == [True]
+
+
+def test_case_without_vbe_leaves_it_undefined(tmp_path):
+    # bench_mos.sp uses no vbe; a deck that did would stop at the missing parameter
+    benches, _ = bench.load_config(MOS)
+    text = bench.header(benches["mos"], benches["mos"]["cases"]["first"])
+    assert ".param vcc = 1" in text and "vbe" not in text

@@ -290,10 +290,11 @@ def test_first_straps_refused_as_worked_in_review():
     currents = built("cml_buf_x1")
     kind, strap = entry(data, "wire 1 (Y)")
     amount, _ = current.entry_current(strap, currents)
-    assert 2.5 <= amount / 0.40 < 3.0
+    assert 2.8 <= amount / 0.40 < 2.9
     with pytest.raises(current.CurrentError, match="Metal2 0.20 um holds 0.400 mA; needs 0.5"):
         current.check_entry(strap, kind, currents)
-    for name in ("via 1 (Y)", "via 2 (Y)"):
+    # the collector carries the tail, the load resistor also its bleed
+    for name, cuts in (("via 1 (Y)", 3), ("via 2 (Y)", 4)):
         kind, via = entry(data, name)
-        with pytest.raises(current.CurrentError, match="1 Via1 cut holds 0.400 mA; needs [34] cuts"):
+        with pytest.raises(current.CurrentError, match="1 Via1 cut holds 0.400 mA; needs %d cuts" % cuts):
             current.check_entry(via, kind, currents)

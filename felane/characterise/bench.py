@@ -84,8 +84,6 @@ def load_config(path):
                                  % (path, name, case["corner"], ", ".join(CORNERS)))
             if not (number(case["vcc"]) and number(case["temp"]) and number(case.get("vbe", 0.0))):
                 raise BenchError("%s: %s: case %s needs numbers for vcc, temp and vbe" % (path, name, case["name"]))
-            if not (case.get("replica", True) is True or "vbe" in case):
-                raise BenchError("%s: %s: case %s drives from vbe but gives none" % (path, name, case["name"]))
             if not case.get("netlists", bench.get("netlists")):
                 raise BenchError("%s: %s: case %s has no netlist" % (path, name, case["name"]))
             if case["name"] in cases:
@@ -144,7 +142,9 @@ def header(bench, case):
     lines.append(".include %s" % STAND_IN)
     lines.append(".temp %g" % case["temp"])
     lines.append(".param vcc = %g" % case["vcc"])
-    lines.append(".param vbe = %g" % case.get("vbe", 0.0))
+    # a deck that uses vbe in a case that gives none fails in ngspice
+    if "vbe" in case:
+        lines.append(".param vbe = %g" % case["vbe"])
     lines.append(".param replica = %d" % (1 if case.get("replica", False) else 0))
     return "\n".join(lines) + "\n"
 
@@ -185,7 +185,10 @@ def mos_nodes(instance, cells, texts):
         named = {}
         for terminal, node in zip(sizes.NODE_ORDER["sg13_lv_nmos"], nodes):
             node = node.lower()
-            named[terminal] = mapping.get(node, "%s.%s" % (instance, node))
+            if node in ("0", "gnd"):
+                named[terminal] = "0"
+            else:
+                named[terminal] = mapping.get(node, "%s.%s" % (instance, node))
         found.append(("%s.%s" % (instance, name), named))
     if not found:
         raise BenchError("%s (%s) holds no sg13_lv_nmos" % (instance, cell))
