@@ -12,36 +12,42 @@ the stage times of a whole CI run. Every figure names the run that made it.
 One transient of the extracted cml_buf_x1 and one kit DRC of cml_buf_x1 were
 timed on two cores, as the budget stage of the felane architecture, section
 12 asks. Both were run by ``make budget`` (``felane/characterise/budget_probe.sh``)
-at commit 6e13928 on 2026-12-19. The figures are listed in the following
-table.
+on 2026-12-19, first at commit 6e13928, when cml_buf_x1 was extracted with
+C only, and again on the tree of commit af61c5c, which signs it off on RC
+extraction. The figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 66
+   :widths: 22 10 10 58
 
    * - run
-     - wall time
+     - 6e13928, C only
+     - af61c5c, RC
      - command
    * - ngspice transient, 10 ns, 1 ps step, one thread
      - 12.6 s
+     - 27.3 s
      - ``taskset -c 0,1 ngspice -b benches/budget_tran.sp`` on the netlist
        that ``signoff extract signoff/felane.toml cml_buf_x1`` writes, with
        a second cml_buf_x1 as load
    * - kit DRC of cml_buf_x1, extra rules on, density off
      - 114.2 s
+     - 119.1 s
      - ``taskset -c 0,1 $PYTHON_EXE run_drc.py --path=build/gds/cml_buf_x1.gds
        --topcell=cml_buf_x1 --mp=2 --no_density`` with the kit's
        ``run_drc.py``
 
-The transient costs about 1.3 s of one core per simulated nanosecond at a
-1 ps step. The characterisation stage has 10 minutes on two cores, which is
-1,200 core-seconds, or about 480 runs of a 2 ns window. The setup and hold
-bisection of both latches at two corners, estimated at 1,700 runs in the
-design review (finding R9), would take about 36 minutes at that cost, so
-the grids of the characterisation issue must be sized down from that
-estimate, for example to a fixed count of 6 bisection steps for each
-constraint at one grid point, with the 3 x 3 delay grids run as one
-transient for each input slew.
+On the RC netlist the transient costs about 2.7 s of one core per simulated
+nanosecond at a 1 ps step, twice the C-only cost. The characterisation
+stage has 10 minutes on two cores, which is 1,200 core-seconds, or about 220
+runs of a 2 ns window on RC netlists, and the benches stage of section 2
+already takes about 390 core-seconds of it. The setup and hold bisection of
+both latches at two corners, estimated at 1,700 runs in the design review
+(finding R9), would take about 77 minutes on two cores at that cost, so the
+grids of the characterisation issue must be sized down from that estimate,
+for example to a fixed count of 6 bisection steps for each constraint at one
+grid point, with the 3 x 3 delay grids run as one transient for each input
+slew.
 
 signoff's own DRC of both cells took 37 s inside the CI run below. Its
 command files in ``build/signoff/felane/drc`` show three KLayout runs over
