@@ -90,10 +90,12 @@ cml_buf_x1 also bleeds its tail node to VEE through the same rhigh, which
 the architecture's device list does not name. With the bias off and no
 slice current, the tail would otherwise float to one small-current Vbe
 below the inputs, which put up to 1.71 V on the slices against their
-1.50 V limit. The bleed holds it at 1.457 V or less at 2.835 V (tt, slow
-and fast, -40 C and 125 C). An rhigh is used because it is the one resistor
-of the right value that fits beside the output bleeds, with their implants
-merged. Thick-oxide slices would have needed their own VBN in every row.
+1.50 V limit (design review, finding F3). The bleed holds every slice under
+that limit at 2.835 V over tt, slow and fast and -40 C to 125 C, with the
+figures and the run that made them in `doc/design_review.rst`, section 6.
+An rhigh is used because it is the one resistor of the right value that
+fits beside the output bleeds, with their implants merged. Thick-oxide
+slices would have needed their own VBN in every row.
 
 ## 5 Other runs
 
