@@ -138,7 +138,7 @@ table below with the direction suggested for each.
    * - 1
      - Rows at -40 C keep the vbe parameter of their corner, but the real Vbe at that temperature is higher. The bench then drives L1 and L2 too high and a headroom failure stays hidden.
      - The benches derive L1 and L2 from a replica npn13G2 at 1 mA at the temperature and process of each row.
-     - held for the plan: the replica run gives 0.940 V at hbt wcs and -40 C against the slow parameter of 0.82 V, and 0.925 V at hbt typ and -40 C against 0.88 V. No bench exists yet (issue: characterisation), and the case is listed in the pending list
+     - held for the plan: the replica run gives 0.940 V at hbt wcs and -40 C against the slow parameter of 0.82 V, and 0.925 V at hbt typ and -40 C against 0.88 V. The cml_buf_x1 levels bench drives L1 and its bounds from a replica at -40 C (section 6). signoff's benches come with the characterisation issue, and the case is listed in the pending list
    * - 2
      - The common-mode drop on the ch_preamp stage-2 loads moves its output off L0, which conflicts with the pin levels and with the headroom of the qcml_latch stack.
      - The ch_preamp description returns the stage-2 loads to VCC and limits Vce another way, shown in a worked table at -40 C.
