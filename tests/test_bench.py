@@ -231,3 +231,12 @@ def test_case_without_vbe_leaves_it_undefined(tmp_path):
     benches, _ = bench.load_config(MOS)
     text = bench.header(benches["mos"], benches["mos"]["cases"]["first"])
     assert ".param vcc = 1" in text and "vbe" not in text
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: mos_max searches only the devices written directly in "
+                                       "the instance's subcircuit, not those of subcircuits inside it")
+def test_marker_reaches_nested_subcircuits():
+    netlist = (".subckt slice D G S B\nxm D G S B sg13_lv_nmos w=1u l=0.5u ng=1\n.ends\n"
+               ".subckt outer D G VEE\nxs D G VEE VEE slice\n.ends\n")
+    text = bench.expand("xa d g 0 outer\n*@ mos_max mos_v xa\n", [netlist])
+    assert "v(xa.xs.d)" in text or "v(d)" in text
