@@ -10,7 +10,8 @@ SHELL           := /bin/bash
 CELLS           := $(sort $(basename $(notdir $(wildcard felane/sticks/*.toml))))
 LAYOUT_CODE     := felane/template.py $(wildcard felane/layout/*.py)
 SCHEMATIC_CODE  := $(wildcard felane/schematic/*.py)
-CURRENT_CODE    := felane/characterise/currents.py felane/characterise/currents.toml \
+CURRENT_CODE    := felane/characterise/__init__.py felane/characterise/corners.py \
+                   felane/characterise/currents.py felane/characterise/currents.toml \
                    felane/layout/sizes.py benches/bias_stand_in.sp
 
 VENV            := .venv
@@ -27,7 +28,7 @@ CURRENTS        := $(CELLS:%=build/currents/%.json)
 LEF             := build/lef/felane_site.lef $(CELLS:%=build/lef/%.lef)
 BENCH_CELLS     := cml_buf_x1
 EXTRACTED       := $(BENCH_CELLS:%=build/extracted/%.spice) $(BENCH_CELLS:%=build/extracted_c/%.spice)
-BENCH_CODE      := felane/characterise/bench.py felane/characterise/corners.py \
+BENCH_CODE      := felane/characterise/__init__.py felane/characterise/bench.py felane/characterise/corners.py \
                    felane/characterise/benches.toml $(wildcard benches/*.sp)
 
 # A PDK variable left in the shell by another project must not reach the

@@ -226,7 +226,7 @@ def test_cross_check_of_bench_left_out_is_marked_not_run():
     assert [row.get("skipped") for row in rows if row["key"] == "cross:c"] == [True]
 
 
-def test_case_without_vbe_leaves_it_undefined(tmp_path):
+def test_case_without_vbe_leaves_it_undefined():
     # bench_mos.sp uses no vbe; a deck that did would stop at the missing parameter
     benches, _ = bench.load_config(MOS)
     text = bench.header(benches["mos"], benches["mos"]["cases"]["first"])

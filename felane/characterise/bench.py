@@ -15,8 +15,8 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
+from felane.characterise import read_toml
 from felane.characterise.corners import CORNERS, environment, model_lines, spiceinit
 from felane.layout import sizes
 
@@ -56,13 +56,7 @@ def check_keys(path, where, table, allowed):
 
 def load_config(path):
     """Benches and cross-checks, with every key and reference checked."""
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except FileNotFoundError:
-        raise BenchError("%s: no such file" % path)
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError("%s: not valid TOML (%s)" % (path, error))
+    config = read_toml(path, BenchError)
     check_keys(path, "top", config, ("bench", "cross"))
     benches = {}
     for bench in config.get("bench", []):

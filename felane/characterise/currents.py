@@ -17,8 +17,8 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
+from felane.characterise import read_toml
 from felane.characterise.corners import CORNERS, environment, model_lines, spiceinit
 from felane.layout import sizes
 
@@ -67,13 +67,7 @@ class CurrentsError(Exception):
 
 def load_config(path, cell):
     """Levels and the port roles of one cell."""
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CurrentsError("%s: no such file" % path)
-    except tomllib.TOMLDecodeError as error:
-        raise CurrentsError("%s: not valid TOML (%s)" % (path, error))
+    config = read_toml(path, CurrentsError)
     levels = config.get("levels", {})
     for name, pair in levels.items():
         if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(text, str) for text in pair)):
