@@ -210,7 +210,7 @@ and F4 after the repairs are given in section 6.
    * - F3
      - high
      - With VBN at 0 V and VCC at 2.835 V, driven by an unbiased cml_buf_x1, the tail node floated to 1.57 V at -40 C and to 1.64 V to 1.71 V at 125 C, so the tail slices saw that much drain and gate-drain voltage against 1.50 V.
-     - A tail bleed rtb, the rhigh of the output bleeds (0.5 um by 7 um, 23 kohm at 27 C), runs from the tail to VEE. With no slice current the pair carries 40 uA to 80 uA into it, which holds the tail one Vbe of that current below the inputs. In normal operation it adds up to 0.095 mA to the switched current (fast, 2.835 V, 125 C, from the current check). It sits beside the slices and adds no device in series, so the headroom at 2.565 V and -40 C of architecture section 2 is unchanged. Thick-oxide slices would have needed their own VBN in every row, and a gated clamp three more devices.
+     - A tail bleed rtb, the rhigh of the output bleeds (0.5 um by 7 um), runs from the tail to VEE. With no slice current the pair carries current into it, which holds the tail one Vbe of that current below the inputs. Worked from the tail voltages of section 6 over rtb (23.0 kohm at 27 C, 18.3 kohm at 125 C and about 26.5 kohm at -40 C, by the hand calculation in test_output_current_against_hand_calculation), that is about 43 uA at -40 C and 80 uA at 125 C. In normal operation it adds up to 0.095 mA to the switched current (fast, 2.835 V, 125 C, section 5). It sits beside the slices and adds no device in series, so the headroom at 2.565 V and -40 C of architecture section 2 is unchanged. Thick-oxide slices would have needed their own VBN in every row, and a gated clamp three more devices.
      - Bench cml_buf_x1_bias_off of ``make benches`` at tt, slow and fast, 2.835 V, -40 C and 125 C, with VBN at 0 V and with the reference 20 ns after a 10 ns supply ramp. It prints mos_off_v, the highest voltage between any two terminals of any sg13_lv_nmos. Its search is cross-checked against the tail node, and tested on held voltages in tests/test_bench.py. The stress bench of the characterisation issue takes the cases over for every cell.
      - built
    * - F4
