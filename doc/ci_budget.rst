@@ -69,7 +69,7 @@ test sticks under KLayout, each start of KLayout with the kit's PCells
 taking about 4 s, and solves the cross-coupled test case at 18 operating
 points. The benches stage extracts cml_buf_x1 twice (RC and C only) and runs
 13 ngspice cases two at a time, of which the RC delay transient is the
-longest at about 70 s.
+longest.
 
 .. list-table::
    :header-rows: 1
