@@ -26,17 +26,15 @@ KIT_KLAYOUT     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS             := $(CELLS:%=build/gds/%.gds)
 CURRENTS        := $(CELLS:%=build/currents/%.json)
 LEF             := build/lef/felane_site.lef $(CELLS:%=build/lef/%.lef)
-BENCH_CELLS     := cml_buf_x1
-EXTRACTED       := $(BENCH_CELLS:%=build/extracted/%.spice) $(BENCH_CELLS:%=build/extracted_c/%.spice)
-BENCH_CODE      := felane/characterise/__init__.py felane/characterise/bench.py felane/characterise/corners.py \
-                   felane/characterise/benches.toml $(wildcard benches/*.sp)
+SIGNOFF_VALUES  := build/signoff/felane/spec/values.csv
+C_ONLY_VALUES   := build/signoff/felane.sim.cml_buf_x1/spec/values.csv
 
 # A PDK variable left in the shell by another project must not reach the
 # tools, so it is pinned to this kit.
 export PDK      := ihp-sg13g2
 
 .PHONY: all test setup views update-views schematics currents layout lef \
-        doc-template unit signoff extracted benches budget clean
+        doc-template unit signoff cross budget clean
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -45,10 +43,10 @@ export PDK      := ihp-sg13g2
 all:
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory signoff
-	$(MAKE) --no-print-directory benches
+	$(MAKE) --no-print-directory cross
 
 test:
-	@for stage in setup views unit signoff benches; do \
+	@for stage in setup views unit signoff cross; do \
 	  start=$$(date +%s); \
 	  status=0; \
 	  $(MAKE) --no-print-directory $$stage || status=$$?; \
@@ -177,23 +175,25 @@ signoff:
 	signoff run signoff/felane.toml
 
 # ----------------------------------------------------------------------------
-# Benches on the extracted netlists
+# Cross-checks of signoff's figures
 # ----------------------------------------------------------------------------
 
-# signoff's own extraction, on RC as signed off and on C only for comparison
-extracted: $(EXTRACTED)
+# Each compares one figure of the last signoff run with a hand calculation
+# or a second simulation; the delay's second run is the same bench on the
+# C-only netlist. That netlist is not signed off, so signoff sim may report
+# a missed row there (exit 1); an error exits 2, and a run that gave no
+# value leaves its row out of values.csv, which the cross-check refuses.
+cross: | $(VENV_STAMP)
+	@test -f $(SIGNOFF_VALUES) || { echo "no $(SIGNOFF_VALUES): run make signoff first" >&2; exit 1; }
+	@rm -rf $(dir $(C_ONLY_VALUES))
+	signoff sim signoff/felane.toml cml_buf_x1 --corner tt -D parasitics=c || [ $$? -eq 1 ]
+	@rm -rf build/cross
+	$(PYTHON) -m felane.characterise.cross --values $(SIGNOFF_VALUES) --c-only $(C_ONLY_VALUES) \
+	  --limits signoff/felane.limits.toml --pending signoff/pending --work build/cross
 
-build/extracted/%.spice: build/gds/%.gds signoff/felane.toml
-	signoff extract signoff/felane.toml --out build/extract/rc/$* $*
-
-build/extracted_c/%.spice: build/gds/%.gds signoff/felane.toml
-	signoff extract signoff/felane.toml -D parasitics=c --to build/extracted_c --out build/extract/c/$* $*
-
-# Misses stand in signoff/pending; any other miss fails.
-benches: $(EXTRACTED) $(BENCH_CODE) | $(VENV_STAMP)
-	@rm -rf build/bench
-	$(PYTHON) -m felane.characterise.bench --config felane/characterise/benches.toml \
-	  --work build/bench --pending signoff/pending --out build/bench/results.json --jobs 2
+# ----------------------------------------------------------------------------
+# Other runs
+# ----------------------------------------------------------------------------
 
 budget:
 	bash felane/characterise/budget_probe.sh

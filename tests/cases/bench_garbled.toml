@@ -1,4 +1,0 @@
-[[bench]]
-name = "x"
-deck = "tests/cases/bench_mos.sp"
-figures = ["mos_v"

@@ -13,23 +13,32 @@ Two commands are used, both from the repository root.
 
 | command | effect |
 |---|---|
-| `make` | rebuilds every cell from source, runs `signoff run signoff/felane.toml` and the project's benches |
-| `make test` | sets up both venvs, rebuilds every cell, runs the unit tests, signoff whole and the benches, printing the time of each stage |
+| `make` | rebuilds every cell from source, runs `signoff run signoff/felane.toml` and the cross-checks of its figures |
+| `make test` | sets up both venvs, rebuilds every cell, runs the unit tests, signoff whole and the cross-checks, printing the time of each stage |
 
 The cell list is taken from `felane/sticks/*.toml`, so a cell is added by
 adding its stick description. The stages can also be run alone with
 `make setup`, `make schematics`, `make currents`, `make layout`, `make lef`,
-`make doc-template`, `make unit`, `make signoff`, `make extracted` and
-`make benches`. `make currents` solves
-each committed schematic at the stress corners, and `make layout` refuses a
-stick whose wires or vias are too narrow for those currents before it draws
-(`doc/current_check.rst`). Generated views go to
+`make doc-template`, `make unit`, `make signoff` and `make cross`.
+`make currents` solves each committed schematic at the stress corners, and
+`make layout` refuses a stick whose wires or vias are too narrow for those
+currents before it draws (`doc/current_check.rst`). Generated views go to
 `build/`. `make update-views` copies them into the committed `cells/` and
 `lef/`, and signoff's rebuilt check fails while the two differ.
-`make benches` runs the decks listed in `felane/characterise/benches.toml`
-on the netlists that `signoff extract` writes (RC, as signed off, and C only
-for comparison), judges their figures against the limits and cross-checks
-listed there, and fails on a miss that `signoff/pending` does not list.
+
+Every figure of a specification row is printed by a `[[bench]]` of
+`signoff/felane.toml` and judged by `signoff run` at every locked corner
+and `at` point, on the netlists that `signoff extract` writes. The rows
+that the project adds, such as the settled-level margins, are `[[spec]]`
+rows of the same file. While a cell is designed, one bench is run alone
+with `signoff sim signoff/felane.toml BENCH --corner tt`, which prints every
+figure of the bench and leaves its runs under `build/signoff/felane.sim.BENCH`.
+Adding `-D parasitics=c` runs it on the C-only netlist.
+
+`make cross` compares one figure of each kind in signoff's
+`spec/values.csv` with a hand calculation or a second simulation
+(`felane/characterise/cross.py`). A cross-check that misses fails unless
+`signoff/pending` lists it as `cross:NAME`.
 CI runs `.ci/run`, which installs what is missing, prints the version of
 every tool and calls `make test`.
 
@@ -61,7 +70,7 @@ The repository is laid out as given in the following table.
 | `felane/schematic/` | one Hdl21 module per leaf and the SPICE exporter, run in `.venv-hdl21` |
 | `felane/sticks/` | one stick description per leaf (TOML), wired on template tracks as `doc/stick_format.rst` describes |
 | `felane/layout/` | stick reader with its track claims, converter, current check, kit rule values and LEF writer |
-| `felane/characterise/` | terminal currents at the stress corners (`currents.py`, with port roles in `currents.toml`), and the bench runner (`bench.py`, with benches, cases, limits and cross-checks in `benches.toml`) |
+| `felane/characterise/` | terminal currents at the stress corners (`currents.py`, with port roles in `currents.toml`), the stress bench that signoff runs (`stress.py`) and the cross-checks (`cross.py`) |
 | `benches/` | SPICE decks, named after the circuit they test, and the VBN reference that stands in for bias_mirror |
 | `cells/` | committed SPICE netlists, copied from `build/cells` by `make update-views` |
 | `lef/` | committed site and cell LEF, copied from `build/lef` by `make update-views` |
@@ -76,8 +85,8 @@ or not built yet stands in `signoff/pending`, a row each.
 
 | cell | function | drawn checks |
 |---|---|---|
-| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original pass |
-| lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original pass |
+| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original pass; every specification row is judged, and forward Vbc stands in `signoff/pending` |
+| lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original pass; its decoupling row passes, and its bench stands in for logic |
 
 The 0.1 mA bleed of each active-inductor load is an rhigh resistor (about
 18.5 kOhm in 7 um) rather than rppd, which would need about 36 um of
@@ -97,7 +106,27 @@ An rhigh is used because it is the one resistor of the right value that
 fits beside the output bleeds, with their implants merged. Thick-oxide
 slices would have needed their own VBN in every row.
 
-## 5 Other runs
+## 5 Benches
+
+The benches of `signoff/felane.toml` are listed in the following table.
+Every deck takes the corner, the supply and the extracted cells from
+signoff, and drives L1 from a replica npn13G2 at 1 mA at the run's own
+temperature. VBN comes from `benches/bias_stand_in.sp` until bias_mirror
+is drawn.
+
+| bench | deck | figures |
+|---|---|---|
+| cml_buf_x1 | `benches/cml_buf_x1.sp` | swing_mv, tail_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
+| cml_buf_x1_stress | `felane/characterise/stress.py` on `benches/cml_buf_x1_stress.sp`, `cml_buf_x1_bias_off.sp` and `cml_buf_x1_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
+| lane_tap | `benches/lane_tap.sp` | decap_pf |
+
+The stress bench is a `command` bench. Its script reads the extracted
+netlist that signoff hands it, writes each deck with one search line for
+every device and terminal pair (Vgs, Vds and Vgd of every sg13_lv_nmos;
+Vce, reverse Vbe and forward Vbc of every npn13G2), includes signoff's
+header and runs ngspice.
+
+## 6 Other runs
 
 `make budget` times one ngspice transient of the extracted cml_buf_x1 and
 one kit DRC on two cores (see `doc/ci_budget.rst`).
@@ -105,8 +134,10 @@ one kit DRC on two cores (see `doc/ci_budget.rst`).
 HBT corners and -40, 25 and 125 C.
 `ngspice -b benches/follower_slice_bias_off.sp`, with the kit's `.spiceinit`
 beside it, prints the slice Vds of a follower tail with the bias off.
+`bash felane/study/bias_off_mixed.sh` runs the bias-off decks of the
+stress bench at hbt bcs and res wcs, which no locked corner pairs.
 
-## 6 Specification limits
+## 7 Specification limits
 
 The specification's limits in `signoff/felane.limits.toml` are a locked copy.
 A developer refreshes it with `rsync -rl --exclude pending ../shared/lock/ .`,
