@@ -6,8 +6,9 @@ This page holds the design-review findings of felane and the status of each
 in this repository. Findings R1 to R15 come from Design review of the felane
 plan, which was held on the plan before design work began. Three further
 cases were read from the plan and the specification, and nothing was
-simulated for them. Findings F1 to F6 and S1 to S5 come from the later reviews
-of the first landed cells and of wiring on tracks in the same document.
+simulated for them. Findings F1 to F6, S1 to S5 and V1 to V5 come from the
+later reviews of the first landed cells, of wiring on tracks and of the
+repaired buffer in the same document.
 Section numbers refer to the felane architecture, and every limit named
 here is the specification's. Each status names the issue or release that
 will build the covering test or run.
@@ -51,7 +52,7 @@ below with the change made to the design and the test or run that covers each.
      - Signoff levels written from the nominal 25 C swing fail the logic check on most cells. A slow-corner active-inductor 0 misses its bound, and an L0 bound of exactly VCC is never reached.
      - A vbe parameter for each locked corner, levels written in VCC and vbe, and output bounds 50 mV inside the nominal swing. The swing is held by its own specification row.
      - Signoff logic check at tt and slow, and the swing specification rows.
-     - not built yet (issue: characterisation)
+     - swing rows built: bench cml_buf_x1 is judged at tt, slow and fast (section 7); the logic check comes with the characterisation issue
    * - R5
      - medium
      - A delay bench that loads ch_preamp with copies of itself puts an L0 output on inputs built for a common mode 0.75 V lower. The load then saturates at a forward Vbc of about 0.48 V and the delay is not that of the lane.
@@ -63,7 +64,7 @@ below with the change made to the design and the test or run that covers each.
      - With a 0.1 mA bleed and RL sized for 250 mV, the off side adds VT ln 11 and the swing reaches 352 mV at slow. A cell driving its twin then sits at the 0.35 V forward-Vbc limit.
      - RL sized for I x RL = 190 mV, which gives 250 mV at tt and about 285 mV at slow. The bleed is stated and counted in every current figure.
      - Swing rows (200 mV to 320 mV) at both corners and the stress bench forward-Vbc figure.
-     - not built yet (issue: characterisation)
+     - built for cml_buf_x1: the swing rows pass at every corner, and forward Vbc misses on an unloaded output (section 7), listed in the pending list
    * - R7
      - medium
      - Clock tracks that join at abutment short the L1 clock of an hbt_latch to the L2 clock of a neighbouring qcml_latch. A Metal3 clock row across 31 lanes also takes 76 ps end to end.
@@ -138,7 +139,7 @@ table below with the direction suggested for each.
    * - 1
      - Rows at -40 C keep the vbe parameter of their corner, but the real Vbe at that temperature is higher. The bench then drives L1 and L2 too high and a headroom failure stays hidden.
      - The benches derive L1 and L2 from a replica npn13G2 at 1 mA at the temperature and process of each row.
-     - held for the plan: the replica run gives 0.940 V at hbt wcs and -40 C against the slow parameter of 0.82 V, and 0.925 V at hbt typ and -40 C against 0.88 V. The cml_buf_x1 levels bench drives L1 and its bounds from a replica at -40 C (section 6). signoff's benches come with the characterisation issue, and the case is listed in the pending list
+     - built for L1: the replica run gives 0.940 V at hbt wcs and -40 C against the slow parameter of 0.82 V, and 0.925 V at hbt typ and -40 C against 0.88 V. Every deck of signoff/felane.toml drives L1 from a replica npn13G2 at 1 mA at the run's own temperature (section 7). L2 comes with qcml_latch
    * - 2
      - The common-mode drop on the ch_preamp stage-2 loads moves its output off L0, which conflicts with the pin levels and with the headroom of the qcml_latch stack.
      - The ch_preamp description returns the stage-2 loads to VCC and limits Vce another way, shown in a worked table at -40 C.
@@ -183,7 +184,7 @@ on the development machine on 2026-12-19, which simulates one npn13G2 at
 
 The findings of Design review of the felane plan, section Review of the
 first landed cells, are listed in the table below. The figures of F1, F3
-and F4 after the repairs are given in section 6.
+and F4 after the repairs are given in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -198,32 +199,32 @@ and F4 after the repairs are given in section 6.
    * - F1
      - high
      - At 1 GHz and fanout 2 the settled low output of cml_buf_x1 sat at 1.692 V at tt against the L1 highest-0 bound of 1.690 V, and at 1.614 V at slow against 1.615 V. The drawn load (rppd 2 um by 0.6 um) was far below the RL of the plan.
-     - The load is sized on the RC extraction. rly and rlyn are now 2 um by 0.68 um, and the tail bleed of F3 adds its current to the low side. The Y_N pin sits nine tracks from its riser, and signoff's extraction places the collector of qa at the pin, so that path is a three-track Metal3 wire with six and two Via2 cuts. Its wiring from the rlyn head to the pin fell from 26.3 ohm to 11.5 ohm, against 5.0 ohm from rly to Y (section 6).
-     - Bench cml_buf_x1_levels of ``make benches``, which holds both settled levels 25 mV inside the L1 bounds at tt and slow and the swing within 200 mV to 320 mV at tt, slow and -40 C with replica levels. The settled levels are cross-checked against the operating point.
+     - The load is sized on the RC extraction. rly and rlyn are now 2 um by 0.68 um, and the tail bleed of F3 adds its current to the low side. The Y_N pin sits nine tracks from its riser, and signoff's extraction places the collector of qa at the pin, so that path is a three-track Metal3 wire with six and two Via2 cuts. Its wiring from the rlyn head to the pin fell from 26.3 ohm to 11.5 ohm, against 5.0 ohm from rly to Y (section 7).
+     - Rows cml_buf_x1_low_margin and cml_buf_x1_high_margin of signoff/felane.toml, which hold both settled levels of bench cml_buf_x1 25 mV inside the L1 bounds at tt, slow and fast, and the swing rows at every corner and at 2.565 V and -40 C. The swing is cross-checked against I x RL + VT ln(1 + I/Ibl) by ``make cross``.
      - built
    * - F2
      - high
      - The first cml_buf_x1 carried 1.0 mA to 1.2 mA through single Via1 and Via2 cuts of 0.4 mA each, through 0.2 um Metal2 and Metal3 output straps of 0.4 mA and 0.3 um Metal2 emitter straps of 0.6 mA, and took its collector current along the 0.24 um Metal1 strip of the npn13G2 PCell.
-     - Wiring on template tracks, with Metal2 risers of three or four tracks and via rows of four or six cuts on every path of 1 mA or more. Each collector current leaves its strip through six Via1 cuts in two rows. The paths are worked in section 5.
-     - The current check of the layout step, which holds every wire and via to the operating points of section 5 (test_committed_stick_within_limits). test_first_straps_refused_as_worked_in_review computes the capacities of this row and refuses the first construction. Signoff drc, lvs and abutment of the redrawn cell.
+     - Wiring on template tracks, with Metal2 risers of three or four tracks and via rows of four or six cuts on every path of 1 mA or more. Each collector current leaves its strip through six Via1 cuts in two rows. The paths are worked in section 6.
+     - The current check of the layout step, which holds every wire and via to the operating points of section 6 (test_committed_stick_within_limits). test_first_straps_refused_as_worked_in_review computes the capacities of this row and refuses the first construction. Signoff drc, lvs and abutment of the redrawn cell.
      - built
    * - F3
      - high
      - With VBN at 0 V and VCC at 2.835 V, driven by an unbiased cml_buf_x1, the tail node floated to 1.57 V at -40 C and to 1.64 V to 1.71 V at 125 C, so the tail slices saw that much drain and gate-drain voltage against 1.50 V.
-     - A tail bleed rtb, the rhigh of the output bleeds (0.5 um by 7 um), runs from the tail to VEE. With no slice current the pair carries current into it, which holds the tail one Vbe of that current below the inputs. Worked from the tail voltages of section 6 over rtb (23.0 kohm at 27 C, 18.3 kohm at 125 C and about 26.5 kohm at -40 C, by the hand calculation in test_output_current_against_hand_calculation), that is about 43 uA at -40 C and 80 uA at 125 C. In normal operation it adds up to 0.095 mA to the switched current (fast, 2.835 V, 125 C, section 5). It sits beside the slices and adds no device in series, so the headroom at 2.565 V and -40 C of architecture section 2 is unchanged. Thick-oxide slices would have needed their own VBN in every row, and a gated clamp three more devices.
-     - Bench cml_buf_x1_bias_off of ``make benches`` at tt, slow and fast, 2.835 V, -40 C and 125 C, with VBN at 0 V and with the reference 20 ns after a 10 ns supply ramp. It prints mos_off_v, the highest voltage between any two terminals of any sg13_lv_nmos. Its search is cross-checked against the tail node, and tested on held voltages in tests/test_bench.py. The stress bench of the characterisation issue takes the cases over for every cell.
+     - A tail bleed rtb, the rhigh of the output bleeds (0.5 um by 7 um), runs from the tail to VEE. With no slice current the pair carries current into it, which holds the tail one Vbe of that current below the inputs. Worked from the tail voltages of section 7 over rtb (23.0 kohm at 27 C, 18.3 kohm at 125 C and about 26.5 kohm at -40 C, by the hand calculation in test_output_current_against_hand_calculation), that is about 43 uA at -40 C and 80 uA at 125 C. In normal operation it adds up to 0.095 mA to the switched current (fast, 2.835 V, 125 C, section 6). It sits beside the slices and adds no device in series, so the headroom at 2.565 V and -40 C of architecture section 2 is unchanged. Thick-oxide slices would have needed their own VBN in every row, and a gated clamp three more devices.
+     - Bench cml_buf_x1_stress of signoff/felane.toml at tt, slow and fast, 2.835 V, -40 C and 125 C, with VBN at 0 V and toggling inputs and with the reference 20 ns after a 10 ns supply ramp. It prints mos_off_v, the highest Vgs, Vds or Vgd of any sg13_lv_nmos, which signoff holds to 1.50 V and the project's row cml_buf_x1_mos_bias_off_margin to 1.475 V. The search is tested on held voltages in tests/test_stress.py and cross-checked against the tail node of a second simulation by ``make cross``.
      - built
    * - F4
      - medium
      - RC extraction added 56 ohm (Y) and 57 ohm (Y_N) of via and strap resistance in series with the 113 ohm load. The swing at slow reached 323 mV with an ideal drive, against 320 mV, and C-only extraction hid it.
      - cml_buf_x1 signs off with ``parasitics = "rc"`` in signoff/felane.toml, and lane_tap keeps C only. The load is sized with the series resistance counted (F1).
-     - Signoff lvs and pex on the RC netlist, the levels bench on it, and bench cml_buf_x1_delay on both netlists.
+     - Signoff lvs, pex and every bench on the RC netlist. ``make cross`` runs bench cml_buf_x1 again on the C-only netlist and compares the delays.
      - built
    * - F5
      - medium
      - A ring of four C-only cml_buf_x1 and a deck with two extracted loads failed the operating point at the default gmin, because nets are tied only through 1e15 ohm.
-     - Every deck with two or more extracted cells sets ``.options gmin=1e-10`` and says why. signoff gets the same through ``[spice] options`` in signoff/felane.toml. The decks driven by the stand-in bias also set ``.nodeset v(VBN)=0.7``, without which the tt operating point of the levels bench was singular.
-     - Every run of ``make benches``.
+     - signoff sets ``gmin=1e-10`` in every simulation through ``[spice] options`` in signoff/felane.toml, which says why. The decks of three or more cells on the stand-in bias also set ``.nodeset v(VBN)=0.7``, without which the tt operating point was singular.
+     - Every run of signoff's benches.
      - built
    * - F6
      - low
@@ -281,7 +282,55 @@ described in Current check of stick wiring.
      - test_unnamed_supply_bar_charged_net_total and test_net_total_takes_the_larger_side in tests/test_current.py.
      - built
 
-5 Current paths of cml_buf_x1
+5 Findings on the repaired buffer
+=================================
+
+The findings of Design review of the felane plan, section Review of the
+repaired buffer, are listed in the table below. V5 came from the routing
+probe of the same round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 22 15
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+     - status
+   * - V1
+     - high
+     - The project ran its own benches over its own corner table, parsed their figures, judged them against copies of the locked limits and applied its own pending rule, while signoff skipped every behaviour row of cml_buf_x1 for want of a bench. The signed-off record held none of the figures.
+     - Every figure of a specification row is printed by a ``[[bench]]`` of signoff/felane.toml and judged by ``signoff run`` at every locked corner and ``at`` point. The device-voltage search is a ``command`` bench (felane/characterise/stress.py) that reads the extracted netlist from signoff. The level margins are ``[[spec]]`` rows of signoff/felane.toml. The project's runner, parser, judge and pending reader are removed, and its own code keeps only cross-checks, which read signoff's spec/values.csv.
+     - Signoff's spec check of benches cml_buf_x1, cml_buf_x1_stress and lane_tap at tt, slow and fast; ``make cross`` (tests/test_cross.py).
+     - built
+   * - V2
+     - high
+     - With the bias off, an unbiased driver whose inputs toggle at 1 GHz lets the tail peak-detect them. The tail reached 1.466 V at tt and 125 C, and 1.500 V with hbt bcs and res wcs mixed, against 1.50 V.
+     - The bias-off deck drives the unbiased driver with a 1 GHz L1 square, and so does the late-reference deck. The project's row cml_buf_x1_mos_bias_off_margin holds mos_off_v to 1.475 V at every locked corner, which the present tail bleed meets (section 7), so it is not resized. The mixed case is recorded as a run.
+     - Bench cml_buf_x1_stress at 2.835 V, -40 C and 125 C at tt, slow and fast; ``bash felane/study/bias_off_mixed.sh`` for the mixed case.
+     - built; the mixed case sits at 1.499 V (section 7)
+   * - V3
+     - medium
+     - Four extracted cml_buf_x1 on the stand-in reference failed the operating point even with gmin 1e-10 and converged only with a nodeset on VBN.
+     - Benches take VBN from the extracted bias_mirror once it is drawn. Until then the stand-in serves, and each deck that needs the nodeset states it with its reason.
+     - Every bench with three or more extracted cells.
+     - stand-in with a stated nodeset; bias_mirror comes with its own issue
+   * - V4
+     - low
+     - signoff's RC extraction leaves out the wire resistance at npn13G2 terminals and roots the collector of qa at the Y_N pin, so the RC swing and delay omit the collector and emitter strap resistance.
+     - The datasheet prints the klayout-pex figures beside signoff's RC figures at one point, with the difference.
+     - Datasheet comparison at tt.
+     - not built yet (issue: datasheet)
+   * - V5
+     - high
+     - In a block of two chained cml_buf_x1 beside a lane_tap, the detailed router found no access point for the Y pin, a 0.2 um slice of a wide Metal2 wire under Metal3 obstructions.
+     - The routed block is built with the row cells that exist, every signal pin connected, and each new row cell joins it in the issue that draws it.
+     - Signoff's routed check on that block.
+     - not built yet (issue: routed block)
+
+6 Current paths of cml_buf_x1
 =============================
 
 The current check (Current check of stick wiring) holds every wire, via,
@@ -377,79 +426,198 @@ as a hand calculation from the largest slice current above.
        cuts runs along it
      - not worked
 
-6 Electrical figures of cml_buf_x1
+7 Electrical figures of cml_buf_x1
 ==================================
 
-The figures of findings F1, F3 and F4 after the repairs are given in this
-section. They were printed by ``make benches`` at a173849, which runs the
-decks of ``felane/characterise/benches.toml`` on the netlist that
-``signoff extract signoff/felane.toml cml_buf_x1`` writes, with RC
-extraction unless a table says otherwise. VBN comes from the stand-in bias
-(``benches/bias_stand_in.sp``), and every buffer under test drives the
-inputs of two further extracted cml_buf_x1.
+The figures of findings F1, F3, F4, V2 and R6 are given in this section.
+They were printed by ``make signoff`` (``signoff run signoff/felane.toml``)
+at 053b36f, which judges benches cml_buf_x1 and cml_buf_x1_stress of
+signoff/felane.toml on the RC netlist that signoff extracts, at tt, slow
+and fast and at each row's ``at`` point. VBN comes from the stand-in bias
+(``benches/bias_stand_in.sp``). Every deck drives L1 from a replica npn13G2
+at 1 mA at the run's own temperature, with 8 ps edges, and the buffer under
+test drives two inputs of further extracted cml_buf_x1.
 
-The settled levels and swings at 1 GHz (``benches/cml_buf_x1_levels.sp``)
-are listed in the following table. A settled level is read 20 ps before the
-next input edge, after 6 ns of toggling, and the swing is the
-peak-to-peak of one output from 5 ns to 7 ns. At tt and slow the drive and
-the bounds use the corner's vbe, as signoff's levels do. At -40 C and
-2.565 V both follow a replica npn13G2 at 1 mA (0.927 V at tt, 0.942 V at
-slow), because the corner's vbe is too low there.
+The figures of bench cml_buf_x1 (``benches/cml_buf_x1.sp``) at each corner
+are listed in the following table. The swing is the peak-to-peak of each
+output over the sixth period of a 1 GHz toggle. A settled level is read
+20 ps before the next input edge, and its margin is taken to the tighter of
+the bounds written with the corner's vbe and with the replica's Vbe. The
+tail current is the current into the cell's VEE, less that of rhigh
+replicas of the three bleeds held at their nodes. The delay runs from the
+50% crossing of the input difference to that of the output difference,
+rising and falling. The toggle rate is the highest square-wave frequency at
+which Y still swings 80% of its 1 GHz swing, by seven bisection steps from
+10 GHz to 320 GHz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 12 12 12 12
+   :widths: 14 15 12 12 12 17 10
 
-   * - case
-     - low, Y and Y_N
-     - highest-0 bound
-     - least low margin
-     - high, Y and Y_N
-     - lowest-1 bound
-     - least high margin
+   * - corner
      - swing, Y and Y_N
+     - least low margin
+     - least high margin
+     - tail
+     - delay, rising and falling
+     - toggle
    * - tt, 2.7 V, 25 C
-     - 1.660 V, 1.648 V
-     - 1.690 V
-     - 30.2 mV
-     - 1.909 V, 1.903 V
-     - 1.800 V
-     - 103.0 mV
-     - 279.5 mV, 280.1 mV
+     - 287.4 mV, 282.9 mV
+     - 30.1 mV
+     - 102.1 mV
+     - 1.046 mA
+     - 3.66 ps, 3.75 ps
+     - 38.7 GHz
    * - slow, 2.565 V, 125 C
-     - 1.579 V, 1.568 V
-     - 1.615 V
-     - 36.1 mV
-     - 1.860 V, 1.855 V
-     - 1.725 V
-     - 129.5 mV
-     - 306.0 mV, 304.9 mV
-   * - tt, 2.565 V, -40 C
-     - 1.484 V, 1.472 V
-     - 1.508 V
-     - 23.6 mV
-     - 1.721 V, 1.715 V
-     - 1.618 V
-     - 96.9 mV
-     - 267.1 mV, 268.2 mV
-   * - slow, 2.565 V, -40 C
-     - 1.461 V, 1.449 V
-     - 1.493 V
-     - 32.1 mV
-     - 1.720 V, 1.713 V
-     - 1.603 V
-     - 110.2 mV
-     - 292.2 mV, 290.6 mV
+     - 303.5 mV, 303.2 mV
+     - 36.2 mV
+     - 125.6 mV
+     - 1.032 mA
+     - 4.83 ps, 4.92 ps
+     - 28.0 GHz
+   * - fast, 2.835 V, -40 C
+     - 266.4 mV, 262.3 mV
+     - 25.9 mV
+     - 72.3 mV
+     - 1.058 mA
+     - 2.79 ps, 2.88 ps
+     - 49.4 GHz
 
-The margins of 25 mV are held at tt and slow, and the swing rows at all four
-cases. At -40 C on tt the low output sits 23.6 mV inside its replica bound,
-which no limit holds. Y_N sits about 12 mV lower than Y, because the
-extraction places the collector of qa at the Y_N pin, whose wiring from the
-rlyn head is longer than that of Y. The settled levels at tt agree with the
-operating point of the same circuit with A held low
-(``benches/cml_buf_x1_levels_dc.sp``: 1.662 V and 1.901 V) within 5 mV, and
-the peak-to-peak of Y exceeds its static swing of 239.5 mV by the 40 mV of
-active-inductor overshoot.
+At 2.565 V and -40 C the swing is 280.4 mV and 274.4 mV at tt, 293.8 mV
+and 290.1 mV at slow and 259.8 mV and 257.6 mV at fast, and the tail
+current 1.033 mA, 1.038 mA and 1.027 mA. The lowest low margin, 25.9 mV at
+fast, is the closest any level row comes to its limit. The toggle rate
+meets the 20 GHz row and misses the 70 GHz goal at every corner. At tt the
+same bench on the C-only netlist (``signoff sim signoff/felane.toml
+cml_buf_x1 --corner tt -D parasitics=c``, run by ``make cross``) gives a
+delay of 3.60 ps and 3.61 ps, so wire resistance adds 0.14 ps (4%), and a
+low margin of 23.2 mV, which is why the load was sized on the RC netlist.
+
+The highest device voltages of bench cml_buf_x1_stress at 2.835 V are
+listed in the following table. Each run holds three decks. In
+``benches/cml_buf_x1_stress.sp`` the buffer drives two loads at 1 GHz with
+the bias on. In ``benches/cml_buf_x1_bias_off.sp`` VBN is held at 0 V and an
+unbiased cml_buf_x1, whose inputs toggle at 1 GHz, drives the buffer. In
+``benches/cml_buf_x1_late_reference.sp`` the supply ramps up in 10 ns, the
+reference arrives 20 ns later and the inputs toggle throughout, so after
+the reference the pair runs at fanout 1 into an unloaded buffer. Every
+device of every cell counts. The MOS figures hold Vgs, Vds and Vgd, and
+mos_off_v covers the last two decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 14 12 12
+
+   * - corner, temperature
+     - Vce peak
+     - Vce at the operating point
+     - reverse Vbe
+     - forward Vbc
+     - mos_max_v
+     - mos_off_v
+   * - tt, -40 C
+     - 1.039 V
+     - 0.955 V
+     - 0.023 V
+     - 0.318 V
+     - 0.949 V
+     - 1.159 V
+   * - tt, 125 C
+     - 0.912 V
+     - 0.842 V
+     - 0.018 V
+     - 0.363 V
+     - 1.216 V
+     - 1.464 V
+   * - slow, -40 C
+     - 1.069 V
+     - 0.984 V
+     - 0.030 V
+     - 0.371 V
+     - 0.923 V
+     - 1.157 V
+   * - slow, 125 C
+     - 0.943 V
+     - 0.873 V
+     - 0.022 V
+     - 0.376 V
+     - 1.185 V
+     - 1.461 V
+   * - fast, -40 C
+     - 1.015 V
+     - 0.925 V
+     - 0.017 V
+     - 0.290 V
+     - 0.969 V
+     - 1.155 V
+   * - fast, 125 C
+     - 0.887 V
+     - 0.809 V
+     - 0.012 V
+     - 0.322 V
+     - 1.238 V
+     - 1.456 V
+
+Every figure holds its row but forward Vbc, which reaches 0.363 V to
+0.376 V in the late-reference deck at tt and 125 C and at slow, against
+0.35 V. In the normal-operation deck at fanout 2 it is at most 0.338 V
+(slow, 125 C). A probe on the same netlist at slow, 2.835 V and 125 C gave
+0.372 V for an unloaded buffer driven by one at fanout 1, and 0.314 V for
+a buffer at fanout 2 driven the same way, so the unloaded output sets it.
+The overshoot of the active-inductor loads adds to the input high and the
+output low on each edge. The row stands in the pending list with these
+values.
+
+mos_off_v keeps at least 36 mV below 1.50 V at every locked corner, so the
+project's row of 1.475 V holds and the tail bleed is not resized. Its
+highest pair is a slice drain to its gate. A second simulation of the
+schematic with static inputs (``benches/cml_buf_x1_tail_off.sp``, run by
+``make cross``) puts the tail node at 1.451 V at fast and 125 C, against
+1.456 V from the stress bench with toggling inputs.
+
+hbt bcs with res wcs pairs the lowest Vbe, which raises the tail, with the
+highest bleed resistance, which lets it rise further. No locked corner
+pairs them. ``bash felane/study/bias_off_mixed.sh`` at 053b36f runs the
+bias-off and late-reference decks there at 2.835 V and 125 C, and gives
+mos_off_v of 1.499 V with mos tt, 1.499 V with mos ss and 1.498 V with
+mos ff, so the 1.50 V limit holds there by 1 mV and the 25 mV margin does
+not.
+
+The cross-checks of ``make cross`` at 053b36f are listed in the following
+table. Each compares the figure in signoff's spec/values.csv with a hand
+calculation or a second simulation. The swing band is wide because the
+peak-to-peak includes the overshoot of the active-inductor loads and the
+formula leaves out the series resistances of the load HBTs. It still
+catches a factor of 2 or a swapped sense.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 44
+
+   * - check
+     - signoff figure
+     - against
+     - rule
+   * - cml_buf_x1_swing (tt)
+     - 287.4 mV, 282.9 mV
+     - 200.8 mV
+     - 0.9 to 1.6 times I x RL + VT ln(1 + I/Ibl), with I the mirrored tail and the tail bleed
+   * - cml_buf_x1_tail (tt)
+     - 1.046 mA
+     - 1.000 mA
+     - within 10% of 20 x 50 uA
+   * - cml_buf_x1_delay_c_rc (tt)
+     - 3.75 ps
+     - 3.61 ps
+     - greatest RC delay within 1.0 ps of the greatest C-only delay
+   * - cml_buf_x1_mos_bias_off_tail (fast, 2.835 V, 125 C)
+     - 1.456 V
+     - 1.451 V
+     - within 30 mV of the schematic's tail node
+   * - lane_tap_decoupling (tt)
+     - 0.368 pF
+     - 0.361 pF
+     - within 5% of 1.5 fF/um2 over 238.5 um2 and 40 aF/um over 71 um of edge
 
 The wiring between each load resistor and its output pin, worked by
 ``python felane/study/series_resistance.py`` on the RC netlist, is listed in
@@ -472,75 +640,3 @@ the following table. The earlier figures are those of the layout at
    * - load emitter to resistor head (each)
      - 6.98 ohm
      - 6.25 ohm
-
-The highest voltage between any two terminals of any sg13_lv_nmos with the
-bias off (``benches/cml_buf_x1_bias_off.sp``, 2.835 V) is listed in the
-following table, against the 1.50 V limit. Each case holds a cml_buf_x1
-driven by an unbiased cml_buf_x1, once with VBN at 0 V and once with VCC
-ramped in 10 ns and the 50 uA reference arriving 20 ns later. Both cells of
-each circuit count. In every case the highest pair is a slice drain to its
-gate, whose voltage equals the tail node within 1 mV.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20
-
-   * - corner and temperature
-     - VBN at 0 V
-     - reference 20 ns late
-     - mos_off_v
-   * - tt, -40 C
-     - 1.152 V
-     - 1.153 V
-     - 1.153 V
-   * - tt, 125 C
-     - 1.457 V
-     - 1.452 V
-     - 1.457 V
-   * - slow, -40 C
-     - 1.151 V
-     - 1.154 V
-     - 1.154 V
-   * - slow, 125 C
-     - 1.454 V
-     - 1.449 V
-     - 1.454 V
-   * - fast, -40 C
-     - 1.148 V
-     - 1.147 V
-     - 1.148 V
-   * - fast, 125 C
-     - 1.449 V
-     - 1.445 V
-     - 1.449 V
-
-The fanout-2 delay at tt (``benches/cml_buf_x1_delay.sp``, behind a first
-cml_buf_x1 that shapes the input edges) is listed in the following table for
-both extractions. The delay runs from the 50% crossing of the input
-difference to that of the output difference. The single-ended figure takes
-each pin at 50% of its own swing, as signoff measures.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 19 19 19 19
-
-   * - netlist
-     - rising
-     - falling
-     - mean
-     - single-ended mean
-   * - RC (``parasitics = "rc"``)
-     - 3.93 ps
-     - 4.04 ps
-     - 3.98 ps
-     - 5.32 ps
-   * - C only (``-D parasitics=c``)
-     - 3.90 ps
-     - 3.91 ps
-     - 3.91 ps
-     - 3.62 ps
-
-Wire resistance now adds 2% to the delay, against 16% in the review of the
-first cell (3.8 ps C only, 4.4 ps RC), because the paths of 1 mA carry four
-or six cuts. The single-ended figure on RC is 1.3 ps above the differential
-one, which is the gap that finding R15 describes.

@@ -134,8 +134,9 @@ one kit DRC on two cores (see `doc/ci_budget.rst`).
 HBT corners and -40, 25 and 125 C.
 `ngspice -b benches/follower_slice_bias_off.sp`, with the kit's `.spiceinit`
 beside it, prints the slice Vds of a follower tail with the bias off.
-`bash felane/study/bias_off_mixed.sh` runs the bias-off decks of the
-stress bench at hbt bcs and res wcs, which no locked corner pairs.
+`bash felane/study/stress_at.sh MOS RES HBT TEMP DECK...` runs stress decks
+of cml_buf_x1 at 2.835 V at any mix of kit corners, such as hbt bcs with
+res wcs, which no locked corner pairs.
 
 ## 7 Specification limits
 
