@@ -40,8 +40,8 @@ extraction. The figures are listed in the following table.
 On the RC netlist the transient costs about 2.7 s of one core per simulated
 nanosecond at a 1 ps step, twice the C-only cost. The characterisation
 stage has 10 minutes on two cores, which is 1,200 core-seconds, or about 220
-runs of a 2 ns window on RC netlists, and the benches stage of section 2
-already takes about 390 core-seconds of it. The setup and hold bisection of
+runs of a 2 ns window on RC netlists. The benches of signoff's spec check,
+which section 2 counts in the signoff stage, are not charged to it. The setup and hold bisection of
 both latches at two corners, estimated at 1,700 runs in the design review
 (finding R9), would take about 77 minutes on two cores at that cost, so the
 grids of the characterisation issue must be sized down from that estimate,
@@ -59,17 +59,19 @@ run only on cells that set density, and antenna rules are not run.
 2 Stage times
 =============
 
-A clean clone of commit e59d007 was run with
-``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-19,
+A clean clone of commit 053b36f was run with
+``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-20,
 with a copy of the shared folder beside it. The stage times that ``make
 test`` printed are listed in the following table. The views stage includes
 the terminal currents of both cells (18 ngspice operating points, two at a
 time) and the current check. The unit stage makes sixteen conversions of
 test sticks under KLayout, each start of KLayout with the kit's PCells
 taking about 4 s, and solves the cross-coupled test case at 18 operating
-points. The benches stage extracts cml_buf_x1 twice (RC and C only) and runs
-13 ngspice cases two at a time, of which the RC delay transient is the
-longest.
+points. The signoff stage runs benches cml_buf_x1 (six runs, each a 6 ns
+transient and eight short toggle transients), cml_buf_x1_stress (six runs
+of three decks) and lane_tap at the locked corners and ``at`` points. The
+cross stage runs bench cml_buf_x1 again on the C-only netlist at tt and at
+2.565 V and -40 C, and one operating point of the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -79,20 +81,20 @@ longest.
      - time
      - budget
    * - setup (both venvs, from PyPI)
-     - 76 s
+     - 69 s
      - 4 min
    * - views (schematics, currents, layouts, LEF, template page)
-     - 17 s
+     - 18 s
      - 2 min
    * - unit tests
-     - 89 s
+     - 81 s
      - 2 min
-   * - signoff run, whole, lock check included
-     - 42 s
+   * - signoff run, whole, lock check and benches included
+     - 361 s
      - 17 min
-   * - benches (extraction and the project's decks)
-     - 194 s
+   * - cross-checks of signoff's figures
+     - 35 s
      - 10 min, shared with characterisation
    * - total of .ci/run
-     - 420 s
+     - 565 s
      - 48 min

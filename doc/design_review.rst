@@ -309,7 +309,7 @@ probe of the same round.
      - high
      - With the bias off, an unbiased driver whose inputs toggle at 1 GHz lets the tail peak-detect them. The tail reached 1.466 V at tt and 125 C, and 1.500 V with hbt bcs and res wcs mixed, against 1.50 V.
      - The bias-off deck drives the unbiased driver with a 1 GHz L1 square, and so does the late-reference deck. The project's row cml_buf_x1_mos_bias_off_margin holds mos_off_v to 1.475 V at every locked corner, which the present tail bleed meets (section 7), so it is not resized. The mixed case is recorded as a run.
-     - Bench cml_buf_x1_stress at 2.835 V, -40 C and 125 C at tt, slow and fast; ``bash felane/study/bias_off_mixed.sh`` for the mixed case.
+     - Bench cml_buf_x1_stress at 2.835 V, -40 C and 125 C at tt, slow and fast; ``bash felane/study/stress_at.sh`` for the mixed case.
      - built; the mixed case sits at 1.499 V (section 7)
    * - V3
      - medium
@@ -561,9 +561,10 @@ mos_off_v covers the last two decks.
 Every figure holds its row but forward Vbc, which reaches 0.363 V to
 0.376 V in the late-reference deck at tt and 125 C and at slow, against
 0.35 V. In the normal-operation deck at fanout 2 it is at most 0.338 V
-(slow, 125 C). A probe on the same netlist at slow, 2.835 V and 125 C gave
-0.372 V for an unloaded buffer driven by one at fanout 1, and 0.314 V for
-a buffer at fanout 2 driven the same way, so the unloaded output sets it.
+(slow, 125 C). ``bash felane/study/stress_at.sh ss wcs wcs 125
+benches/cml_buf_x1_fanout.sp`` at 125d170 gives 0.372 V for an unloaded
+buffer driven by one at fanout 1, and 0.314 V for a buffer at fanout 2
+driven the same way, so the unloaded output sets it.
 The overshoot of the active-inductor loads adds to the input high and the
 output low on each edge. The row stands in the pending list with these
 values.
@@ -577,11 +578,12 @@ schematic with static inputs (``benches/cml_buf_x1_tail_off.sp``, run by
 
 hbt bcs with res wcs pairs the lowest Vbe, which raises the tail, with the
 highest bleed resistance, which lets it rise further. No locked corner
-pairs them. ``bash felane/study/bias_off_mixed.sh`` at 053b36f runs the
-bias-off and late-reference decks there at 2.835 V and 125 C, and gives
-mos_off_v of 1.499 V with mos tt, 1.499 V with mos ss and 1.498 V with
-mos ff, so the 1.50 V limit holds there by 1 mV and the 25 mV margin does
-not.
+pairs them. ``bash felane/study/stress_at.sh MOS wcs bcs 125
+benches/cml_buf_x1_bias_off.sp benches/cml_buf_x1_late_reference.sp`` at
+125d170 runs the bias-off and late-reference decks there at 2.835 V, and
+gives mos_off_v of 1.499 V with mos tt, 1.499 V with mos ss and 1.498 V
+with mos ff, so the 1.50 V limit holds there by 1 mV and the 25 mV margin
+does not.
 
 The cross-checks of ``make cross`` at 053b36f are listed in the following
 table. Each compares the figure in signoff's spec/values.csv with a hand
