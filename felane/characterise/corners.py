@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 
 # Section of each kit corner library
 CORNERS = {
@@ -15,6 +16,9 @@ LIBRARIES = (("cornerMOSlv.lib", "mos"), ("cornerHBT.lib", "hbt"),
              ("cornerRES.lib", "res"), ("cornerCAP.lib", "cap"))
 
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+# An ngspice line that voids a run, whatever the exit status
+NGSPICE_ERROR = re.compile(r"^\s*Error\b|\bfailed!\s*$")
 
 
 def kit_ngspice():

@@ -17,13 +17,12 @@ import subprocess
 import sys
 
 from felane.characterise import read_toml
-from felane.characterise.corners import environment, model_lines, spiceinit
+from felane.characterise.corners import NGSPICE_ERROR, environment, model_lines, spiceinit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 GENERATOR = "felane/characterise/cross.py"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*Error\b|\bfailed!\s*$")
 
 # ----------------------------------------------------------------------------
 # Kit values for the hand calculations
@@ -93,7 +92,7 @@ def figures(values, row, where, path):
 def read_figures(text, names, where):
     """Values printed as NAME = NUMBER by one of the project's own decks."""
     for line in text.splitlines():
-        if ERROR.search(line):
+        if NGSPICE_ERROR.search(line):
             raise CrossError("%s: ngspice reports '%s'" % (where, line.strip()))
     found = {}
     for line in text.splitlines():

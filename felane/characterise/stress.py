@@ -11,17 +11,15 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 
-from felane.characterise.corners import environment, spiceinit
+from felane.characterise.corners import NGSPICE_ERROR, environment, spiceinit
 from felane.layout import sizes
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 GENERATOR = "felane/characterise/stress.py"
 MARKER = "*@"
-ERROR = re.compile(r"^\s*Error\b|\bfailed!\s*$")
 
 # Terminal pairs of each search: kit device, pairs, and whether the sign counts
 SEARCHES = {
@@ -165,7 +163,7 @@ def run_deck(path, folder):
     """ngspice output of one deck; a failed run raises."""
     result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder, env=environment(),
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    problems = [line.strip() for line in result.stdout.splitlines() if ERROR.search(line)]
+    problems = [line.strip() for line in result.stdout.splitlines() if NGSPICE_ERROR.search(line)]
     if result.returncode != 0 or problems:
         raise StressError("%s: ngspice exited with %d%s" % (
             os.path.basename(path), result.returncode, "; " + "; ".join(problems[:3]) if problems else ""))
