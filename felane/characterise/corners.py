@@ -5,6 +5,7 @@
 
 import os
 import re
+import subprocess
 
 # Section of each kit corner library
 CORNERS = {
@@ -42,3 +43,10 @@ def spiceinit():
 
 def environment():
     return dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+
+
+def run_ngspice(folder, deck):
+    """Exit status and output of ngspice in batch mode on one deck of a run folder."""
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment(),
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return result.returncode, result.stdout

@@ -13,11 +13,10 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 
 from felane.characterise import read_toml
-from felane.characterise.corners import NGSPICE_ERROR, environment, model_lines, spiceinit
+from felane.characterise.corners import NGSPICE_ERROR, model_lines, run_ngspice, spiceinit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 GENERATOR = "felane/characterise/cross.py"
@@ -181,14 +180,13 @@ def simulate(deck, cells, corner_name, vdd, temp, folder, names):
         raise CrossError("%s: no such deck" % deck)
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(deck_text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment(),
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    status, text = run_ngspice(folder, "deck.sp")
     with open(os.path.join(folder, "ngspice.out"), "w") as handle:
-        handle.write(result.stdout)
+        handle.write(text)
     where = "%s at %s" % (deck, corner_name)
-    if result.returncode != 0:
-        raise CrossError("%s: ngspice exited with %d" % (where, result.returncode))
-    return read_figures(result.stdout, names, where)
+    if status != 0:
+        raise CrossError("%s: ngspice exited with %d" % (where, status))
+    return read_figures(text, names, where)
 
 
 # ----------------------------------------------------------------------------

@@ -15,11 +15,10 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 
 from felane.characterise import read_toml
-from felane.characterise.corners import CORNERS, environment, model_lines, spiceinit
+from felane.characterise.corners import CORNERS, model_lines, run_ngspice, spiceinit
 from felane.layout import sizes
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -254,9 +253,9 @@ def run_one(folder, text):
     raw = os.path.join(folder, "op.raw")
     if os.path.exists(raw):
         os.remove(raw)
+    status, text = run_ngspice(folder, "deck.sp")
     with open(os.path.join(folder, "ngspice.out"), "w") as out:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, env=environment()).returncode
+        out.write(text)
     if status != 0:
         raise CurrentsError("%s: ngspice exited with %d" % (folder, status))
     return read_raw(raw)

@@ -11,10 +11,9 @@
 
 import argparse
 import os
-import subprocess
 import sys
 
-from felane.characterise.corners import NGSPICE_ERROR, environment, spiceinit
+from felane.characterise.corners import NGSPICE_ERROR, run_ngspice, spiceinit
 from felane.layout import sizes
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -161,13 +160,12 @@ def write_deck(template, header, netlist, folder):
 
 def run_deck(path, folder):
     """ngspice output of one deck; a failed run raises."""
-    result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder, env=environment(),
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    problems = [line.strip() for line in result.stdout.splitlines() if NGSPICE_ERROR.search(line)]
-    if result.returncode != 0 or problems:
+    status, text = run_ngspice(folder, os.path.basename(path))
+    problems = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+    if status != 0 or problems:
         raise StressError("%s: ngspice exited with %d%s" % (
-            os.path.basename(path), result.returncode, "; " + "; ".join(problems[:3]) if problems else ""))
-    return result.stdout
+            os.path.basename(path), status, "; " + "; ".join(problems[:3]) if problems else ""))
+    return text
 
 
 def main(argv=None):
