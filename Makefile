@@ -26,6 +26,9 @@ KIT_KLAYOUT     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS             := $(CELLS:%=build/gds/%.gds)
 CURRENTS        := $(CELLS:%=build/currents/%.json)
 LEF             := build/lef/felane_site.lef $(CELLS:%=build/lef/%.lef)
+TECH_LEF        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+KIT_MAP         := $(KIT_KLAYOUT)/tech/sg13g2.map
+BLOCK_THREADS   := 2
 SIGNOFF_VALUES  := build/signoff/felane/spec/values.csv
 C_ONLY_VALUES   := build/signoff/felane.sim.cml_buf_x1/spec/values.csv
 
@@ -34,7 +37,7 @@ C_ONLY_VALUES   := build/signoff/felane.sim.cml_buf_x1/spec/values.csv
 export PDK      := ihp-sg13g2
 
 .PHONY: all test setup views update-views schematics currents layout lef \
-        doc-template unit signoff cross budget clean
+        doc-template unit block signoff cross budget clean
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -42,11 +45,12 @@ export PDK      := ihp-sg13g2
 
 all:
 	$(MAKE) --no-print-directory views
+	$(MAKE) --no-print-directory block
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory cross
 
 test:
-	@for stage in setup views unit signoff cross; do \
+	@for stage in setup views unit block signoff cross; do \
 	  start=$$(date +%s); \
 	  status=0; \
 	  $(MAKE) --no-print-directory $$stage || status=$$?; \
@@ -156,6 +160,27 @@ doc-template: build/doc/template.rst
 build/doc/template.rst: felane/template.py felane/template_doc.py | $(VENV_STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) felane/template_doc.py --out $@
+
+# ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+# OpenROAD places and routes block/felane_block.v on the cells just built,
+# KLayout puts the cells' own layouts into the routed DEF, and the summary
+# refuses a pin with no access point, a router violation or a lone pin.
+block: build/block/route.txt
+
+build/block/route.txt: block/felane_block.v block/route.tcl $(LEF) $(GDS) \
+                       felane/layout/merge.py felane/layout/route_report.py | $(VENV_STAMP)
+	@rm -rf build/block
+	@mkdir -p build/block
+	TECH_LEF=$(TECH_LEF) CELL_LEFS="$(LEF)" VERILOG=block/felane_block.v OUT=build/block \
+	  THREADS=$(BLOCK_THREADS) openroad -exit -no_init block/route.tcl > build/block/route.log 2>&1 || \
+	  { tail -n 20 build/block/route.log; echo "openroad failed, see build/block/route.log" >&2; exit 1; }
+	$(PYTHON) felane/layout/merge.py --def build/block/felane_block.def --lef $(TECH_LEF) $(LEF) \
+	  --gds $(GDS) --map $(KIT_MAP) --top felane_block --out build/block/felane_block.gds
+	$(PYTHON) -m felane.layout.route_report --log build/block/route.log --drc build/block/route_drc.rpt \
+	  --def build/block/felane_block.def --pins build/block/pins.txt --cells $(CELLS) --out $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -78,7 +78,25 @@ def cell_lef(gds, data):
         if port not in pins:
             raise LefError("%s: port %s has no pin shape" % (data["cell"], port))
 
-    lines = [HEADER, "VERSION 5.8 ;\n", "BUSBITCHARS \"[]\" ;\n", "DIVIDERCHAR \"/\" ;\n\n"]
+    # A pin is the whole piece of metal that its pin shape lies on. A slice
+    # of a wider wire, with the rest written as obstruction, leaves the
+    # router no via that fits. The net's metal on other layers stays
+    # obstruction, because OpenROAD's pin access slows by ten times when
+    # every pin carries it. Rails keep their drawn shapes.
+    for port, layers in pins.items():
+        if port in (template.RAIL_NET_TOP, template.RAIL_NET_BOTTOM):
+            continue
+        for name, shapes in layers.items():
+            number, _ = stick.LAYERS[name]
+            metal = db.Region(cell.begin_shapes_rec(layout.layer(number, 0))).merged()
+            piece = metal.interacting(db.Region(shapes)) + db.Region(shapes)
+            layers[name] = list(piece.merged().each())
+
+    # Obstructions are drawn metal of their full width. Under the LEF default
+    # a router spaces them as minimum-width wires and breaks M3.e beside a
+    # three-track strap.
+    lines = [HEADER, "VERSION 5.8 ;\n", "BUSBITCHARS \"[]\" ;\n", "DIVIDERCHAR \"/\" ;\n",
+             "USEMINSPACING OBS OFF ;\n\n"]
     lines.append("MACRO %s\n" % data["cell"])
     lines.append("  CLASS CORE ;\n")
     lines.append("  ORIGIN 0 0 ;\n")
@@ -104,8 +122,9 @@ def cell_lef(gds, data):
             lines.append("    SHAPE ABUTMENT ;\n")
         lines.append("    PORT\n")
         for name in METALS:
-            for polygon in pins[port].get(name, []):
+            if pins[port].get(name):
                 lines.append("      LAYER %s ;\n" % name)
+            for polygon in pins[port].get(name, []):
                 lines.extend(polygon_lines(polygon, dbu))
         lines.append("    END\n")
         lines.append("  END %s\n" % port)
