@@ -67,3 +67,58 @@ def test_committed_site():
     with open(os.path.join(ROOT, "lef", "felane_site.lef")) as handle:
         text = handle.read()
     assert "SIZE 0.480 BY 30.240 ;" in text
+
+
+# ----------------------------------------------------------------------------
+# Pin pieces
+# ----------------------------------------------------------------------------
+
+
+def add_metal(gds, shapes):
+    """Draw extra (layer, box) shapes with no pin or label into a case layout."""
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.cell("case_lef")
+    for name, box in shapes:
+        number, _ = stick.LAYERS[name]
+        cell.shapes(layout.layer(number, 0)).insert(db.DBox(*box))
+    layout.write(gds)
+    return gds
+
+
+def pin_block(text, port):
+    return text.split("  PIN %s\n" % port)[1].split("  END %s\n" % port)[0]
+
+
+def obstruction_block(text):
+    return text.split("  OBS\n")[1].split("  END\n")[0]
+
+
+def test_pin_slice_of_wide_wire_takes_the_wire(tmp_path):
+    gds = layout_with(tmp_path, RAILS + [("Metal2", (8.06, 11.3, 8.26, 14.5), "A")])
+    add_metal(gds, [("Metal2", (7.58, 11.025, 8.74, 14.865))])
+    text = lef.cell_lef(gds, STICK)
+    assert "RECT 7.580 11.025 8.740 14.865 ;" in pin_block(text, "A")
+    assert "  OBS\n" not in text
+
+
+def test_net_metal_on_other_layers_stays_obstruction(tmp_path):
+    gds = layout_with(tmp_path, RAILS + [("Metal2", (4.7, 8.4, 4.9, 10.6), "A")])
+    add_metal(gds, [("Via2", (4.705, 10.305, 4.895, 10.495)),
+                    ("Metal3", (4.6, 10.3, 9.0, 10.5))])
+    text = lef.cell_lef(gds, STICK)
+    assert "Metal3" not in pin_block(text, "A")
+    assert "RECT 4.600 10.300 9.000 10.500 ;" in obstruction_block(text)
+
+
+def test_rail_keeps_drawn_shape(tmp_path):
+    gds = layout_with(tmp_path, RAILS + [("Metal2", (4.7, 8.4, 4.9, 10.6), "A")])
+    add_metal(gds, [("Metal1", (1.0, 0.63, 1.5, 3.0))])
+    text = lef.cell_lef(gds, STICK)
+    assert "RECT 1.000 0.630 1.500 3.000 ;" in obstruction_block(text)
+    assert "RECT 0.000 0.000 14.400 0.630 ;" in pin_block(text, "VEE")
+
+
+def test_obstructions_spaced_at_their_width(tmp_path):
+    gds = layout_with(tmp_path, RAILS + [("Metal2", (4.7, 8.4, 4.9, 10.6), "A")])
+    assert "USEMINSPACING OBS OFF ;" in lef.cell_lef(gds, STICK)
