@@ -46,12 +46,16 @@ initialize_floorplan -site LaneSite \
 # so the rows and the core are set again at the margin.
 set block [ord::get_db_block]
 set dbu   [$block getDefUnits]
-set site  ""
+set site  "NULL"
 foreach lib [[ord::get_db] getLibs] {
   set found [$lib findSite LaneSite]
   if {$found != "NULL"} {
     set site $found
   }
+}
+if {$site == "NULL"} {
+  puts stderr "ERROR: no site LaneSite in $::env(CELL_LEFS)"
+  exit 1
 }
 foreach row [$block getRows] {
   odb::dbRow_destroy $row
@@ -101,14 +105,15 @@ add_global_connection -net VEE -pin_pattern {^VEE$} -ground
 global_connect
 set_voltage_domain -name CORE -power VCC -ground VEE
 
-# Rails on both rail layers across any gap, and one TopMetal1 strap over
-# every lane boundary, VCC and VEE in turn, stacked down to the Metal3 rails.
+# Metal3 rails across any gap, and one TopMetal1 strap over every lane
+# boundary, VCC and VEE in turn, stacked down to the Metal3 rails. Every
+# cell stitches its own Metal1 rail to Metal3. pdngen's Metal1 to Metal3
+# via arrays would land beside those stitches and break V1.b and V2.b, so
+# the block draws no Metal1 rail.
 define_pdn_grid -name lanes -voltage_domains CORE -pins TopMetal1
-#add_pdn_stripe -grid lanes -layer Metal1 -width 1.26 -followpins
 add_pdn_stripe -grid lanes -layer Metal3 -width 1.26 -followpins
 add_pdn_stripe -grid lanes -layer TopMetal1 -width 1.80 -spacing [expr {$lane - 1.80}] \
   -pitch [expr {2 * $lane}] -offset 0 -starts_with POWER -allow_out_of_core
-#add_pdn_connect -grid lanes -layers {Metal1 Metal3}
 add_pdn_connect -grid lanes -layers {Metal3 TopMetal1}
 pdngen
 
@@ -129,7 +134,6 @@ check_placement -verbose
 # ----------------------------------------------------------------------------
 
 set_routing_layers -signal Metal2-Metal5
-write_def $out/placed.def
 global_route -verbose
 detailed_route -output_drc $out/route_drc.rpt -verbose 1
 
