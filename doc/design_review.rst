@@ -326,9 +326,9 @@ probe of the same round.
    * - V5
      - high
      - In a block of two chained cml_buf_x1 beside a lane_tap, the detailed router found no access point for the Y pin, a 0.2 um slice of a wide Metal2 wire under Metal3 obstructions.
-     - The routed block is built with the row cells that exist, every signal pin connected, and each new row cell joins it in the issue that draws it.
-     - Signoff's routed check on that block.
-     - not built yet (issue: routed block)
+     - The LEF gives each signal pin the whole piece of metal under its pin shape, so Y is the whole output strap, and each cell LEF spaces obstructions at their drawn width. The routed block holds six cml_buf_x1 and four lane_tap with every signal and bias pin connected, and each new row cell joins it in the issue that draws it (Routed block, sections 2 and 3).
+     - ``make block``, which fails on a pin without an access point or a router violation (tests/test_route_report.py, tests/test_lef.py); signoff's routed check on that block.
+     - built
 
 6 Current paths of cml_buf_x1
 =============================

@@ -81,8 +81,8 @@ def cell_lef(gds, data):
     # A pin is the whole piece of metal that its pin shape lies on. A slice
     # of a wider wire, with the rest written as obstruction, leaves the
     # router no via that fits. The net's metal on other layers stays
-    # obstruction, because OpenROAD's pin access slows by ten times when
-    # every pin carries it. Rails keep their drawn shapes.
+    # obstruction: with it, OpenROAD's pin access on the routed block took
+    # 150 s instead of 15 s. Rails keep their drawn shapes.
     for port, layers in pins.items():
         if port in (template.RAIL_NET_TOP, template.RAIL_NET_BOTTOM):
             continue

@@ -1,0 +1,123 @@
+=============
+Routed block
+=============
+
+The routed block places and routes every row cell of the library with
+OpenROAD, from the structural netlist ``block/felane_block.v``, and shows
+that each cell can be reached by a router, abuts the block's supply grid
+and passes the kit's DRC and LVS in a block. ``make block`` builds it into
+``build/block``, and signoff's routed check reads the database and the GDS
+named in the ``[routed]`` table of ``signoff/felane.toml``. Every row cell
+joins the block in the issue that draws it.
+
+1 Design
+========
+
+The block holds two rows of 8 lanes on LaneSite, the lower row R0 and the
+upper row MX, so that both rows share the VCC rail. A lane_tap is fixed at
+both ends of each row. Six cml_buf_x1 form one chain from the block inputs
+A and A_N to the outputs Y and Y_N, and every VBN pin is on the block's VBN
+net. The placer puts the buffers in both rows. The floorplan and supply
+grid are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - value
+   * - die
+     - 124.80 x 70.56 um, core at (4.80, 5.04), a whole number of Metal2
+       and Metal3 pitches, so that every cell track lies on a block track
+   * - rows
+     - 2 of 240 sites, R0 and MX
+   * - rails
+     - Metal3, 1.26 um, along every row edge and across every gap
+   * - straps
+     - TopMetal1, 1.80 um, centred on each of the 9 lane boundaries, VCC
+       and VEE in turn, with a Via3, Via4 and TopVia1 stack onto each
+       Metal3 rail of the same net; they are the block's VCC and VEE pins
+   * - placement padding
+     - one site on each side of a buffer
+   * - signal routing
+     - Metal2 to Metal5; the block pins are on Metal4 at the top edge
+
+The cells stitch their own Metal1 rails to Metal3 every 0.96 um. pdngen's
+Metal1 to Metal3 via arrays would land beside those stitches, which broke
+V1.b and V2.b in the kit's deck on 1,800 and 1,944 pairs of cuts, so the
+block draws Metal3 rails only.
+
+VBN is routed as a signal net. Where two cells abut, their bias rails
+touch end to end, and OpenROAD's detailed router then stops with a
+connectivity error (DRT-0206) because it counts the second pin as never
+reached. The padding therefore keeps every cell one site or more from the
+next, and the router joins the gaps on the bias track.
+
+2 Cell abstracts
+================
+
+The LEF writer (``felane/layout/lef.py``) gives each signal and bias pin
+the whole piece of metal that its drawn pin shape lies on. The Y pin of
+cml_buf_x1 is drawn as a 0.2 um slice of its three-track Metal2 output
+strap. Written as that slice, with the rest of the strap as obstruction,
+it left the detailed router no access point (DRT-0073), because no Via2
+enclosure fits inside 0.2 um. The whole strap as the pin gives it access
+by Via2 and by Metal2. The net's metal on other layers stays obstruction.
+Giving every pin all of its net's Metal2 and Metal3 also gave access, but
+OpenROAD's pin access then took 150 s on two threads against about 15 s,
+almost all of it in its search over the access points of each cell.
+
+Each cell LEF states ``USEMINSPACING OBS OFF``. Under the LEF default the
+router spaces an obstruction as a minimum-width wire, and it routed Metal3
+wires 0.22 um from the 1.04 um Y_N strap of cml_buf_x1, which the kit's
+deck refused as M3.e (0.24 um beside a line wider than 0.39 um over a
+parallel run of more than 1 um) in four places.
+
+3 Acceptance
+============
+
+``felane/layout/route_report.py`` writes ``build/block/route.txt`` and
+fails the build when any of the following holds:
+
+- the router log has an error line, or a line of no access point
+  (DRT-0073), or a pin-access count other than zero pins without one;
+- the detailed router's violation report is not empty;
+- a signal or bias pin of an instance is on no net, or alone on its net;
+- a cell of ``felane/sticks`` has no instance in the block;
+- the router's final wire length, per layer or in all, differs from a
+  second sum over the routed DEF by more than 1% or 1 um, or its via count
+  on any cut layer differs from the DEF's;
+- a file, a section or a line that it reads is missing or cannot be read.
+
+signoff's routed check then runs the kit's DRC and Magic and Netgen LVS on
+the merged GDS (``felane/layout/merge.py``, which takes each cell from its
+own GDS and never from its LEF) and checks that the block uses every cell
+as it is now drawn.
+
+4 Results
+=========
+
+The figures of ``build/block/route.txt`` from ``make block`` at commit
+8a0b1f2 are listed in the following table. Two runs gave the same DEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - value
+   * - instances
+     - 10 (cml_buf_x1 6, lane_tap 4)
+   * - signal and bias pins
+     - 34, each on a net with another terminal, none without an access
+       point
+   * - router violations
+     - 0
+   * - wire length
+     - 620 um (Metal2 69, Metal3 327, Metal4 223); the DEF sum is 620.34 um
+   * - vias
+     - 35 (Via2 26, Via3 9)
+   * - signoff routed check
+     - DRC clean, LVS 118 devices matched, both cells used as now drawn
+   * - time of ``make block``
+     - 35 s on two cores, of which about 15 s is pin access

@@ -13,13 +13,14 @@ Two commands are used, both from the repository root.
 
 | command | effect |
 |---|---|
-| `make` | rebuilds every cell from source, runs `signoff run signoff/felane.toml` and the cross-checks of its figures |
-| `make test` | sets up both venvs, rebuilds every cell, runs the unit tests, signoff whole and the cross-checks, printing the time of each stage |
+| `make` | rebuilds every cell from source, routes the block, runs `signoff run signoff/felane.toml` and the cross-checks of its figures |
+| `make test` | sets up both venvs, rebuilds every cell, runs the unit tests, routes the block, runs signoff whole and the cross-checks, printing the time of each stage |
 
 The cell list is taken from `felane/sticks/*.toml`, so a cell is added by
 adding its stick description. The stages can also be run alone with
 `make setup`, `make schematics`, `make currents`, `make layout`, `make lef`,
-`make doc-template`, `make unit`, `make signoff` and `make cross`.
+`make doc-template`, `make unit`, `make block`, `make signoff` and
+`make cross`.
 `make currents` solves each committed schematic at the stress corners, and
 `make layout` refuses a stick whose wires or vias are too narrow for those
 currents before it draws (`doc/current_check.rst`). Generated views go to
@@ -34,6 +35,13 @@ rows of the same file. While a cell is designed, one bench is run alone
 with `signoff sim signoff/felane.toml BENCH --corner tt`, which prints every
 figure of the bench and leaves its runs under `build/signoff/felane.sim.BENCH`.
 Adding `-D parasitics=c` runs it on the C-only netlist.
+
+`make block` places and routes every row cell with OpenROAD on LaneSite
+rows, merges the cells' GDS into the routed block with KLayout and writes
+`build/block/route.txt`, which gives the wire length and via count and
+refuses a pin that the router cannot reach (`doc/routed_block.rst`).
+signoff's routed check runs the kit's DRC and LVS on that block. A row
+cell that is not in `block/felane_block.v` fails the build.
 
 `make cross` compares one figure of each kind in signoff's
 `spec/values.csv` with a hand calculation or a second simulation
@@ -53,6 +61,7 @@ holds `ihp-sg13g2`.
 | KLayout | layout from stick descriptions, with the kit's SG13_dev PCells at `$PDK_ROOT/ihp-sg13g2` |
 | Magic, Netgen | extraction and LVS, run by signoff |
 | ngspice | simulation of benches, characterisation and the terminal currents of the current check |
+| OpenROAD | placement and routing of the block, with the kit's technology LEF |
 | Python 3.11 | `.venv` with klayout, numpy and pytest, and `.venv-hdl21` with hdl21 and ihp-hdl21 |
 
 Both venvs are made by `make setup` from `requirements.txt` and
@@ -69,8 +78,9 @@ The repository is laid out as given in the following table.
 | `felane/template.py` | lane template numbers |
 | `felane/schematic/` | one Hdl21 module per leaf and the SPICE exporter, run in `.venv-hdl21` |
 | `felane/sticks/` | one stick description per leaf (TOML), wired on template tracks as `doc/stick_format.rst` describes |
-| `felane/layout/` | stick reader with its track claims, converter, current check, kit rule values and LEF writer |
+| `felane/layout/` | stick reader with its track claims, converter, current check, kit rule values, LEF writer, routed-block GDS merge and route summary |
 | `felane/characterise/` | terminal currents at the stress corners (`currents.py`, with port roles in `currents.toml`), the stress bench that signoff runs (`stress.py`) and the cross-checks (`cross.py`) |
+| `block/` | structural netlist of the routed block and its OpenROAD script |
 | `benches/` | SPICE decks, named after the circuit they test, and the VBN reference that stands in for bias_mirror |
 | `cells/` | committed SPICE netlists, copied from `build/cells` by `make update-views` |
 | `lef/` | committed site and cell LEF, copied from `build/lef` by `make update-views` |
@@ -85,8 +95,8 @@ or not built yet stands in `signoff/pending`, a row each.
 
 | cell | function | drawn checks |
 |---|---|---|
-| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original pass; every specification row is judged, and forward Vbc stands in `signoff/pending` |
-| lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original pass; its decoupling row passes, and its bench stands in for logic |
+| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; every specification row is judged, and forward Vbc stands in `signoff/pending` |
+| lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original and routed pass; its decoupling row passes, and its bench stands in for logic |
 
 The 0.1 mA bleed of each active-inductor load is an rhigh resistor (about
 18.5 kOhm in 7 um) rather than rppd, which would need about 36 um of
