@@ -89,6 +89,10 @@ fails the build when any of the following holds:
   on any cut layer differs from the DEF's;
 - a file, a section or a line that it reads is missing or cannot be read.
 
+The fault ``pin_slice_only`` of ``signoff/felane.toml`` patches the LEF
+writer back to the drawn pin shapes, and ``make block`` must then fail on a
+pin with no access point.
+
 signoff's routed check then runs the kit's DRC and Magic and Netgen LVS on
 the merged GDS (``felane/layout/merge.py``, which takes each cell from its
 own GDS and never from its LEF) and checks that the block uses every cell
@@ -97,8 +101,10 @@ as it is now drawn.
 4 Results
 =========
 
-The figures of ``build/block/route.txt`` from ``make block`` at commit
-8a0b1f2 are listed in the following table. Two runs gave the same DEF.
+The figures of ``build/block/route.txt`` from the clean-clone CI run of
+commit b75f066 (``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``)
+are listed in the following table. Two local runs of ``make block`` and
+that CI run gave the same DEF, which is kept as ``tests/cases/route_case.def``.
 
 .. list-table::
    :header-rows: 1
@@ -119,5 +125,5 @@ The figures of ``build/block/route.txt`` from ``make block`` at commit
      - 35 (Via2 26, Via3 9)
    * - signoff routed check
      - DRC clean, LVS 118 devices matched, both cells used as now drawn
-   * - time of ``make block``
-     - 35 s on two cores, of which about 15 s is pin access
+   * - time of the block stage
+     - 18 s on two cores, of which 14 s is pin access
