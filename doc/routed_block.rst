@@ -42,10 +42,11 @@ grid are given in the following table.
    * - signal routing
      - Metal2 to Metal5; the block pins are on Metal4 at the top edge
 
-The cells stitch their own Metal1 rails to Metal3 every 0.96 um. pdngen's
-Metal1 to Metal3 via arrays would land beside those stitches, which broke
-V1.b and V2.b in the kit's deck on 1,800 and 1,944 pairs of cuts, so the
-block draws Metal3 rails only.
+The cells stitch their own Metal1 rails to Metal3 every 0.96 um. In a
+trial block with Metal1 rails as well, pdngen's Metal1 to Metal3 via
+arrays landed beside those stitches, and signoff's routed check found 1,800
+V1.b and 1,944 V2.b faults in the kit's deck, so the block draws Metal3
+rails only.
 
 VBN is routed as a signal net. Where two cells abut, their bias rails
 touch end to end, and OpenROAD's detailed router then stops with a
@@ -64,14 +65,15 @@ it left the detailed router no access point (DRT-0073), because no Via2
 enclosure fits inside 0.2 um. The whole strap as the pin gives it access
 by Via2 and by Metal2. The net's metal on other layers stays obstruction.
 Giving every pin all of its net's Metal2 and Metal3 also gave access, but
-OpenROAD's pin access then took 150 s on two threads against about 15 s,
-almost all of it in its search over the access points of each cell.
+a probe that ran OpenROAD's ``pin_access`` alone on the placed block, on
+two threads, then took 150 s against 15 to 20 s with the pieces, almost all
+of it in the search over the access points of each cell.
 
 Each cell LEF states ``USEMINSPACING OBS OFF``. Under the LEF default the
-router spaces an obstruction as a minimum-width wire, and it routed Metal3
-wires 0.22 um from the 1.04 um Y_N strap of cml_buf_x1, which the kit's
-deck refused as M3.e (0.24 um beside a line wider than 0.39 um over a
-parallel run of more than 1 um) in four places.
+router spaces an obstruction as a minimum-width wire. Without the statement
+it routed Metal3 wires 0.22 um from the 1.04 um Y_N strap of cml_buf_x1,
+and signoff's routed check found four M3.e faults (0.24 um beside a line
+wider than 0.39 um over a parallel run of more than 1 um).
 
 3 Acceptance
 ============
