@@ -59,19 +59,23 @@ run only on cells that set density, and antenna rules are not run.
 2 Stage times
 =============
 
-A clean clone of commit 053b36f was run with
+A clean clone of commit 58564d3 was run with
 ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-20,
-with a copy of the shared folder beside it. The stage times that ``make
-test`` printed are listed in the following table. The views stage includes
-the terminal currents of both cells (18 ngspice operating points, two at a
+with the shared folder beside it. The stage times that ``make test``
+printed are listed in the following table. The views stage includes the
+terminal currents of both cells (18 ngspice operating points, two at a
 time) and the current check. The unit stage makes sixteen conversions of
 test sticks under KLayout, each start of KLayout with the kit's PCells
 taking about 4 s, and solves the cross-coupled test case at 18 operating
-points. The signoff stage runs benches cml_buf_x1 (six runs, each a 6 ns
-transient and eight short toggle transients), cml_buf_x1_stress (six runs
-of three decks) and lane_tap at the locked corners and ``at`` points. The
-cross stage runs bench cml_buf_x1 again on the C-only netlist at tt and at
-2.565 V and -40 C, and one operating point of the schematic.
+points. The block stage places and routes six cml_buf_x1 and four lane_tap
+with OpenROAD on two threads, 14 s of it in pin access, and merges the
+cells' GDS. The signoff stage runs benches cml_buf_x1 (six runs, each a
+6 ns transient and eight short toggle transients), cml_buf_x1_stress (six
+runs of three decks) and lane_tap at the locked corners and ``at`` points,
+the kit's DRC and LVS of the routed block, and the fault pin_slice_only,
+which rebuilds the LEF and the block in a copy. The cross stage runs bench
+cml_buf_x1 again on the C-only netlist at tt and at 2.565 V and -40 C, and
+one operating point of the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -81,20 +85,28 @@ cross stage runs bench cml_buf_x1 again on the C-only netlist at tt and at
      - time
      - budget
    * - setup (both venvs, from PyPI)
-     - 69 s
+     - 71 s
      - 4 min
    * - views (schematics, currents, layouts, LEF, template page)
      - 18 s
      - 2 min
    * - unit tests
-     - 81 s
+     - 94 s
      - 2 min
-   * - signoff run, whole, lock check and benches included
-     - 361 s
+   * - routed block (OpenROAD, GDS merge, route summary)
+     - 20 s
+     - 3 min
+   * - signoff run, whole, lock check, benches and faults included
+     - 481 s
      - 17 min
    * - cross-checks of signoff's figures
-     - 35 s
+     - 39 s
      - 10 min, shared with characterisation
    * - total of .ci/run
-     - 565 s
+     - 725 s
      - 48 min
+
+The same command on commit b75f066, before the fault was added, took
+625 s, with 403 s in the signoff stage. signoff reported 402 s for its
+spec check there and 465 s here, on the same benches, so about a minute of
+the difference is the spread between runs of one machine.
