@@ -108,5 +108,4 @@ one operating point of the schematic.
 
 The same command on commit b75f066, before the fault was added, took
 625 s, with 403 s in the signoff stage. signoff reported 402 s for its
-spec check there and 465 s here, on the same benches, so about a minute of
-the difference is the spread between runs of one machine.
+spec check there and 465 s here, with the same benches.
