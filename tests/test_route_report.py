@@ -88,16 +88,14 @@ def test_garbled_violation_report_refused():
 # ----------------------------------------------------------------------------
 
 
-def test_log_without_detailed_routing_refused():
-    log = LOG.replace("[INFO DRT-0198] Complete detail routing.", "")
-    with pytest.raises(route_report.RouteError, match="0 lines"):
-        summary(log=log)
-
-
-def test_log_without_pin_access_refused():
-    log = LOG.replace("#stdCellPinCnt", "#stdCellPins")
-    with pytest.raises(route_report.RouteError, match="stdCellPinCnt"):
-        summary(log=log)
+@pytest.mark.parametrize("old, new, message", [
+    ("[INFO DRT-0198] Complete detail routing.", "", "0 lines"),
+    ("#stdCellPinCnt", "#stdCellPins", "stdCellPinCnt"),
+    ("#stdCellPinNoAp        = 0", "#stdCellPinNoAp        = none", "stdCellPinNoAp is 'none'"),
+])
+def test_garbled_log_refused(old, new, message):
+    with pytest.raises(route_report.RouteError, match=message):
+        summary(log=LOG.replace(old, new))
 
 
 def test_empty_log_refused():
@@ -176,6 +174,16 @@ def test_def_without_nets_refused():
         summary(def_text=DEF.replace("NETS 15 ;", "NETWORK 15 ;"))
 
 
+@pytest.mark.parametrize("old, new", [
+    ("( 44160 15120 0 ) ( * 19320 )", "( * 15120 0 ) ( * 19320 )"),
+    ("( 44160 15120 0 ) ( * 19320 )", "( 44.16 15120 0 ) ( * 19320 )"),
+])
+def test_def_garbled_point_refused(old, new):
+    assert old in DEF
+    with pytest.raises(route_report.RouteError, match="DEF: point"):
+        summary(def_text=DEF.replace(old, new))
+
+
 def test_def_via_without_cut_layer_refused():
     with pytest.raises(route_report.RouteError, match="no cut layer"):
         summary(def_text=DEF.replace("Via2_YX", "StackXY", 1))
@@ -186,26 +194,19 @@ def test_def_via_without_cut_layer_refused():
 # ----------------------------------------------------------------------------
 
 
-def test_pin_on_no_net_refused():
-    pins = PINS.replace("buf0 cml_buf_x1 A A 1 1", "buf0 cml_buf_x1 A - 0 0")
-    with pytest.raises(route_report.RouteError, match="buf0/A .* on no net"):
-        summary(pins=pins)
-
-
-def test_lone_pin_refused():
-    pins = PINS.replace("buf0 cml_buf_x1 A A 1 1", "buf0 cml_buf_x1 A A 1 0")
-    with pytest.raises(route_report.RouteError, match="alone on net A"):
-        summary(pins=pins)
+@pytest.mark.parametrize("old, new, message", [
+    ("buf0 cml_buf_x1 A A 1 1", "buf0 cml_buf_x1 A - 0 0", "buf0/A .* on no net"),
+    ("buf0 cml_buf_x1 A A 1 1", "buf0 cml_buf_x1 A A 1 0", "alone on net A"),
+    ("buf0 cml_buf_x1 A A 1 1", "buf0 cml_buf_x1 A", "pin table: line"),
+])
+def test_bad_pin_line_refused(old, new, message):
+    with pytest.raises(route_report.RouteError, match=message):
+        summary(pins=PINS.replace(old, new))
 
 
 def test_row_cell_left_out_refused():
     with pytest.raises(route_report.RouteError, match="no instance of bias_mirror"):
         summary(cells=CELLS + ["bias_mirror"])
-
-
-def test_garbled_pin_line_refused():
-    with pytest.raises(route_report.RouteError, match="pin table: line"):
-        summary(pins=PINS + "buf9 cml_buf_x1 A\n")
 
 
 def test_empty_pin_table_refused():

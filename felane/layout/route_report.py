@@ -109,7 +109,7 @@ def def_wiring(text):
 
     for statement in nets.group(1).split(";"):
         for element in re.split(r"\+ ROUTED|\bNEW\b", statement)[1:]:
-            element = re.split(r"\+ (?!RECT)", element)[0]
+            element = element.split("+ ")[0]
             tokens = re.findall(r"\(\s*[^)]*\)|\S+", element)
             layer = tokens[0]
             if layer not in ROUTING_LAYERS:
@@ -118,7 +118,9 @@ def def_wiring(text):
             for token in tokens[1:]:
                 if token.startswith("("):
                     fields = token.strip("() ").split()
-                    if len(fields) not in (2, 3):
+                    if (len(fields) not in (2, 3)
+                            or not all(re.fullmatch(r"-?\d+|\*", field) for field in fields[:2])
+                            or (last is None and "*" in fields[:2])):
                         raise RouteError("DEF: point %r" % token)
                     x = last[0] if fields[0] == "*" else int(fields[0])
                     y = last[1] if fields[1] == "*" else int(fields[1])
