@@ -4,7 +4,7 @@ Routed block
 
 The routed block places and routes every row cell of the library with
 OpenROAD, from the structural netlist ``block/felane_block.v``, and shows
-that each cell can be reached by a router, abuts the block's supply grid
+that each cell can be reached by a router, joins the block's supply grid
 and passes the kit's DRC and LVS in a block. ``make block`` builds it into
 ``build/block``, and signoff's routed check reads the database and the GDS
 named in the ``[routed]`` table of ``signoff/felane.toml``. Every row cell
@@ -51,8 +51,8 @@ rails only.
 VBN is routed as a signal net. Where two cells abut, their bias rails
 touch end to end, and OpenROAD's detailed router then stops with a
 connectivity error (DRT-0206) because it counts the second pin as never
-reached. The padding therefore keeps every cell one site or more from the
-next, and the router joins the gaps on the bias track.
+reached. The padding therefore keeps every buffer one site or more from
+its neighbours, and the router joins the gaps on the bias track.
 
 2 Cell abstracts
 ================
@@ -61,9 +61,9 @@ The LEF writer (``felane/layout/lef.py``) gives each signal and bias pin
 the whole piece of metal that its drawn pin shape lies on. The Y pin of
 cml_buf_x1 is drawn as a 0.2 um slice of its three-track Metal2 output
 strap. Written as that slice, with the rest of the strap as obstruction,
-it left the detailed router no access point (DRT-0073), because no Via2
-enclosure fits inside 0.2 um. The whole strap as the pin gives it access
-by Via2 and by Metal2. The net's metal on other layers stays obstruction.
+it left the detailed router no access point (DRT-0073). With the whole
+strap as the pin, every pin of the block has access points. The net's
+metal on other layers stays obstruction.
 Giving every pin all of its net's Metal2 and Metal3 also gave access, but
 a probe that ran OpenROAD's ``pin_access`` alone on the placed block, on
 two threads, then took 150 s against 15 to 20 s with the pieces, almost all
@@ -72,8 +72,8 @@ of it in the search over the access points of each cell.
 Each cell LEF states ``USEMINSPACING OBS OFF``. Under the LEF default the
 router spaces an obstruction as a minimum-width wire. Without the statement
 it routed Metal3 wires 0.22 um from the 1.04 um Y_N strap of cml_buf_x1,
-and signoff's routed check found four M3.e faults (0.24 um beside a line
-wider than 0.39 um over a parallel run of more than 1 um).
+and signoff's routed check found four M3.e faults (the deck's 0.24 um
+spacing beside a wide Metal3 line over a parallel run of more than 1 um).
 
 3 Acceptance
 ============
