@@ -12,7 +12,7 @@ LAYOUT_CODE     := felane/template.py $(wildcard felane/layout/*.py)
 SCHEMATIC_CODE  := $(wildcard felane/schematic/*.py)
 CURRENT_CODE    := felane/characterise/__init__.py felane/characterise/corners.py \
                    felane/characterise/currents.py felane/characterise/currents.toml \
-                   felane/layout/sizes.py benches/bias_stand_in.sp
+                   felane/layout/sizes.py cells/bias_mirror.spice
 
 VENV            := .venv
 VENV_HDL        := .venv-hdl21

@@ -8,6 +8,7 @@
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .include ../../extracted/cml_buf_x1.spice
+.include ../../extracted/bias_mirror.spice
 
 * Two extracted cells share nets, and their operating point needs gmin
 * 1e-10 (design review row F5).
@@ -17,11 +18,10 @@
 .param vbe = 0.88
 .temp 25
 
-* supply and a stand-in bias: diode-connected nmos at one fifth of a slice
+* supply and bias_mirror with its 50 uA reference
 vcc VCC 0 {vcc}
 iref VCC VBN 50u
-xbias VBN VBN sbias 0 sg13_lv_nmos w=0.8u l=0.5u ng=1
-rbias sbias 0 2k
+xbias VBN VCC 0 bias_mirror
 
 * L1 drive, 1 GHz toggle
 va  A   0 pulse({vcc-vbe-0.20} {vcc-vbe+0.05} 0.1n 20p 20p 0.48n 1n)

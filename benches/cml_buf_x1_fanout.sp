@@ -8,14 +8,9 @@
 * drive. In each a driver at fanout 1 feeds the buffer under test, which is
 * unloaded in the first chain and drives two inputs in the second.
 
-.include $ROOT/benches/bias_stand_in.sp
-
-* The stand-in bias, started at 0 V, left the operating point of three
-* extracted cells singular at tt; this starts VBN near its own level.
-.nodeset v(VBN)=0.7
-
 vcc   VCC 0 {vdd}
-xbias VBN VCC 0 bias_stand_in
+iref  VCC VBN 50u
+xbias VBN VCC 0 bias_mirror
 irep  rep 0 1m
 xrep  VCC VCC rep 0 npn13G2 Nx=1 le=0.9u we=0.07u
 

@@ -5,11 +5,9 @@
 * ----------------------------------------------------------------------------
 *
 * Run by felane/characterise/stress.py. VCC ramps up in 10 ns and the 50 uA
-* reference reaches the stand-in mirror 20 ns later. The driver's inputs
+* reference reaches bias_mirror 20 ns later. The driver's inputs
 * toggle at 1 GHz throughout, at L1 levels from a replica npn13G2 on a
 * steady supply, shifted down with the ramping one.
-
-.include $ROOT/benches/bias_stand_in.sp
 
 vcc   VCC 0 {vdd}
 irep  rep 0 1m
@@ -17,7 +15,7 @@ xrep  VCC VCC rep 0 npn13G2 Nx=1 le=0.9u we=0.07u
 
 vramp VCC_R 0 pwl(0 0 10n {vdd})
 iref  VCC_R VBN pwl(0 0 30n 0 30.1n 50u)
-xbias VBN 0 bias_stand_in_core
+xbias VBN VCC_R 0 bias_mirror
 
 vsq   sq 0 pulse(0 1 0 8p 8p 492p 1n)
 bi    I   0 V = max(v(VCC_R) - v(VCC) + v(rep) - 0.20 + 0.25 * v(sq), 0)

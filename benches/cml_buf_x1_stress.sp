@@ -9,14 +9,9 @@
 * line. The L1 drive follows a replica npn13G2 at 1 mA at the run's own
 * temperature.
 
-.include $ROOT/benches/bias_stand_in.sp
-
-* The stand-in bias, started at 0 V, left the operating point of three
-* extracted cells singular at tt; this starts VBN near its own level.
-.nodeset v(VBN)=0.7
-
 vcc   VCC 0 {vdd}
-xbias VBN VCC 0 bias_stand_in
+iref  VCC VBN 50u
+xbias VBN VCC 0 bias_mirror
 irep  rep 0 1m
 xrep  VCC VCC rep 0 npn13G2 Nx=1 le=0.9u we=0.07u
 

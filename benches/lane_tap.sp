@@ -4,17 +4,19 @@
 * lane_tap capacitance from a small-signal run
 * ----------------------------------------------------------------------------
 *
-* VBN is held by a source, as the bias mirror holds it in a lane. The
-* capacitance is taken from the current into VCC at 10 MHz, where the MIM's
-* series resistance is negligible.
+* VBN comes from bias_mirror with its 50 uA reference, as in a lane. The
+* capacitance is taken from the current into the tap's own VCC at 10 MHz,
+* where the MIM's series resistance is negligible.
 
 vcc   VCC 0 dc {vdd} ac 1
-vbn   VBN 0 0.7
-xtap  VBN VCC 0 lane_tap
+iref  VCC VBN 50u
+xbias VBN VCC 0 bias_mirror
+vtap  VCC VCC_TAP 0
+xtap  VBN VCC_TAP 0 lane_tap
 
 .control
 ac lin 1 10meg 10meg
-let decap = imag(-i(vcc)) / (2 * pi * 10e6) * 1e12
+let decap = imag(i(vtap)) / (2 * pi * 10e6) * 1e12
 echo "decap_pf = $&decap"
 .endc
 .end

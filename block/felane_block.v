@@ -5,8 +5,9 @@
 //
 // Two rows, each with a lane_tap at both ends. Six cml_buf_x1 form one
 // chain from A, A_N to Y, Y_N; the placer puts them in the lower row and
-// the upper, flipped one. Single-bit wires only, because escaped bus names
-// are merged by netgen.
+// the upper, flipped one. One bias_mirror makes VBN for every cell, from
+// the 50 uA reference that enters at the VBN pin. Single-bit wires only,
+// because escaped bus names are merged by netgen.
 
 module felane_block (A, A_N, VBN, Y, Y_N);
   input  A;
@@ -24,6 +25,9 @@ module felane_block (A, A_N, VBN, Y, Y_N);
   cml_buf_x1 buf3 (.A(s2), .A_N(s2_n), .Y(s3), .Y_N(s3_n), .VBN(VBN));
   cml_buf_x1 buf4 (.A(s3), .A_N(s3_n), .Y(s4), .Y_N(s4_n), .VBN(VBN));
   cml_buf_x1 buf5 (.A(s4), .A_N(s4_n), .Y(Y),  .Y_N(Y_N),  .VBN(VBN));
+
+  // bias
+  bias_mirror bias0 (.VBN(VBN));
 
   // taps at both ends of each row
   lane_tap tap0_left  (.VBN(VBN));

@@ -116,6 +116,28 @@ def test_tail_is_twenty_references():
     assert cross.tail_hand_ma() == pytest.approx(1.0)
 
 
+def test_slice_is_the_mirror_ratio_times_the_reference():
+    # slice 4 um / 0.5 um over reference 0.8 um / 0.5 um is 5, times 50 uA
+    assert cross.slice_hand_ua() == pytest.approx(250.0)
+
+
+@pytest.mark.parametrize("value, met", [(225.0, True), (224.9, False), (275.0, True), (275.1, False)])
+def test_slice_band_just_past(value, met):
+    assert cross.in_ratio(value, cross.slice_hand_ua(), 0.9, 1.1) is met
+
+
+@pytest.mark.parametrize("device, message", [
+    (("tests/cases/nothing.spice", "bias_mirror", "mref"), "no such file"),
+    (("cells/bias_mirror.spice", "bias_mirror", "mnone"), "no device mnone"),
+    (("cells/bias_mirror.spice", "bias_mirror", "rd1"), "not an sg13_lv_nmos"),
+    (("tests/cases/cross_reference_garbled.spice", "bias_mirror", "mref"), "not a number"),
+    (("tests/cases/cross_reference_garbled.spice", "bias_mirror", "mbare"), "no unit"),
+])
+def test_reference_device_refused(device, message):
+    with pytest.raises(cross.CrossError, match=message):
+        cross.slice_hand_ua(reference_device=device)
+
+
 def test_corner_read_from_the_locked_limits():
     assert cross.corner(LIMITS, "fast") == (2.835, -40, 0.91)
     with pytest.raises(cross.CrossError, match="no corner nokit"):
@@ -170,7 +192,7 @@ def test_checks_on_recorded_figures(tmp_path):
     results = cross.run_checks(VALUES, C_ONLY, LIMITS, str(tmp_path))
     assert {item["name"] for item in results} == {
         "cml_buf_x1_swing", "cml_buf_x1_tail", "cml_buf_x1_delay_c_rc", "cml_buf_x1_mos_bias_off_tail",
-        "lane_tap_decoupling"}
+        "bias_mirror_slice", "lane_tap_decoupling"}
     assert all(item["met"] for item in results)
 
 

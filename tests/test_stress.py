@@ -89,7 +89,7 @@ def test_instance_with_wrong_node_count_fails():
 
 
 def test_root_is_written_out():
-    text = stress.expand(".include $ROOT/benches/bias_stand_in.sp\n", "")
+    text = stress.expand(".include $ROOT/benches/cml_buf_x1.sp\n", "")
     assert "$ROOT" not in text and text.startswith(".include /")
 
 

@@ -21,7 +21,7 @@ seconds_since() {
 }
 
 # extracted netlist
-signoff extract signoff/felane.toml cml_buf_x1 >/dev/null
+signoff extract signoff/felane.toml cml_buf_x1 bias_mirror >/dev/null
 
 # transient, one thread (ngspice reads num_threads from its init file)
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$out/tran/"

@@ -17,6 +17,7 @@ import sys
 
 from felane.characterise import read_toml
 from felane.characterise.corners import NGSPICE_ERROR, model_lines, run_ngspice, spiceinit
+from felane.layout import sizes
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 GENERATOR = "felane/characterise/cross.py"
@@ -46,6 +47,10 @@ SLICES        = 4
 MIRROR_RATIO  = 5                 # slice to reference device
 REFERENCE     = 50e-6             # A
 DECAP         = (9.0, 26.5)       # lane_tap cap_cmim w, l in um
+
+# Tail slice and reference device in the committed schematics
+SLICE_DEVICE     = ("cells/cml_buf_x1.spice", "cml_buf_x1", "m1")
+REFERENCE_DEVICE = ("cells/bias_mirror.spice", "bias_mirror", "mref")
 
 # Stress point of the bias-off rows
 STRESS_VDD    = 2.835
@@ -154,6 +159,28 @@ def tail_hand_ma():
     return SLICES * MIRROR_RATIO * REFERENCE * 1e3
 
 
+def aspect(path, cell, device):
+    """W over L of one sg13_lv_nmos of a committed schematic."""
+    try:
+        with open(os.path.join(ROOT, path)) as handle:
+            text = handle.read()
+        model, params = sizes.instances(text, cell)[device]
+        if model != "sg13_lv_nmos":
+            raise CrossError("%s: %s is a %s, not an sg13_lv_nmos" % (path, device, model))
+        return sizes.value(params.get("w", ""), "w") / sizes.value(params.get("l", ""), "l")
+    except FileNotFoundError:
+        raise CrossError("%s: no such file" % path)
+    except KeyError:
+        raise CrossError("%s: %s has no device %s" % (path, cell, device))
+    except sizes.SizeError as error:
+        raise CrossError("%s: %s" % (path, error))
+
+
+def slice_hand_ua(slice_device=SLICE_DEVICE, reference_device=REFERENCE_DEVICE):
+    """Mirror ratio, the slice's W/L over the reference device's, times the reference."""
+    return aspect(*slice_device) / aspect(*reference_device) * REFERENCE * 1e6
+
+
 def decap_hand_pf():
     width, length = DECAP
     return CMIM_AREA * width * length + CMIM_EDGE * 2 * (width + length)
@@ -238,6 +265,11 @@ def run_checks(values_path, c_only_path, limits_path, work):
     results.append(result("cml_buf_x1_mos_bias_off_tail", value, second["tail_off_v"],
                           within(value, second["tail_off_v"], 0.03),
                           "greatest mos_off_v within 30 mV of the schematic's tail node, V at fast, 2.835 V, 125 C"))
+
+    hand = slice_hand_ua()
+    for value in figures(values, "bias_mirror_slice", "tt", values_path):
+        results.append(result("bias_mirror_slice", value, hand, in_ratio(value, hand, 0.9, 1.1),
+                              "within 10% of the mirror ratio times 50 uA, uA at tt"))
 
     hand = decap_hand_pf()
     for value in figures(values, "lane_tap_decoupling", "tt", values_path):

@@ -23,7 +23,11 @@ from felane.layout import sizes
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 GENERATOR = "felane/characterise/currents.py"
-STAND_IN = os.path.join(ROOT, "benches", "bias_stand_in.sp")
+
+# VBN source: the bias_mirror schematic with its reference from VCC
+BIAS_CELL      = "bias_mirror"
+BIAS_NETLIST   = os.path.join(ROOT, "cells", BIAS_CELL + ".spice")
+BIAS_REFERENCE = 50e-6
 
 # ----------------------------------------------------------------------------
 # Stress conditions
@@ -182,12 +186,16 @@ def level_value(text, vbe):
 def deck(cell, netlist_lines, levels, entry, corner, temperature, inputs, stored):
     lines = ["* currents of %s at %s, %d C, %s" % (cell, corner, temperature, state_label(inputs, stored))]
     lines += model_lines(corner)
-    lines.append(".include %s" % STAND_IN)
     lines.append(".temp %d" % temperature)
     lines += [
         "vcc o_VCC 0 %.3f" % VCC,
         "vvee o_VEE 0 0",
-        "xbias o_VBN o_VCC 0 bias_stand_in",
+        "iref o_VCC o_VBN %g" % BIAS_REFERENCE,
+    ]
+    # The bias cell itself takes the reference alone.
+    if cell != BIAS_CELL:
+        lines += [".include %s" % BIAS_NETLIST, "xbias o_VBN o_VCC 0 %s" % BIAS_CELL]
+    lines += [
         "irep rep 0 1m",
         "xrep o_VCC o_VCC rep 0 npn13G2 Nx=1 le=0.9u we=0.07u",
     ]
@@ -338,7 +346,7 @@ def collect(cell, netlist_path, config_path, work, jobs):
         "unit": "A",
         "sense": "from the net into the device terminal",
         "ports": "a port's current leaves the cell; outputs are left open",
-        "bias": "VBN from 50 uA into benches/bias_stand_in.sp",
+        "bias": "VBN from %g uA into cells/%s.spice" % (BIAS_REFERENCE * 1e6, BIAS_CELL),
         "nets": {terminal: node for terminal, node in probes},
         "runs": runs,
     }

@@ -10,10 +10,12 @@ from pathlib import Path
 
 import hdl21 as h
 
+from felane.schematic.bias_mirror import bias_mirror
 from felane.schematic.cml_buf_x1 import cml_buf_x1
 from felane.schematic.lane_tap import lane_tap
 
 CELLS = {
+    "bias_mirror": bias_mirror,
     "cml_buf_x1": cml_buf_x1,
     "lane_tap": lane_tap,
 }

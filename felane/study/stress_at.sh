@@ -24,7 +24,8 @@ out=build/study/stress_at/mos_${mos}_res_${res}_hbt_${hbt}_${temp}
 rm -rf "$out"
 mkdir -p "$out"
 models="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-signoff extract signoff/felane.toml --out "$out/extract" --to "$out" cml_buf_x1 >/dev/null
+signoff extract signoff/felane.toml --out "$out/extract" --to "$out" cml_buf_x1 bias_mirror >/dev/null
+cat "$out/cml_buf_x1.spice" "$out/bias_mirror.spice" >"$out/cells.spice"
 
 cat >"$out/header.spice" <<HEADER
 * mos $mos, res $res, hbt $hbt, 2.835 V, $temp C
@@ -37,6 +38,6 @@ cat >"$out/header.spice" <<HEADER
 .param vdd=2.835
 HEADER
 
-SIGNOFF_HEADER="$PWD/$out/header.spice" SIGNOFF_NETLIST="$PWD/$out/cml_buf_x1.spice" SIGNOFF_DIR="$PWD/$out" \
+SIGNOFF_HEADER="$PWD/$out/header.spice" SIGNOFF_NETLIST="$PWD/$out/cells.spice" SIGNOFF_DIR="$PWD/$out" \
   .venv/bin/python -m felane.characterise.stress "$@" >"$out/stress.out"
 grep -E '^[a-z][a-z0-9_]*_v = ' "$out/stress.out"
