@@ -6,42 +6,54 @@
 *
 * Run by felane/characterise/stress.py. The 50 uA reference flows from VCC
 * into the extracted bias_mirror, whose VBN feeds a row of eight extracted
-* cml_buf_x1. Each cell's inputs are held together, and a feedback source
-* on them holds its tail node, the drain of its four slices, at v(drain).
-* The slice current of a cell is the current out of its VEE, less rhigh
-* replicas of its three bleeds held at their nodes, over four.
+* cml_buf_x1. Each cell's A sits one replica Vbe above v(drain) and its A_N
+* 0.3 V lower, so the whole tail runs through one side, as in operation,
+* and its tail node, the drain of its four slices, follows v(drain). Two
+* sweeps from the cells' usual level take the drain up and down, and each
+* figure is read where a cell's tail node crosses 0.3, 0.6 or 1.2 V. The
+* slice current of a cell is the current out of its VEE, less rhigh
+* replicas of its three bleeds held at their nodes, over four. With both
+* inputs on one node the operating point failed every stepping method.
 
 vcc    VCC 0 {vdd}
 iref   VCC VBN 50u
 xbm    VBN VCC 0 bias_mirror
 irep   rep 0 1m
 xrep   VCC VCC rep 0 npn13G2 Nx=1 le=0.9u we=0.07u
-vdrain drain 0 0.6
+vdrain drain 0 1.0
 
 * Row of eight cells, each on its own VEE ammeter
-b0   A0 0 V = v(drain) + v(VCC) - v(rep) + 20 * (v(drain) - v(x0.tail))
-x0   A0 A0 Y0 Y0_N VBN VCC E0 cml_buf_x1
+b0   A0  0 V = v(drain) + v(VCC) - v(rep)
+bn0  A0_N 0 V = v(A0) - 0.3
+x0   A0 A0_N Y0 Y0_N VBN VCC E0 cml_buf_x1
 ve0  E0 0 0
-b1   A1 0 V = v(drain) + v(VCC) - v(rep) + 20 * (v(drain) - v(x1.tail))
-x1   A1 A1 Y1 Y1_N VBN VCC E1 cml_buf_x1
+b1   A1  0 V = v(drain) + v(VCC) - v(rep)
+bn1  A1_N 0 V = v(A1) - 0.3
+x1   A1 A1_N Y1 Y1_N VBN VCC E1 cml_buf_x1
 ve1  E1 0 0
-b2   A2 0 V = v(drain) + v(VCC) - v(rep) + 20 * (v(drain) - v(x2.tail))
-x2   A2 A2 Y2 Y2_N VBN VCC E2 cml_buf_x1
+b2   A2  0 V = v(drain) + v(VCC) - v(rep)
+bn2  A2_N 0 V = v(A2) - 0.3
+x2   A2 A2_N Y2 Y2_N VBN VCC E2 cml_buf_x1
 ve2  E2 0 0
-b3   A3 0 V = v(drain) + v(VCC) - v(rep) + 20 * (v(drain) - v(x3.tail))
-x3   A3 A3 Y3 Y3_N VBN VCC E3 cml_buf_x1
+b3   A3  0 V = v(drain) + v(VCC) - v(rep)
+bn3  A3_N 0 V = v(A3) - 0.3
+x3   A3 A3_N Y3 Y3_N VBN VCC E3 cml_buf_x1
 ve3  E3 0 0
-b4   A4 0 V = v(drain) + v(VCC) - v(rep) + 20 * (v(drain) - v(x4.tail))
-x4   A4 A4 Y4 Y4_N VBN VCC E4 cml_buf_x1
+b4   A4  0 V = v(drain) + v(VCC) - v(rep)
+bn4  A4_N 0 V = v(A4) - 0.3
+x4   A4 A4_N Y4 Y4_N VBN VCC E4 cml_buf_x1
 ve4  E4 0 0
-b5   A5 0 V = v(drain) + v(VCC) - v(rep) + 20 * (v(drain) - v(x5.tail))
-x5   A5 A5 Y5 Y5_N VBN VCC E5 cml_buf_x1
+b5   A5  0 V = v(drain) + v(VCC) - v(rep)
+bn5  A5_N 0 V = v(A5) - 0.3
+x5   A5 A5_N Y5 Y5_N VBN VCC E5 cml_buf_x1
 ve5  E5 0 0
-b6   A6 0 V = v(drain) + v(VCC) - v(rep) + 20 * (v(drain) - v(x6.tail))
-x6   A6 A6 Y6 Y6_N VBN VCC E6 cml_buf_x1
+b6   A6  0 V = v(drain) + v(VCC) - v(rep)
+bn6  A6_N 0 V = v(A6) - 0.3
+x6   A6 A6_N Y6 Y6_N VBN VCC E6 cml_buf_x1
 ve6  E6 0 0
-b7   A7 0 V = v(drain) + v(VCC) - v(rep) + 20 * (v(drain) - v(x7.tail))
-x7   A7 A7 Y7 Y7_N VBN VCC E7 cml_buf_x1
+b7   A7  0 V = v(drain) + v(VCC) - v(rep)
+bn7  A7_N 0 V = v(A7) - 0.3
+x7   A7 A7_N Y7 Y7_N VBN VCC E7 cml_buf_x1
 ve7  E7 0 0
 
 * Bleed replicas: the rhigh of each bleed, held at its node's voltage
@@ -120,30 +132,42 @@ xt7  tm7 0 0 rhigh w=0.5u l=7u
 
 .control
 
-* drains at 0.3, 0.6, 0.9 and 1.2 V; the second point is the 0.6 V one
-dc vdrain 0.3 1.2 0.3
+* drains up from the usual level to 1.35 V
+dc vdrain 1.0 1.35 0.05
 *@ mos mos_max_v xbm
-
 let high = 0
-let low  = 1e9
+foreach k 0 1 2 3 4 5 6 7
+  let slice = (i(ve$k) - i(vy$k) - i(vyn$k) - i(vt$k)) / 4 * 1e6
+  meas dc at12 find slice when v(tp$k)=1.2
+  if at12 > high
+    let high = at12
+  end
+end
+set high_ua = "$&high"
+
+* and down to 0.2 V
+dc vdrain 1.0 0.2 -0.05
+*@ mos mos_max_v xbm
+let low = 1e9
 let total = 0
 foreach k 0 1 2 3 4 5 6 7
   let slice = (i(ve$k) - i(vy$k) - i(vyn$k) - i(vt$k)) / 4 * 1e6
-  let at06 = slice[1]
+  meas dc at06 find slice when v(tp$k)=0.6
+  meas dc at03 find slice when v(tp$k)=0.3
   echo "slice_ua = $&at06"
   let total = total + at06
-  if vecmax(slice) > high
-    let high = vecmax(slice)
+  if at03 < low
+    let low = at03
   end
-  if vecmin(slice) < low
-    let low = vecmin(slice)
-  end
-  let held_error = vecmax(abs(v(tp$k) - v(drain))) * 1000
-  echo "held_drain_error_mv = $&held_error"
 end
+
+* greatest less least over the row and both ends, over the mean at 0.6 V
 let mean = total / 8
+let high = $high_ua
 let spread = (high - low) / mean * 100
 echo "slice_mean_ua = $&mean"
+echo "slice_high_ua = $&high"
+echo "slice_low_ua = $&low"
 echo "slice_spread_pct = $&spread"
 .endc
 .end

@@ -15,7 +15,7 @@
 * within 1% of its value before that edge.
 
 .param up = 0
-.param toggle = 0
+.param tfirst = 1
 vcc    VCC 0 {vdd}
 vramp  VCC_R 0 pwl(0 {up * vdd} 10n {vdd})
 iref   VCC_R VBN pwl(0 {up * 50u} 10n 50u)
@@ -23,8 +23,10 @@ xbm    VBN VCC_R 0 bias_mirror
 irep   rep 0 1m
 xrep   VCC VCC rep 0 npn13G2 Nx=1 le=0.9u we=0.07u
 
-* L1 drive on the ramping supply, 8 ps edges at 1 GHz from 1 ns when toggling
-vsq    sq 0 pulse(0 {toggle} 1n 8p 8p 492p 1n)
+* L1 drive on the ramping supply, 8 ps edges at 1 GHz from tfirst. The
+* power-up run puts the first edge past its end, because every pulse
+* corner is a breakpoint that shortens the time step.
+vsq    sq 0 pulse(0 1 {tfirst} 8p 8p 492p 1n)
 ba     A   0 V = max(v(VCC_R) - v(VCC) + v(rep) + 0.05 - 0.25 * v(sq), 0)
 bb     A_N 0 V = max(v(VCC_R) - v(VCC) + v(rep) - 0.20 + 0.25 * v(sq), 0)
 
@@ -40,9 +42,9 @@ x7     A A_N Y7 Y7_N VBN VCC_R 0 cml_buf_x1
 .control
 
 * power-up, inputs still
-tran 50p 100n uic
+tran 0.2n 60n uic
 *@ mos mos_max_v xbm
-meas tran vbn_final avg v(vbn) from=95n to=100n
+meas tran vbn_final avg v(vbn) from=55n to=60n
 let outside = abs(v(vbn) - vbn_final) gt 0.01 * vbn_final
 let settle = vecmax(time * outside) * 1e9
 echo "vbn_settle_ns = $&settle"
@@ -50,9 +52,9 @@ echo "vbn_final_v = $&vbn_final"
 
 * the row switching together from its operating point
 alterparam up = 1
-alterparam toggle = 1
+alterparam tfirst = 1n
 reset
-tran 1p 3n 0 10p
+tran 1p 1.6n 0 10p
 *@ mos mos_max_v xbm
 meas tran vbn_before find v(vbn) at=0.99n
 let window = (time gt 1n) and (time lt 1.5n)

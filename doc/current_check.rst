@@ -57,9 +57,10 @@ in ``felane/characterise/currents.toml``. A pair is driven to its high and
 low levels in turn, true and complement opposite. Levels are written in
 vcc and vbe, and vbe is read in the same deck from a replica npn13G2
 (Nx = 1, le = 0.9 um) carrying 1 mA, so that L1 follows the corner and the
-temperature. VBN is made by a 50 uA reference into a fifth of a tail slice
-(``benches/bias_stand_in.sp``: sg13_lv_nmos w = 0.8 um, l = 0.5 um over five
-slice degeneration resistors in series) until bias_mirror is drawn. Outputs
+temperature. VBN is made by the committed bias_mirror schematic
+(``cells/bias_mirror.spice``) with its 50 uA reference from VCC, as in a
+lane, because the layout and its extraction come after this check. bias_mirror
+itself takes the reference alone. Outputs
 are left open, so an output port carries no current in these points. The
 inputs of two following cells would draw their base currents, which reach
 5 uA each in the points that ``make currents`` wrote at d221812.
@@ -82,8 +83,8 @@ table.
 The currents of each device add to zero within 1 nA plus one part in a
 million, and the generator refuses a point where they do not. The file holds the net of every terminal
 and, for each operating point, its corner, temperature, supply, input state,
-output voltages and currents. The cml_buf_x1 file holds 12 points and the
-lane_tap file 6.
+output voltages and currents. The cml_buf_x1 file holds 12 points, and the
+bias_mirror and lane_tap files 6 each.
 
 2 Stored values
 ===============

@@ -81,7 +81,7 @@ The repository is laid out as given in the following table.
 | `felane/layout/` | stick reader with its track claims, converter, current check, kit rule values, LEF writer, routed-block GDS merge and route summary |
 | `felane/characterise/` | terminal currents at the stress corners (`currents.py`, with port roles in `currents.toml`), the stress bench that signoff runs (`stress.py`) and the cross-checks (`cross.py`) |
 | `block/` | structural netlist of the routed block and its OpenROAD script |
-| `benches/` | SPICE decks, named after the circuit they test, and the VBN reference that stands in for bias_mirror |
+| `benches/` | SPICE decks, named after the circuit they test |
 | `cells/` | committed SPICE netlists, copied from `build/cells` by `make update-views` |
 | `lef/` | committed site and cell LEF, copied from `build/lef` by `make update-views` |
 | `signoff/` | `felane.toml`, `felane.limits.toml` (locked copy) and `pending` |
@@ -95,6 +95,7 @@ or not built yet stands in `signoff/pending`, a row each.
 
 | cell | function | drawn checks |
 |---|---|---|
+| bias_mirror | VBN source: the 50 uA reference from VCC into a diode-connected sg13_lv_nmos of a fifth of a tail slice over five slice resistors, and a 5 x 5 um MOS capacitor on VBN | drc, abutment, lvs, pex, lef, original and routed pass; its bench stands in for logic, and its compliance row stands in `signoff/pending` |
 | cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; every specification row is judged, and forward Vbc stands in `signoff/pending` |
 | lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original and routed pass; its decoupling row passes, and its bench stands in for logic |
 
@@ -121,14 +122,30 @@ slices would have needed their own VBN in every row.
 The benches of `signoff/felane.toml` are listed in the following table.
 Every deck takes the corner, the supply and the extracted cells from
 signoff, and drives L1 from a replica npn13G2 at 1 mA at the run's own
-temperature. VBN comes from `benches/bias_stand_in.sp` until bias_mirror
-is drawn.
+temperature. VBN comes from the extracted bias_mirror with its 50 uA
+reference from VCC, in the decks and in the fixture of cml_buf_x1's logic
+check, and no deck sets a nodeset. A `command` bench names in its `cell`
+key every cell that its decks use, because signoff hands it only the
+netlists of those cells.
 
 | bench | deck | figures |
 |---|---|---|
 | cml_buf_x1 | `benches/cml_buf_x1.sp` | swing_mv, tail_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
 | cml_buf_x1_stress | `felane/characterise/stress.py` on `benches/cml_buf_x1_stress.sp`, `cml_buf_x1_bias_off.sp` and `cml_buf_x1_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
+| bias_mirror | `felane/characterise/stress.py` on `benches/bias_mirror.sp` and `bias_mirror_startup.sp` | slice_ua, slice_spread_pct, vbn_settle_ns, mos_max_v |
 | lane_tap | `benches/lane_tap.sp` | decap_pf |
+
+bias_mirror feeds a row of eight extracted cml_buf_x1 in both of its decks.
+In the first, each cell's tail runs through one side of its pair, and DC
+sweeps of the input level move its tail node, the drain of its four slices,
+from 0.2 V to 1.35 V. slice_ua is a cell's current out of VEE less its
+three bleeds, over four, where its tail node crosses 0.6 V, and
+slice_spread_pct is the greatest less the least slice current of the row
+at 0.3 V and 1.2 V, over the mean at 0.6 V. In the second, VCC and the
+reference ramp up together in 10 ns, and then the whole row switches at
+once from its operating point. vbn_settle_ns is printed for both, as the
+last time that VBN lies more than 1% from its final value, counted from
+the start of the ramp and from the row's edge.
 
 The stress bench is a `command` bench. Its script reads the extracted
 netlist that signoff hands it, writes each deck with one search line for
@@ -144,6 +161,9 @@ one kit DRC on two cores (see `doc/ci_budget.rst`).
 HBT corners and -40, 25 and 125 C.
 `ngspice -b benches/follower_slice_bias_off.sp`, with the kit's `.spiceinit`
 beside it, prints the slice Vds of a follower tail with the bias off.
+`.venv/bin/python -m felane.study.slice_compliance` prints the current of
+one tail slice on the bias_mirror schematic at drains of 0.3, 0.6 and
+1.2 V, for slice sizes given with `--width`, `--length` and `--fingers`.
 `bash felane/study/stress_at.sh MOS RES HBT TEMP DECK...` runs stress decks
 of cml_buf_x1 at 2.835 V at any mix of kit corners, such as hbt bcs with
 res wcs, which no locked corner pairs.
