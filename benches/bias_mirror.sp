@@ -1,59 +1,62 @@
-* bias_mirror: slice current and drain compliance over a row of eight cells
+* bias_mirror: slice current, compliance and VBN settling under a row of eight cells
 * ----------------------------------------------------------------------------
 * benches/bias_mirror.sp
-* Tail slices of a row fed by one bias_mirror
+* One bias_mirror feeding a row of eight cml_buf_x1
 * ----------------------------------------------------------------------------
 *
 * Run by felane/characterise/stress.py. The 50 uA reference flows from VCC
 * into the extracted bias_mirror, whose VBN feeds a row of eight extracted
-* cml_buf_x1. Each cell's A sits one replica Vbe above v(drain) and its A_N
-* 0.3 V lower, so the whole tail runs through one side, as in operation,
-* and its tail node, the drain of its four slices, follows v(drain). Two
-* sweeps from the cells' usual level take the drain up and down, and each
-* figure is read where a cell's tail node crosses 0.3, 0.6 or 1.2 V. The
-* slice current of a cell is the current out of its VEE, less rhigh
-* replicas of its three bleeds held at their nodes, over four. With both
-* inputs on one node the operating point failed every stepping method.
+* cml_buf_x1 driven by one input pair. A single transient from zero runs
+* four phases:
+*   0 to 60 ns     VCC and the reference ramp up together in 10 ns
+*   60 to 860 ns   the drain of every slice moves 1.0, 0.25, 1.25, 1.0 V
+*   860 to 890 ns  the row settles on an L1 drive
+*   890 ns         the whole row switches
+* In the first phase A sits one replica Vbe above v(drain) and A_N 0.3 V
+* below A, so each tail runs through one side, as in operation, and the
+* tail node, the drain of the four slices, follows v(drain). The slice
+* current of a cell is the current out of its VEE, less rhigh replicas of
+* its three bleeds held at their nodes, over four. It is read where the
+* tail node crosses 0.3, 0.6 and 1.2 V, falling and rising, and the two are
+* averaged, which cancels the charge that the 2.5 mV/ns drain ramp draws
+* through the slices' gates, about 2 mV on VBN.
+* A transient from zero is used because the operating point of this row
+* needed source stepping at -40 C, on every point of a DC sweep.
+
+.param tdrive = 860n
+.param tedge  = 890n
 
 vcc    VCC 0 {vdd}
-iref   VCC VBN 50u
-xbm    VBN VCC 0 bias_mirror
+vramp  VCC_R 0 pwl(0 0 10n {vdd})
+iref   VCC_R VBN pwl(0 0 10n 50u)
+xbm    VBN VCC_R 0 bias_mirror
 irep   rep 0 1m
 xrep   VCC VCC rep 0 npn13G2 Nx=1 le=0.9u we=0.07u
-vdrain drain 0 1.0
+
+* Slice drain target, then the L1 drive from tdrive, first edge at tedge
+vdrain drain 0 pwl(0 1.0 60n 1.0 360n 0.25 760n 1.25 860n 1.0)
+vmode  mode  0 pwl(0 0 {tdrive} 0 {tdrive + 0.1n} 1)
+vsq    sq    0 pulse(0 1 {tedge} 8p 8p 492p 1n)
+bhold  HOLD  0 V = max(v(VCC_R) - v(rep) + v(drain), 0)
+ba     A     0 V = v(HOLD) * (1 - v(mode)) + max(v(VCC_R) - v(VCC) + v(rep) + 0.05 - 0.25 * v(sq), 0) * v(mode)
+bb     A_N   0 V = max(v(HOLD) - 0.3, 0) * (1 - v(mode)) + max(v(VCC_R) - v(VCC) + v(rep) - 0.20 + 0.25 * v(sq), 0) * v(mode)
 
 * Row of eight cells, each on its own VEE ammeter
-b0   A0  0 V = v(drain) + v(VCC) - v(rep)
-bn0  A0_N 0 V = v(A0) - 0.3
-x0   A0 A0_N Y0 Y0_N VBN VCC E0 cml_buf_x1
+x0   A A_N Y0 Y0_N VBN VCC_R E0 cml_buf_x1
 ve0  E0 0 0
-b1   A1  0 V = v(drain) + v(VCC) - v(rep)
-bn1  A1_N 0 V = v(A1) - 0.3
-x1   A1 A1_N Y1 Y1_N VBN VCC E1 cml_buf_x1
+x1   A A_N Y1 Y1_N VBN VCC_R E1 cml_buf_x1
 ve1  E1 0 0
-b2   A2  0 V = v(drain) + v(VCC) - v(rep)
-bn2  A2_N 0 V = v(A2) - 0.3
-x2   A2 A2_N Y2 Y2_N VBN VCC E2 cml_buf_x1
+x2   A A_N Y2 Y2_N VBN VCC_R E2 cml_buf_x1
 ve2  E2 0 0
-b3   A3  0 V = v(drain) + v(VCC) - v(rep)
-bn3  A3_N 0 V = v(A3) - 0.3
-x3   A3 A3_N Y3 Y3_N VBN VCC E3 cml_buf_x1
+x3   A A_N Y3 Y3_N VBN VCC_R E3 cml_buf_x1
 ve3  E3 0 0
-b4   A4  0 V = v(drain) + v(VCC) - v(rep)
-bn4  A4_N 0 V = v(A4) - 0.3
-x4   A4 A4_N Y4 Y4_N VBN VCC E4 cml_buf_x1
+x4   A A_N Y4 Y4_N VBN VCC_R E4 cml_buf_x1
 ve4  E4 0 0
-b5   A5  0 V = v(drain) + v(VCC) - v(rep)
-bn5  A5_N 0 V = v(A5) - 0.3
-x5   A5 A5_N Y5 Y5_N VBN VCC E5 cml_buf_x1
+x5   A A_N Y5 Y5_N VBN VCC_R E5 cml_buf_x1
 ve5  E5 0 0
-b6   A6  0 V = v(drain) + v(VCC) - v(rep)
-bn6  A6_N 0 V = v(A6) - 0.3
-x6   A6 A6_N Y6 Y6_N VBN VCC E6 cml_buf_x1
+x6   A A_N Y6 Y6_N VBN VCC_R E6 cml_buf_x1
 ve6  E6 0 0
-b7   A7  0 V = v(drain) + v(VCC) - v(rep)
-bn7  A7_N 0 V = v(A7) - 0.3
-x7   A7 A7_N Y7 Y7_N VBN VCC E7 cml_buf_x1
+x7   A A_N Y7 Y7_N VBN VCC_R E7 cml_buf_x1
 ve7  E7 0 0
 
 * Bleed replicas: the rhigh of each bleed, held at its node's voltage
@@ -131,31 +134,38 @@ vt7  tp7 tm7 0
 xt7  tm7 0 0 rhigh w=0.5u l=7u
 
 .control
-
-* drains up from the usual level to 1.35 V
-dc vdrain 1.0 1.35 0.05
+tran 2n 890.6n 0 2n uic
 *@ mos mos_max_v xbm
+
+* power-up: last time VBN enters the band 1% about its value at 55 to
+* 60 ns, interpolated between time points; later times are held outside
+meas tran vbn_final avg v(vbn) from=55n to=60n
+let band = (abs(v(vbn) - vbn_final) - 0.01 * vbn_final) * (time lt 60n) - (time ge 60n)
+meas tran powered when band=0 fall=last
+let settle = powered * 1e9
+echo "vbn_settle_ns = $&settle"
+echo "vbn_final_v = $&vbn_final"
+
+* slice current at 0.3, 0.6 and 1.2 V, falling and rising, averaged
 let high = 0
-foreach k 0 1 2 3 4 5 6 7
-  let slice = (i(ve$k) - i(vy$k) - i(vyn$k) - i(vt$k)) / 4 * 1e6
-  meas dc at12 find slice when v(tp$k)=1.2
-  if at12 > high
-    let high = at12
-  end
-end
-set high_ua = "$&high"
-
-* and down to 0.2 V
-dc vdrain 1.0 0.2 -0.05
-*@ mos mos_max_v xbm
 let low = 1e9
 let total = 0
 foreach k 0 1 2 3 4 5 6 7
   let slice = (i(ve$k) - i(vy$k) - i(vyn$k) - i(vt$k)) / 4 * 1e6
-  meas dc at06 find slice when v(tp$k)=0.6
-  meas dc at03 find slice when v(tp$k)=0.3
+  meas tran f03 find slice when v(tp$k)=0.3 fall=1 td=60n
+  meas tran r03 find slice when v(tp$k)=0.3 rise=1 td=60n
+  meas tran f06 find slice when v(tp$k)=0.6 fall=1 td=60n
+  meas tran r06 find slice when v(tp$k)=0.6 rise=1 td=60n
+  meas tran f12 find slice when v(tp$k)=1.2 fall=1 td=60n
+  meas tran r12 find slice when v(tp$k)=1.2 rise=1 td=60n
+  let at03 = (f03 + r03) / 2
+  let at06 = (f06 + r06) / 2
+  let at12 = (f12 + r12) / 2
   echo "slice_ua = $&at06"
   let total = total + at06
+  if at12 > high
+    let high = at12
+  end
   if at03 < low
     let low = at03
   end
@@ -163,11 +173,23 @@ end
 
 * greatest less least over the row and both ends, over the mean at 0.6 V
 let mean = total / 8
-let high = $high_ua
 let spread = (high - low) / mean * 100
 echo "slice_mean_ua = $&mean"
 echo "slice_high_ua = $&high"
 echo "slice_low_ua = $&low"
 echo "slice_spread_pct = $&spread"
+
+* the row switching together: from the edge at tedge until VBN stays
+* within 1% of its value just before it, over half a period
+meas tran vbn_before find v(vbn) at=889.99n
+let window = (time gt 890n) and (time lt 890.5n)
+let outside = (abs(v(vbn) - vbn_before) gt 0.01 * vbn_before) * window
+let kick = vecmax(abs(v(vbn) - vbn_before) * window) * 1000
+let settle = vecmax(time * outside) * 1e9 - 890
+if settle < 0
+  let settle = 0
+end
+echo "vbn_settle_ns = $&settle"
+echo "vbn_kick_mv = $&kick"
 .endc
 .end

@@ -16,8 +16,10 @@ joins the block in the issue that draws it.
 The block holds two rows of 8 lanes on LaneSite, the lower row R0 and the
 upper row MX, so that both rows share the VCC rail. A lane_tap is fixed at
 both ends of each row. Six cml_buf_x1 form one chain from the block inputs
-A and A_N to the outputs Y and Y_N, and every VBN pin is on the block's VBN
-net. The placer puts the buffers in both rows. The floorplan and supply
+A and A_N to the outputs Y and Y_N, and one bias_mirror makes VBN for all
+of them from the 50 uA reference that enters at the block's VBN pin. Every
+VBN pin is on that net. The placer puts the buffers and the bias_mirror in
+both rows. The floorplan and supply
 grid are given in the following table.
 
 .. list-table::

@@ -132,20 +132,20 @@ netlists of those cells.
 |---|---|---|
 | cml_buf_x1 | `benches/cml_buf_x1.sp` | swing_mv, tail_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
 | cml_buf_x1_stress | `felane/characterise/stress.py` on `benches/cml_buf_x1_stress.sp`, `cml_buf_x1_bias_off.sp` and `cml_buf_x1_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
-| bias_mirror | `felane/characterise/stress.py` on `benches/bias_mirror.sp` and `bias_mirror_startup.sp` | slice_ua, slice_spread_pct, vbn_settle_ns, mos_max_v |
+| bias_mirror | `felane/characterise/stress.py` on `benches/bias_mirror.sp` | slice_ua, slice_spread_pct, vbn_settle_ns, mos_max_v |
 | lane_tap | `benches/lane_tap.sp` | decap_pf |
 
-bias_mirror feeds a row of eight extracted cml_buf_x1 in both of its decks.
-In the first, each cell's tail runs through one side of its pair, and DC
-sweeps of the input level move its tail node, the drain of its four slices,
-from 0.2 V to 1.35 V. slice_ua is a cell's current out of VEE less its
-three bleeds, over four, where its tail node crosses 0.6 V, and
-slice_spread_pct is the greatest less the least slice current of the row
-at 0.3 V and 1.2 V, over the mean at 0.6 V. In the second, VCC and the
-reference ramp up together in 10 ns, and then the whole row switches at
-once from its operating point. vbn_settle_ns is printed for both, as the
-last time that VBN lies more than 1% from its final value, counted from
-the start of the ramp and from the row's edge.
+bias_mirror's deck feeds a row of eight extracted cml_buf_x1 from one
+bias_mirror and runs one transient from zero. VCC and the reference ramp
+up together in 10 ns, then the slice drains of the row move slowly from
+1.0 V down to 0.25 V, up to 1.25 V and back, and then the whole row
+switches at once. slice_ua is a cell's current out of VEE less its three
+bleeds, over four, where its tail node crosses 0.6 V, averaged over the
+falling and the rising crossing. slice_spread_pct is the greatest less the
+least slice current of the row at 0.3 V and 1.2 V, over the mean at
+0.6 V. vbn_settle_ns is printed for the power-up, counted from the start
+of the ramp, and for the row's edge, counted from the edge, as the last
+time that VBN lies more than 1% from its settled value.
 
 The stress bench is a `command` bench. Its script reads the extracted
 netlist that signoff hands it, writes each deck with one search line for
