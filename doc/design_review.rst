@@ -100,7 +100,7 @@ below with the change made to the design and the test or run that covers each.
      - The lane and macro had no bias source and VBN was an island in each row. Eight latches switching together kick VBN through their tail Cgd with nothing to hold it.
      - A bias_mirror at each row end, fed from the reference-current pin of the macro, with a MOS capacitor on VBN. The routed block routes VBN as a net, and that part belongs to the routed block issue.
      - Macro post-layout run printing VBN ripple and the tail current of each lane.
-     - not built yet (release 0.2)
+     - bias_mirror is built with its MOS capacitor, and a row of eight cml_buf_x1 on one bias_mirror is run by its bench (section 8); the routed block routes VBN from one bias_mirror. The macro and its run are not built yet (release 0.2)
    * - R13
      - medium
      - ihp-hdl21 passes bare numbers in device parameters to ngspice as metres, and a generic Bipolar compiles with Nx forced to 1 and bn left open.
@@ -314,9 +314,9 @@ probe of the same round.
    * - V3
      - medium
      - Four extracted cml_buf_x1 on the stand-in reference failed the operating point even with gmin 1e-10 and converged only with a nodeset on VBN.
-     - Benches take VBN from the extracted bias_mirror once it is drawn. Until then the stand-in serves, and each deck that needs the nodeset states it with its reason.
-     - Every bench with three or more extracted cells.
-     - stand-in with a stated nodeset; bias_mirror comes with its own issue
+     - Benches, the fixture of the logic check and the current check take VBN from bias_mirror with its 50 uA reference, extracted in the benches and the fixture and from its schematic in the current check. The stand-in and its nodesets are removed.
+     - Bench bias_mirror (eight extracted cml_buf_x1 and one bias_mirror) and benches cml_buf_x1 and cml_buf_x1_stress at every corner and ``at`` point, none with a nodeset.
+     - built; at -40 C the operating points of the buffer's decks need ngspice's gmin or source stepping, and the bias_mirror deck starts from zero instead (section 8)
    * - V4
      - low
      - signoff's RC extraction leaves out the wire resistance at npn13G2 terminals and roots the collector of qa at the Y_N pin, so the RC swing and delay omit the collector and emitter strap resistance.
@@ -433,10 +433,12 @@ The figures of findings F1, F3, F4, V2 and R6 are given in this section.
 They were printed by ``make signoff`` (``signoff run signoff/felane.toml``)
 at 053b36f, which judges benches cml_buf_x1 and cml_buf_x1_stress of
 signoff/felane.toml on the RC netlist that signoff extracts, at tt, slow
-and fast and at each row's ``at`` point. VBN comes from the stand-in bias
-(``benches/bias_stand_in.sp``). Every deck drives L1 from a replica npn13G2
-at 1 mA at the run's own temperature, with 8 ps edges, and the buffer under
-test drives two inputs of further extracted cml_buf_x1.
+and fast and at each row's ``at`` point. VBN came from a stand-in bias, a
+fifth of a tail slice on the 50 uA reference, which bias_mirror has since
+replaced (section 8 gives the tail current from it). Every deck drives L1
+from a replica npn13G2 at 1 mA at the run's own temperature, with 8 ps
+edges, and the buffer under test drives two inputs of further extracted
+cml_buf_x1.
 
 The figures of bench cml_buf_x1 (``benches/cml_buf_x1.sp``) at each corner
 are listed in the following table. The swing is the peak-to-peak of each
@@ -642,3 +644,123 @@ the following table. The earlier figures are those of the layout at
    * - load emitter to resistor head (each)
      - 6.98 ohm
      - 6.25 ohm
+
+8 bias_mirror and the tail current it sets
+==========================================
+
+bias_mirror makes VBN for the lane. The 50 uA reference flows from VCC into
+a diode-connected sg13_lv_nmos of w = 0.8 um, l = 0.5 um over five rppd of
+1 x 1.27 um in series, which is a fifth of a tail slice over five of its
+degeneration resistors. The reference device and its resistors sit at the
+row, x and orientation of the first slice of cml_buf_x1. Its one finger is
+0.8 um wide where a slice has two of 2 um, because a fifth of a two-finger
+slice is no whole number of fingers. A 5 x 5 um sg13_lv_nmos with channel
+and bulk on VEE holds VBN. Its size is a compromise between two figures.
+The 50 uA reference alone charges VBN at power-up, together with the gates
+of every slice in the row, so a larger capacitor settles later, while a
+smaller one lets the row's edges move VBN further.
+
+The figures below were printed by ``make signoff`` at f54e495, on the RC
+netlists that signoff extracts. Bench bias_mirror feeds a row of eight
+extracted cml_buf_x1 from one extracted bias_mirror, and its one transient
+starts from zero. The slice current is read where each cell's tail node
+crosses 0.6 V, averaged over a falling and a rising drain ramp of
+2.5 mV/ns. The spread is the greatest less the least slice current at 0.3
+and 1.2 V, over the mean at 0.6 V. The power-up settling time is counted
+from the start of the 10 ns ramp of VCC and the reference, and the edge
+settling time from an edge on which all eight cells switch together. Both
+end when VBN stays within 1% of its settled value. The figures at each
+corner are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 12 14 16 14
+
+   * - corner
+     - slice at 0.6 V
+     - slice at 2.565 V, -40 C
+     - spread, 0.3 to 1.2 V
+     - power-up settling
+     - edge, peak and settling
+     - highest MOS voltage at 2.835 V
+   * - tt, 2.7 V, 25 C
+     - 249.7 uA
+     - 253.7 uA
+     - 25.0%
+     - 31.5 ns
+     - 12.6 mV, 5.6 ps
+     - 0.925 V
+   * - slow, 2.565 V, 125 C
+     - 243.6 uA
+     - 256.1 uA
+     - 35.1%
+     - 37.9 ns
+     - 11.3 mV, 5.6 ps
+     - 0.996 V
+   * - fast, 2.835 V, -40 C
+     - 251.3 uA
+     - 251.4 uA
+     - 19.7%
+     - 28.0 ns
+     - 13.0 mV, 5.6 ps
+     - 0.858 V
+
+The slice current holds within 3.5% of five times 50 uA over every run,
+and ``make cross`` compares the tt figure, 249.7 uA, with the mirror ratio
+of the two schematics times 50 uA, 250 uA, within 10%. The edge moves VBN
+by up to 13.6 mV (at -40 C), which is 1.6% of it, for about 6 ps, that
+is, one time step after the edge. Power-up settles 12 ns inside the 50 ns
+row at the slow corner.
+
+The compliance row misses. From a 0.3 V to a 1.2 V drain the slice
+current changes by 19.7% to 35.1% against 10%, and it stands in
+signoff/pending. The miss lies in the slice, not in the mirror. At a
+0.3 V drain the slice's 0.1 V of degeneration leaves the device about
+0.2 V of Vds, under its saturation voltage, and its output conductance
+adds about 7% more from 0.6 V to 1.2 V. The currents of one slice on the
+bias_mirror schematic, printed by ``python -m felane.study.slice_compliance``
+at f54e495 for the drawn slice and for a 16 um by 1 um one, are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - point
+     - drawn slice, 4 um by 0.5 um: 0.3, 0.6, 1.2 V
+     - change
+     - 16 um by 1 um, change
+   * - tt, 2.7 V, 25 C
+     - 208.1, 249.5, 267.6 uA
+     - 23.9%
+     - 14.3%
+   * - tt, 2.835 V, 125 C
+     - 183.4, 242.7, 263.1 uA
+     - 32.9%
+     - 20.1%
+   * - slow, 2.835 V, 125 C
+     - 182.2, 243.8, 264.3 uA
+     - 33.7%
+     - 20.7%
+   * - fast, 2.835 V, -40 C
+     - 222.0, 251.1, 269.2 uA
+     - 18.8%
+     - 12.7%
+   * - slow, 2.565 V, -40 C
+     - 223.4, 255.8, 273.0 uA
+     - 19.4%
+     - 12.5%
+
+Even a slice sixteen times larger in area misses, so the row needs a slice
+of another form, such as a cascode.
+
+With VBN from bias_mirror, the tail current of cml_buf_x1 in the same run
+is 1.051 mA at tt, 1.037 mA at slow and 1.064 mA at fast, and 1.038,
+1.043 and 1.032 mA at 2.565 V and -40 C, all inside the 0.85 to 1.15 mA
+rows. The stand-in gave 1.027 to 1.038 mA at 2.565 V and -40 C in the run
+of section 7. No deck sets a nodeset any more. At -40 C the operating
+points of the buffer's decks are reached through ngspice's gmin or source
+stepping. The cold tt run of bench cml_buf_x1 from ``make signoff`` at
+424cd1a, run again alone with ngspice, took 155 s, and 95 s with the old
+nodeset added. The bias_mirror deck starts from zero and needs no operating
+point.

@@ -71,6 +71,19 @@ def test_stored_deck_sets_nodeset_and_force():
     assert "dc vforce 1 0 -0.05" in text
 
 
+def test_cells_take_vbn_from_bias_mirror():
+    text = currents.deck("cml_buf_x1", [], {}, {}, "tt", 125, {}, {})
+    assert ".include %s" % os.path.join(ROOT, "cells", "bias_mirror.spice") in text
+    assert "iref o_VCC o_VBN 5e-05" in text
+    assert "xbias o_VBN o_VCC 0 bias_mirror" in text
+
+
+def test_bias_mirror_takes_the_reference_alone():
+    text = currents.deck("bias_mirror", [], {}, {}, "tt", 125, {}, {})
+    assert "iref o_VCC o_VBN 5e-05" in text
+    assert "xbias" not in text and "bias_mirror.spice" not in text
+
+
 @pytest.mark.parametrize("text, words", [
     ("", "ngspice wrote no result"),
     ("No. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\nValues:\n 0\t1.0\n", "2 names, 1 points and 1 values"),
@@ -135,3 +148,25 @@ def test_buffer_currents_cover_corners_and_sense():
         assert values[on + ".c"] > 0.9e-3
         assert values[on + ".e"] < -0.9e-3
         assert values["VEE"] == pytest.approx(-values["VCC"] - values["A"] - values["A_N"], abs=1e-9)
+
+
+def test_bias_mirror_reference_device_carries_the_reference(tmp_path):
+    # every point: 50 uA in at VBN, through mref and its five resistors, out at VEE
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    out = tmp_path / "bias_mirror.json"
+    status = currents.main(["--cell", "bias_mirror", "--netlist", os.path.join(ROOT, "cells", "bias_mirror.spice"),
+                            "--config", CONFIG, "--out", str(out), "--work", str(tmp_path / "work"),
+                            "--jobs", "2"])
+    assert status == 0
+    with open(out) as handle:
+        result = json.load(handle)
+    assert len(result["runs"]) == 6
+    for run in result["runs"]:
+        values = run["currents"]
+        assert values["mref.d"] == pytest.approx(50e-6, rel=1e-3)
+        assert values["rd5.n"] == pytest.approx(-50e-6, rel=1e-3)
+        assert values["VBN"] == pytest.approx(-50e-6, rel=1e-3)
+        assert values["VEE"] == pytest.approx(50e-6, rel=1e-3)
+        # gate leakage of the thin-oxide capacitor, a few nA at 125 C
+        assert abs(values["mcap.g"]) < 10e-9
