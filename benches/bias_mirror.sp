@@ -138,7 +138,8 @@ tran 2n 890.6n 0 2n uic
 *@ mos mos_max_v xbm
 
 * power-up: last time VBN enters the band 1% about its value at 55 to
-* 60 ns, interpolated between time points; later times are held outside
+* 60 ns, interpolated between time points. From 60 ns on, band reads
+* inside, so that the drain ramps and the row's edge are not counted.
 meas tran vbn_final avg v(vbn) from=55n to=60n
 let band = (abs(v(vbn) - vbn_final) - 0.01 * vbn_final) * (time lt 60n) - (time ge 60n)
 meas tran powered when band=0 fall=last

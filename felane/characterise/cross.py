@@ -44,7 +44,6 @@ LOAD          = (2.0, 0.68)       # rly, rlyn rppd w, l in um
 BLEED         = (0.5, 7.0)        # rby, rbyn, rtb rhigh w, l in um
 WIRE_Y        = 4.96              # ohm, rly head to Y on the RC netlist
 SLICES        = 4
-MIRROR_RATIO  = 5                 # slice to reference device
 REFERENCE     = 50e-6             # A
 DECAP         = (9.0, 26.5)       # lane_tap cap_cmim w, l in um
 
@@ -147,7 +146,7 @@ def swing_hand_mv(vdd, temp, vbe):
     thermal = BOLTZMANN_Q * (temp + 273.15)
     load = rppd_ohm(*LOAD) + WIRE_Y
     bleed = rhigh_ohm(*BLEED, temp)
-    tail = SLICES * MIRROR_RATIO * REFERENCE + (vdd - vbe + 0.05 - vbe) / bleed
+    tail = SLICES * mirror_ratio() * REFERENCE + (vdd - vbe + 0.05 - vbe) / bleed
     off = 1e-4
     for _ in range(20):
         high = vdd - (vbe + thermal * math.log(off / 1e-3)) - off * load
@@ -156,7 +155,7 @@ def swing_hand_mv(vdd, temp, vbe):
 
 
 def tail_hand_ma():
-    return SLICES * MIRROR_RATIO * REFERENCE * 1e3
+    return SLICES * mirror_ratio() * REFERENCE * 1e3
 
 
 def aspect(path, cell, device):
@@ -176,9 +175,13 @@ def aspect(path, cell, device):
         raise CrossError("%s: %s" % (path, error))
 
 
+def mirror_ratio(slice_device=SLICE_DEVICE, reference_device=REFERENCE_DEVICE):
+    """The slice's W/L over the reference device's."""
+    return aspect(*slice_device) / aspect(*reference_device)
+
+
 def slice_hand_ua(slice_device=SLICE_DEVICE, reference_device=REFERENCE_DEVICE):
-    """Mirror ratio, the slice's W/L over the reference device's, times the reference."""
-    return aspect(*slice_device) / aspect(*reference_device) * REFERENCE * 1e6
+    return mirror_ratio(slice_device, reference_device) * REFERENCE * 1e6
 
 
 def decap_hand_pf():
