@@ -223,7 +223,7 @@ and F4 after the repairs are given in section 7.
    * - F5
      - medium
      - A ring of four C-only cml_buf_x1 and a deck with two extracted loads failed the operating point at the default gmin, because nets are tied only through 1e15 ohm.
-     - signoff sets ``gmin=1e-10`` in every simulation through ``[spice] options`` in signoff/felane.toml, which says why. The decks of three or more cells on the stand-in bias also set ``.nodeset v(VBN)=0.7``, without which the tt operating point was singular.
+     - signoff sets ``gmin=1e-10`` in every simulation through ``[spice] options`` in signoff/felane.toml, which says why. The decks of three or more cells on the stand-in bias also set ``.nodeset v(VBN)=0.7``, without which the tt operating point was singular. With VBN from bias_mirror no deck sets a nodeset (V3).
      - Every run of signoff's benches.
      - built
    * - F6
