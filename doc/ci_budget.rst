@@ -59,53 +59,68 @@ run only on cells that set density, and antenna rules are not run.
 2 Stage times
 =============
 
-A clean clone of commit 58564d3 was run with
+A clean clone of commit fc2f258 was run with
 ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-20,
 with the shared folder beside it. The stage times that ``make test``
-printed are listed in the following table. The views stage includes the
-terminal currents of both cells (18 ngspice operating points, two at a
-time) and the current check. The unit stage makes sixteen conversions of
+printed are listed in the following table, beside those of the same
+command on commit 58564d3, before bias_mirror. The views stage includes the
+terminal currents of the three cells (24 ngspice operating points, two at
+a time) and the current check. The unit stage makes sixteen conversions of
 test sticks under KLayout, each start of KLayout with the kit's PCells
-taking about 4 s, and solves the cross-coupled test case at 18 operating
-points. The block stage places and routes six cml_buf_x1 and four lane_tap
-with OpenROAD on two threads, 14 s of it in pin access, and merges the
-cells' GDS. The signoff stage runs benches cml_buf_x1 (six runs, each a
-6 ns transient and eight short toggle transients), cml_buf_x1_stress (six
-runs of three decks) and lane_tap at the locked corners and ``at`` points,
-the kit's DRC and LVS of the routed block, and the fault pin_slice_only,
-which rebuilds the LEF and the block in a copy. The cross stage runs bench
-cml_buf_x1 again on the C-only netlist at tt and at 2.565 V and -40 C, and
-one operating point of the schematic.
+taking about 4 s, and solves the cross-coupled test case and bias_mirror
+at 18 and 6 operating points. The block stage places and routes six
+cml_buf_x1, one bias_mirror and four lane_tap with OpenROAD on two
+threads, and merges the cells' GDS. The signoff stage runs benches
+cml_buf_x1 (six runs, each a 6 ns transient and eight short toggle
+transients), cml_buf_x1_stress (six runs of three decks), bias_mirror
+(twelve runs of one 890 ns transient of nine extracted cells) and lane_tap
+at the locked corners and ``at`` points, bias_mirror's bench once more for
+its logic check, the kit's DRC and LVS of the routed block, and the fault
+pin_slice_only, which rebuilds the LEF and the block in a copy. The cross
+stage runs bench cml_buf_x1 again on the C-only netlist at tt and at
+2.565 V and -40 C, and one operating point of the schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 15 15
+   :widths: 30 14 14 14
 
    * - stage
-     - time
+     - fc2f258
+     - 58564d3
      - budget
    * - setup (both venvs, from PyPI)
+     - 85 s
      - 71 s
      - 4 min
    * - views (schematics, currents, layouts, LEF, template page)
+     - 26 s
      - 18 s
      - 2 min
    * - unit tests
+     - 106 s
      - 94 s
      - 2 min
    * - routed block (OpenROAD, GDS merge, route summary)
+     - 21 s
      - 20 s
      - 3 min
    * - signoff run, whole, lock check, benches and faults included
+     - 647 s
      - 481 s
      - 17 min
    * - cross-checks of signoff's figures
+     - 77 s
      - 39 s
      - 10 min, shared with characterisation
    * - total of .ci/run
+     - 965 s
      - 725 s
      - 48 min
 
-The same command on commit b75f066, before the fault was added, took
-625 s, with 403 s in the signoff stage. signoff reported 402 s for its
-spec check there and 465 s here, with the same benches.
+signoff reported 619 s for its spec check and 526 s for its logic check,
+which ran beside it, in the run of fc2f258. At -40 C the operating points
+of the buffer's decks are now reached through ngspice's gmin and source
+stepping, since no deck sets a nodeset on VBN, and the cold runs of bench
+cml_buf_x1 take longer than they did. The signoff stage has 6 minutes
+left of its 17, and the latches' and cml_buf_x2's benches must fit in
+them or in a larger share of the 48 minutes.

@@ -106,28 +106,38 @@ as it is now drawn.
 =========
 
 The figures of ``build/block/route.txt`` from the clean-clone CI run of
-commit b75f066 (``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``)
-are listed in the following table. Two local runs of ``make block`` and
-that CI run gave the same DEF, which is kept as ``tests/cases/route_case.def``.
+commit fc2f258 (``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``)
+are listed in the following table, beside those of the run of b75f066,
+before bias_mirror joined the block. The DEF of the b75f066 run, which two
+local runs of ``make block`` repeated, is kept as
+``tests/cases/route_case.def``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 24 38 38
 
    * - figure
-     - value
+     - fc2f258
+     - b75f066
    * - instances
+     - 11 (bias_mirror 1, cml_buf_x1 6, lane_tap 4)
      - 10 (cml_buf_x1 6, lane_tap 4)
    * - signal and bias pins
-     - 34, each on a net with another terminal, none without an access
+     - 35, each on a net with another terminal, none without an access
        point
+     - 34, the same
    * - router violations
      - 0
+     - 0
    * - wire length
+     - 696 um (Metal2 71, Metal3 389, Metal4 235)
      - 620 um (Metal2 69, Metal3 327, Metal4 223); the DEF sum is 620.34 um
    * - vias
+     - 39 (Via2 24, Via3 15)
      - 35 (Via2 26, Via3 9)
    * - signoff routed check
+     - DRC clean, LVS 125 devices matched, every cell used as now drawn
      - DRC clean, LVS 118 devices matched, both cells used as now drawn
    * - time of the block stage
+     - 21 s on two cores, of which 16 s is pin access
      - 18 s on two cores, of which 14 s is pin access
