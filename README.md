@@ -147,9 +147,9 @@ least slice current of the row at 0.3 V and 1.2 V, over the mean at
 of the ramp, and for the row's edge, counted from the edge, as the last
 time that VBN lies more than 1% from its settled value.
 
-The stress bench is a `command` bench. Its script reads the extracted
-netlist that signoff hands it, writes each deck with one search line for
-every device and terminal pair (Vgs, Vds and Vgd of every sg13_lv_nmos;
+The stress bench and bias_mirror are `command` benches. Their script reads
+the extracted netlist that signoff hands it, writes each deck with one
+search line for every device and terminal pair (Vgs, Vds and Vgd of every sg13_lv_nmos;
 Vce, reverse Vbe and forward Vbc of every npn13G2), includes signoff's
 header and runs ngspice.
 
