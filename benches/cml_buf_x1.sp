@@ -21,9 +21,13 @@ irep  rep 0 1m
 xrep  VCC VCC rep 0 npn13G2 Nx=1 le=0.9u we=0.07u
 bvbe  VBE_REP 0 V = v(VCC) - v(rep)
 
-* L1 output bounds, each with the tighter of the corner's vbe and the replica's
-bzero HIGHEST_ZERO 0 V = v(VCC) - max(v(VBE_REP), {vbe}) - 0.13
-bone  LOWEST_ONE   0 V = v(VCC) - min(v(VBE_REP), {vbe}) - 0.02
+* L1 output bounds. The corner's vbe holds only at the corner's own
+* temperature, where the replica lies within a few mV of it, and there the
+* tighter of the two serves. At an `at` point of another temperature the
+* replica lies 0.1 V or more away, and it serves alone.
+bown  OWN_TEMP     0 V = abs(v(VBE_REP) - {vbe}) < 0.03 ? 1 : 0
+bzero HIGHEST_ZERO 0 V = v(VCC) - 0.13 - (v(OWN_TEMP) > 0.5 ? max(v(VBE_REP), {vbe}) : v(VBE_REP))
+bone  LOWEST_ONE   0 V = v(VCC) - 0.02 - (v(OWN_TEMP) > 0.5 ? min(v(VBE_REP), {vbe}) : v(VBE_REP))
 
 .param ftog  = 1e9
 .param tedge = {min(8e-12, 0.25 / ftog)}
@@ -86,6 +90,10 @@ echo "low_margin_mv = $&margin_y_low"
 echo "low_margin_mv = $&margin_yn_low"
 echo "high_margin_mv = $&margin_y_high"
 echo "high_margin_mv = $&margin_yn_high"
+let settled_y  = (y_high - y_low) * 1000
+let settled_yn = (yn_high - yn_low) * 1000
+echo "settled_swing_mv = $&settled_y"
+echo "settled_swing_mv = $&settled_yn"
 
 * tail current in both states, the three bleeds taken off
 meas tran vee_high find i(vvee) at=5.48n

@@ -16,7 +16,7 @@ import os
 import re
 import sys
 
-from felane.characterise.corners import model_lines, run_ngspice, spiceinit
+from felane.characterise.corners import NGSPICE_ERROR, model_lines, run_ngspice, spiceinit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -55,6 +55,37 @@ def deck(corner, temp, vdd, width, length, fingers, degeneration):
     return "\n".join(lines) + "\n"
 
 
+class StudyError(Exception):
+    pass
+
+
+def measure(corner, temp, vdd, work, width=4.0, length=0.5, fingers=2, degeneration=1.27):
+    """Slice current in uA at each drain of DRAINS, from one ngspice run in work."""
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit())
+    with open(os.path.join(work, "bias_mirror.spice"), "w") as handle:
+        handle.write(mirror(width, length, degeneration))
+    with open(os.path.join(work, "deck.sp"), "w") as handle:
+        handle.write(deck(corner, temp, vdd, width, length, fingers, degeneration))
+    status, text = run_ngspice(work, "deck.sp")
+    found = {}
+    for line in text.splitlines():
+        if NGSPICE_ERROR.search(line):
+            raise StudyError("ngspice reports '%s' at %s, %g C; see %s" % (line.strip(), corner, temp, work))
+        match = FIGURE.match(line.strip())
+        if match:
+            found[DRAINS[int(match.group(1))]] = float(match.group(2))
+    if status != 0 or sorted(found) != sorted(DRAINS):
+        raise StudyError("ngspice failed at %s, %g C; see %s" % (corner, temp, work))
+    return found
+
+
+def change_pct(currents):
+    """Change from the 0.3 V to the 1.2 V drain over the current at 0.6 V."""
+    return (currents[1.2] - currents[0.3]) / currents[0.6] * 100
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tail slice current against drain voltage")
     parser.add_argument("--width", type=float, default=4.0, help="slice width, um")
@@ -63,27 +94,16 @@ def main(argv=None):
     parser.add_argument("--degeneration", type=float, default=1.27, help="rppd length, um, 1 um wide")
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "study", "slice_compliance"))
     args = parser.parse_args(argv)
-    os.makedirs(args.work, exist_ok=True)
-    with open(os.path.join(args.work, ".spiceinit"), "w") as handle:
-        handle.write(spiceinit())
-    with open(os.path.join(args.work, "bias_mirror.spice"), "w") as handle:
-        handle.write(mirror(args.width, args.length, args.degeneration))
     print("slice w %g um, l %g um, ng %d, rppd l %g um" % (args.width, args.length, args.fingers, args.degeneration))
     print("%-6s %5s %6s %9s %9s %9s %8s" % ("corner", "temp", "vdd", "0.3 V", "0.6 V", "1.2 V", "change"))
     for corner, temp, vdd in POINTS:
-        with open(os.path.join(args.work, "deck.sp"), "w") as handle:
-            handle.write(deck(corner, temp, vdd, args.width, args.length, args.fingers, args.degeneration))
-        status, text = run_ngspice(args.work, "deck.sp")
-        found = {}
-        for line in text.splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                found[int(match.group(1))] = float(match.group(2))
-        if status != 0 or sorted(found) != [0, 1, 2]:
-            print("slice_compliance: ngspice failed at %s, %d C; see %s" % (corner, temp, args.work), file=sys.stderr)
+        try:
+            found = measure(corner, temp, vdd, args.work, args.width, args.length, args.fingers, args.degeneration)
+        except StudyError as error:
+            print("slice_compliance: %s" % error, file=sys.stderr)
             return 1
-        change = (found[2] - found[0]) / found[1] * 100
-        print("%-6s %5d %6.3f %9.1f %9.1f %9.1f %7.1f%%" % (corner, temp, vdd, found[0], found[1], found[2], change))
+        print("%-6s %5d %6.3f %9.1f %9.1f %9.1f %7.1f%%" % (
+            corner, temp, vdd, found[0.3], found[0.6], found[1.2], change_pct(found)))
     return 0
 
 
