@@ -25,7 +25,7 @@ xdut  A A_N Y Y_N VBN VCC 0 cml_buf_x1
 op
 *@ vce vce_dc_v xdrv xdut
 
-tran 5p 8n
+tran 1p 8n 0 1p
 *@ mos     mos_off_v xdrv xdut
 *@ vce     vce_max_v xdrv xdut
 *@ vbe_rev vbe_rev_v xdrv xdut

@@ -29,7 +29,7 @@ xl1   Y2 Y2_N Z1 Z1_N VBN VCC 0 cml_buf_x1
 xl2   Y2 Y2_N Z2 Z2_N VBN VCC 0 cml_buf_x1
 
 .control
-tran 2p 4n
+tran 1p 4n 0 1p
 *@ vbc_fwd vbc_unloaded_v xdut0
 *@ vbc_fwd vbc_fanout2_v  xdut2
 .endc

@@ -25,7 +25,10 @@ xdrv  I I_N A A_N VBN VCC_R 0 cml_buf_x1
 xdut  A A_N Y Y_N VBN VCC_R 0 cml_buf_x1
 
 .control
-tran 20p 60n
+
+* Largest step 1 ps: at 20 ps, against 8 ps edges, forward Vbc read 17 mV
+* high and the Vce peak 26 mV low.
+tran 1p 60n 0 1p
 *@ mos     mos_off_v xdrv xdut
 *@ vce     vce_max_v xdrv xdut
 *@ vbe_rev vbe_rev_v xdrv xdut

@@ -38,7 +38,7 @@ op
 * six periods of toggling
 alterparam phase = 0
 reset
-tran 2p 6n
+tran 1p 6n 0 1p
 *@ vce     vce_max_v xdut xl1 xl2
 *@ vbe_rev vbe_rev_v xdut xl1 xl2
 *@ vbc_fwd vbc_fwd_v xdut xl1 xl2

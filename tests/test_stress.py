@@ -93,6 +93,28 @@ def test_root_is_written_out():
     assert "$ROOT" not in text and text.startswith(".include /")
 
 
+@pytest.mark.parametrize("analysis", ["tran 1p 6n 0 1p", "tran 1p 6n 0 1p uic", "tran 0.5p 2n 0 0.5p", "op"])
+def test_search_after_fine_or_static_analysis_passes(analysis):
+    assert "let mos_v = 0" in stress.expand(DECK % ("%s\n*@ mos mos_v xa" % analysis), held_text())
+
+
+@pytest.mark.parametrize("analysis, message", [
+    ("tran 1p 6n 0 1.01p", "largest step is 1.01e-12 s"),
+    ("tran 2p 6n 0 20p", "largest step is 2e-11 s"),
+    ("tran 1p 6n", "gives no largest step"),
+    ("tran 1p 6n 0 1x", "not a number"),
+])
+def test_search_after_coarse_transient_fails(analysis, message):
+    with pytest.raises(stress.StressError, match=message):
+        stress.expand(DECK % ("%s\n*@ mos mos_v xa" % analysis), held_text())
+
+
+def test_fine_step_of_an_earlier_transient_does_not_carry_over():
+    deck = DECK % "tran 1p 1n 0 1p\n*@ mos mos_v xa\ntran 2n 890n 0 2n uic\n*@ mos mos_v xa"
+    with pytest.raises(stress.StressError, match="largest step is 2e-09 s"):
+        stress.expand(deck, held_text())
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss: a search covers only the devices written directly in the "
                                        "instance's subcircuit, not those of subcircuits inside it")
 def test_search_reaches_nested_subcircuits():

@@ -20,6 +20,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 GENERATOR = "felane/characterise/stress.py"
 MARKER = "*@"
 
+# Largest step of a searched transient. A 20 ps step read forward Vbc 17 mV
+# high against 8 ps edges.
+LARGEST_STEP = 1e-12
+
 # Terminal pairs of each search: kit device, pairs, and whether the sign counts
 SEARCHES = {
     "mos":     ("sg13_lv_nmos", (("g", "s"), ("d", "s"), ("g", "d")), False),
@@ -117,15 +121,35 @@ def search_lines(search, figure, instances, cells, netlist_text):
     return lines
 
 
+def largest_step(line):
+    """Largest time step of a tran line, in seconds; None for another analysis."""
+    words = [word for word in line.split() if word.lower() != "uic"]
+    if not words or words[0].lower() != "tran":
+        return None
+    if len(words) < 5:
+        raise StressError("'%s' gives no largest step" % line.strip())
+    try:
+        return sizes.value(words[4], "tmax")
+    except sizes.SizeError as error:
+        raise StressError("'%s': %s" % (line.strip(), error))
+
+
 def expand(deck_text, netlist_text):
     """The deck with every search marker written out."""
     cells = instance_cells(deck_text)
     out = []
+    step = None
     for line in deck_text.splitlines():
+        head = line.split()[0].lower() if line.split() else ""
+        if head in ("op", "tran", "dc", "ac"):
+            step = largest_step(line)
         if line.startswith(MARKER):
             words = line[len(MARKER):].split()
             if len(words) < 3:
                 raise StressError("'%s' needs a search, a figure and at least one instance" % line.strip())
+            if step is not None and step > LARGEST_STEP * (1 + 1e-9):
+                raise StressError("'%s' reads a transient whose largest step is %g s, above %g s"
+                                  % (line.strip(), step, LARGEST_STEP))
             out += search_lines(words[0], words[1].lower(), [word.lower() for word in words[2:]],
                                 cells, netlist_text)
         else:
