@@ -30,7 +30,6 @@ TECH_LEF        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tec
 KIT_MAP         := $(KIT_KLAYOUT)/tech/sg13g2.map
 BLOCK_THREADS   := 2
 SIGNOFF_VALUES  := build/signoff/felane/spec/values.csv
-C_ONLY_VALUES   := build/signoff/felane.sim.cml_buf_x1/spec/values.csv
 
 # A PDK variable left in the shell by another project must not reach the
 # tools, so it is pinned to this kit.
@@ -204,17 +203,15 @@ signoff:
 # ----------------------------------------------------------------------------
 
 # Each compares one figure of the last signoff run with a hand calculation
-# or a second simulation; the delay's second run is the same bench on the
-# C-only netlist. That netlist is not signed off, so signoff sim may report
-# a missed row there (exit 1); an error exits 2, and a run that gave no
-# value leaves its row out of values.csv, which the cross-check refuses.
+# or a second simulation of its own on the extracted cells. The extraction
+# must name its own --out, because the default folder is signoff's, which
+# holds the values read here and is emptied first.
 cross: | $(VENV_STAMP)
 	@test -f $(SIGNOFF_VALUES) || { echo "no $(SIGNOFF_VALUES): run make signoff first" >&2; exit 1; }
-	@rm -rf $(dir $(C_ONLY_VALUES))
-	signoff sim signoff/felane.toml cml_buf_x1 --corner tt -D parasitics=c || [ $$? -eq 1 ]
 	@rm -rf build/cross
-	$(PYTHON) -m felane.characterise.cross --values $(SIGNOFF_VALUES) --c-only $(C_ONLY_VALUES) \
-	  --limits signoff/felane.limits.toml --pending signoff/pending --work build/cross
+	signoff extract signoff/felane.toml cml_buf_x1 bias_mirror -j 2 --out build/cross/extract --to build/cross/extracted
+	$(PYTHON) -m felane.characterise.cross --values $(SIGNOFF_VALUES) --extracted build/cross/extracted \
+	  --limits signoff/felane.limits.toml --pending signoff/pending --work build/cross/runs --jobs 2
 
 # ----------------------------------------------------------------------------
 # Other runs

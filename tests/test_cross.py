@@ -3,8 +3,10 @@
 # Cross-checks of signoff's figures
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import shutil
+import tomllib
 
 import pytest
 
@@ -12,17 +14,28 @@ from conftest import CASES, ROOT
 from felane.characterise import cross
 
 VALUES = os.path.join(CASES, "cross_values.csv")
-C_ONLY = os.path.join(CASES, "cross_c_only.csv")
 LIMITS = os.path.join(ROOT, "signoff", "felane.limits.toml")
+CONFIG = os.path.join(ROOT, "signoff", "felane.toml")
+EXTRACTED = os.path.join(CASES, "cross_extracted.spice")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def needs_ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
 
 
 # ----------------------------------------------------------------------------
 # Reading signoff's values
 # ----------------------------------------------------------------------------
 
-def test_values_keep_every_figure_of_a_point():
+def test_values_keep_every_figure_of_a_point_in_order():
     values = cross.read_values(VALUES)
-    assert values[("cml_buf_x1_delay", "tt")] == [3.66374, 3.74636]
+    assert values[("cml_buf_x1_delay", "tt")] == [3.67058, 3.7541]
+    assert values[("bias_mirror_startup", "tt")] == [31.542, 0.0056]
     assert len(values[("cml_buf_x1_mos_bias_off", "fast temp=125 vdd=2.835")]) == 2
 
 
@@ -33,12 +46,12 @@ def test_missing_values_file_fails(tmp_path):
 
 def test_missing_column_fails():
     with pytest.raises(cross.CrossError, match="columns are"):
-        cross.read_values(os.path.join(CASES, "cross_wrong_column.csv"))
+        cross.read_values(case("cross_wrong_column.csv"))
 
 
 def test_garbled_value_fails():
     with pytest.raises(cross.CrossError, match="'2.8e\\+02mV' is not a number"):
-        cross.read_values(os.path.join(CASES, "cross_garbled.csv"))
+        cross.read_values(case("cross_garbled.csv"))
 
 
 def test_empty_values_file_fails(tmp_path):
@@ -49,8 +62,21 @@ def test_empty_values_file_fails(tmp_path):
 
 
 def test_missing_row_fails():
-    with pytest.raises(cross.CrossError, match="no value of row cml_buf_x1_swing at slow"):
-        cross.figures(cross.read_values(VALUES), "cml_buf_x1_swing", "slow", VALUES)
+    with pytest.raises(cross.CrossError, match="no value of row cml_buf_x1_swing_settled at fast"):
+        cross.figures(cross.read_values(VALUES), "cml_buf_x1_swing_settled", "fast", VALUES)
+
+
+def test_wrong_count_of_values_fails():
+    with pytest.raises(cross.CrossError, match="1 values of row cml_buf_x1_toggle at tt, not 2"):
+        cross.figures(cross.read_values(VALUES), "cml_buf_x1_toggle", "tt", VALUES, count=2)
+
+
+def test_missing_row_stops_every_check(tmp_path):
+    values = tmp_path / "values.csv"
+    lines = open(VALUES).read().splitlines()
+    values.write_text("\n".join(line for line in lines if not line.startswith("cml_buf_x1_toggle")) + "\n")
+    with pytest.raises(cross.CrossError, match="cml_buf_x1_toggle"):
+        cross.run_checks(str(values), str(tmp_path), LIMITS, str(tmp_path / "work"))
 
 
 @pytest.mark.parametrize("text", ["tail_off_v = nan\n", "tail_off_v = $&tail\n", "other = 1\n",
@@ -60,70 +86,291 @@ def test_second_simulation_output_refused(text):
         cross.read_figures(text, ["tail_off_v"], "deck")
 
 
-# ----------------------------------------------------------------------------
-# Comparisons
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("value, met", [(4.0, True), (4.0001, False), (2.0, True), (1.9999, False)])
-def test_absolute_tolerance_just_past(value, met):
-    assert cross.within(value, 3.0, 1.0) is met
-
-
-@pytest.mark.parametrize("value, met", [(90.0, True), (89.99, False), (160.0, True), (160.01, False)])
-def test_ratio_band_just_past(value, met):
-    assert cross.in_ratio(value, 100.0, 0.9, 1.6) is met
-
-
-@pytest.mark.parametrize("values", [[3.66, 3.75], [3.75, 3.66]])
-def test_greatest_in_either_order(values):
-    assert cross.greatest(values) == 3.75
-
-
-def test_negative_swing_is_out_of_band():
-    assert not cross.in_ratio(-287.0, 200.0, 0.9, 1.6)
+def test_corner_read_from_the_locked_limits():
+    assert cross.corner(LIMITS, "fast") == (2.835, -40, 0.91)
+    with pytest.raises(cross.CrossError, match="no corner nokit"):
+        cross.corner(LIMITS, "nokit")
 
 
 # ----------------------------------------------------------------------------
-# Hand calculations
+# Bands against the rows
 # ----------------------------------------------------------------------------
+
+def spec_rows():
+    rows = []
+    for path in (LIMITS, CONFIG):
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows
+
+
+def applies(row, where):
+    """A row holds at a point of values.csv: a corner, or a corner with overrides."""
+    words = where.split()
+    overrides = {key: float(value) for key, value in (word.split("=") for word in words[1:])}
+    at = row.get("at", {})
+    if set(at) != set(overrides):
+        return False
+    for key, value in overrides.items():
+        allowed = at[key] if isinstance(at[key], list) else [at[key]]
+        if value not in [float(item) for item in allowed]:
+            return False
+    return True
+
+
+def band_holds(band, low, high):
+    """Whether the band, at any second figure about the row's scale, holds [low, high]."""
+    scale = high if math.isfinite(high) else low
+    for step in range(-60, 61):
+        band_low, band_high = band(scale * 10 ** (step / 20))
+        if band_low <= low and band_high >= high:
+            return True
+    return False
+
+
+@pytest.mark.parametrize("name", sorted(cross.CHECKS))
+def test_no_band_holds_its_rows(name):
+    check = cross.CHECKS[name]
+    rows = spec_rows()
+    figure = [row["figure"] for row in rows if row["name"] == check.row]
+    assert len(figure) == 1, "no row %s" % check.row
+    held = [row for row in rows if row["figure"] == figure[0] and applies(row, check.where)]
+    assert any(row["name"] == check.row for row in held), "%s does not hold at %s" % (check.row, check.where)
+    for row in held:
+        low, high = row.get("min", 0.0), row.get("max", math.inf)
+        assert not band_holds(check.band, low, high), "%s holds row %s" % (name, row["name"])
+
+
+def test_band_test_sees_a_wide_band():
+    # 0.5 to 2 times a second figure of 1 mA holds the 0.85 to 1.15 mA tail row
+    assert band_holds(cross.ratio_band(0.5, 2.0), 0.85, 1.15)
+    assert not band_holds(cross.ratio_band(0.9, 1.1), 0.85, 1.15)
+
+
+# ----------------------------------------------------------------------------
+# Delay
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, met", [(4.0699, True), (4.0701, False), (3.3301, True), (3.3299, False),
+                                        (7.4, False), (503.7, False)])
+def test_delay_band_of_ten_percent(value, met):
+    assert cross.in_band("cml_buf_x1_delay", value, 3.7) is met
+
+
+@pytest.mark.parametrize("value, met", [(2.2999, True), (2.3001, False), (1.7001, True), (1.6999, False)])
+def test_delay_band_of_at_least_0_3_ps(value, met):
+    assert cross.in_band("cml_buf_x1_delay", value, 2.0) is met
+
+
+def test_delay_pairs_rising_with_rising():
+    assert all(item["met"] for item in cross.delay_results([3.0, 5.0], [3.0, 5.0]))
+    assert not any(item["met"] for item in cross.delay_results([3.0, 5.0], [5.0, 3.0]))
+
+
+def test_delay_of_a_known_wave():
+    wave = cross.read_wave(case("cross_wave_delay.txt"))
+    rising, falling = cross.delays_ps(wave, 0.0)
+    assert rising == pytest.approx(6.0, abs=1e-9)
+    assert falling == pytest.approx(5.5, abs=1e-9)
+
+
+def test_delay_on_the_wrong_edge_misses():
+    wave = cross.read_wave(case("cross_wave_wrong_edge.txt"))
+    rising, falling = cross.delays_ps(wave, 0.0)
+    assert rising == pytest.approx(505.5, abs=1e-9)
+    assert falling == pytest.approx(506.0, abs=1e-9)
+    assert not any(item["met"] for item in cross.delay_results([3.7, 3.7], [rising, falling]))
+
+
+def test_delay_with_no_output_edge_fails():
+    wave = cross.read_wave(case("cross_wave_delay.txt"))
+    with pytest.raises(cross.CrossError, match="no rising zero crossing"):
+        cross.delays_ps(wave, 0.3e-9)
+
+
+# ----------------------------------------------------------------------------
+# Toggle rate
+# ----------------------------------------------------------------------------
+
+def test_swing_read_over_the_last_six_periods():
+    wave = cross.read_wave(case("cross_wave_toggle.txt"))
+    # 400 mV in the first ten periods, 240 mV in the last six
+    assert cross.late_swing_mv(wave, 100e-12) == pytest.approx(240.0, abs=1e-9)
+    assert cross.late_swing_mv(wave, 100e-12, late=16) == pytest.approx(400.0, abs=1e-9)
+
+
+def test_run_short_of_sixteen_periods_fails():
+    wave = cross.read_wave(case("cross_wave_toggle_short.txt"))
+    with pytest.raises(cross.CrossError, match="before 16 periods"):
+        cross.late_swing_mv(wave, 100e-12)
+
+
+@pytest.mark.parametrize("reached, above, met", [
+    (240.01, 239.99, (True, True)),
+    (239.99, 200.0, (False, True)),
+    (300.0, 240.0, (True, False)),
+    (200.0, 250.0, (False, False)),
+])
+def test_toggle_at_the_rate_and_above_it(reached, above, met):
+    results = cross.toggle_results(38.7, 300.0, reached, above)
+    assert tuple(item["met"] for item in results) == met
+    assert results[0]["value"] == pytest.approx(reached / 3)
+
+
+def test_toggle_on_the_known_wave():
+    wave = cross.read_wave(case("cross_wave_toggle.txt"))
+    reached = cross.late_swing_mv(wave, 100e-12)
+    assert [item["met"] for item in cross.toggle_results(10.0, 299.9, reached, 200.0)] == [True, True]
+    assert [item["met"] for item in cross.toggle_results(10.0, 300.1, reached, 200.0)] == [False, True]
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+HEADER = " time  v(a)  v(a_n)  v(y)  v(y_n)\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "columns are none"),
+    (" time  v(a)  v(y)\n 0 1 1\n 1 1 1\n", "columns are time v\\(a\\) v\\(y\\)"),
+    (HEADER + " 0 1 1 1 1\n 1e-12 1 1 x 1\n", "line 3: .* is not a row of numbers"),
+    (HEADER + " 0 1 1 1 1\n 1e-12 1 1 1\n", "line 3: 4 columns, not 5"),
+    (HEADER + " 0 1 1 1 1\n 0 1 1 1 1\n", "line 3: time 0 does not follow 0"),
+    (HEADER + " 0 1 1 1 nan\n 1e-12 1 1 1 1\n", "line 2: .* is not finite"),
+    (HEADER + " 0 1 1 1 1\n", "fewer than two time points"),
+])
+def test_garbled_wave_fails(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(cross.CrossError, match=message):
+        cross.read_wave(str(path))
+
+
+def test_missing_wave_fails(tmp_path):
+    with pytest.raises(cross.CrossError, match="no such file"):
+        cross.read_wave(str(tmp_path / "wave.txt"))
+
+
+# ----------------------------------------------------------------------------
+# Settled swing
+# ----------------------------------------------------------------------------
+
+def test_emitter_resistance_from_the_model_card():
+    # RE = 7.13 x (4 / Nx) x vbic_re, vbic_re 1.0 at hbt_typ, TNOM 27 C
+    assert cross.emitter_ohm(1, 27) == pytest.approx(28.52)
+    assert cross.emitter_ohm(2, 27) == pytest.approx(14.26)
+    # XRE -0.42: RE falls as the temperature rises
+    assert cross.emitter_ohm(1, 125) < cross.emitter_ohm(1, 25)
+
+
+def test_load_parts_found_by_their_nets():
+    devices = cross.schematic(*cross.BUFFER)
+    assert cross.output_parts(devices, "Y") == ("rly", "qly", "rby")
+    assert cross.output_parts(devices, "Y_N") == ("rlyn", "qlyn", "rbyn")
+
 
 def test_swing_against_worked_value():
-    """tt, 2.7 V, 25 C, vbe 0.88 V.
+    """tt, 2.7 V, 25 C, vbe 0.88 V, Y with 11.206 ohm of wire.
 
-    RL: 260 x 0.68 / 2.012 + 2 x 35 / 2 + 4.96 = 127.8 ohm. rhigh: 1360 x 7 /
+    R_L: 260 x 0.68 / 2.012 + 2 x 35 / 2 = 122.87 ohm. r_E: 28.52 ohm x
+    (298.15 / 300.15)^-0.42 = 28.60 ohm. Series 162.68 ohm. rhigh: 1360 x 7 /
     0.42 + 2 x 80 / 0.5 = 22987 ohm at 27 C, 23093 ohm at 25 C. I: 1.000 mA
     and the tail bleed (2.7 - 0.88 + 0.05 - 0.88) / 23093 = 0.0429 mA, so
-    1.0429 mA. Ibl: the high level 2.7 - 0.815 - 0.010 = 1.875 V over
-    23093 ohm, 0.0812 mA. Swing: 1.0429 x 127.8 + 25.69 x ln(1 + 1.0429 /
-    0.0812) = 133.3 + 67.5 = 200.8 mV.
+    1.0429 mA. I_bl 81.0 uA at the high level. Swing: 1.0429 x 162.68 +
+    25.69 x ln((1.0429 + 0.0810) / 0.0810) = 169.65 + 67.56 = 237.2 mV.
     """
-    assert cross.rppd_ohm(2.0, 0.68) + cross.WIRE_Y == pytest.approx(127.8, abs=0.1)
-    assert cross.rhigh_ohm(0.5, 7.0, 27) == pytest.approx(22987, abs=1)
-    assert cross.swing_hand_mv(2.7, 25, 0.88) == pytest.approx(200.8, abs=0.3)
+    swing, terms = cross.swing_hand_mv(2.7, 25, 0.88, 11.206, "Y")
+    assert terms["load_ohm"] == pytest.approx(122.87, abs=0.01)
+    assert terms["emitter_ohm"] == pytest.approx(28.60, abs=0.01)
+    assert terms["tail_ma"] == pytest.approx(1.0429, abs=1e-4)
+    assert terms["bleed_ua"] == pytest.approx(81.0, abs=0.1)
+    assert swing == pytest.approx(237.2, abs=0.1)
 
 
-def test_swing_grows_with_the_corner_vbe_lower():
-    # a lower vbe raises the tail node, so the tail bleed and the swing grow
-    assert cross.swing_hand_mv(2.7, 25, 0.80) > cross.swing_hand_mv(2.7, 25, 0.88)
+def test_swing_grows_with_the_wire():
+    assert cross.swing_hand_mv(2.7, 25, 0.88, 17.7, "Y_N")[0] > cross.swing_hand_mv(2.7, 25, 0.88, 11.2, "Y")[0]
 
 
-def test_decap_against_worked_value():
-    # 1.5 fF/um2 x 238.5 um2 + 40 aF/um x 71 um = 357.75 + 2.84 fF
-    assert cross.decap_hand_pf() == pytest.approx(0.36059, abs=1e-5)
+@pytest.mark.parametrize("value, met", [(263.99, True), (264.01, False), (216.01, True), (215.99, False)])
+def test_swing_band_just_past(value, met):
+    assert cross.in_band("cml_buf_x1_swing_settled", value, 240.0) is met
 
 
-def test_tail_is_twenty_references():
+def test_swing_paired_by_output():
+    hands = [(240.0, TERMS), (250.0, TERMS)]
+    assert all(item["met"] for item in cross.swing_results([263.0, 274.0], hands))
+    assert [item["met"] for item in cross.swing_results([274.0, 263.0], hands)] == [False, True]
+
+
+TERMS = {"tail_ma": 1.0, "bleed_ua": 80.0, "load_ohm": 120.0, "wire_ohm": 10.0, "emitter_ohm": 28.0}
+
+
+# ----------------------------------------------------------------------------
+# Extracted netlists
+# ----------------------------------------------------------------------------
+
+def test_load_wires_of_an_extracted_output():
+    # emitter wire 6 ohm, then two 10 ohm wires in parallel and 3 ohm to the pin
+    extracted = cross.read_extracted(EXTRACTED)
+    assert cross.load_wire_ohm(extracted, "Y") == pytest.approx(14.0)
+
+
+def test_output_pin_not_reached_fails():
+    with pytest.raises(cross.CrossError, match="no wire joins Y_N__label0xt0 to Y_N"):
+        cross.load_wire_ohm(cross.read_extracted(EXTRACTED), "Y_N")
+
+
+def test_two_loads_on_an_output_fail(tmp_path):
+    path = tmp_path / "two.spice"
+    path.write_text(open(EXTRACTED).read().replace("X3 Y__label0xt1 VEE__label0xt2 VEE__label0xt3 rhigh",
+                                                   "X3 Y__label0xt1 VEE__label0xt2 VEE__label0xt3 rppd"))
+    with pytest.raises(cross.CrossError, match="2 rppd devices on Y"):
+        cross.load_wire_ohm(cross.read_extracted(str(path)), "Y")
+
+
+def test_wire_capacitance_to_other_nets():
+    assert cross.wire_farad(cross.read_extracted(EXTRACTED), "VBN") == pytest.approx(3e-15)
+
+
+def test_garbled_extracted_netlist_fails():
+    with pytest.raises(cross.CrossError, match="Rw0 has value '6ohm'"):
+        cross.read_extracted(case("cross_extracted_garbled.spice"))
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(cross.CrossError, match="no such file"):
+        cross.read_extracted(str(tmp_path / "cml_buf_x1.spice"))
+
+
+# ----------------------------------------------------------------------------
+# Tail, slice and compliance
+# ----------------------------------------------------------------------------
+
+def test_tail_is_the_slices_times_the_mirror_ratio():
+    # four slices of 4 um / 0.5 um over a 0.8 um / 0.5 um reference, times 50 uA
     assert cross.tail_hand_ma() == pytest.approx(1.0)
 
 
+@pytest.mark.parametrize("value, met", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+def test_tail_band_just_past(value, met):
+    assert cross.in_band("cml_buf_x1_tail", value, 1.0) is met
+
+
+@pytest.mark.parametrize("cell, message", [("cml_buf_x1", "slice m2 differs in size from m1"),
+                                           ("cml_buf_x1_split", "not to one tail node")])
+def test_uneven_slices_refused(cell, message):
+    with pytest.raises(cross.CrossError, match=message):
+        cross.tail_slices("tests/cases/cross_buffer_uneven.spice", cell)
+
+
 def test_slice_is_the_mirror_ratio_times_the_reference():
-    # slice 4 um / 0.5 um over reference 0.8 um / 0.5 um is 5, times 50 uA
     assert cross.slice_hand_ua() == pytest.approx(250.0)
 
 
-@pytest.mark.parametrize("value, met", [(225.0, True), (224.9, False), (275.0, True), (275.1, False)])
-def test_slice_band_just_past(value, met):
-    assert cross.in_ratio(value, cross.slice_hand_ua(), 0.9, 1.1) is met
+@pytest.mark.parametrize("value, met", [(257.49, True), (257.51, False), (242.51, True), (242.49, False)])
+def test_slice_band_of_three_percent(value, met):
+    assert cross.in_band("bias_mirror_slice", value, cross.slice_hand_ua()) is met
 
 
 @pytest.mark.parametrize("device, message", [
@@ -138,10 +385,112 @@ def test_reference_device_refused(device, message):
         cross.slice_hand_ua(reference_device=device)
 
 
-def test_corner_read_from_the_locked_limits():
-    assert cross.corner(LIMITS, "fast") == (2.835, -40, 0.91)
-    with pytest.raises(cross.CrossError, match="no corner nokit"):
-        cross.corner(LIMITS, "nokit")
+@pytest.mark.parametrize("value, met", [(27.42, True), (27.43, False), (20.28, True), (20.27, False)])
+def test_compliance_band_of_fifteen_percent(value, met):
+    assert cross.in_band("bias_mirror_compliance", value, 23.85) is met
+
+
+@pytest.mark.parametrize("values, met", [([1.45, 1.49], False), ([1.49, 1.45], False),
+                                         ([1.45, 1.469], True), ([1.469, 1.45], True)])
+def test_bias_off_takes_the_greatest_in_either_order(values, met):
+    assert cross.in_band("cml_buf_x1_mos_bias_off_tail", cross.greatest(values), 1.44) is met
+
+
+# ----------------------------------------------------------------------------
+# Power-up settling
+# ----------------------------------------------------------------------------
+
+def test_oxide_capacitance_from_the_model_card():
+    # EPSROXO 3.9 x eps0 / TOXO 2.2404 nm, sg13g2_lv_nmos_toxo 1.0 at mos_tt
+    assert cross.oxide_f_per_m2() * 1e3 == pytest.approx(15.413, abs=1e-3)
+
+
+def test_row_and_reference_read_from_the_bench():
+    row, reference, ramp = cross.mirror_bench()
+    assert (row, reference, ramp) == (8, pytest.approx(50e-6), pytest.approx(10e-9))
+
+
+def test_bench_without_a_ramp_fails():
+    with pytest.raises(cross.CrossError, match="not a pwl ramp"):
+        cross.mirror_bench("tests/cases/cross_bench_garbled.sp")
+
+
+def test_settle_against_worked_value():
+    """Gates: 15.413 fF/um2 x (5 x 5 + 0.8 x 0.5 + 8 x 4 x 4 x 0.5) um2 = 1.3779 pF.
+
+    With 0.0904 pF of wires and VBN at 0.85 V: 1.4683 pF x 0.85 V / 50 uA =
+    24.96 ns, and 10 ns of ramp.
+    """
+    settle, terms = cross.settle_hand_ns(0.85, 9.955e-15, 10.712e-15)
+    assert terms["gate_pf"] == pytest.approx(1.3779, abs=1e-4)
+    assert terms["wire_pf"] == pytest.approx(0.0904, abs=1e-4)
+    assert settle == pytest.approx(34.96, abs=0.01)
+
+
+@pytest.mark.parametrize("value, met", [(43.74, True), (43.76, False), (26.26, True), (26.24, False)])
+def test_settle_band_of_a_quarter(value, met):
+    assert cross.in_band("bias_mirror_startup", value, 35.0) is met
+
+
+@pytest.mark.parametrize("values, met", [([31.5, 0.0056], True), ([0.0056, 31.5], False)])
+def test_settle_takes_the_power_up_figure_printed_first(values, met):
+    terms = {"ramp_ns": 10.0, "gate_pf": 1.38, "row": 8, "oxide_ff_um2": 15.4, "wire_pf": 0.09}
+    assert cross.startup_result(values, 35.0, terms, 0.85)["met"] is met
+
+
+@pytest.mark.parametrize("text, message", [("7.13*(4/nx)*vbic_re", "names vbic_re"),
+                                           ("__import__('os')", "not arithmetic"),
+                                           ("7.13*(4/", "not arithmetic")])
+def test_model_expression_refused(text, message):
+    with pytest.raises(cross.CrossError, match=message):
+        cross.evaluate(text, {"nx": 1.0})
+
+
+def test_missing_model_fails():
+    with pytest.raises(cross.CrossError, match="has no model nokit_vbic in npn13G2"):
+        cross.model_card(cross.HBT_CARD[0], "npn13G2", "nokit_vbic")
+    with pytest.raises(cross.CrossError, match="has no section nokit"):
+        cross.corner_params("cornerHBT.lib", "nokit")
+
+
+# ----------------------------------------------------------------------------
+# Decoupling
+# ----------------------------------------------------------------------------
+
+def test_decap_against_worked_value():
+    # 1.5 fF/um2 x 9 x 26.5 um2 + 40 aF/um x 71 um = 357.75 + 2.84 fF
+    assert cross.decap_hand_pf() == pytest.approx(0.36059, abs=1e-5)
+
+
+@pytest.mark.parametrize("value, met", [(0.3786, True), (0.3787, False), (0.3426, True), (0.3425, False)])
+def test_decap_band_of_five_percent(value, met):
+    assert cross.in_band("lane_tap_decoupling", value, cross.decap_hand_pf()) is met
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def test_buffer_deck_drives_between_the_replica_levels():
+    text = cross.buffer_deck("build/cross/extracted", "tt", 25, 2.7, 0.88, 1e9, 1e-12)
+    assert ".options gmin=1e-10" in text
+    assert "tran 1e-12 1.6e-08 0 1e-12" in text
+    assert text.count(" cml_buf_x1\n") == 3
+    assert "+ 0 1.62 2.5e-10 1.62 2.58e-10 1.87" in text
+    assert "wrdata wave.txt v(a) v(a_n) v(y) v(y_n)" in text
+
+
+def test_replica_operating_point(tmp_path):
+    needs_ngspice()
+    devices = cross.schematic(*cross.BUFFER)
+    output = cross.run_deck(str(tmp_path), cross.replica_deck("tt", 25, 2.7, devices["qa"][1]), "replica")
+    assert cross.read_figures(output, ["vbe_v"], "replica")["vbe_v"] == pytest.approx(0.88, abs=0.01)
+
+
+def test_broken_deck_fails(tmp_path):
+    needs_ngspice()
+    with pytest.raises(cross.CrossError):
+        cross.run_deck(str(tmp_path), "* broken\nxnone a b nosuchmodel\n.control\nop\n.endc\n.end\n", "broken")
 
 
 # ----------------------------------------------------------------------------
@@ -180,28 +529,3 @@ def test_pending_keys_read(tmp_path):
     path = tmp_path / "pending"
     path.write_text("# rows\ncross:a   reason\nfelane:spec:x_*  open\n")
     assert cross.listed(str(path)) == {"cross:a"}
-
-
-# ----------------------------------------------------------------------------
-# All checks on recorded figures
-# ----------------------------------------------------------------------------
-
-def test_checks_on_recorded_figures(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    results = cross.run_checks(VALUES, C_ONLY, LIMITS, str(tmp_path))
-    assert {item["name"] for item in results} == {
-        "cml_buf_x1_swing", "cml_buf_x1_tail", "cml_buf_x1_delay_c_rc", "cml_buf_x1_mos_bias_off_tail",
-        "bias_mirror_slice", "lane_tap_decoupling"}
-    assert all(item["met"] for item in results)
-
-
-def test_delay_checked_on_the_greatest(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    c_only = tmp_path / "c_only.csv"
-    c_only.write_text("row,where,value,unit,netlist\ncml_buf_x1_delay,tt,2.70,ps,layout\n"
-                      "cml_buf_x1_delay,tt,2.75,ps,layout\n")
-    results = cross.run_checks(VALUES, str(c_only), LIMITS, str(tmp_path))
-    delay = [item for item in results if item["name"] == "cml_buf_x1_delay_c_rc"][0]
-    assert (delay["value"], delay["against"], delay["met"]) == (3.74636, 2.75, True)

@@ -3,32 +3,42 @@
 # Cross-checks of signoff's figures
 # ----------------------------------------------------------------------------
 #
-# Standard library only. Each check compares one kind of figure, read from
-# signoff's spec/values.csv at one point, with a hand calculation or a second
-# simulation. A check that misses fails unless signoff/pending lists it as
-# cross:NAME, and a listed check that is met fails too.
+# Each check compares one kind of figure, read from signoff's spec/values.csv
+# at one point, with a hand calculation or a second simulation that shares
+# none of the figure's measurement lines. Every band is narrower than the
+# figure's row, so a figure that the row passes can still miss. A check that
+# misses fails unless signoff/pending lists it as cross:NAME, and a listed
+# check that is met fails too.
 
 import argparse
+import ast
+import collections
+import concurrent.futures
 import csv
 import math
 import os
 import re
 import sys
 
+import numpy
+
 from felane.characterise import read_toml
-from felane.characterise.corners import NGSPICE_ERROR, model_lines, run_ngspice, spiceinit
+from felane.characterise.corners import CORNERS, NGSPICE_ERROR, kit_ngspice, model_lines, run_ngspice, spiceinit
 from felane.layout import sizes
+from felane.study import slice_compliance
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 GENERATOR = "felane/characterise/cross.py"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*('[^']*'|[^\s']+)")
 
 # ----------------------------------------------------------------------------
 # Kit values for the hand calculations
 # ----------------------------------------------------------------------------
 
 BOLTZMANN_Q   = 8.617333e-5       # V/K
+EPSILON_0     = 8.8541878e-12     # F/m
 RPPD_SHEET    = 260.0             # ohm/sq, res_typ
 RPPD_WIDEN    = 0.012             # um, subcircuit 0.006 and model xw 0.006
 RPPD_HEAD     = 35.0              # ohm um a head, rzspec
@@ -39,13 +49,23 @@ RHIGH_TC1     = -2300e-6          # 1/K about 27 C
 CMIM_AREA     = 1.5e-3            # pF/um2, cap_typ
 CMIM_EDGE     = 40e-6             # pF/um, CJSW
 
-# cml_buf_x1 as drawn
-LOAD          = (2.0, 0.68)       # rly, rlyn rppd w, l in um
-BLEED         = (0.5, 7.0)        # rby, rbyn, rtb rhigh w, l in um
-WIRE_Y        = 4.96              # ohm, rly head to Y on the RC netlist
-SLICES        = 4
+# Model cards: RE of the npn13G2 VBIC card, TOXO and EPSROXO of the
+# sg13_lv_nmos PSP card, with their corner factors
+HBT_CARD      = ("sg13g2_hbt_mod.lib", "npn13G2", "npn13G2_NX_vbic")
+HBT_CORNERS   = ("cornerHBT.lib", "hbt")
+MOS_CARD      = ("sg13g2_moslv_parm.lib", None, "sg13g2_lv_nmos_psp")
+MOS_CORNERS   = ("cornerMOSlv.lib", "mos")
+
+# ----------------------------------------------------------------------------
+# Committed cells and benches
+# ----------------------------------------------------------------------------
+
+BUFFER        = ("cells/cml_buf_x1.spice", "cml_buf_x1")
+MIRROR        = ("cells/bias_mirror.spice", "bias_mirror")
+TAP           = ("cells/lane_tap.spice", "lane_tap")
+MIRROR_BENCH  = "benches/bias_mirror.sp"
+OUTPUTS       = ("Y", "Y_N")
 REFERENCE     = 50e-6             # A
-DECAP         = (9.0, 26.5)       # lane_tap cap_cmim w, l in um
 
 # Tail slice and reference device in the committed schematics
 SLICE_DEVICE     = ("cells/cml_buf_x1.spice", "cml_buf_x1", "m1")
@@ -55,9 +75,81 @@ REFERENCE_DEVICE = ("cells/bias_mirror.spice", "bias_mirror", "mref")
 STRESS_VDD    = 2.835
 STRESS_TEMP   = 125
 
+# ----------------------------------------------------------------------------
+# Second buffer deck
+# ----------------------------------------------------------------------------
+
+PERIODS       = 16                # of every buffer run
+LATE          = 6                 # last periods read for the swing
+SLOW_RATE     = 1e9               # Hz, reference swing and delay
+SLOW_STEP     = 1e-12             # s, see below
+FAST_POINTS   = 200               # time steps a period at the found rate
+ABOVE         = 1.25              # second rate over the found one
+REACH         = 0.8               # of the 1 GHz swing
+EDGE          = 8e-12             # s, or a quarter period
+HIGH_OFFSET   = 0.05              # V above VCC less the replica Vbe
+LOW_OFFSET    = -0.20
+WAVE          = ("v(a)", "v(a_n)", "v(y)", "v(y_n)")
+
+# The 1 GHz run steps at 1 ps, not at a hundredth of its period: at 10 ps
+# the tt swing of Y over the last six periods read 315 mV, against 287 mV
+# at 1 ps and 0.5 ps, which would move the 80% mark of the toggle check.
+
 
 class CrossError(Exception):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Bands
+# ----------------------------------------------------------------------------
+
+def ratio_band(low, high):
+    return lambda against: (low * against, high * against)
+
+
+def absolute_band(margin):
+    return lambda against: (against - margin, against + margin)
+
+
+def delay_band(against):
+    """10% or 0.3 ps of the second deck's delay, whichever is larger."""
+    margin = max(0.10 * against, 0.3)
+    return against - margin, against + margin
+
+
+def toggle_band(rate):
+    """Found rates accepted when Y stops reaching 80% at this rate."""
+    return rate / ABOVE, rate
+
+
+Check = collections.namedtuple("Check", "row where band")
+
+CHECKS = {
+    "cml_buf_x1_delay":             Check("cml_buf_x1_delay", "tt", delay_band),
+    "cml_buf_x1_toggle":            Check("cml_buf_x1_toggle", "tt", toggle_band),
+    "cml_buf_x1_swing_settled":     Check("cml_buf_x1_swing_settled", "tt", ratio_band(0.90, 1.10)),
+    "cml_buf_x1_tail":              Check("cml_buf_x1_tail", "tt", ratio_band(0.90, 1.10)),
+    "cml_buf_x1_mos_bias_off_tail": Check("cml_buf_x1_mos_bias_off", "fast temp=%g vdd=%g" % (STRESS_TEMP, STRESS_VDD),
+                                          absolute_band(0.03)),
+    "bias_mirror_slice":            Check("bias_mirror_slice", "tt", ratio_band(0.97, 1.03)),
+    "bias_mirror_compliance":       Check("bias_mirror_compliance", "tt", ratio_band(0.85, 1.15)),
+    "bias_mirror_startup":          Check("bias_mirror_startup", "tt", ratio_band(0.75, 1.25)),
+    "lane_tap_decoupling":          Check("lane_tap_decoupling", "tt", ratio_band(0.95, 1.05)),
+}
+
+
+def in_band(name, value, against):
+    low, high = CHECKS[name].band(against)
+    return low <= value <= high
+
+
+def greatest(values):
+    return max(values)
+
+
+def result(name, value, against, met, rule):
+    return {"name": name, "value": value, "against": against, "met": met, "rule": rule}
 
 
 # ----------------------------------------------------------------------------
@@ -65,7 +157,7 @@ class CrossError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_values(path):
-    """{(row, where): [values]} from signoff's spec/values.csv."""
+    """{(row, where): [values]} from signoff's spec/values.csv, in the order printed."""
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
@@ -85,10 +177,12 @@ def read_values(path):
     return values
 
 
-def figures(values, row, where, path):
+def figures(values, row, where, path, count=None):
     found = values.get((row, where))
     if not found:
         raise CrossError("%s holds no value of row %s at %s" % (path, row, where))
+    if count is not None and len(found) != count:
+        raise CrossError("%s holds %d values of row %s at %s, not %d" % (path, len(found), row, where, count))
     return found
 
 
@@ -114,10 +208,6 @@ def read_figures(text, names, where):
     return found
 
 
-# ----------------------------------------------------------------------------
-# Hand calculations
-# ----------------------------------------------------------------------------
-
 def corner(limits_path, name):
     """vdd, temperature and vbe of a locked corner."""
     limits = read_toml(limits_path, CrossError)
@@ -126,6 +216,317 @@ def corner(limits_path, name):
             return entry["vdd"], entry["temp"], entry["params"]["vbe"]
     raise CrossError("%s has no corner %s" % (limits_path, name))
 
+
+# ----------------------------------------------------------------------------
+# Committed schematics
+# ----------------------------------------------------------------------------
+
+def schematic(path, cell):
+    """{device: (model, params, nodes)} of one committed subcircuit."""
+    try:
+        with open(os.path.join(ROOT, path)) as handle:
+            return sizes.instances(handle.read(), cell, with_nodes=True)
+    except FileNotFoundError:
+        raise CrossError("%s: no such file" % path)
+    except (sizes.SizeError, ValueError) as error:
+        raise CrossError("%s: %s" % (path, error))
+
+
+def size(path, device, params, key, default=None):
+    """One size of a schematic device in SI units."""
+    text = params.get(key, default)
+    if text is None:
+        raise CrossError("%s: %s has no %s" % (path, device, key))
+    try:
+        return sizes.value(text, key)
+    except sizes.SizeError as error:
+        raise CrossError("%s: %s: %s" % (path, device, error))
+
+
+def only(path, devices, model, test, what):
+    found = [name for name, (kind, _, nodes) in sorted(devices.items()) if kind == model and test(nodes)]
+    if len(found) != 1:
+        raise CrossError("%s: %d devices are %s, not one" % (path, len(found), what))
+    return found[0]
+
+
+def aspect(path, cell, device):
+    """W over L of one sg13_lv_nmos of a committed schematic."""
+    devices = schematic(path, cell)
+    if device not in devices:
+        raise CrossError("%s: %s has no device %s" % (path, cell, device))
+    model, params, _ = devices[device]
+    if model != "sg13_lv_nmos":
+        raise CrossError("%s: %s is a %s, not an sg13_lv_nmos" % (path, device, model))
+    return size(path, device, params, "w") / size(path, device, params, "l")
+
+
+def mirror_ratio(slice_device=SLICE_DEVICE, reference_device=REFERENCE_DEVICE):
+    """The slice's W/L over the reference device's."""
+    return aspect(*slice_device) / aspect(*reference_device)
+
+
+def gate_devices(path, devices, gate="VBN"):
+    """Every sg13_lv_nmos whose gate is on one net."""
+    found = [name for name, (model, _, nodes) in sorted(devices.items())
+             if model == "sg13_lv_nmos" and len(nodes) == 4 and nodes[1] == gate]
+    if not found:
+        raise CrossError("%s: no sg13_lv_nmos has its gate on %s" % (path, gate))
+    return found
+
+
+def gate_area(path, devices):
+    """W x L x m summed over the devices gated by VBN, in m2."""
+    total = 0.0
+    for name in gate_devices(path, devices):
+        params = devices[name][1]
+        total += size(path, name, params, "w") * size(path, name, params, "l") * size(path, name, params, "m", "1")
+    return total
+
+
+def tail_slices(path=BUFFER[0], cell=BUFFER[1]):
+    """Slice names, their shared drain node and the slice device's sizes."""
+    devices = schematic(path, cell)
+    names = gate_devices(path, devices)
+    drains = {devices[name][2][0] for name in names}
+    if len(drains) != 1:
+        raise CrossError("%s: the slices drain to %s, not to one tail node" % (path, ", ".join(sorted(drains))))
+    first = devices[names[0]][1]
+    keys = ("w", "l", "ng", "m")
+    for name in names[1:]:
+        if any(size(path, name, devices[name][1], key, "1") != size(path, names[0], first, key, "1") for key in keys):
+            raise CrossError("%s: slice %s differs in size from %s" % (path, name, names[0]))
+    return names, drains.pop(), devices
+
+
+def output_parts(devices, output, path=BUFFER[0]):
+    """Load rppd, load npn13G2 and bleed rhigh of one output."""
+    load = only(path, devices, "rppd", lambda nodes: output in nodes[:2], "rppd loads on %s" % output)
+    ends = devices[load][2][:2]
+    emitter = ends[1] if ends[0] == output else ends[0]
+    hbt = only(path, devices, "npn13G2", lambda nodes: len(nodes) == 4 and nodes[2] == emitter,
+               "npn13G2 with the emitter %s" % emitter)
+    bleed = only(path, devices, "rhigh", lambda nodes: output in nodes[:2], "rhigh bleeds on %s" % output)
+    return load, hbt, bleed
+
+
+# ----------------------------------------------------------------------------
+# Kit model cards
+# ----------------------------------------------------------------------------
+
+def evaluate(text, names):
+    """A model-card expression of numbers, names and + - * / **."""
+    try:
+        tree = ast.parse(text.strip("'\" ").lower(), mode="eval")
+    except SyntaxError:
+        raise CrossError("model expression '%s' is not arithmetic" % text)
+    operators = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b, ast.Mult: lambda a, b: a * b,
+                 ast.Div: lambda a, b: a / b, ast.Pow: lambda a, b: a ** b}
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in names:
+                raise CrossError("model expression '%s' names %s, which is not known" % (text, node.id))
+            return names[node.id]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
+        if isinstance(node, ast.BinOp) and type(node.op) in operators:
+            return operators[type(node.op)](value(node.left), value(node.right))
+        raise CrossError("model expression '%s' is not arithmetic" % text)
+
+    return value(tree)
+
+
+def kit_lines(name):
+    path = os.path.join(kit_ngspice(), "models", name)
+    try:
+        with open(path, errors="replace") as handle:
+            return path, handle.read().splitlines()
+    except FileNotFoundError:
+        raise CrossError("%s: no such file" % path)
+
+
+def corner_params(library, section):
+    """Numeric .param values of one section of a kit corner library."""
+    path, lines = kit_lines(library)
+    found = {}
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".lib" and len(words) == 2:
+            inside = words[1].lower() == section.lower()
+        elif head == ".endl":
+            inside = False
+        elif inside and head == ".param":
+            for key, text in PARAMETER.findall(line):
+                try:
+                    found[key.lower()] = float(text.strip("'"))
+                except ValueError:
+                    pass
+    if not found:
+        raise CrossError("%s has no section %s" % (path, section))
+    return found
+
+
+def model_card(library, subckt, model):
+    """{parameter: text} of one .model statement, inside a subcircuit if named."""
+    path, lines = kit_lines(library)
+    inside = subckt is None
+    card = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if subckt is not None and head == ".subckt" and len(words) > 1:
+            inside = words[1] == subckt
+        elif head == ".ends":
+            inside = subckt is None
+        if card is not None:
+            if head.startswith("+"):
+                card.append(line[line.index("+") + 1:])
+                continue
+            break
+        if inside and head == ".model" and len(words) > 1 and words[1] == model:
+            card = [" ".join(words[3:])]
+    if card is None:
+        raise CrossError("%s has no model %s%s" % (path, model, " in %s" % subckt if subckt else ""))
+    return {key.lower(): text for key, text in PARAMETER.findall(" ".join(card))}
+
+
+def card_value(card, key, names, where):
+    if key not in card:
+        raise CrossError("%s has no parameter %s" % (where, key))
+    return evaluate(card[key], names)
+
+
+def emitter_ohm(nx, temp, corner_name="tt"):
+    """RE of the npn13G2 VBIC card at one temperature, (T / TNOM)^XRE."""
+    library, subckt, model = HBT_CARD
+    card = model_card(library, subckt, model)
+    names = dict(corner_params(HBT_CORNERS[0], CORNERS[corner_name][HBT_CORNERS[1]]), nx=nx)
+    where = "%s %s" % (library, model)
+    resistance = card_value(card, "re", names, where)
+    nominal = card_value(card, "tnom", names, where)
+    exponent = card_value(card, "xre", names, where)
+    return resistance * ((temp + 273.15) / (nominal + 273.15)) ** exponent
+
+
+def oxide_f_per_m2(corner_name="tt"):
+    """EPSROXO x eps0 / TOXO of the sg13_lv_nmos PSP card."""
+    library, subckt, model = MOS_CARD
+    card = model_card(library, subckt, model)
+    names = corner_params(MOS_CORNERS[0], CORNERS[corner_name][MOS_CORNERS[1]])
+    where = "%s %s" % (library, model)
+    return card_value(card, "epsroxo", names, where) * EPSILON_0 / card_value(card, "toxo", names, where)
+
+
+# ----------------------------------------------------------------------------
+# Extracted netlists
+# ----------------------------------------------------------------------------
+
+Extracted = collections.namedtuple("Extracted", "devices resistors capacitors")
+
+
+def net(node):
+    """Net of an extracted node: Magic writes NET__suffix for every terminal."""
+    return node.split("__")[0]
+
+
+def read_extracted(path):
+    """Devices, wire resistors and wire capacitors of one extracted cell."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise CrossError("%s: no such file" % path)
+    devices, resistors, capacitors = [], [], []
+    for words in sizes.statements(text):
+        head = words[0].lower()
+        if head.startswith("."):
+            continue
+        if head[0] == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) < 2:
+                raise CrossError("%s: device line '%s' has no nodes" % (path, " ".join(words)))
+            devices.append((nodes[-1].lower(), nodes[:-1]))
+        elif head[0] in "rc":
+            if len(words) != 4:
+                raise CrossError("%s: '%s' is not NAME NODE NODE VALUE" % (path, " ".join(words)))
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise CrossError("%s: %s has value '%s'" % (path, words[0], words[3]))
+            if not math.isfinite(value) or value <= 0:
+                raise CrossError("%s: %s has value %s" % (path, words[0], words[3]))
+            (resistors if head[0] == "r" else capacitors).append((words[1], words[2], value))
+        else:
+            raise CrossError("%s: unread line '%s'" % (path, " ".join(words)))
+    if not devices:
+        raise CrossError("%s: no devices" % path)
+    return Extracted(devices, resistors, capacitors)
+
+
+def wire_ohm(resistors, start, end):
+    """Resistance between two nodes of one net through its wire resistors."""
+    if start == end:
+        return 0.0
+    if net(start) != net(end):
+        raise CrossError("%s and %s are on different nets" % (start, end))
+    wires = [(a, b, value) for a, b, value in resistors if net(a) == net(start) and net(b) == net(start)]
+    joined = {end}
+    grown = True
+    while grown:
+        grown = False
+        for a, b, _ in wires:
+            if (a in joined) != (b in joined):
+                joined |= {a, b}
+                grown = True
+    if start not in joined:
+        raise CrossError("no wire joins %s to %s" % (start, end))
+    free = sorted(joined - {end})
+    index = {node: number for number, node in enumerate(free)}
+    conductance = numpy.zeros((len(free), len(free)))
+    for a, b, value in wires:
+        if a not in joined:
+            continue
+        for here, there in ((a, b), (b, a)):
+            if here in index:
+                conductance[index[here], index[here]] += 1 / value
+                if there in index:
+                    conductance[index[here], index[there]] -= 1 / value
+    current = numpy.zeros(len(free))
+    current[index[start]] = 1.0
+    return float(numpy.linalg.solve(conductance, current)[index[start]])
+
+
+def load_wire_ohm(extracted, output):
+    """Wires in series with the load: load npn13G2 emitter to the rppd, rppd to the output pin."""
+    loads = [nodes for model, nodes in extracted.devices if model == "rppd" and output in map(net, nodes[:2])]
+    if len(loads) != 1:
+        raise CrossError("extracted cml_buf_x1: %d rppd devices on %s, not one" % (len(loads), output))
+    at_output, at_emitter = loads[0][:2] if net(loads[0][0]) == output else loads[0][1::-1]
+    emitter = net(at_emitter)
+    if not any(model == "npn13g2" and len(nodes) == 4 and nodes[2] == emitter for model, nodes in extracted.devices):
+        raise CrossError("extracted cml_buf_x1: no npn13G2 has its emitter on %s" % emitter)
+    return wire_ohm(extracted.resistors, at_emitter, emitter) + wire_ohm(extracted.resistors, at_output, output)
+
+
+def wire_farad(extracted, name):
+    """Wire capacitance from one net to every other net."""
+    return sum(value for a, b, value in extracted.capacitors if (net(a) == name) != (net(b) == name))
+
+
+# ----------------------------------------------------------------------------
+# Hand calculations
+# ----------------------------------------------------------------------------
 
 def rppd_ohm(width, length):
     return RPPD_SHEET * length / (width + RPPD_WIDEN) + 2 * RPPD_HEAD / width
@@ -136,147 +537,410 @@ def rhigh_ohm(width, length, temp):
     return body * (1 + RHIGH_TC1 * (temp - 27))
 
 
-def swing_hand_mv(vdd, temp, vbe):
-    """I RL + VT ln(1 + I / Ibl) of one output, in mV.
-
-    I is the mirrored tail with the tail bleed, whose node sits one vbe
-    below the high L1 input. Ibl is the output bleed at the high level,
-    one small-current Vbe and Ibl RL below VCC, found by iteration.
-    """
-    thermal = BOLTZMANN_Q * (temp + 273.15)
-    load = rppd_ohm(*LOAD) + WIRE_Y
-    bleed = rhigh_ohm(*BLEED, temp)
-    tail = SLICES * mirror_ratio() * REFERENCE + (vdd - vbe + 0.05 - vbe) / bleed
-    off = 1e-4
-    for _ in range(20):
-        high = vdd - (vbe + thermal * math.log(off / 1e-3)) - off * load
-        off = high / bleed
-    return (tail * load + thermal * math.log(1 + tail / off)) * 1e3
+def resistor_ohm(path, devices, name, temp):
+    model, params, _ = devices[name]
+    width = size(path, name, params, "w") * 1e6
+    length = size(path, name, params, "l") * 1e6
+    return rppd_ohm(width, length) if model == "rppd" else rhigh_ohm(width, length, temp)
 
 
 def tail_hand_ma():
-    return SLICES * mirror_ratio() * REFERENCE * 1e3
-
-
-def aspect(path, cell, device):
-    """W over L of one sg13_lv_nmos of a committed schematic."""
-    try:
-        with open(os.path.join(ROOT, path)) as handle:
-            text = handle.read()
-        model, params = sizes.instances(text, cell)[device]
-        if model != "sg13_lv_nmos":
-            raise CrossError("%s: %s is a %s, not an sg13_lv_nmos" % (path, device, model))
-        return sizes.value(params.get("w", ""), "w") / sizes.value(params.get("l", ""), "l")
-    except FileNotFoundError:
-        raise CrossError("%s: no such file" % path)
-    except KeyError:
-        raise CrossError("%s: %s has no device %s" % (path, cell, device))
-    except sizes.SizeError as error:
-        raise CrossError("%s: %s" % (path, error))
-
-
-def mirror_ratio(slice_device=SLICE_DEVICE, reference_device=REFERENCE_DEVICE):
-    """The slice's W/L over the reference device's."""
-    return aspect(*slice_device) / aspect(*reference_device)
+    names, _, _ = tail_slices()
+    return len(names) * mirror_ratio() * REFERENCE * 1e3
 
 
 def slice_hand_ua(slice_device=SLICE_DEVICE, reference_device=REFERENCE_DEVICE):
     return mirror_ratio(slice_device, reference_device) * REFERENCE * 1e6
 
 
-def decap_hand_pf():
-    width, length = DECAP
-    return CMIM_AREA * width * length + CMIM_EDGE * 2 * (width + length)
+def swing_hand_mv(vdd, temp, vbe, wire, output, corner_name="tt"):
+    """Settled high less low of one output, in mV, and its terms.
+
+    I (R_L + R_wire + r_E) + VT ln((I + I_bl) / I_bl). I is the mirrored tail
+    and the tail bleed, whose node sits one vbe below the high L1 input.
+    I_bl is the output bleed at the high level, one small-current Vbe and
+    I_bl (R_L + R_wire + r_E) below VCC, found by iteration.
+    """
+    path = BUFFER[0]
+    names, tail, devices = tail_slices()
+    load, hbt, bleed = output_parts(devices, output)
+    tail_bleed = only(path, devices, "rhigh", lambda nodes: tail in nodes[:2], "rhigh bleeds on %s" % tail)
+    thermal = BOLTZMANN_Q * (temp + 273.15)
+    emitter = emitter_ohm(size(path, hbt, devices[hbt][1], "Nx", "1"), temp, corner_name)
+    series = resistor_ohm(path, devices, load, temp) + wire + emitter
+    high_input = vdd - vbe + HIGH_OFFSET
+    current = (len(names) * mirror_ratio() * REFERENCE
+               + (high_input - vbe) / resistor_ohm(path, devices, tail_bleed, temp))
+    bleed_ohm = resistor_ohm(path, devices, bleed, temp)
+    off = 1e-4
+    for _ in range(30):
+        high = vdd - (vbe + thermal * math.log(off / 1e-3)) - off * series
+        off = high / bleed_ohm
+    swing = current * series + thermal * math.log((current + off) / off)
+    return swing * 1e3, {"tail_ma": current * 1e3, "bleed_ua": off * 1e6, "load_ohm": series - wire - emitter,
+                         "wire_ohm": wire, "emitter_ohm": emitter}
+
+
+def mirror_bench(path=MIRROR_BENCH):
+    """Row length, reference current and the end of its ramp in the bias_mirror bench."""
+    try:
+        with open(os.path.join(ROOT, path)) as handle:
+            statements = sizes.statements(handle.read())
+    except FileNotFoundError:
+        raise CrossError("%s: no such file" % path)
+    row = sum(1 for words in statements if words[0].lower().startswith("x") and words[-1] == BUFFER[1])
+    sources = [" ".join(words[3:]) for words in statements if words[0].lower() == "iref"]
+    if row == 0 or len(sources) != 1:
+        raise CrossError("%s: %d cml_buf_x1 and %d iref lines, not a row and one reference" % (path, row, len(sources)))
+    match = re.match(r"pwl\s*\(([^)]*)\)\s*$", sources[0], re.IGNORECASE)
+    try:
+        numbers = [sizes.value(word, "pwl") for word in match.group(1).split()] if match else []
+    except sizes.SizeError:
+        numbers = []
+    if len(numbers) < 4 or len(numbers) % 2:
+        raise CrossError("%s: iref is '%s', not a pwl ramp" % (path, sources[0]))
+    points = list(zip(numbers[::2], numbers[1::2]))
+    final = points[-1][1]
+    ramp = min(time for time, value in points if value == final)
+    return row, final, ramp
+
+
+def settle_hand_ns(vbn, buffer_wire, mirror_wire, corner_name="tt"):
+    """C_VBN x V_VBN / I_ref plus the reference ramp, in ns, and its terms."""
+    row, reference, ramp = mirror_bench()
+    oxide = oxide_f_per_m2(corner_name)
+    buffer_area = gate_area(BUFFER[0], schematic(*BUFFER))
+    mirror_area = gate_area(MIRROR[0], schematic(*MIRROR))
+    gates = oxide * (mirror_area + row * buffer_area)
+    wires = mirror_wire + row * buffer_wire
+    settle = (gates + wires) * vbn / reference + ramp
+    return settle * 1e9, {"gate_pf": gates * 1e12, "wire_pf": wires * 1e12, "row": row,
+                          "oxide_ff_um2": oxide * 1e3, "ramp_ns": ramp * 1e9, "reference_ua": reference * 1e6}
+
+
+def decap_hand_pf(path=TAP[0], cell=TAP[1]):
+    devices = schematic(path, cell)
+    total = 0.0
+    for name, (model, params, _) in sorted(devices.items()):
+        if model == "cap_cmim":
+            width = size(path, name, params, "w") * 1e6
+            length = size(path, name, params, "l") * 1e6
+            total += CMIM_AREA * width * length + CMIM_EDGE * 2 * (width + length)
+    if total == 0:
+        raise CrossError("%s: %s has no cap_cmim" % (path, cell))
+    return total
 
 
 # ----------------------------------------------------------------------------
-# Second simulation
+# Waveforms
 # ----------------------------------------------------------------------------
+
+def read_wave(path, names=WAVE):
+    """Columns of an ngspice wrdata file with one time column and a header."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise CrossError("%s: no such file" % path)
+    header = lines[0].split() if lines else []
+    if header != ["time"] + list(names):
+        raise CrossError("%s: columns are %s, not time %s" % (path, " ".join(header) or "none", " ".join(names)))
+    columns = [[] for _ in header]
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise CrossError("%s, line %d: %d columns, not %d" % (path, number, len(words), len(header)))
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise CrossError("%s, line %d: '%s' is not a row of numbers" % (path, number, line.strip()))
+        if not all(math.isfinite(value) for value in row):
+            raise CrossError("%s, line %d: '%s' is not finite" % (path, number, line.strip()))
+        if columns[0] and row[0] <= columns[0][-1]:
+            raise CrossError("%s, line %d: time %g does not follow %g" % (path, number, row[0], columns[0][-1]))
+        for column, value in zip(columns, row):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise CrossError("%s: fewer than two time points" % path)
+    return dict(zip(header, columns))
+
+
+def crossing(times, values, after, rising):
+    """First zero crossing in one direction later than after, interpolated."""
+    for index in range(len(times) - 1):
+        if times[index + 1] <= after:
+            continue
+        low, high = values[index], values[index + 1]
+        if (rising and low < 0 <= high) or (not rising and low > 0 >= high):
+            time = times[index] + (times[index + 1] - times[index]) * low / (low - high)
+            if time > after:
+                return time
+    raise CrossError("no %s zero crossing after %g s" % ("rising" if rising else "falling", after))
+
+
+def delays_ps(wave, after):
+    """Rising and falling differential delay, from the first input edges after a time."""
+    times = wave["time"]
+    inputs = [a - b for a, b in zip(wave["v(a)"], wave["v(a_n)"])]
+    outputs = [a - b for a, b in zip(wave["v(y)"], wave["v(y_n)"])]
+    found = []
+    for rising in (True, False):
+        edge = crossing(times, inputs, after, rising)
+        found.append((crossing(times, outputs, edge, rising) - edge) * 1e12)
+    return found
+
+
+def late_swing_mv(wave, period, name="v(y)", periods=PERIODS, late=LATE):
+    """Peak-to-peak of one column over the last periods of a run."""
+    times = wave["time"]
+    if times[-1] < periods * period * (1 - 1e-6):
+        raise CrossError("the run ends at %g s, before %d periods of %g s" % (times[-1], periods, period))
+    start = (periods - late) * period * (1 - 1e-9)
+    window = [value for time, value in zip(times, wave[name]) if time >= start]
+    return (max(window) - min(window)) * 1e3
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def header_lines(corner_name, temp):
+    # gmin=1e-10 as the plan asks of every characterisation run: operating
+    # points of decks with two or more extracted cells fail at the default.
+    return model_lines(corner_name) + [".options gmin=1e-10", ".temp %g" % temp]
+
+
+def run_deck(folder, text, where):
+    """ngspice output of one deck in its own folder; an error line or status fails."""
+    os.makedirs(folder, exist_ok=True)
+    for name, content in ((".spiceinit", spiceinit()), ("deck.sp", text)):
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(content)
+    status, output = run_ngspice(folder, "deck.sp")
+    with open(os.path.join(folder, "ngspice.out"), "w") as handle:
+        handle.write(output)
+    for line in output.splitlines():
+        if NGSPICE_ERROR.search(line):
+            raise CrossError("%s: ngspice reports '%s'" % (where, line.strip()))
+    if status != 0:
+        raise CrossError("%s: ngspice exited with %d" % (where, status))
+    return output
+
+
+def replica_deck(corner_name, temp, vdd, hbt_params):
+    sizes_text = " ".join("%s=%s" % (key, hbt_params[key].strip("'\"")) for key in ("Nx", "le", "we"))
+    lines = ["* replica npn13G2 at 1 mA, written by %s" % GENERATOR] + header_lines(corner_name, temp)
+    lines += ["vcc VCC 0 %g" % vdd, "irep rep 0 1m", "xrep VCC VCC rep 0 npn13G2 %s" % sizes_text,
+              ".control", "op", "let vbe = v(vcc) - v(rep)", 'echo "vbe_v = $&vbe"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vbn_deck(corner_name, temp, vdd):
+    lines = ["* bias_mirror schematic, VBN at 50 uA, written by %s" % GENERATOR] + header_lines(corner_name, temp)
+    lines += [".include %s" % os.path.join(ROOT, MIRROR[0]), "vcc VCC 0 %g" % vdd, "iref VCC VBN %g" % REFERENCE,
+              "xbm VBN VCC 0 bias_mirror", ".control", "op", "let vbn = v(vbn)", 'echo "vbn_v = $&vbn"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pwl(points):
+    words = ["%.9g %.9g" % point for point in points]
+    return ["+ " + " ".join(words[start:start + 6]) for start in range(0, len(words), 6)]
+
+
+def buffer_deck(extracted, corner_name, temp, vdd, vbe, rate, step):
+    """cml_buf_x1 at fanout 2 on the extracted netlists, toggled PERIODS times."""
+    period = 1 / rate
+    edge = min(EDGE, period / 4)
+    high, low = vdd - vbe + HIGH_OFFSET, vdd - vbe + LOW_OFFSET
+    drive, inverse = [(0.0, low)], [(0.0, high)]
+    for number in range(PERIODS):
+        rise, fall = (number + 0.25) * period, (number + 0.75) * period
+        drive += [(rise, low), (rise + edge, high), (fall, high), (fall + edge, low)]
+        inverse += [(rise, high), (rise + edge, low), (fall, low), (fall + edge, high)]
+    lines = ["* cml_buf_x1 at %g GHz, fanout 2, written by %s" % (rate / 1e9, GENERATOR)]
+    lines += header_lines(corner_name, temp)
+    lines += [".include %s" % os.path.abspath(os.path.join(extracted, cell + ".spice"))
+              for cell in (BUFFER[1], MIRROR[1])]
+    lines += ["vcc VCC 0 %g" % vdd, "iref VCC VBN %g" % REFERENCE, "xbias VBN VCC 0 bias_mirror"]
+    lines += ["va A 0 pwl("] + pwl(drive) + ["+ )"]
+    lines += ["vb A_N 0 pwl("] + pwl(inverse) + ["+ )"]
+    lines += ["xdut A A_N Y Y_N VBN VCC 0 cml_buf_x1",
+              "xl1 Y Y_N Z1 Z1_N VBN VCC 0 cml_buf_x1",
+              "xl2 Y Y_N Z2 Z2_N VBN VCC 0 cml_buf_x1",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              "tran %.6g %.6g 0 %.6g" % (step, PERIODS * period, step),
+              "wrdata wave.txt %s" % " ".join(WAVE), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def wave_run(folder, deck, where):
+    run_deck(folder, deck, where)
+    return read_wave(os.path.join(folder, "wave.txt"))
+
 
 def simulate(deck, cells, corner_name, vdd, temp, folder, names):
     """Figures of one of the project's decks on committed schematics."""
     os.makedirs(folder, exist_ok=True)
     lines = ["* header of %s, written by %s" % (os.path.basename(deck), GENERATOR)]
-    lines += model_lines(corner_name)
+    lines += header_lines(corner_name, temp)
     lines += [".include %s" % os.path.join(ROOT, cell) for cell in cells]
-    lines += [".temp %g" % temp, ".param vdd = %g" % vdd]
-    for name, text in (("header.sp", "\n".join(lines) + "\n"), (".spiceinit", spiceinit())):
-        with open(os.path.join(folder, name), "w") as handle:
-            handle.write(text)
+    lines += [".param vdd = %g" % vdd]
+    with open(os.path.join(folder, "header.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
     try:
         with open(os.path.join(ROOT, deck)) as handle:
-            deck_text = handle.read()
+            text = handle.read()
     except FileNotFoundError:
         raise CrossError("%s: no such deck" % deck)
-    with open(os.path.join(folder, "deck.sp"), "w") as handle:
-        handle.write(deck_text)
-    status, text = run_ngspice(folder, "deck.sp")
-    with open(os.path.join(folder, "ngspice.out"), "w") as handle:
-        handle.write(text)
     where = "%s at %s" % (deck, corner_name)
-    if status != 0:
-        raise CrossError("%s: ngspice exited with %d" % (where, status))
-    return read_figures(text, names, where)
+    return read_figures(run_deck(folder, text, where), names, where)
+
+
+def compliance_study(temp, vdd, folder):
+    """Change of the drawn slice's current on the schematic, from the slice study."""
+    path = BUFFER[0]
+    names, _, devices = tail_slices()
+    _, params, nodes = devices[names[0]]
+    source = only(path, devices, "rppd", lambda ends: nodes[2] in ends[:2], "rppd on %s" % nodes[2])
+    width = size(path, source, devices[source][1], "w")
+    if abs(width - 1e-6) > 1e-12:
+        raise CrossError("%s: %s is %g um wide; the slice study draws 1 um" % (path, source, width * 1e6))
+    try:
+        currents = slice_compliance.measure(
+            "tt", temp, vdd, folder,
+            width=size(path, names[0], params, "w") * 1e6, length=size(path, names[0], params, "l") * 1e6,
+            fingers=int(size(path, names[0], params, "ng", "1")),
+            degeneration=size(path, source, devices[source][1], "l") * 1e6)
+        return slice_compliance.change_pct(currents)
+    except slice_compliance.StudyError as error:
+        raise CrossError("slice study: %s" % error)
 
 
 # ----------------------------------------------------------------------------
-# Comparisons
+# Checks
 # ----------------------------------------------------------------------------
 
-def greatest(values):
-    return max(values)
+def delay_results(values, second):
+    """Signoff's rising and falling delay against the second deck's, edge by edge."""
+    results = []
+    for edge, value, against in zip(("rising", "falling"), values, second):
+        low, high = delay_band(against)
+        results.append(result("cml_buf_x1_delay", value, against, in_band("cml_buf_x1_delay", value, against),
+                              "%s delay within %.3g to %.3g ps (10%% or 0.3 ps) of an independent deck on the "
+                              "extracted cells, ps at tt" % (edge, low, high)))
+    return results
 
 
-def within(value, against, tolerance):
-    return abs(value - against) <= tolerance
+def toggle_results(rate, reference_mv, reached_mv, above_mv):
+    """Signoff's toggle rate: Y reaches 80% of its 1 GHz swing there and not at 1.25 times it."""
+    needed = REACH * reference_mv
+    at_rate = reached_mv / reference_mv * 100
+    above = above_mv / reference_mv * 100
+    return [
+        result("cml_buf_x1_toggle", at_rate, REACH * 100, reached_mv >= needed,
+               "Y reaches %.1f mV at %.4g GHz against %.1f mV at 1 GHz, %% that must be at least %g"
+               % (reached_mv, rate, reference_mv, REACH * 100)),
+        result("cml_buf_x1_toggle", above, REACH * 100, above_mv < needed,
+               "Y reaches %.1f mV at %.4g GHz (%g times) against %.1f mV at 1 GHz, %% that must be under %g"
+               % (above_mv, rate * ABOVE, ABOVE, reference_mv, REACH * 100)),
+    ]
 
 
-def in_ratio(value, against, low, high):
-    return low * against <= value <= high * against
+def swing_results(values, hands):
+    results = []
+    for output, value, (hand, terms) in zip(OUTPUTS, values, hands):
+        results.append(result(
+            "cml_buf_x1_swing_settled", value, hand, in_band("cml_buf_x1_swing_settled", value, hand),
+            "%s within 10%% of I (R_L + R_wire + r_E) + VT ln((I + I_bl) / I_bl) with I %.4g mA, I_bl %.3g uA, "
+            "R_L %.1f, R_wire %.2f and r_E %.2f ohm, mV at tt" % (
+                output, terms["tail_ma"], terms["bleed_ua"], terms["load_ohm"], terms["wire_ohm"],
+                terms["emitter_ohm"])))
+    return results
 
 
-def result(name, value, against, met, rule):
-    return {"name": name, "value": value, "against": against, "met": met, "rule": rule}
+def startup_result(values, hand, terms, vbn):
+    # The power-up figure is printed first; a second is the row's edge.
+    value = values[0]
+    return result("bias_mirror_startup", value, hand, in_band("bias_mirror_startup", value, hand),
+                  "power-up within 25%% of C_VBN V_VBN / I_ref + %.3g ns, C_VBN %.4g pF of gates (%d cells, "
+                  "Cox %.2f fF/um2) and %.3g pF of wires, V_VBN %.4f V, ns at tt" % (
+                      terms["ramp_ns"], terms["gate_pf"], terms["row"], terms["oxide_ff_um2"], terms["wire_pf"], vbn))
 
 
-def run_checks(values_path, c_only_path, limits_path, work):
+def run_checks(values_path, extracted, limits_path, work, jobs=2):
     """Every cross-check, as a list of results."""
     values = read_values(values_path)
-    results = []
-
     vdd, temp, vbe = corner(limits_path, "tt")
-    hand = swing_hand_mv(vdd, temp, vbe)
-    for value in figures(values, "cml_buf_x1_swing", "tt", values_path):
-        results.append(result("cml_buf_x1_swing", value, hand, in_ratio(value, hand, 0.9, 1.6),
-                               "0.9 to 1.6 times I RL + VT ln(1 + I/Ibl), mV at tt"))
+    delays = figures(values, "cml_buf_x1_delay", "tt", values_path, count=2)
+    rate = figures(values, "cml_buf_x1_toggle", "tt", values_path, count=1)[0]
+    settled = figures(values, "cml_buf_x1_swing_settled", "tt", values_path, count=2)
+    tails = figures(values, "cml_buf_x1_tail", "tt", values_path)
+    where = CHECKS["cml_buf_x1_mos_bias_off_tail"].where
+    bias_off = figures(values, "cml_buf_x1_mos_bias_off", where, values_path)
+    slices = figures(values, "bias_mirror_slice", "tt", values_path)
+    compliance = figures(values, "bias_mirror_compliance", "tt", values_path, count=1)[0]
+    startup = figures(values, "bias_mirror_startup", "tt", values_path)
+    decaps = figures(values, "lane_tap_decoupling", "tt", values_path)
+    buffer = read_extracted(os.path.join(extracted, BUFFER[1] + ".spice"))
+    mirror = read_extracted(os.path.join(extracted, MIRROR[1] + ".spice"))
+
+    # replica and VBN operating points first, the rest two at a time
+    devices = schematic(*BUFFER)
+    replica = only(BUFFER[0], devices, "npn13G2", lambda nodes: len(nodes) == 4 and nodes[1] == "A", "npn13G2 on A")
+    vbe_replica = read_figures(run_deck(os.path.join(work, "replica"), replica_deck("tt", temp, vdd, devices[replica][1]),
+                                        "replica"), ["vbe_v"], "replica")["vbe_v"]
+    vbn = read_figures(run_deck(os.path.join(work, "vbn"), vbn_deck("tt", temp, vdd), "vbn"),
+                       ["vbn_v"], "vbn")["vbn_v"]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        slow = pool.submit(wave_run, os.path.join(work, "buffer_1ghz"),
+                           buffer_deck(extracted, "tt", temp, vdd, vbe_replica, SLOW_RATE, SLOW_STEP), "buffer at 1 GHz")
+        fast = [pool.submit(wave_run, os.path.join(work, folder),
+                            buffer_deck(extracted, "tt", temp, vdd, vbe_replica, frequency,
+                                        1 / frequency / FAST_POINTS), "buffer at %g GHz" % (frequency / 1e9))
+                for folder, frequency in (("buffer_found", rate * 1e9), ("buffer_above", rate * ABOVE * 1e9))]
+        study = pool.submit(compliance_study, temp, vdd, os.path.join(work, "slice_compliance"))
+        tail_off = pool.submit(simulate, "benches/cml_buf_x1_tail_off.sp", [BUFFER[0]], "fast", STRESS_VDD,
+                               STRESS_TEMP, os.path.join(work, "cml_buf_x1_tail_off"), ["tail_off_v"])
+        slow_wave = slow.result()
+        fast_waves = [future.result() for future in fast]
+        study_pct = study.result()
+        tail_off_v = tail_off.result()["tail_off_v"]
+
+    results = []
+    results += delay_results(delays, delays_ps(slow_wave, (PERIODS - 2) / SLOW_RATE))
+    reference = late_swing_mv(slow_wave, 1 / SLOW_RATE)
+    reached = [late_swing_mv(wave, 1 / (frequency * 1e9)) for wave, frequency in zip(fast_waves, (rate, rate * ABOVE))]
+    results += toggle_results(rate, reference, *reached)
+
+    hands = [swing_hand_mv(vdd, temp, vbe, load_wire_ohm(buffer, output), output) for output in OUTPUTS]
+    results += swing_results(settled, hands)
 
     hand = tail_hand_ma()
-    for value in figures(values, "cml_buf_x1_tail", "tt", values_path):
-        results.append(result("cml_buf_x1_tail", value, hand, in_ratio(value, hand, 0.9, 1.1),
-                               "within 10% of 20 x 50 uA, mA at tt"))
+    for value in tails:
+        results.append(result("cml_buf_x1_tail", value, hand, in_band("cml_buf_x1_tail", value, hand),
+                              "within 10% of the slices times the mirror ratio times 50 uA, mA at tt"))
 
-    c_only = read_values(c_only_path)
-    value = greatest(figures(values, "cml_buf_x1_delay", "tt", values_path))
-    against = greatest(figures(c_only, "cml_buf_x1_delay", "tt", c_only_path))
-    results.append(result("cml_buf_x1_delay_c_rc", value, against, within(value, against, 1.0),
-                          "greatest RC delay within 1.0 ps of the greatest C-only delay, ps at tt"))
-
-    where = "fast temp=%g vdd=%g" % (STRESS_TEMP, STRESS_VDD)
-    value = greatest(figures(values, "cml_buf_x1_mos_bias_off", where, values_path))
-    second = simulate("benches/cml_buf_x1_tail_off.sp", ["cells/cml_buf_x1.spice"], "fast", STRESS_VDD,
-                      STRESS_TEMP, os.path.join(work, "cml_buf_x1_tail_off"), ["tail_off_v"])
-    results.append(result("cml_buf_x1_mos_bias_off_tail", value, second["tail_off_v"],
-                          within(value, second["tail_off_v"], 0.03),
+    value = greatest(bias_off)
+    results.append(result("cml_buf_x1_mos_bias_off_tail", value, tail_off_v,
+                          in_band("cml_buf_x1_mos_bias_off_tail", value, tail_off_v),
                           "greatest mos_off_v within 30 mV of the schematic's tail node, V at fast, 2.835 V, 125 C"))
 
     hand = slice_hand_ua()
-    for value in figures(values, "bias_mirror_slice", "tt", values_path):
-        results.append(result("bias_mirror_slice", value, hand, in_ratio(value, hand, 0.9, 1.1),
-                              "within 10% of the mirror ratio times 50 uA, uA at tt"))
+    for value in slices:
+        results.append(result("bias_mirror_slice", value, hand, in_band("bias_mirror_slice", value, hand),
+                              "within 3% of the mirror ratio times 50 uA, uA at tt"))
+
+    results.append(result("bias_mirror_compliance", compliance, study_pct,
+                          in_band("bias_mirror_compliance", compliance, study_pct),
+                          "within 15%% of the slice study on the schematic, %% at tt, %g C, %g V" % (temp, vdd)))
+
+    hand, terms = settle_hand_ns(vbn, wire_farad(buffer, "VBN"), wire_farad(mirror, "VBN"))
+    results.append(startup_result(startup, hand, terms, vbn))
 
     hand = decap_hand_pf()
-    for value in figures(values, "lane_tap_decoupling", "tt", values_path):
-        results.append(result("lane_tap_decoupling", value, hand, in_ratio(value, hand, 0.95, 1.05),
+    for value in decaps:
+        results.append(result("lane_tap_decoupling", value, hand, in_band("lane_tap_decoupling", value, hand),
                               "within 5% of the MIM's area and edge capacitance, pF at tt"))
     return results
 
@@ -327,13 +991,14 @@ def verdicts(results, pending):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Cross-check signoff's figures")
     parser.add_argument("--values", required=True, help="spec/values.csv of signoff run")
-    parser.add_argument("--c-only", required=True, help="spec/values.csv of signoff sim with C only")
+    parser.add_argument("--extracted", required=True, help="folder of CELL.spice from signoff extract")
     parser.add_argument("--limits", required=True)
     parser.add_argument("--pending", required=True)
     parser.add_argument("--work", required=True)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
     try:
-        results = run_checks(args.values, args.c_only, args.limits, args.work)
+        results = run_checks(args.values, args.extracted, args.limits, args.work, args.jobs)
         lines, failed = verdicts(results, listed(args.pending))
     except (CrossError, OSError, KeyError) as error:
         print("cross: %s" % error, file=sys.stderr)
