@@ -273,19 +273,21 @@ def test_load_parts_found_by_their_nets():
 def test_swing_against_worked_value():
     """tt, 2.7 V, 25 C, vbe 0.88 V, Y with 11.206 ohm of wire.
 
-    R_L: 260 x 0.68 / 2.012 + 2 x 35 / 2 = 122.87 ohm. r_E: 28.52 ohm x
-    (298.15 / 300.15)^-0.42 = 28.60 ohm. Series 162.68 ohm. rhigh: 1360 x 7 /
-    0.42 + 2 x 80 / 0.5 = 22987 ohm at 27 C, 23093 ohm at 25 C. I: 1.000 mA
-    and the tail bleed (2.7 - 0.88 + 0.05 - 0.88) / 23093 = 0.0429 mA, so
-    1.0429 mA. I_bl 81.0 uA at the high level. Swing: 1.0429 x 162.68 +
-    25.69 x ln((1.0429 + 0.0810) / 0.0810) = 169.65 + 67.56 = 237.2 mV.
+    R_L: 260 x 0.78 / 2.012 + 2 x 35 / 2 = 135.80 ohm. r_E: 28.52 ohm x
+    (298.15 / 300.15)^-0.42 = 28.60 ohm. Series 175.60 ohm. rhigh: 1360 x 5 /
+    0.42 + 2 x 80 / 0.5 = 16510 ohm at 27 C, 16586 ohm at 25 C. I: 1.000 mA
+    and the tail bleed (2.7 - 0.88 + 0.05 - 0.88) / 16586 = 0.0597 mA, so
+    1.0597 mA. I_bl at the high level: 2.7 - (0.88 + 25.69 mV x ln(0.1119))
+    - 0.1119 mA x 175.60 = 1.8566 V over 16586 ohm, 111.9 uA. Swing:
+    1.0597 x 175.60 + 25.69 x ln((1.0597 + 0.1119) / 0.1119) = 186.08 +
+    60.33 = 246.4 mV.
     """
     swing, terms = cross.swing_hand_mv(2.7, 25, 0.88, 11.206, "Y")
-    assert terms["load_ohm"] == pytest.approx(122.87, abs=0.01)
+    assert terms["load_ohm"] == pytest.approx(135.80, abs=0.01)
     assert terms["emitter_ohm"] == pytest.approx(28.60, abs=0.01)
-    assert terms["tail_ma"] == pytest.approx(1.0429, abs=1e-4)
-    assert terms["bleed_ua"] == pytest.approx(81.0, abs=0.1)
-    assert swing == pytest.approx(237.2, abs=0.1)
+    assert terms["tail_ma"] == pytest.approx(1.0597, abs=1e-4)
+    assert terms["bleed_ua"] == pytest.approx(111.9, abs=0.1)
+    assert swing == pytest.approx(246.4, abs=0.1)
 
 
 def test_swing_grows_with_the_wire():

@@ -251,12 +251,12 @@ def test_output_current_against_hand_calculation():
     """Load resistor to output riser of the Y side at tt and 125 C.
 
     Tail: 20 times the 50 uA reference, 1.00 mA. Bleed: the low output
-    (VCC - Vbe - I RL = 2.835 - 0.80 - 0.19 = 1.845 V) over rby, which is
-    1360 ohm/sq x 7 um / 0.42 um plus 2 x 160 ohm heads = 23.0 kohm at 27 C
-    and 0.795 of that at 125 C (TC1 -2300 ppm, TC2 2.1 ppm), 18.3 kohm, so
-    0.101 mA. Tail bleed: the tail node (high input less Vbe, 2.835 - 0.80
-    + 0.05 - 0.80 = 1.285 V) over rtb, the same 18.3 kohm, 0.070 mA.
-    Together 1.171 mA.
+    (VCC - Vbe - I RL = 2.835 - 0.80 - 1.0 mA x 136 ohm = 1.899 V) over rby,
+    which is 1360 ohm/sq x 5 um / 0.42 um plus 2 x 160 ohm heads = 16.5 kohm
+    at 27 C and 0.795 of that at 125 C (TC1 -2300 ppm, TC2 2.1 ppm), 13.1
+    kohm, so 0.145 mA. Tail bleed: the tail node (high input less Vbe, 2.835
+    - 0.80 + 0.05 - 0.80 = 1.285 V) over rtb, the same 13.1 kohm, 0.098 mA.
+    Together 1.243 mA.
     """
     data = stick.load(os.path.join(ROOT, "felane", "sticks", "cml_buf_x1.toml"))
     currents = built("cml_buf_x1")
@@ -266,7 +266,7 @@ def test_output_current_against_hand_calculation():
     runs = [run for run in currents["runs"] if run["corner"] == "tt" and run["temperature"] == 125]
     low = next(run for run in runs if run["state"] == "A=0")
     high = next(run for run in runs if run["state"] == "A=1")
-    hand = 1.171
+    hand = 1.243
     assert abs(-low["currents"]["rly.n"] * 1e3 - hand) < 0.08 * hand
     assert -high["currents"]["rly.n"] * 1e3 < 0.2
 
@@ -280,7 +280,7 @@ def test_first_straps_refused_as_worked_in_review():
     """Row F2: 0.20 um Metal2 holds 0.40 mA, 0.30 um holds 0.60 mA, a
     0.24 um Metal1 strip 0.24 mA and one Via1 cut 0.40 mA, against about
     1 mA, so the first output strap ran at 2.5 times its limit. The tail
-    bleed of row F3 adds about 0.07 mA to that strap's current."""
+    bleed of row F3 adds about 0.1 mA to that strap's current."""
     assert current.width_capacity("Metal2", 0.20) == pytest.approx(0.40)
     assert current.width_capacity("Metal2", 0.30) == pytest.approx(0.60)
     assert current.width_capacity("Metal1", 0.24) == pytest.approx(0.24)
@@ -290,7 +290,7 @@ def test_first_straps_refused_as_worked_in_review():
     currents = built("cml_buf_x1")
     kind, strap = entry(data, "wire 1 (Y)")
     amount, _ = current.entry_current(strap, currents)
-    assert 2.8 <= amount / 0.40 < 2.9
+    assert 2.9 <= amount / 0.40 < 3.0
     with pytest.raises(current.CurrentError, match="Metal2 0.20 um holds 0.400 mA; needs 0.5"):
         current.check_entry(strap, kind, currents)
     # the collector carries the tail, the load resistor also its bleed

@@ -17,9 +17,9 @@ from felane.schematic import (
 
 # Device sizes
 hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
-feed         = IhpResParams(w=0.5 * µ, l=0.7 * µ)
-load         = IhpResParams(w=2 * µ, l=0.68 * µ)
-bleed        = IhpResParams(w=0.5 * µ, l=7 * µ)
+feed         = IhpResParams(w=1.2 * µ, l=0.7 * µ)
+load         = IhpResParams(w=2 * µ, l=0.78 * µ)
+bleed        = IhpResParams(w=0.5 * µ, l=5 * µ)
 tail_slice   = IhpMosParams(w=4 * µ, l=0.5 * µ, ng=2)
 degeneration = IhpResParams(w=1 * µ, l=1.27 * µ)
 
@@ -41,7 +41,7 @@ class cml_buf_x1:
     rly  = RPPD(load)(p=ey,  n=Y,   b=VEE)
     rlyn = RPPD(load)(p=eyn, n=Y_N, b=VEE)
 
-    # Bleed, 0.1 mA a side
+    # Bleed, about 0.13 mA a side
     rby  = RHIGH(bleed)(p=Y,   n=VEE, b=VEE)
     rbyn = RHIGH(bleed)(p=Y_N, n=VEE, b=VEE)
 
