@@ -96,15 +96,18 @@ or not built yet stands in `signoff/pending`, a row each.
 | cell | function | drawn checks |
 |---|---|---|
 | bias_mirror | VBN source: the 50 uA reference from VCC into a diode-connected sg13_lv_nmos of a fifth of a tail slice over five slice resistors, and a 5 x 5 um MOS capacitor on VBN | drc, abutment, lvs, pex, lef, original and routed pass; its bench stands in for logic, and its compliance row stands in `signoff/pending` |
-| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; every specification row is judged, and forward Vbc stands in `signoff/pending` |
+| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; every specification row is judged and met |
 | lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original and routed pass; its decoupling row passes, and its bench stands in for logic |
 
-The 0.1 mA bleed of each active-inductor load is an rhigh resistor (about
-18.5 kOhm in 7 um) rather than rppd, which would need about 36 um of
-0.5 um wide poly in a 30.24 um row. The architecture names rppd and rsil
-for resistors, so this is a departure. The rhigh temperature coefficient
-moves the bleed by about 30% over -40 C to 125 C, and by the swing formula
-VT ln(1 + I/Ibl) that moves the swing by about 6 mV.
+The bleed of each active-inductor load, about 0.11 mA at tt, is an rhigh
+resistor (about 16.5 kOhm in 5 um) rather than rppd, which would need about
+32 um of 0.5 um wide poly in a 30.24 um row. The architecture names rppd
+and rsil for resistors, so this is a departure. The rhigh temperature
+coefficient moves the bleed by about 30% over -40 C to 125 C, and by the
+swing formula VT ln(1 + I/Ibl) that moves the swing by about 6 mV. The
+bleed is larger than the architecture's 0.1 mA because a larger bleed
+lowers the settled low level at the same swing, which the cold low-level
+margin needs (`doc/design_review.rst`, section 10).
 
 cml_buf_x1 also bleeds its tail node to VEE through the same rhigh, which
 the architecture's device list does not name. With the bias off and no
