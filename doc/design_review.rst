@@ -6,9 +6,10 @@ This page holds the design-review findings of felane and the status of each
 in this repository. Findings R1 to R15 come from Design review of the felane
 plan, which was held on the plan before design work began. Three further
 cases were read from the plan and the specification, and nothing was
-simulated for them. Findings F1 to F6, S1 to S5 and V1 to V5 come from the
-later reviews of the first landed cells, of wiring on tracks and of the
-repaired buffer in the same document.
+simulated for them. Findings F1 to F6, S1 to S5, V1 to V5, and V6 to V10
+with C1 come from the later reviews of the first landed cells, of wiring on
+tracks, of the repaired buffer and of the signoff benches and bias_mirror
+in the same document.
 Section numbers refer to the felane architecture, and every limit named
 here is the specification's. Each status names the issue or release that
 will build the covering test or run.
@@ -64,7 +65,7 @@ below with the change made to the design and the test or run that covers each.
      - With a 0.1 mA bleed and RL sized for 250 mV, the off side adds VT ln 11 and the swing reaches 352 mV at slow. A cell driving its twin then sits at the 0.35 V forward-Vbc limit.
      - RL sized for I x RL = 190 mV, which gives 250 mV at tt and about 285 mV at slow. The bleed is stated and counted in every current figure.
      - Swing rows (200 mV to 320 mV) at both corners and the stress bench forward-Vbc figure.
-     - built for cml_buf_x1: the swing rows pass at every corner, and forward Vbc misses on an unloaded output (section 7), listed in the pending list
+     - built for cml_buf_x1: the swing and forward-Vbc rows pass at every corner after the resizing of section 10
    * - R7
      - medium
      - Clock tracks that join at abutment short the L1 clock of an hbt_latch to the L2 clock of a neighbouring qcml_latch. A Metal3 clock row across 31 lanes also takes 76 ps end to end.
@@ -199,8 +200,8 @@ and F4 after the repairs are given in section 7.
    * - F1
      - high
      - At 1 GHz and fanout 2 the settled low output of cml_buf_x1 sat at 1.692 V at tt against the L1 highest-0 bound of 1.690 V, and at 1.614 V at slow against 1.615 V. The drawn load (rppd 2 um by 0.6 um) was far below the RL of the plan.
-     - The load is sized on the RC extraction. rly and rlyn are now 2 um by 0.68 um, and the tail bleed of F3 adds its current to the low side. The Y_N pin sits nine tracks from its riser, and signoff's extraction places the collector of qa at the pin, so that path is a three-track Metal3 wire with six and two Via2 cuts. Its wiring from the rlyn head to the pin fell from 26.3 ohm to 11.5 ohm, against 5.0 ohm from rly to Y (section 7).
-     - Rows cml_buf_x1_low_margin and cml_buf_x1_high_margin of signoff/felane.toml, which hold both settled levels of bench cml_buf_x1 25 mV inside the L1 bounds at tt, slow and fast, and the swing rows at every corner and at 2.565 V and -40 C. The swing is cross-checked against I x RL + VT ln(1 + I/Ibl) by ``make cross``.
+     - The load is sized on the RC extraction. rly and rlyn are now 2 um by 0.78 um (section 10), and the tail bleed of F3 adds its current to the low side. The Y_N pin sits nine tracks from its riser, and signoff's extraction places the collector of qa at the pin, so that path is a three-track Metal3 wire with six and two Via2 cuts. Its wiring from the rlyn head to the pin fell from 26.3 ohm to 11.5 ohm, against 5.0 ohm from rly to Y (section 7).
+     - Rows cml_buf_x1_low_margin and cml_buf_x1_high_margin of signoff/felane.toml, which hold both settled levels of bench cml_buf_x1 25 mV inside the L1 bounds at tt, slow and fast, and the swing rows at every corner and at 2.565 V and -40 C. The settled swing is cross-checked against I (R_L + R_wire + r_E) + VT ln((I + I_bl) / I_bl) by ``make cross`` (V8).
      - built
    * - F2
      - high
@@ -211,14 +212,14 @@ and F4 after the repairs are given in section 7.
    * - F3
      - high
      - With VBN at 0 V and VCC at 2.835 V, driven by an unbiased cml_buf_x1, the tail node floated to 1.57 V at -40 C and to 1.64 V to 1.71 V at 125 C, so the tail slices saw that much drain and gate-drain voltage against 1.50 V.
-     - A tail bleed rtb, the rhigh of the output bleeds (0.5 um by 7 um), runs from the tail to VEE. With no slice current the pair carries current into it, which holds the tail one Vbe of that current below the inputs. Worked from the tail voltages of section 7 over rtb (23.0 kohm at 27 C, 18.3 kohm at 125 C and about 26.5 kohm at -40 C, by the hand calculation in test_output_current_against_hand_calculation), that is about 43 uA at -40 C and 80 uA at 125 C. In normal operation it adds up to 0.095 mA to the switched current (fast, 2.835 V, 125 C, section 6). It sits beside the slices and adds no device in series, so the headroom at 2.565 V and -40 C of architecture section 2 is unchanged. Thick-oxide slices would have needed their own VBN in every row, and a gated clamp three more devices.
+     - A tail bleed rtb, the rhigh of the output bleeds, runs from the tail to VEE. With no slice current the pair carries current into it, which holds the tail one Vbe of that current below the inputs. Drawn first 0.5 um by 7 um (23.0 kohm at 27 C, 18.3 kohm at 125 C and about 26.5 kohm at -40 C), it took about 43 uA at -40 C and 80 uA at 125 C from the tail voltages of section 7, and up to 0.095 mA of the switched current in normal operation (fast, 2.835 V, 125 C, section 6). Since section 10 all three bleeds are 0.5 um by 5 um (16.5 kohm at 27 C, 13.1 kohm at 125 C and about 19.2 kohm at -40 C, by the hand calculation in test_output_current_against_hand_calculation), which carry about 40% more at the same voltage. It sits beside the slices and adds no device in series, so the headroom at 2.565 V and -40 C of architecture section 2 is unchanged. Thick-oxide slices would have needed their own VBN in every row, and a gated clamp three more devices.
      - Bench cml_buf_x1_stress of signoff/felane.toml at tt, slow and fast, 2.835 V, -40 C and 125 C, with VBN at 0 V and toggling inputs and with the reference 20 ns after a 10 ns supply ramp. It prints mos_off_v, the highest Vgs, Vds or Vgd of any sg13_lv_nmos, which signoff holds to 1.50 V and the project's row cml_buf_x1_mos_bias_off_margin to 1.475 V. The search is tested on held voltages in tests/test_stress.py and cross-checked against the tail node of a second simulation by ``make cross``.
      - built
    * - F4
      - medium
      - RC extraction added 56 ohm (Y) and 57 ohm (Y_N) of via and strap resistance in series with the 113 ohm load. The swing at slow reached 323 mV with an ideal drive, against 320 mV, and C-only extraction hid it.
      - cml_buf_x1 signs off with ``parasitics = "rc"`` in signoff/felane.toml, and lane_tap keeps C only. The load is sized with the series resistance counted (F1).
-     - Signoff lvs, pex and every bench on the RC netlist. ``make cross`` runs bench cml_buf_x1 again on the C-only netlist and compares the delays.
+     - Signoff lvs, pex and every bench on the RC netlist. ``make cross`` compares the delay with an independent deck on the same netlist (V7).
      - built
    * - F5
      - medium

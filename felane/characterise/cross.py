@@ -25,7 +25,7 @@ import numpy
 from felane.characterise import read_toml
 from felane.characterise.corners import CORNERS, NGSPICE_ERROR, kit_ngspice, model_lines, run_ngspice, spiceinit
 from felane.layout import sizes
-from felane.study import slice_compliance
+from felane.study import series_resistance, slice_compliance
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 GENERATOR = "felane/characterise/cross.py"
@@ -481,30 +481,10 @@ def wire_ohm(resistors, start, end):
     if net(start) != net(end):
         raise CrossError("%s and %s are on different nets" % (start, end))
     wires = [(a, b, value) for a, b, value in resistors if net(a) == net(start) and net(b) == net(start)]
-    joined = {end}
-    grown = True
-    while grown:
-        grown = False
-        for a, b, _ in wires:
-            if (a in joined) != (b in joined):
-                joined |= {a, b}
-                grown = True
-    if start not in joined:
+    try:
+        return float(series_resistance.between(wires, start, end))
+    except (ValueError, numpy.linalg.LinAlgError):
         raise CrossError("no wire joins %s to %s" % (start, end))
-    free = sorted(joined - {end})
-    index = {node: number for number, node in enumerate(free)}
-    conductance = numpy.zeros((len(free), len(free)))
-    for a, b, value in wires:
-        if a not in joined:
-            continue
-        for here, there in ((a, b), (b, a)):
-            if here in index:
-                conductance[index[here], index[here]] += 1 / value
-                if there in index:
-                    conductance[index[here], index[there]] -= 1 / value
-    current = numpy.zeros(len(free))
-    current[index[start]] = 1.0
-    return float(numpy.linalg.solve(conductance, current)[index[start]])
 
 
 def load_wire_ohm(extracted, output):
