@@ -1,4 +1,4 @@
-* bias_mirror: slice current, compliance and VBN settling under a row of eight cells
+* bias_mirror: slice current, compliance and VBN power-up under a row of eight
 * ----------------------------------------------------------------------------
 * benches/bias_mirror.sp
 * One bias_mirror feeding a row of eight cml_buf_x1
@@ -7,24 +7,22 @@
 * Run by felane/characterise/stress.py. The 50 uA reference flows from VCC
 * into the extracted bias_mirror, whose VBN feeds a row of eight extracted
 * cml_buf_x1 driven by one input pair. A single transient from zero runs
-* four phases:
-*   0 to 60 ns     VCC and the reference ramp up together in 10 ns
-*   60 to 860 ns   the drain of every slice moves 1.0, 0.25, 1.25, 1.0 V
-*   860 to 890 ns  the row settles on an L1 drive
-*   890 ns         the whole row switches
-* In the first phase A sits one replica Vbe above v(drain) and A_N 0.3 V
-* below A, so each tail runs through one side, as in operation, and the
-* tail node, the drain of the four slices, follows v(drain). The slice
-* current of a cell is the current out of its VEE, less rhigh replicas of
-* its three bleeds held at their nodes, over four. It is read where the
-* tail node crosses 0.3, 0.6 and 1.2 V, falling and rising, and the two are
-* averaged, which cancels the charge that the 2.5 mV/ns drain ramp draws
-* through the slices' gates, about 2 mV on VBN.
+* two phases:
+*   0 to 160 ns    VCC and the reference ramp up together in 10 ns
+*   160 to 960 ns  the drain of every slice moves 1.0, 0.25, 1.25, 1.0 V
+* A sits one replica Vbe above v(drain) and A_N 0.3 V below A, so each
+* tail runs through one side, as in operation, and the tail node, the
+* drain of the four slices, follows v(drain). The slice current of a cell
+* is the current out of its VEE, less rhigh replicas of its three bleeds
+* held at their nodes, over four. It is read where the tail node crosses
+* 0.3, 0.6 and 1.2 V, falling and rising, and the two are averaged, which
+* cancels the charge that the 2.5 mV/ns drain ramp draws through the
+* slices' gates, about 2 mV on VBN.
 * A transient from zero is used because the operating point of this row
-* needed source stepping at -40 C, on every point of a DC sweep.
-
-.param tdrive = 860n
-.param tedge  = 890n
+* needed source stepping at -40 C, on every point of a DC sweep. Its 2 ns
+* step is too coarse for device voltages and edges, so the row's switching
+* and the highest voltages of bias_mirror come from
+* benches/bias_mirror_kick.sp, at a 1 ps step.
 
 vcc    VCC 0 {vdd}
 vramp  VCC_R 0 pwl(0 0 10n {vdd})
@@ -33,13 +31,10 @@ xbm    VBN VCC_R 0 bias_mirror
 irep   rep 0 1m
 xrep   VCC VCC rep 0 npn13G2 Nx=1 le=0.9u we=0.07u
 
-* Slice drain target, then the L1 drive from tdrive, first edge at tedge
-vdrain drain 0 pwl(0 1.0 60n 1.0 360n 0.25 760n 1.25 860n 1.0)
-vmode  mode  0 pwl(0 0 {tdrive} 0 {tdrive + 0.1n} 1)
-vsq    sq    0 pulse(0 1 {tedge} 8p 8p 492p 1n)
-bhold  HOLD  0 V = max(v(VCC_R) - v(rep) + v(drain), 0)
-ba     A     0 V = v(HOLD) * (1 - v(mode)) + max(v(VCC_R) - v(VCC) + v(rep) + 0.05 - 0.25 * v(sq), 0) * v(mode)
-bb     A_N   0 V = max(v(HOLD) - 0.3, 0) * (1 - v(mode)) + max(v(VCC_R) - v(VCC) + v(rep) - 0.20 + 0.25 * v(sq), 0) * v(mode)
+* Slice drain target and the inputs that hold the tail node on it
+vdrain drain 0 pwl(0 1.0 160n 1.0 460n 0.25 860n 1.25 960n 1.0)
+ba     A     0 V = max(v(VCC_R) - v(rep) + v(drain), 0)
+bb     A_N   0 V = max(v(A) - 0.3, 0)
 
 * Row of eight cells, each on its own VEE ammeter
 x0   A A_N Y0 Y0_N VBN VCC_R E0 cml_buf_x1
@@ -134,14 +129,15 @@ vt7  tp7 tm7 0
 xt7  tm7 0 0 rhigh w=0.5u l=7u
 
 .control
-tran 2n 890.6n 0 2n uic
-*@ mos mos_max_v xbm
+tran 2n 960n 0 2n uic
 
-* power-up: last time VBN enters the band 1% about its value at 55 to
-* 60 ns, interpolated between time points. From 60 ns on, band reads
-* inside, so that the drain ramps and the row's edge are not counted.
-meas tran vbn_final avg v(vbn) from=55n to=60n
-let band = (abs(v(vbn) - vbn_final) - 0.01 * vbn_final) * (time lt 60n) - (time ge 60n)
+* power-up: last time VBN enters the band 1% about its value at 150 to
+* 160 ns, interpolated between time points. From 160 ns on, band reads
+* inside, so that the drain ramps are not counted. The final value is read
+* this late because VBN still lies 0.3% under it at 55 to 60 ns at the
+* slow corner, which would read the settling about 3 ns early.
+meas tran vbn_final avg v(vbn) from=150n to=160n
+let band = (abs(v(vbn) - vbn_final) - 0.01 * vbn_final) * (time lt 160n) - (time ge 160n)
 meas tran powered when band=0 fall=last
 let settle = powered * 1e9
 echo "vbn_settle_ns = $&settle"
@@ -153,12 +149,12 @@ let low = 1e9
 let total = 0
 foreach k 0 1 2 3 4 5 6 7
   let slice = (i(ve$k) - i(vy$k) - i(vyn$k) - i(vt$k)) / 4 * 1e6
-  meas tran f03 find slice when v(tp$k)=0.3 fall=1 td=60n
-  meas tran r03 find slice when v(tp$k)=0.3 rise=1 td=60n
-  meas tran f06 find slice when v(tp$k)=0.6 fall=1 td=60n
-  meas tran r06 find slice when v(tp$k)=0.6 rise=1 td=60n
-  meas tran f12 find slice when v(tp$k)=1.2 fall=1 td=60n
-  meas tran r12 find slice when v(tp$k)=1.2 rise=1 td=60n
+  meas tran f03 find slice when v(tp$k)=0.3 fall=1 td=160n
+  meas tran r03 find slice when v(tp$k)=0.3 rise=1 td=160n
+  meas tran f06 find slice when v(tp$k)=0.6 fall=1 td=160n
+  meas tran r06 find slice when v(tp$k)=0.6 rise=1 td=160n
+  meas tran f12 find slice when v(tp$k)=1.2 fall=1 td=160n
+  meas tran r12 find slice when v(tp$k)=1.2 rise=1 td=160n
   let at03 = (f03 + r03) / 2
   let at06 = (f06 + r06) / 2
   let at12 = (f12 + r12) / 2
@@ -179,18 +175,5 @@ echo "slice_mean_ua = $&mean"
 echo "slice_high_ua = $&high"
 echo "slice_low_ua = $&low"
 echo "slice_spread_pct = $&spread"
-
-* the row switching together: from the edge at tedge until VBN stays
-* within 1% of its value just before it, over half a period
-meas tran vbn_before find v(vbn) at=889.99n
-let window = (time gt 890n) and (time lt 890.5n)
-let outside = (abs(v(vbn) - vbn_before) gt 0.01 * vbn_before) * window
-let kick = vecmax(abs(v(vbn) - vbn_before) * window) * 1000
-let settle = vecmax(time * outside) * 1e9 - 890
-if settle < 0
-  let settle = 0
-end
-echo "vbn_settle_ns = $&settle"
-echo "vbn_kick_mv = $&kick"
 .endc
 .end

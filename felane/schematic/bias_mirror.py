@@ -11,9 +11,12 @@ from felane.schematic import LV_NMOS, RPPD, IhpMosParams, IhpResParams
 # over one rppd w = 1 um, l = 1.27 um (cml_buf_x1). The reference device has
 # the slice's length and a fifth of its width, and its degeneration is five
 # of the slice's resistors in series, so that 50 uA sets the Vgs of 0.25 mA.
+# The capacitor holds the kick of a switching row on VBN, but every um2 of
+# it also slows the power-up, so its area is a trade between the two rows.
+# Short fingers keep its channel quick to follow an edge.
 reference    = IhpMosParams(w=0.8 * µ, l=0.5 * µ, ng=1)
 degeneration = IhpResParams(w=1 * µ, l=1.27 * µ)
-vbn_cap      = IhpMosParams(w=5 * µ, l=5 * µ, ng=1)
+vbn_cap      = IhpMosParams(w=76.44 * µ, l=0.58 * µ, ng=14)
 
 
 @h.module
