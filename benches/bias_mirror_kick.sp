@@ -18,7 +18,9 @@
 * 2 ns step reads the kick low. VBN does not drift from edge to edge, and
 * the edges of the first period pull hardest, so five periods suffice. KLU
 * runs this deck about three times faster than the default solver, with
-* the same figures to five digits.
+* the same figures to five digits. Alone it finds no operating point at the
+* slow corner at 125 C, where Magic leaves nets tied only through 1e15 ohm,
+* so every node gets 1e12 ohm to ground as well, which draws 3 pA a node.
 
 vcc    VCC 0 {vdd}
 iref   VCC VBN 50u
@@ -42,7 +44,7 @@ x6   A A_N Y6 Y6_N VBN VCC 0 cml_buf_x1
 x7   A A_N Y7 Y7_N VBN VCC 0 cml_buf_x1
 
 .control
-option noinit klu
+option noinit klu rshunt=1e12
 tran 1p 5.02n 0 1p
 *@ mos mos_max_v xbm
 
