@@ -57,76 +57,76 @@ ve7  E7 0 0
 * Bleed replicas: the rhigh of each bleed, held at its node's voltage
 by0  yp0 0 V = v(Y0)
 vy0  yp0 ym0 0
-xy0  ym0 0 0 rhigh w=0.5u l=7u
+xy0  ym0 0 0 rhigh w=0.5u l=5u
 byn0  ynp0 0 V = v(Y0_N)
 vyn0  ynp0 ynm0 0
-xyn0  ynm0 0 0 rhigh w=0.5u l=7u
+xyn0  ynm0 0 0 rhigh w=0.5u l=5u
 bt0  tp0 0 V = v(x0.tail)
 vt0  tp0 tm0 0
-xt0  tm0 0 0 rhigh w=0.5u l=7u
+xt0  tm0 0 0 rhigh w=0.5u l=5u
 by1  yp1 0 V = v(Y1)
 vy1  yp1 ym1 0
-xy1  ym1 0 0 rhigh w=0.5u l=7u
+xy1  ym1 0 0 rhigh w=0.5u l=5u
 byn1  ynp1 0 V = v(Y1_N)
 vyn1  ynp1 ynm1 0
-xyn1  ynm1 0 0 rhigh w=0.5u l=7u
+xyn1  ynm1 0 0 rhigh w=0.5u l=5u
 bt1  tp1 0 V = v(x1.tail)
 vt1  tp1 tm1 0
-xt1  tm1 0 0 rhigh w=0.5u l=7u
+xt1  tm1 0 0 rhigh w=0.5u l=5u
 by2  yp2 0 V = v(Y2)
 vy2  yp2 ym2 0
-xy2  ym2 0 0 rhigh w=0.5u l=7u
+xy2  ym2 0 0 rhigh w=0.5u l=5u
 byn2  ynp2 0 V = v(Y2_N)
 vyn2  ynp2 ynm2 0
-xyn2  ynm2 0 0 rhigh w=0.5u l=7u
+xyn2  ynm2 0 0 rhigh w=0.5u l=5u
 bt2  tp2 0 V = v(x2.tail)
 vt2  tp2 tm2 0
-xt2  tm2 0 0 rhigh w=0.5u l=7u
+xt2  tm2 0 0 rhigh w=0.5u l=5u
 by3  yp3 0 V = v(Y3)
 vy3  yp3 ym3 0
-xy3  ym3 0 0 rhigh w=0.5u l=7u
+xy3  ym3 0 0 rhigh w=0.5u l=5u
 byn3  ynp3 0 V = v(Y3_N)
 vyn3  ynp3 ynm3 0
-xyn3  ynm3 0 0 rhigh w=0.5u l=7u
+xyn3  ynm3 0 0 rhigh w=0.5u l=5u
 bt3  tp3 0 V = v(x3.tail)
 vt3  tp3 tm3 0
-xt3  tm3 0 0 rhigh w=0.5u l=7u
+xt3  tm3 0 0 rhigh w=0.5u l=5u
 by4  yp4 0 V = v(Y4)
 vy4  yp4 ym4 0
-xy4  ym4 0 0 rhigh w=0.5u l=7u
+xy4  ym4 0 0 rhigh w=0.5u l=5u
 byn4  ynp4 0 V = v(Y4_N)
 vyn4  ynp4 ynm4 0
-xyn4  ynm4 0 0 rhigh w=0.5u l=7u
+xyn4  ynm4 0 0 rhigh w=0.5u l=5u
 bt4  tp4 0 V = v(x4.tail)
 vt4  tp4 tm4 0
-xt4  tm4 0 0 rhigh w=0.5u l=7u
+xt4  tm4 0 0 rhigh w=0.5u l=5u
 by5  yp5 0 V = v(Y5)
 vy5  yp5 ym5 0
-xy5  ym5 0 0 rhigh w=0.5u l=7u
+xy5  ym5 0 0 rhigh w=0.5u l=5u
 byn5  ynp5 0 V = v(Y5_N)
 vyn5  ynp5 ynm5 0
-xyn5  ynm5 0 0 rhigh w=0.5u l=7u
+xyn5  ynm5 0 0 rhigh w=0.5u l=5u
 bt5  tp5 0 V = v(x5.tail)
 vt5  tp5 tm5 0
-xt5  tm5 0 0 rhigh w=0.5u l=7u
+xt5  tm5 0 0 rhigh w=0.5u l=5u
 by6  yp6 0 V = v(Y6)
 vy6  yp6 ym6 0
-xy6  ym6 0 0 rhigh w=0.5u l=7u
+xy6  ym6 0 0 rhigh w=0.5u l=5u
 byn6  ynp6 0 V = v(Y6_N)
 vyn6  ynp6 ynm6 0
-xyn6  ynm6 0 0 rhigh w=0.5u l=7u
+xyn6  ynm6 0 0 rhigh w=0.5u l=5u
 bt6  tp6 0 V = v(x6.tail)
 vt6  tp6 tm6 0
-xt6  tm6 0 0 rhigh w=0.5u l=7u
+xt6  tm6 0 0 rhigh w=0.5u l=5u
 by7  yp7 0 V = v(Y7)
 vy7  yp7 ym7 0
-xy7  ym7 0 0 rhigh w=0.5u l=7u
+xy7  ym7 0 0 rhigh w=0.5u l=5u
 byn7  ynp7 0 V = v(Y7_N)
 vyn7  ynp7 ynm7 0
-xyn7  ynm7 0 0 rhigh w=0.5u l=7u
+xyn7  ynm7 0 0 rhigh w=0.5u l=5u
 bt7  tp7 0 V = v(x7.tail)
 vt7  tp7 tm7 0
-xt7  tm7 0 0 rhigh w=0.5u l=7u
+xt7  tm7 0 0 rhigh w=0.5u l=5u
 
 .control
 tran 2n 960n 0 2n uic

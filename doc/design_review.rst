@@ -765,3 +765,391 @@ stepping. The cold tt run of bench cml_buf_x1 from ``make signoff`` at
 424cd1a, run again alone with ngspice, took 155 s, and 95 s with the old
 nodeset added. The bias_mirror deck starts from zero and needs no operating
 point.
+
+9 Findings on the signoff benches and bias_mirror
+=================================================
+
+The findings of Design review of the felane plan, section Review of the
+signoff benches and bias_mirror, are listed in the table below. The
+figures behind them are given in sections 10 to 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 22 15
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+     - status
+   * - V6
+     - high
+     - The edge figure printed as vbn_settle_ns was read in a 0.5 ns window that ended 0.1 ns before the run did, so it could never exceed 0.5 ns against the 50 ns row. Run on to 900 ns, each edge of the toggling row pulled VBN down 12.6 mV (1.47%), and VBN never stayed inside the 1% band.
+     - vbn_settle_ns is the power-up figure alone, as its row defines it. The kick of the row is its own figure, vbn_kick_pct, the largest excursion of VBN from its settled value over several periods of a row of eight cml_buf_x1 toggling together, and the project's row bias_mirror_kick holds it under 1%. KICK_FIX
+     - Bench bias_mirror of signoff/felane.toml at tt, slow and fast and at every ``at`` point (section 12).
+     - KICK_STATUS
+   * - V7
+     - high
+     - The delay cross-check compared the RC delay with the C-only run of the same deck, so a factor of 2 in the crossing lines read 7.51 ps against 7.22 ps, a crossing on the wrong edge added 500 ps to both, and both passed within 1.0 ps. The toggle rate had no cross-check.
+     - The delay is compared with a deck that felane/characterise/cross.py writes itself on the netlists of ``signoff extract``: its own replica operating point, PWL drive and two loads, the waveforms written by ``wrdata`` and the differential crossings found in Python, within 10% or 0.3 ps. The toggle rate is run again at the found rate and at 1.25 times it, and the swing over the last six of sixteen periods is read in Python against 80% of the swing of its own 1 GHz run. No ngspice measure line of the bench is used.
+     - ``make cross``; tests/test_cross.py holds cases just past each band, a crossing on the wrong edge, a short run and garbled waveform files.
+     - built
+   * - V8
+     - medium
+     - The swing check accepted 180.7 mV to 321.3 mV and the slice check 225 uA to 275 uA, which contain the 200 mV to 320 mV and 225 uA to 275 uA rows, so a figure that its row passed could not fail them. The hand swing was 20% under the settled swing (200.8 mV against 250.6 mV).
+     - The bench prints the settled swing, held by the project's row cml_buf_x1_swing_settled, and ``make cross`` compares it within 10% with I (R_L + R_wire + r_E) + VT ln((I + I_bl) / I_bl), where R_L counts the rppd heads, R_wire is read from the extracted netlist between the load emitter and the pin, and r_E is the kit's emitter resistance RE of npn13G2. The slice current is held within 3% of the mirror ratio times 50 uA, the compliance figure within 15% of the slice study on the schematic, and the power-up time within 25% of a charge estimate. A unit test holds every band of ``make cross`` clear of the rows on its figure.
+     - ``make cross`` (section 13); test_no_band_holds_its_row in tests/test_cross.py.
+     - built
+   * - V9
+     - high
+     - The level-margin rows had no ``at``, so they were judged at the corners' own temperatures only. At fast, 2.565 V and -40 C the low margin was 17.5 mV against 25 mV, and at slow, 2.565 V and -40 C the high margin read -11.9 mV only because the bound took the slow corner's 125 C vbe at -40 C.
+     - Rows cml_buf_x1_low_margin_cold and cml_buf_x1_high_margin_cold hold both margins at 2.565 V and -40 C. The deck takes each bound from the replica alone where the replica lies 30 mV or more from the corner's vbe, which happens only away from the corner's own temperature, and from the tighter of the two at the corner's temperature. cml_buf_x1 is resized for the cold low level (section 10).
+     - Bench cml_buf_x1 at tt, slow and fast and at 2.565 V and -40 C.
+     - built; the least low margin is 37.8 mV, at fast, 2.565 V and -40 C
+   * - V10
+     - medium
+     - The late-reference stress deck ran with a 20 ps largest step against 8 ps edges. Forward Vbc read 0.377 V against 0.360 V at 1 ps and 0.4 ps, and the Vce peak 0.922 V against 0.948 V, so the pending value and any resizing aimed at the wrong number.
+     - Every stress and bias-off transient steps at 1 ps or less, and the stress script refuses a search that follows a coarser transient.
+     - Benches cml_buf_x1_stress and bias_mirror; test_search_after_coarse_transient_fails in tests/test_stress.py.
+     - built
+   * - C1
+     - medium
+     - No single slice of sg13_lv_nmos or sg13_hv_nmos from 4 x 0.5 um to 32 x 4 um, with or without degeneration, meets the compliance row of 10% from a 0.3 V to a 1.2 V drain, and every form exceeds 14% at slow and 125 C.
+     - The row stands in signoff/pending with the sweep of section 11 until a slice of another form meets it. The tail rows hold the current at every operating point.
+     - ``python -m felane.study.slice_compliance --sweep``.
+     - open, listed in signoff/pending
+
+10 The buffer resized for forward Vbc and the cold low level
+============================================================
+
+Two rows of cml_buf_x1 missed after the stress step and the cold margins
+were set right: forward Vbc reached 0.360 V at slow, 2.835 V and 125 C in
+the late-reference deck, where an unloaded buffer is driven at fanout 1,
+and the low margin was 17.5 mV at fast, 2.565 V and -40 C. Forward Vbc of
+the switching pair is about the settled swing of the cell that drives it
+plus the overshoot of its active-inductor loads on each edge. The low
+margin grows with the drop across the load and the settled swing with it,
+so the repair takes the overshoot down and moves the low level down at
+the same swing. The sizes before and after are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - device
+     - before
+     - after
+   * - rfy, rfyn (Rf, rppd)
+     - 0.5 um by 0.7 um, about 495 ohm
+     - 1.2 um by 0.7 um, about 208 ohm
+   * - rly, rlyn (RL, rppd)
+     - 2 um by 0.68 um, 122.9 ohm
+     - 2 um by 0.78 um, 135.8 ohm
+   * - rby, rbyn, rtb (bleeds, rhigh)
+     - 0.5 um by 7 um, 23.0 kohm at 27 C
+     - 0.5 um by 5 um, 16.5 kohm at 27 C
+
+The kit's rppd needs l of at least 0.5 um, so Rf is made wider, not
+shorter. A wider Rf lowers the peaking of the load, which took forward Vbc
+at slow, 2.835 V and 125 C from 0.360 V to 0.324 V (Rf of 1 um, device
+sizes edited in the extracted netlist of 2286ebc) and left the settled
+levels as they were. A longer RL raises the low margin by about 1.3 mV for
+each 0.01 um, and the swing with it. A larger bleed lowers the low level
+at the same swing, because it takes VT ln((I + I_bl) / I_bl) down and
+adds its own drop across RL. The three bleeds stay equal, so their
+implants still merge, and the tail bleed of F3 is 0.5 um by 5 um as well,
+which lowers mos_off_v. The bleeds now carry about 0.11 mA a side at tt,
+against about 0.08 mA before, and the tail bleed 0.059 mA against 0.043 mA.
+
+The figures before and after are listed in the following table. Before
+is ``signoff run signoff/felane.toml`` at 2286ebc, whose stress decks
+stepped at up to 20 ps, with forward Vbc and the Vce peak taken from the
+same deck at 1 ps on the same netlist. After is ``signoff run
+signoff/felane.toml`` at FINAL_RUN, with every stress transient at 1 ps.
+Each cell gives the least or the greatest value over the corners and
+``at`` points that its row covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 30
+
+   * - figure
+     - before
+     - after
+   * - least low margin
+     - 17.5 mV (fast, 2.565 V, -40 C)
+     - 37.8 mV (fast, 2.565 V, -40 C)
+   * - least high margin
+     - 72.3 mV (fast)
+     - 58.8 mV (fast)
+   * - greatest swing
+     - 304.5 mV (slow)
+     - 302.2 mV (slow)
+   * - least swing
+     - 257.7 mV (fast, 2.565 V, -40 C)
+     - 241.2 mV (fast, 2.565 V, -40 C)
+   * - settled swing at tt, Y and Y_N
+     - 250.6 mV, 256.1 mV (f31f484)
+     - 258.6 mV, 264.4 mV
+   * - greatest forward Vbc, 1 ps step
+     - 0.360 V (slow, 125 C)
+     - 0.333 V (slow, 125 C)
+   * - greatest Vce peak
+     - 0.948 V (slow, 125 C)
+     - 1.069 V (slow, -40 C)
+   * - greatest mos_off_v
+     - 1.461 V (slow, 125 C)
+     - 1.432 V (tt, 125 C)
+   * - delay at tt, rising and falling
+     - 3.67 ps, 3.75 ps
+     - 3.84 ps, 3.93 ps
+   * - delay at slow
+     - 4.83 ps, 4.93 ps
+     - 5.04 ps, 5.16 ps
+   * - delay at fast
+     - 2.80 ps, 2.89 ps
+     - 2.97 ps, 3.06 ps
+   * - toggle rate at tt, slow and fast
+     - 38.7, 28.0, 50.8 GHz
+     - 38.7, 25.8, 52.2 GHz
+
+The repair costs 0.17 ps to 0.23 ps of delay (about 4.5%) and 2.2 GHz of
+toggle rate at slow, where the less peaked load settles later, and gains
+1.4 GHz at fast. The tail current is unchanged (1.036 mA to 1.063 mA over
+every point). Every row of cml_buf_x1 now passes at every corner and
+``at`` point, and the pending row of forward Vbc is removed. The Vce peak
+before is that of the 1 ps probe at slow and 125 C only, so it does not
+show the cold peak, which the 1 ps runs after read at -40 C. The current
+check, layout, LEF and routed block were rebuilt with the new sizes, and
+signoff's drc, abutment, lvs, pex, lef, original and routed checks pass.
+
+11 Slice forms against the compliance row
+=========================================
+
+The compliance row holds the change of one tail slice's current from a
+0.3 V to a 1.2 V drain, over its current at 0.6 V, to 10%. The slice study
+hangs one slice from the bias_mirror schematic, with the reference device
+of the same kind scaled to a fifth of its width at its length, and solves
+it at the five points of the study: tt at 2.7 V and 25 C, tt and slow at
+2.835 V and 125 C, fast at 2.835 V and -40 C and slow at 2.565 V and
+-40 C. ``.venv/bin/python -m felane.study.slice_compliance --sweep`` at
+8e58011 ran 64 forms, sg13_lv_nmos and sg13_hv_nmos, widths of 4 to 32 um
+and lengths of 0.5 to 4 um, each with the drawn degeneration (rppd 1 x
+1.27 um, about 0.1 V at 0.25 mA) and without, with fingers of at most
+2 um. The greatest change over the five points and the change at slow,
+2.835 V and 125 C are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - slice form
+     - greatest change over the five points
+     - change at slow, 2.835 V, 125 C
+   * - sg13_lv_nmos 4 x 0.5 um, 2 fingers, rppd 1 x 1.27 um
+     - 33.7%
+     - 33.7%
+   * - sg13_lv_nmos 4 x 0.5 um, 2 fingers, no rppd
+     - 28.0%
+     - 28.0%
+   * - sg13_lv_nmos 4 x 1 um, 2 fingers, rppd 1 x 1.27 um
+     - 48.0%
+     - 48.0%
+   * - sg13_lv_nmos 4 x 1 um, 2 fingers, no rppd
+     - 39.9%
+     - 39.9%
+   * - sg13_lv_nmos 4 x 2 um, 2 fingers, rppd 1 x 1.27 um
+     - 73.7%
+     - 73.7%
+   * - sg13_lv_nmos 4 x 2 um, 2 fingers, no rppd
+     - 63.9%
+     - 63.9%
+   * - sg13_lv_nmos 4 x 4 um, 2 fingers, rppd 1 x 1.27 um
+     - 110.1%
+     - 110.1%
+   * - sg13_lv_nmos 4 x 4 um, 2 fingers, no rppd
+     - 103.4%
+     - 103.4%
+   * - sg13_lv_nmos 8 x 0.5 um, 4 fingers, rppd 1 x 1.27 um
+     - 23.4%
+     - 23.4%
+   * - sg13_lv_nmos 8 x 0.5 um, 4 fingers, no rppd
+     - 22.9%
+     - 22.3%
+   * - sg13_lv_nmos 8 x 1 um, 4 fingers, rppd 1 x 1.27 um
+     - 31.8%
+     - 31.8%
+   * - sg13_lv_nmos 8 x 1 um, 4 fingers, no rppd
+     - 24.8%
+     - 24.8%
+   * - sg13_lv_nmos 8 x 2 um, 4 fingers, rppd 1 x 1.27 um
+     - 46.8%
+     - 46.8%
+   * - sg13_lv_nmos 8 x 2 um, 4 fingers, no rppd
+     - 38.4%
+     - 38.4%
+   * - sg13_lv_nmos 8 x 4 um, 4 fingers, rppd 1 x 1.27 um
+     - 73.0%
+     - 73.0%
+   * - sg13_lv_nmos 8 x 4 um, 4 fingers, no rppd
+     - 63.0%
+     - 63.0%
+   * - sg13_lv_nmos 16 x 0.5 um, 8 fingers, rppd 1 x 1.27 um
+     - 18.4%
+     - 18.4%
+   * - sg13_lv_nmos 16 x 0.5 um, 8 fingers, no rppd
+     - 29.6%
+     - 24.4%
+   * - sg13_lv_nmos 16 x 1 um, 8 fingers, rppd 1 x 1.27 um
+     - 20.7%
+     - 20.7%
+   * - sg13_lv_nmos 16 x 1 um, 8 fingers, no rppd
+     - 19.8%
+     - 18.0%
+   * - sg13_lv_nmos 16 x 2 um, 8 fingers, rppd 1 x 1.27 um
+     - 30.1%
+     - 30.1%
+   * - sg13_lv_nmos 16 x 2 um, 8 fingers, no rppd
+     - 22.5%
+     - 22.5%
+   * - sg13_lv_nmos 16 x 4 um, 8 fingers, rppd 1 x 1.27 um
+     - 45.5%
+     - 45.5%
+   * - sg13_lv_nmos 16 x 4 um, 8 fingers, no rppd
+     - 36.8%
+     - 36.8%
+   * - sg13_lv_nmos 32 x 0.5 um, 16 fingers, rppd 1 x 1.27 um
+     - 18.6%
+     - 18.5%
+   * - sg13_lv_nmos 32 x 0.5 um, 16 fingers, no rppd
+     - 41.4%
+     - 32.3%
+   * - sg13_lv_nmos 32 x 1 um, 16 fingers, rppd 1 x 1.27 um
+     - 15.1%
+     - 15.1%
+   * - sg13_lv_nmos 32 x 1 um, 16 fingers, no rppd
+     - 27.1%
+     - 20.0%
+   * - sg13_lv_nmos 32 x 2 um, 16 fingers, rppd 1 x 1.27 um
+     - 18.4%
+     - 18.4%
+   * - sg13_lv_nmos 32 x 2 um, 16 fingers, no rppd
+     - 17.1%
+     - 14.7%
+   * - sg13_lv_nmos 32 x 4 um, 16 fingers, rppd 1 x 1.27 um
+     - 28.2%
+     - 28.2%
+   * - sg13_lv_nmos 32 x 4 um, 16 fingers, no rppd
+     - 20.2%
+     - 20.2%
+   * - sg13_hv_nmos 4 x 0.5 um, 2 fingers, rppd 1 x 1.27 um
+     - 47.2%
+     - 47.2%
+   * - sg13_hv_nmos 4 x 0.5 um, 2 fingers, no rppd
+     - 41.2%
+     - 41.2%
+   * - sg13_hv_nmos 4 x 1 um, 2 fingers, rppd 1 x 1.27 um
+     - 67.1%
+     - 67.1%
+   * - sg13_hv_nmos 4 x 1 um, 2 fingers, no rppd
+     - 59.6%
+     - 59.6%
+   * - sg13_hv_nmos 4 x 2 um, 2 fingers, rppd 1 x 1.27 um
+     - 97.5%
+     - 97.5%
+   * - sg13_hv_nmos 4 x 2 um, 2 fingers, no rppd
+     - 90.6%
+     - 90.6%
+   * - sg13_hv_nmos 4 x 4 um, 2 fingers, rppd 1 x 1.27 um
+     - 124.9%
+     - 124.9%
+   * - sg13_hv_nmos 4 x 4 um, 2 fingers, no rppd
+     - 122.1%
+     - 122.1%
+   * - sg13_hv_nmos 8 x 0.5 um, 4 fingers, rppd 1 x 1.27 um
+     - 33.0%
+     - 33.0%
+   * - sg13_hv_nmos 8 x 0.5 um, 4 fingers, no rppd
+     - 29.1%
+     - 29.1%
+   * - sg13_hv_nmos 8 x 1 um, 4 fingers, rppd 1 x 1.27 um
+     - 46.7%
+     - 46.7%
+   * - sg13_hv_nmos 8 x 1 um, 4 fingers, no rppd
+     - 39.6%
+     - 39.6%
+   * - sg13_hv_nmos 8 x 2 um, 4 fingers, rppd 1 x 1.27 um
+     - 69.5%
+     - 69.5%
+   * - sg13_hv_nmos 8 x 2 um, 4 fingers, no rppd
+     - 60.9%
+     - 60.9%
+   * - sg13_hv_nmos 8 x 4 um, 4 fingers, rppd 1 x 1.27 um
+     - 100.3%
+     - 100.3%
+   * - sg13_hv_nmos 8 x 4 um, 4 fingers, no rppd
+     - 93.6%
+     - 93.6%
+   * - sg13_hv_nmos 16 x 0.5 um, 8 fingers, rppd 1 x 1.27 um
+     - 23.1%
+     - 23.1%
+   * - sg13_hv_nmos 16 x 0.5 um, 8 fingers, no rppd
+     - 22.4%
+     - 22.4%
+   * - sg13_hv_nmos 16 x 1 um, 8 fingers, rppd 1 x 1.27 um
+     - 31.8%
+     - 31.8%
+   * - sg13_hv_nmos 16 x 1 um, 8 fingers, no rppd
+     - 25.7%
+     - 25.7%
+   * - sg13_hv_nmos 16 x 2 um, 8 fingers, rppd 1 x 1.27 um
+     - 46.2%
+     - 46.2%
+   * - sg13_hv_nmos 16 x 2 um, 8 fingers, no rppd
+     - 37.7%
+     - 37.7%
+   * - sg13_hv_nmos 16 x 4 um, 8 fingers, rppd 1 x 1.27 um
+     - 69.9%
+     - 69.9%
+   * - sg13_hv_nmos 16 x 4 um, 8 fingers, no rppd
+     - 60.7%
+     - 60.7%
+   * - sg13_hv_nmos 32 x 0.5 um, 16 fingers, rppd 1 x 1.27 um
+     - 16.9%
+     - 16.9%
+   * - sg13_hv_nmos 32 x 0.5 um, 16 fingers, no rppd
+     - 21.4%
+     - 19.9%
+   * - sg13_hv_nmos 32 x 1 um, 16 fingers, rppd 1 x 1.27 um
+     - 20.7%
+     - 20.7%
+   * - sg13_hv_nmos 32 x 1 um, 16 fingers, no rppd
+     - 16.7%
+     - 16.7%
+   * - sg13_hv_nmos 32 x 2 um, 16 fingers, rppd 1 x 1.27 um
+     - 29.7%
+     - 29.7%
+   * - sg13_hv_nmos 32 x 2 um, 16 fingers, no rppd
+     - 21.4%
+     - 21.4%
+   * - sg13_hv_nmos 32 x 4 um, 16 fingers, rppd 1 x 1.27 um
+     - 45.3%
+     - 45.3%
+   * - sg13_hv_nmos 32 x 4 um, 16 fingers, no rppd
+     - 36.2%
+     - 36.2%
+
+No form meets the row. The best over the five points is sg13_lv_nmos
+32 x 1 um in 16 fingers with the drawn degeneration, at 13.3% to 15.1%,
+and the least at slow and 125 C is 14.7% (sg13_lv_nmos 32 x 2 um without
+degeneration). The one figure under 10% in the sweep is 9.3%, of
+sg13_hv_nmos 32 x 2 um without degeneration at fast and -40 C. The review
+named sg13_lv_nmos 32 x 2 um with degeneration as the best form, at
+10.3% to 18.4%, which the sweep repeats, so its worst point reads 18.4%. Where the loss falls also differs by form. For that form
+at slow and 125 C, 13.6% lies between the 0.3 V and the 0.6 V drain and
+4.9% above, while for the two best forms it splits about evenly (8.2% and
+6.9%, 7.9% and 6.9%). The row stands in signoff/pending with this sweep
+as its reason, and the drawn slice stays, because a larger single slice
+does not meet it either and costs area and gate capacitance on VBN.
