@@ -418,15 +418,16 @@ def test_bench_without_a_ramp_fails():
 
 
 def test_settle_against_worked_value():
-    """Gates: 15.413 fF/um2 x (5 x 5 + 0.8 x 0.5 + 8 x 4 x 4 x 0.5) um2 = 1.3779 pF.
+    """Gates: 15.413 fF/um2 x (76.44 x 0.58 + 0.8 x 0.5 + 8 x 4 x 4 x 0.5) um2
+    = 15.413 x 108.735 = 1.6759 pF.
 
-    With 0.0904 pF of wires and VBN at 0.85 V: 1.4683 pF x 0.85 V / 50 uA =
-    24.96 ns, and 10 ns of ramp.
+    With 0.0904 pF of wires and VBN at 0.85 V: 1.7663 pF x 0.85 V / 50 uA =
+    30.03 ns, and 10 ns of ramp.
     """
     settle, terms = cross.settle_hand_ns(0.85, 9.955e-15, 10.712e-15)
-    assert terms["gate_pf"] == pytest.approx(1.3779, abs=1e-4)
+    assert terms["gate_pf"] == pytest.approx(1.6759, abs=1e-4)
     assert terms["wire_pf"] == pytest.approx(0.0904, abs=1e-4)
-    assert settle == pytest.approx(34.96, abs=0.01)
+    assert settle == pytest.approx(40.03, abs=0.01)
 
 
 @pytest.mark.parametrize("value, met", [(43.74, True), (43.76, False), (26.26, True), (26.24, False)])
@@ -480,6 +481,14 @@ def test_buffer_deck_drives_between_the_replica_levels():
     assert text.count(" cml_buf_x1\n") == 3
     assert "+ 0 1.62 2.5e-10 1.62 2.58e-10 1.87" in text
     assert "wrdata wave.txt v(a) v(a_n) v(y) v(y_n)" in text
+
+
+def test_buffer_deck_runs_the_whole_sixteen_periods():
+    # 1.25 times 37.6868 GHz: a stop time written to six digits fell short
+    rate = 1.25 * 37.6868
+    text = cross.buffer_deck("build/cross/extracted", "tt", 25, 2.7, 0.88, rate * 1e9, 1 / (rate * 1e9) / 200)
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+    assert stop >= 16 / (rate * 1e9) * (1 - 1e-8)
 
 
 def test_replica_operating_point(tmp_path):

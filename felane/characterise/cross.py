@@ -749,7 +749,7 @@ def buffer_deck(extracted, corner_name, temp, vdd, vbe, rate, step):
               "xl1 Y Y_N Z1 Z1_N VBN VCC 0 cml_buf_x1",
               "xl2 Y Y_N Z2 Z2_N VBN VCC 0 cml_buf_x1",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              "tran %.6g %.6g 0 %.6g" % (step, PERIODS * period, step),
+              "tran %.9g %.9g 0 %.9g" % (step, PERIODS * period, step),
               "wrdata wave.txt %s" % " ".join(WAVE), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

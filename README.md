@@ -45,8 +45,12 @@ cell that is not in `block/felane_block.v` fails the build.
 
 `make cross` compares one figure of each kind in signoff's
 `spec/values.csv` with a hand calculation or a second simulation
-(`felane/characterise/cross.py`). A cross-check that misses fails unless
-`signoff/pending` lists it as `cross:NAME`.
+(`felane/characterise/cross.py`). The second figure never reuses the
+bench's measurement lines: the delay and toggle rate come from decks that
+the script writes on the netlists of `signoff extract` and reads in
+Python, and each band is narrower than the row on its figure. A
+cross-check that misses fails unless `signoff/pending` lists it as
+`cross:NAME`.
 CI runs `.ci/run`, which installs what is missing, prints the version of
 every tool and calls `make test`.
 
@@ -95,7 +99,7 @@ or not built yet stands in `signoff/pending`, a row each.
 
 | cell | function | drawn checks |
 |---|---|---|
-| bias_mirror | VBN source: the 50 uA reference from VCC into a diode-connected sg13_lv_nmos of a fifth of a tail slice over five slice resistors, and a 5 x 5 um MOS capacitor on VBN | drc, abutment, lvs, pex, lef, original and routed pass; its bench stands in for logic, and its compliance row stands in `signoff/pending` |
+| bias_mirror | VBN source: the 50 uA reference from VCC into a diode-connected sg13_lv_nmos of a fifth of a tail slice over five slice resistors, and a 44.3 um2 MOS capacitor of 14 fingers on VBN | drc, abutment, lvs, pex, lef, original and routed pass; its bench stands in for logic, and its compliance row stands in `signoff/pending` |
 | cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; every specification row is judged and met |
 | lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original and routed pass; its decoupling row passes, and its bench stands in for logic |
 
@@ -115,7 +119,7 @@ slice current, the tail would otherwise float to one small-current Vbe
 below the inputs, which put up to 1.71 V on the slices against their
 1.50 V limit (design review, finding F3). The bleed holds every slice under
 that limit at 2.835 V over tt, slow and fast and -40 C to 125 C, with the
-figures and the run that made them in `doc/design_review.rst`, section 6.
+figures and the run that made them in `doc/design_review.rst`, section 10.
 An rhigh is used because it is the one resistor of the right value that
 fits beside the output bleeds, with their implants merged. Thick-oxide
 slices would have needed their own VBN in every row.
@@ -133,28 +137,32 @@ netlists of those cells.
 
 | bench | deck | figures |
 |---|---|---|
-| cml_buf_x1 | `benches/cml_buf_x1.sp` | swing_mv, tail_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
+| cml_buf_x1 | `benches/cml_buf_x1.sp` | swing_mv, settled_swing_mv, tail_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
 | cml_buf_x1_stress | `felane/characterise/stress.py` on `benches/cml_buf_x1_stress.sp`, `cml_buf_x1_bias_off.sp` and `cml_buf_x1_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
-| bias_mirror | `felane/characterise/stress.py` on `benches/bias_mirror.sp` | slice_ua, slice_spread_pct, vbn_settle_ns, mos_max_v |
+| bias_mirror | `felane/characterise/stress.py` on `benches/bias_mirror.sp` and `bias_mirror_kick.sp` | slice_ua, slice_spread_pct, vbn_settle_ns, vbn_kick_pct, mos_max_v |
 | lane_tap | `benches/lane_tap.sp` | decap_pf |
 
-bias_mirror's deck feeds a row of eight extracted cml_buf_x1 from one
-bias_mirror and runs one transient from zero. VCC and the reference ramp
-up together in 10 ns, then the slice drains of the row move slowly from
-1.0 V down to 0.25 V, up to 1.25 V and back, and then the whole row
-switches at once. slice_ua is a cell's current out of VEE less its three
-bleeds, over four, where its tail node crosses 0.6 V, averaged over the
-falling and the rising crossing. slice_spread_pct is the greatest less the
-least slice current of the row at 0.3 V and 1.2 V, over the mean at
-0.6 V. vbn_settle_ns is printed for the power-up, counted from the start
-of the ramp, and for the row's edge, counted from the edge, as the last
-time that VBN lies more than 1% from its settled value.
+bias_mirror's decks feed a row of eight extracted cml_buf_x1 from one
+bias_mirror. The first runs one transient from zero. VCC and the reference
+ramp up together in 10 ns, and then the slice drains of the row move
+slowly from 1.0 V down to 0.25 V, up to 1.25 V and back. slice_ua is a
+cell's current out of VEE less its three bleeds, over four, where its tail
+node crosses 0.6 V, averaged over the falling and the rising crossing.
+slice_spread_pct is the greatest less the least slice current of the row
+at 0.3 V and 1.2 V, over the mean at 0.6 V. vbn_settle_ns is the last
+time after the start of the ramp at which VBN lies more than 1% from its
+settled value. The second deck starts the row from its operating point
+and toggles the whole row at 1 GHz for five periods at a 1 ps step.
+vbn_kick_pct is the largest excursion of VBN from its value before the
+first edge, in percent of it, and mos_max_v the highest voltage of
+bias_mirror's own devices.
 
 The stress bench and bias_mirror are `command` benches. Their script reads
 the extracted netlist that signoff hands it, writes each deck with one
 search line for every device and terminal pair (Vgs, Vds and Vgd of every sg13_lv_nmos;
 Vce, reverse Vbe and forward Vbc of every npn13G2), includes signoff's
-header and runs ngspice.
+header and runs ngspice. Every searched transient steps at 1 ps or less,
+and the script refuses a search that follows a coarser one.
 
 ## 6 Other runs
 
@@ -166,7 +174,10 @@ HBT corners and -40, 25 and 125 C.
 beside it, prints the slice Vds of a follower tail with the bias off.
 `.venv/bin/python -m felane.study.slice_compliance` prints the current of
 one tail slice on the bias_mirror schematic at drains of 0.3, 0.6 and
-1.2 V, for slice sizes given with `--width`, `--length` and `--fingers`.
+1.2 V, for slice sizes given with `--width`, `--length` and `--fingers`;
+`--sweep` runs 64 slice forms, sg13_lv_nmos and sg13_hv_nmos with and
+without degeneration, and prints the table of `doc/design_review.rst`,
+section 11.
 `bash felane/study/stress_at.sh MOS RES HBT TEMP DECK...` runs stress decks
 of cml_buf_x1 at 2.835 V at any mix of kit corners, such as hbt bcs with
 res wcs, which no locked corner pairs.
