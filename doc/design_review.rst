@@ -588,8 +588,8 @@ gives mos_off_v of 1.499 V with mos tt, 1.499 V with mos ss and 1.498 V
 with mos ff, so the 1.50 V limit holds there by 1 mV and the 25 mV margin
 does not.
 
-The cross-checks of ``make cross`` at 053b36f are listed in the following
-table. Each compares the figure in signoff's spec/values.csv with a hand
+The cross-checks of ``make cross`` at 053b36f, since replaced by those of
+section 13, are listed in the following table. Each compares the figure in signoff's spec/values.csv with a hand
 calculation or a second simulation. The swing band is wide because the
 peak-to-peak includes the overshoot of the active-inductor loads and the
 formula leaves out the series resistances of the load HBTs. It still
@@ -656,7 +656,8 @@ degeneration resistors. The reference device and its resistors sit at the
 row, x and orientation of the first slice of cml_buf_x1. Its one finger is
 0.8 um wide where a slice has two of 2 um, because a fifth of a two-finger
 slice is no whole number of fingers. A 5 x 5 um sg13_lv_nmos with channel
-and bulk on VEE holds VBN. Its size is a compromise between two figures.
+and bulk on VEE held VBN in the figures of this section (section 12 gives
+the capacitor that replaced it). Its size is a compromise between two figures.
 The 50 uA reference alone charges VBN at power-up, together with the gates
 of every slice in the row, so a larger capacitor settles later, while a
 smaller one lets the row's edges move VBN further.
@@ -786,9 +787,9 @@ figures behind them are given in sections 10 to 12.
    * - V6
      - high
      - The edge figure printed as vbn_settle_ns was read in a 0.5 ns window that ended 0.1 ns before the run did, so it could never exceed 0.5 ns against the 50 ns row. Run on to 900 ns, each edge of the toggling row pulled VBN down 12.6 mV (1.47%), and VBN never stayed inside the 1% band.
-     - vbn_settle_ns is the power-up figure alone, as its row defines it. The kick of the row is its own figure, vbn_kick_pct, the largest excursion of VBN from its settled value over several periods of a row of eight cml_buf_x1 toggling together, and the project's row bias_mirror_kick holds it under 1%. KICK_FIX
+     - vbn_settle_ns is the power-up figure alone, as its row defines it. The kick of the row is its own figure, vbn_kick_pct, the largest excursion of VBN from its settled value over several periods of a row of eight cml_buf_x1 toggling together, and the project's row bias_mirror_kick holds it under 1%. The MOS capacitor is 44.3 um2 in 14 fingers of 0.58 um, reached through many cuts (section 12).
      - Bench bias_mirror of signoff/felane.toml at tt, slow and fast and at every ``at`` point (section 12).
-     - KICK_STATUS
+     - built; 0.946% at fast, the worst corner, with power-up at 47.7 ns at slow
    * - V7
      - high
      - The delay cross-check compared the RC delay with the C-only run of the same deck, so a factor of 2 in the crossing lines read 7.51 ps against 7.22 ps, a crossing on the wrong edge added 500 ps to both, and both passed within 1.0 ps. The toggle rate had no cross-check.
@@ -799,14 +800,14 @@ figures behind them are given in sections 10 to 12.
      - medium
      - The swing check accepted 180.7 mV to 321.3 mV and the slice check 225 uA to 275 uA, which contain the 200 mV to 320 mV and 225 uA to 275 uA rows, so a figure that its row passed could not fail them. The hand swing was 20% under the settled swing (200.8 mV against 250.6 mV).
      - The bench prints the settled swing, held by the project's row cml_buf_x1_swing_settled, and ``make cross`` compares it within 10% with I (R_L + R_wire + r_E) + VT ln((I + I_bl) / I_bl), where R_L counts the rppd heads, R_wire is read from the extracted netlist between the load emitter and the pin, and r_E is the kit's emitter resistance RE of npn13G2. The slice current is held within 3% of the mirror ratio times 50 uA, the compliance figure within 15% of the slice study on the schematic, and the power-up time within 25% of a charge estimate. A unit test holds every band of ``make cross`` clear of the rows on its figure.
-     - ``make cross`` (section 13); test_no_band_holds_its_row in tests/test_cross.py.
+     - ``make cross`` (section 13); test_no_band_holds_its_rows in tests/test_cross.py.
      - built
    * - V9
      - high
      - The level-margin rows had no ``at``, so they were judged at the corners' own temperatures only. At fast, 2.565 V and -40 C the low margin was 17.5 mV against 25 mV, and at slow, 2.565 V and -40 C the high margin read -11.9 mV only because the bound took the slow corner's 125 C vbe at -40 C.
      - Rows cml_buf_x1_low_margin_cold and cml_buf_x1_high_margin_cold hold both margins at 2.565 V and -40 C. The deck takes each bound from the replica alone where the replica lies 30 mV or more from the corner's vbe, which happens only away from the corner's own temperature, and from the tighter of the two at the corner's temperature. cml_buf_x1 is resized for the cold low level (section 10).
      - Bench cml_buf_x1 at tt, slow and fast and at 2.565 V and -40 C.
-     - built; the least low margin is 37.8 mV, at fast, 2.565 V and -40 C
+     - built; the least low margin is 37.5 mV, at fast, 2.565 V and -40 C
    * - V10
      - medium
      - The late-reference stress deck ran with a 20 ps largest step against 8 ps edges. Forward Vbc read 0.377 V against 0.360 V at 1 ps and 0.4 ps, and the Vce peak 0.922 V against 0.948 V, so the pending value and any resizing aimed at the wrong number.
@@ -861,13 +862,14 @@ at the same swing, because it takes VT ln((I + I_bl) / I_bl) down and
 adds its own drop across RL. The three bleeds stay equal, so their
 implants still merge, and the tail bleed of F3 is 0.5 um by 5 um as well,
 which lowers mos_off_v. The bleeds now carry about 0.11 mA a side at tt,
-against about 0.08 mA before, and the tail bleed 0.059 mA against 0.043 mA.
+against about 0.08 mA before, and the tail bleed 0.059 mA against 0.043 mA,
+so the supply current at tt rises by about 0.08 mA, or 6%.
 
 The figures before and after are listed in the following table. Before
 is ``signoff run signoff/felane.toml`` at 2286ebc, whose stress decks
 stepped at up to 20 ps, with forward Vbc and the Vce peak taken from the
 same deck at 1 ps on the same netlist. After is ``signoff run
-signoff/felane.toml`` at FINAL_RUN, with every stress transient at 1 ps.
+signoff/felane.toml`` at ae93178, with every stress transient at 1 ps.
 Each cell gives the least or the greatest value over the corners and
 ``at`` points that its row covers.
 
@@ -880,22 +882,22 @@ Each cell gives the least or the greatest value over the corners and
      - after
    * - least low margin
      - 17.5 mV (fast, 2.565 V, -40 C)
-     - 37.8 mV (fast, 2.565 V, -40 C)
+     - 37.5 mV (fast, 2.565 V, -40 C)
    * - least high margin
      - 72.3 mV (fast)
      - 58.8 mV (fast)
    * - greatest swing
      - 304.5 mV (slow)
-     - 302.2 mV (slow)
+     - 302.1 mV (slow)
    * - least swing
      - 257.7 mV (fast, 2.565 V, -40 C)
-     - 241.2 mV (fast, 2.565 V, -40 C)
+     - 240.9 mV (fast, 2.565 V, -40 C)
    * - settled swing at tt, Y and Y_N
      - 250.6 mV, 256.1 mV (f31f484)
-     - 258.6 mV, 264.4 mV
+     - 258.3 mV, 264.0 mV
    * - greatest forward Vbc, 1 ps step
      - 0.360 V (slow, 125 C)
-     - 0.333 V (slow, 125 C)
+     - 0.331 V (slow, 125 C)
    * - greatest Vce peak
      - 0.948 V (slow, 125 C)
      - 1.069 V (slow, -40 C)
@@ -904,21 +906,23 @@ Each cell gives the least or the greatest value over the corners and
      - 1.432 V (tt, 125 C)
    * - delay at tt, rising and falling
      - 3.67 ps, 3.75 ps
-     - 3.84 ps, 3.93 ps
+     - 3.85 ps, 3.94 ps
    * - delay at slow
      - 4.83 ps, 4.93 ps
-     - 5.04 ps, 5.16 ps
+     - 5.05 ps, 5.17 ps
    * - delay at fast
      - 2.80 ps, 2.89 ps
-     - 2.97 ps, 3.06 ps
+     - 2.97 ps, 3.07 ps
    * - toggle rate at tt, slow and fast
      - 38.7, 28.0, 50.8 GHz
-     - 38.7, 25.8, 52.2 GHz
+     - 37.7, 25.8, 50.8 GHz
 
-The repair costs 0.17 ps to 0.23 ps of delay (about 4.5%) and 2.2 GHz of
-toggle rate at slow, where the less peaked load settles later, and gains
-1.4 GHz at fast. The tail current is unchanged (1.036 mA to 1.063 mA over
-every point). Every row of cml_buf_x1 now passes at every corner and
+The repair costs 0.17 ps to 0.24 ps of delay (about 5%) and 2.2 GHz of
+toggle rate at slow, where the less peaked load settles later. At tt the
+toggle rate is one bisection step lower and at fast it is unchanged. A run
+at 51c06e6, before the capacitor of section 12, read 38.7 GHz at tt and
+52.2 GHz at fast, so those two differ by the search's step of 2.7%. The
+tail current is unchanged (1.030 mA to 1.061 mA over every point). Every row of cml_buf_x1 now passes at every corner and
 ``at`` point, and the pending row of forward Vbc is removed. The Vce peak
 before is that of the 1 ps probe at slow and 125 C only, so it does not
 show the cold peak, which the 1 ps runs after read at -40 C. The current
@@ -1153,3 +1157,147 @@ at slow and 125 C, 13.6% lies between the 0.3 V and the 0.6 V drain and
 6.9%, 7.9% and 6.9%). The row stands in signoff/pending with this sweep
 as its reason, and the drawn slice stays, because a larger single slice
 does not meet it either and costs area and gate capacitance on VBN.
+
+12 VBN's kick and the MOS capacitor
+===================================
+
+When the row of eight cml_buf_x1 switches together, each edge dips every
+tail node for a few picoseconds and pulls VBN down through the slices'
+gate-drain capacitance. The second deck of bench bias_mirror
+(``benches/bias_mirror_kick.sp``) starts the row from its operating point
+and toggles it at 1 GHz for five periods at a 1 ps step, and vbn_kick_pct
+is the largest excursion of VBN from its value before the first edge, in
+percent of it. The kick is a pulse about 5 ps wide, so the 5 x 5 um
+capacitor, reached through about 37 ohm on the VBN side and 30 ohm on the
+VEE side of single cuts, did not hold it, and making it longer behind the
+same cuts gained nothing (2.05% at 25 um2, 2.01% at 75 um2 on the worst
+point). The capacitor is now 14 fingers of 0.58 um (w = 76.44 um in all,
+44.3 um2 of gate) whose gate reaches VBN through 36 poly contacts and 14
+Via1 and Via2 columns, and whose channel reaches VEE through 14 Metal2
+columns, about 2.2 ohm and 1.4 ohm. The cell keeps its 14.40 x 30.24 um
+outline.
+
+A larger capacitor holds the kick better and slows power-up, because the
+50 uA reference alone charges it. The capacitors tried, each with the
+worst corner of the kick, the worst ``at`` point of the kick and the power-up
+time at slow, are listed in the following table. The figures come from
+bench bias_mirror with ``signoff sim`` on each size.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - capacitor
+     - kick, worst corner
+     - kick, worst point
+     - power-up at slow
+   * - 5 x 5 um, single cuts, 25 um2
+     - 1.985%
+     - 2.053%
+     - 38.2 ns
+   * - fingers, 40.9 um2
+     - 0.974%
+     - 1.012%
+     - 46.1 ns
+   * - fingers, 44.3 um2, drawn
+     - 0.946%
+     - 0.983%
+     - 47.7 ns
+   * - fingers, 47.8 um2
+     - 0.923%
+     - 0.958%
+     - 49.3 ns
+   * - fingers, 54.6 um2
+     - 0.883%
+     - 0.915%
+     - 52.5 ns
+
+The drawn size leaves 5.4% of the kick row and 4.6% of the 50 ns power-up
+row. Even with no access resistance, 47.8 um2 reaches only 0.82%, so no
+size gives much more margin on both. ``signoff run signoff/felane.toml`` at
+ae93178 gives a kick of 0.780% at tt, 0.613% at slow and 0.946% at fast,
+and power-up in 39.5 ns at tt, 47.7 ns at slow and 35.0 ns at fast. The
+worst ``at`` point of the kick is 0.983%, at fast, 2.565 V and -40 C, which
+the row does not judge. At fast and -40 C the long deck run on to five
+periods with its step held to 1 ps read 0.952% against 0.946% from the
+kick deck, while its usual 2 ns step read 0.855%, about 10% low. VBN
+does not drift from edge to edge, and the first period's edges pull
+hardest.
+
+The kit's MOS model does not model how quickly the capacitor's channel
+follows a 5 ps edge, so a long-channel capacitor would look better in
+simulation than in silicon. The fingers are kept at 0.58 um for that
+reason, and this part of the kick is not covered by any run.
+
+The kick deck uses ngspice's KLU solver, which runs it about three times
+faster with the same figures to five digits, and ``rshunt=1e12``, without
+which KLU found no operating point at the slow corner. The operating point
+needs gmin stepping, and source stepping at fast, 2.565 V and -40 C. The
+power-up figure is now read against VBN at 150 ns to 160 ns, because with
+the larger capacitor VBN still lay 0.3% under its final value at 60 ns.
+The gate leakage of the capacitor at fast and 125 C is 20.3 nA, against
+50 uA of reference.
+
+13 Cross-checks
+===============
+
+The cross-checks of ``make cross`` after ``signoff run signoff/felane.toml``
+at ae93178 are listed in the following table. Each compares one figure of
+signoff's spec/values.csv with a second figure that shares none of its
+measurement lines, in a band narrower than any row on that figure. The
+delay and the toggle rate come from decks that felane/characterise/cross.py
+writes on the netlists of ``signoff extract``, and their waveforms are read
+in Python. The hand values take every size from the committed schematics,
+the wire resistance and capacitance from the extracted netlists, r_E from
+the kit's RE of npn13G2 and Cox from its TOXO, and V_VBN from an operating
+point of the bias_mirror schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 16 42
+
+   * - check
+     - signoff figure
+     - against
+     - band
+   * - cml_buf_x1_delay (tt)
+     - 3.85 ps, 3.94 ps
+     - 3.85 ps, 3.91 ps
+     - rising and falling within 10% or 0.3 ps of the independent deck
+   * - cml_buf_x1_toggle (tt)
+     - 37.7 GHz
+     - 81.0% and 70.1%
+     - Y reaches at least 80% of its 1 GHz swing at the found rate and less at 1.25 times it
+   * - cml_buf_x1_swing_settled (tt)
+     - 258.3 mV, 264.0 mV
+     - 246.4 mV, 253.3 mV
+     - within 10% of I (R_L + R_wire + r_E) + VT ln((I + I_bl) / I_bl)
+   * - cml_buf_x1_tail (tt)
+     - 1.049 mA
+     - 1.000 mA
+     - within 10% of the slices times the mirror ratio times 50 uA
+   * - cml_buf_x1_mos_bias_off_tail (fast, 2.835 V, 125 C)
+     - 1.423 V
+     - 1.416 V
+     - within 30 mV of the schematic's tail node
+   * - bias_mirror_slice (tt)
+     - 249.2 uA
+     - 250.0 uA
+     - within 3% of the mirror ratio times 50 uA
+   * - bias_mirror_compliance (tt)
+     - 25.07%
+     - 23.85%
+     - within 15% of the slice study on the schematic
+   * - bias_mirror_startup (tt)
+     - 39.5 ns
+     - 40.5 ns
+     - within 25% of C_VBN V_VBN / I_ref plus the 10 ns ramp
+   * - lane_tap_decoupling (tt)
+     - 0.368 pF
+     - 0.361 pF
+     - within 5% of the MIM's area and edge capacitance
+
+The checks were also run on a copy of spec/values.csv in which each
+figure was moved to a value that its row still passes (the delay doubled,
+30 GHz of toggle rate, the swing times 1.15, 240 uA of slice current, 9.5%
+of compliance, 48 ns of power-up), and each of those six checks missed.
