@@ -311,7 +311,7 @@ probe of the same round.
      - With the bias off, an unbiased driver whose inputs toggle at 1 GHz lets the tail peak-detect them. The tail reached 1.466 V at tt and 125 C, and 1.500 V with hbt bcs and res wcs mixed, against 1.50 V.
      - The bias-off deck drives the unbiased driver with a 1 GHz L1 square, and so does the late-reference deck. The project's row cml_buf_x1_mos_bias_off_margin holds mos_off_v to 1.475 V at every locked corner, which the present tail bleed meets (section 7), so it is not resized. The mixed case is recorded as a run.
      - Bench cml_buf_x1_stress at 2.835 V, -40 C and 125 C at tt, slow and fast; ``bash felane/study/stress_at.sh`` for the mixed case.
-     - built; the mixed case sits at 1.499 V (section 7)
+     - built; the mixed case sat at 1.499 V with the 7 um tail bleed (section 7), and at 1.468 V with mos tt, 1.468 V with mos ss and 1.468 V with mos ff with the 5 um bleed of section 10 (``bash felane/study/stress_at.sh MOS wcs bcs 125`` on both decks at 86abbff)
    * - V3
      - medium
      - Four extracted cml_buf_x1 on the stand-in reference failed the operating point even with gmin 1e-10 and converged only with a nodeset on VBN.
