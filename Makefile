@@ -13,6 +13,8 @@ SCHEMATIC_CODE  := $(wildcard felane/schematic/*.py)
 CURRENT_CODE    := felane/characterise/__init__.py felane/characterise/corners.py \
                    felane/characterise/currents.py felane/characterise/currents.toml \
                    felane/layout/sizes.py cells/bias_mirror.spice
+LIBERTY_CODE    := felane/characterise/__init__.py felane/characterise/corners.py \
+                   felane/characterise/liberty.py felane/characterise/verilog.py
 
 VENV            := .venv
 VENV_HDL        := .venv-hdl21
@@ -29,6 +31,10 @@ LEF             := build/lef/felane_site.lef $(CELLS:%=build/lef/%.lef)
 TECH_LEF        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 KIT_MAP         := $(KIT_KLAYOUT)/tech/sg13g2.map
 BLOCK_THREADS   := 2
+CORNERS         := tt slow fast
+LIBERTY         := $(CORNERS:%=build/lib/felane_%.lib)
+CHARACTERISED   := build/lib/.characterised
+LIBERTY_JOBS    := 2
 SIGNOFF_VALUES  := build/signoff/felane/spec/values.csv
 
 # A PDK variable left in the shell by another project must not reach the
@@ -36,7 +42,7 @@ SIGNOFF_VALUES  := build/signoff/felane/spec/values.csv
 export PDK      := ihp-sg13g2
 
 .PHONY: all test setup views update-views schematics currents layout lef \
-        doc-template unit block signoff cross budget clean
+        doc-template characterise unit block signoff cross budget clean
 
 # ----------------------------------------------------------------------------
 # Top level
@@ -44,12 +50,13 @@ export PDK      := ihp-sg13g2
 
 all:
 	$(MAKE) --no-print-directory views
+	$(MAKE) --no-print-directory characterise
 	$(MAKE) --no-print-directory block
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory cross
 
 test:
-	@for stage in setup views unit block signoff cross; do \
+	@for stage in setup views characterise unit block signoff cross; do \
 	  start=$$(date +%s); \
 	  status=0; \
 	  $(MAKE) --no-print-directory $$stage || status=$$?; \
@@ -136,11 +143,13 @@ lef: $(LEF)
 
 # Committed views are refreshed only on request; signoff's rebuilt check
 # compares them with the ones just built.
-update-views: views
-	@mkdir -p cells lef
+update-views: views characterise
+	@mkdir -p cells lef lib verilog
 	cp build/cells/*.spice cells/
 	cp $(LEF) lef/
 	cp build/doc/template.rst doc/template.rst
+	cp $(LIBERTY) lib/
+	cp build/verilog/*.v verilog/
 
 build/lef/felane_site.lef: $(LAYOUT_CODE) | $(VENV_STAMP)
 	@mkdir -p $(@D)
@@ -159,6 +168,25 @@ doc-template: build/doc/template.rst
 build/doc/template.rst: felane/template.py felane/template_doc.py | $(VENV_STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) felane/template_doc.py --out $@
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+# Liberty at every locked corner from the netlists that signoff extract
+# writes, and Verilog models with delays taken from it. The extraction names
+# its own --out, because the default folder is signoff's, which is emptied.
+characterise: $(CHARACTERISED)
+
+$(CHARACTERISED): $(GDS) $(LEF) $(LIBERTY_CODE) signoff/felane.toml signoff/felane.limits.toml | $(VENV_STAMP)
+	@rm -rf build/characterise build/lib build/verilog
+	signoff extract signoff/felane.toml $(CELLS) -j 2 --out build/characterise/extract \
+	  --to build/characterise/extracted
+	$(PYTHON) -m felane.characterise.liberty --extracted build/characterise/extracted \
+	  --limits signoff/felane.limits.toml --lef build/lef --cells $(CELLS) \
+	  --work build/characterise/runs --jobs $(LIBERTY_JOBS) --out build/lib
+	$(PYTHON) -m felane.characterise.verilog --lib $(LIBERTY) --typical tt --out build/verilog
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Routed block
@@ -202,16 +230,18 @@ signoff:
 # Cross-checks of signoff's figures
 # ----------------------------------------------------------------------------
 
-# Each compares one figure of the last signoff run with a hand calculation
-# or a second simulation of its own on the extracted cells. The extraction
-# must name its own --out, because the default folder is signoff's, which
-# holds the values read here and is emptied first.
+# Each compares one figure of the last signoff run, or one delay of the tt
+# Liberty file, with a hand calculation or a second simulation of its own on
+# the extracted cells. The extraction must name its own --out, because the
+# default folder is signoff's, which holds the values read here and is
+# emptied first.
 cross: | $(VENV_STAMP)
 	@test -f $(SIGNOFF_VALUES) || { echo "no $(SIGNOFF_VALUES): run make signoff first" >&2; exit 1; }
 	@rm -rf build/cross
 	signoff extract signoff/felane.toml cml_buf_x1 bias_mirror -j 2 --out build/cross/extract --to build/cross/extracted
 	$(PYTHON) -m felane.characterise.cross --values $(SIGNOFF_VALUES) --extracted build/cross/extracted \
-	  --limits signoff/felane.limits.toml --pending signoff/pending --work build/cross/runs --jobs 2
+	  --limits signoff/felane.limits.toml --pending signoff/pending --liberty lib/felane_tt.lib \
+	  --work build/cross/runs --jobs 2
 
 # ----------------------------------------------------------------------------
 # Other runs

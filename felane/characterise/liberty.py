@@ -1,0 +1,880 @@
+# ----------------------------------------------------------------------------
+# felane/characterise/liberty.py
+# Liberty timing views from the extracted cells
+# ----------------------------------------------------------------------------
+#
+# Delays and slews are read single-ended, each pin at 50% of its own swing,
+# as signoff's arcs check reads them: an input from its drive low to its
+# drive high, an output from its level at the start of the input ramp to its
+# level at the end of the run. The drive is a straight ramp between the L1
+# levels of the corner's vbe, and A_N ramps against A. Every edge starts from
+# the operating point, and both outputs carry the same load.
+
+import argparse
+import bisect
+import collections
+import concurrent.futures
+import math
+import os
+import re
+import sys
+import time
+
+from felane.characterise import read_toml
+from felane.characterise.corners import CORNERS, NGSPICE_ERROR, model_lines, run_ngspice, spiceinit
+
+GENERATOR = "felane/characterise/liberty.py"
+
+# ----------------------------------------------------------------------------
+# Grids
+# ----------------------------------------------------------------------------
+
+SLEWS         = (4e-12, 12e-12, 36e-12)     # s, input 20-80%
+LOADS         = (4e-15, 16e-15, 48e-15)     # F on Y and on Y_N
+VERILOG_POINT = (12e-12, 16e-15)            # slew and load of the Verilog delays
+
+# A midpoint of each grid interval is simulated as well, and kept where the
+# chord of its neighbours misses its delay by more than the larger bound.
+BEND_PCT      = 5.0
+BEND_PS       = 0.25
+
+# ----------------------------------------------------------------------------
+# Thresholds and levels
+# ----------------------------------------------------------------------------
+
+DELAY_AT      = 0.5                         # of each pin's own swing
+SLEW_LOW      = 0.2
+SLEW_HIGH     = 0.8
+DRIVE_HIGH    = 0.05                        # V above VCC less vbe, L1
+DRIVE_LOW     = -0.20
+OUTPUT_ONE    = -0.02                       # lowest 1
+OUTPUT_ZERO   = -0.13                       # highest 0
+IREF          = 50e-6                       # A, bias_mirror reference
+MIN_SWING     = 0.1                         # V, least swing read as an edge
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+RAMP_AT       = 50e-12                      # s, ramp start after the operating point
+SETTLE        = 2e-9                        # s from the ramp end to the run end
+MAX_STEP      = 10e-12                      # s
+CROSS_WINDOW  = 500e-12                     # s from the ramp start
+SETTLED_PCT   = 1.0                         # of the swing, over the last SETTLE_SPAN
+SETTLE_SPAN   = 200e-12                     # s
+CHARGE_TAIL   = 200e-12                     # s after the ramp end
+AC_FREQUENCY  = 100e6                       # Hz, bias pin capacitance
+
+# The transient takes reltol 1e-4 and trtol 1 with a 10 ps largest step:
+# against a 0.25 ps step at tt and a 4 ps input slew, the delays moved by
+# 0.04 ps at most and the slews by 0.25 ps. At ngspice's default reltol and
+# trtol a 13.7 ps slew read 17.3 ps.
+TRAN_OPTIONS  = "reltol=1e-4 trtol=1"
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+# Pins of the logic cells: inputs that switch together, the bias pin and one
+# arc per output, all positive unate.
+LOGIC = {
+    "cml_buf_x1": {"inputs": ("A", "A_N"), "bias": "VBN", "arcs": (("A", "Y"), ("A_N", "Y_N"))},
+}
+SUPPLY        = "VCC"
+GROUND        = "VEE"
+BIAS          = "VBN"
+MIRROR        = "bias_mirror"
+GROUPS        = ("rise", "fall")            # A rises or falls in the group
+
+Corner = collections.namedtuple("Corner", "name vdd temp vbe process")
+Edge = collections.namedtuple("Edge", "delay slew before after")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corners and levels
+# ----------------------------------------------------------------------------
+
+KIT_SECTION = {"process": ("mos", "mos_%s"), "res": ("res", "res_%s"), "cap": ("cap", "cap_%s"),
+               "hbt": ("hbt", "hbt_%s")}
+DEFAULT_SECTION = {"res": "typ", "cap": "typ", "hbt": "typ"}
+
+
+def read_corners(path):
+    """Locked corners, each held to the kit sections that model_lines gives it."""
+    limits = read_toml(path, CharacteriseError)
+    found = []
+    for entry in limits.get("corner", []):
+        name = entry.get("name")
+        if name not in CORNERS:
+            raise CharacteriseError("%s: corner %s has no kit sections in corners.py" % (path, name))
+        for key, (kind, form) in KIT_SECTION.items():
+            wanted = form % entry.get(key, DEFAULT_SECTION.get(key))
+            if CORNERS[name][kind] != wanted:
+                raise CharacteriseError("%s: corner %s asks %s, corners.py gives %s"
+                                        % (path, name, wanted, CORNERS[name][kind]))
+        try:
+            vbe = entry["params"]["vbe"]
+            found.append(Corner(name, float(entry["vdd"]), float(entry["temp"]), float(vbe), entry["process"]))
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError("%s: corner %s lacks vdd, temp, process or params.vbe" % (path, name))
+    if not found:
+        raise CharacteriseError("%s has no [[corner]]" % path)
+    return found
+
+
+def levels(corner):
+    """Drive low, drive high, highest 0 and lowest 1 of L1 at a corner."""
+    base = corner.vdd - corner.vbe
+    return {"drive_low": base + DRIVE_LOW, "drive_high": base + DRIVE_HIGH,
+            "zero": base + OUTPUT_ZERO, "one": base + OUTPUT_ONE}
+
+
+def ramp(slew):
+    """Full length of a straight ramp with the given 20-80% slew."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+# ----------------------------------------------------------------------------
+# Grids with midpoints
+# ----------------------------------------------------------------------------
+
+def with_midpoints(points):
+    """Grid points and the midpoint of every interval, in order."""
+    found = [points[0]]
+    for low, high in zip(points, points[1:]):
+        found += [(low + high) / 2, high]
+    return tuple(found)
+
+
+def bends(points, delays):
+    """Midpoints (odd indices) whose delay the chord of their neighbours misses."""
+    kept = []
+    for index in range(1, len(points) - 1, 2):
+        low, high = points[index - 1], points[index + 1]
+        share = (points[index] - low) / (high - low)
+        chord = delays[index - 1] + share * (delays[index + 1] - delays[index - 1])
+        miss = abs(delays[index] - chord)
+        if miss > max(BEND_PCT / 100 * abs(chord), BEND_PS * 1e-12):
+            kept.append(index)
+    return kept
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def ports(path, cell):
+    """Port names of one cell's .subckt line in an extracted netlist."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise CharacteriseError("%s: no such file" % path)
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharacteriseError("%s has no .subckt %s" % (path, cell))
+
+
+def lef_area(path, cell):
+    """Width times height of a LEF macro, in um2."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise CharacteriseError("%s: no such file" % path)
+    match = re.search(r"MACRO\s+%s\b.*?\bSIZE\s+(\S+)\s+BY\s+(\S+)\s*;" % re.escape(cell), text, re.S)
+    if not match:
+        raise CharacteriseError("%s: macro %s has no SIZE" % (path, cell))
+    try:
+        return float(match.group(1)) * float(match.group(2))
+    except ValueError:
+        raise CharacteriseError("%s: SIZE '%s BY %s' is not two numbers" % (path, match.group(1), match.group(2)))
+
+
+def instance(name, cell, order, nets):
+    missing = [port for port in order if port not in nets]
+    if missing:
+        raise CharacteriseError("%s: no net for port %s" % (cell, ", ".join(missing)))
+    return "%s %s %s" % (name, " ".join(nets[port] for port in order), cell)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def header(corner, extracted, cells, options=""):
+    lines = model_lines(corner.name)
+    # gmin 1e-10 as the plan asks of every characterisation run: operating
+    # points of decks with two or more extracted cells fail at the default.
+    lines += [".options gmin=1e-10" + (" " + options if options else ""), ".temp %g" % corner.temp]
+    lines += ['.include "%s"' % os.path.abspath(os.path.join(extracted, cell + ".spice")) for cell in cells]
+    return lines
+
+
+def pwl(name, node, points):
+    return "%s %s 0 pwl(%s)" % (name, node, " ".join("%.6g %.6g" % point for point in points))
+
+
+def copy_name(group, index):
+    return "%s%d" % (group[0], index)
+
+
+def node(pin, place):
+    return "%s_%s" % (pin.lower(), place)
+
+
+def arcs_deck(cell, corner, extracted, order, slew, loads):
+    """One transient: every load in both directions, one copy of the cell each."""
+    pins = LOGIC[cell]
+    level = levels(corner)
+    start, end = RAMP_AT, RAMP_AT + ramp(slew)
+    low, high = level["drive_low"], level["drive_high"]
+    lines = ["* %s arcs at %s, input slew %g ps, written by %s" % (cell, corner.name, slew * 1e12, GENERATOR)]
+    lines += header(corner, extracted, [cell, MIRROR], TRAN_OPTIONS)
+    lines += ["", "* Sources", "vcc vcc 0 %.6g" % corner.vdd]
+    first, second = pins["inputs"]
+    for group in GROUPS:
+        begin, finish = (low, high) if group == "rise" else (high, low)
+        lines.append(pwl("v" + node(first, group), node(first, group), [(0, begin), (start, begin), (end, finish)]))
+        lines.append(pwl("v" + node(second, group), node(second, group), [(0, finish), (start, finish), (end, begin)]))
+
+    # one copy per load and direction, with its own bias_mirror
+    lines += ["", "* Circuit"]
+    save = ["v(%s)" % node(name, group) for group in GROUPS for name in pins["inputs"]]
+    for group in GROUPS:
+        for index, load in enumerate(loads):
+            copy = copy_name(group, index)
+            nets = {SUPPLY: "vcc", GROUND: "0", pins["bias"]: node(pins["bias"], copy)}
+            lines += ["iref_%s vcc %s %g" % (copy, nets[pins["bias"]], IREF),
+                      "xbias_%s %s vcc 0 %s" % (copy, nets[pins["bias"]], MIRROR)]
+            for name in pins["inputs"]:
+                nets[name] = node(name, copy)
+                lines.append("vp%s %s %s 0" % (node(name, copy), node(name, group), node(name, copy)))
+            for _, output in pins["arcs"]:
+                nets[output] = node(output, copy)
+                lines.append("c%s %s 0 %.6g" % (node(output, copy), node(output, copy), load))
+                save.append("v(%s)" % node(output, copy))
+            lines.append(instance("x" + copy, cell, order, nets))
+        middle = copy_name(group, len(loads) // 2)
+        save += ["i(vp%s)" % node(name, middle) for name in pins["inputs"]]
+    stop = end + SETTLE
+    lines += ["", "* Analysis", ".control", "set wr_singlescale", "set wr_vecnames", "save %s" % " ".join(save),
+              "tran %.6g %.6g 0 %.6g" % (MAX_STEP / 2, stop, MAX_STEP),
+              "wrdata wave.txt %s" % " ".join(save), ".endc", ".end"]
+    return "\n".join(lines) + "\n", save
+
+
+def pins_deck(corner, extracted, cells, orders):
+    """Supply current in each input state and bias pin capacitance, for every cell."""
+    level = levels(corner)
+    lines = ["* supply currents and bias pin capacitance at %s, written by %s" % (corner.name, GENERATOR)]
+    lines += header(corner, extracted, sorted(set(cells) | {MIRROR}))
+    lines += ["", "* Sources", "vcc vcc 0 %.6g" % corner.vdd,
+              "iref_ref vcc vbn_ref %g" % IREF, "xbias_ref vbn_ref vcc 0 %s" % MIRROR,
+              "ebias vbn_set 0 vbn_ref 0 1"]
+    for state in ("high", "low"):
+        a, a_n = ((level["drive_high"], level["drive_low"]) if state == "high"
+                  else (level["drive_low"], level["drive_high"]))
+        lines += ["vin_%s in_%s 0 %.6g" % (state, state, a), "vinn_%s inn_%s 0 %.6g" % (state, state, a_n)]
+
+    lines += ["", "* Circuit"]
+    figures = []
+    for cell in cells:
+        order = orders[cell]
+        pins = LOGIC.get(cell)
+        for state in (("high", "low") if pins else ("idle",)):
+            copy = "%s_%s" % (cell, state)
+            nets = {SUPPLY: "vcc_" + copy, GROUND: "0", BIAS: "vbn_" + copy}
+            lines += ["vs_%s vcc vcc_%s 0" % (copy, copy), "iref_%s vcc vbn_%s %g" % (copy, copy, IREF)]
+            if cell != MIRROR:
+                lines.append("xbias_%s vbn_%s vcc 0 %s" % (copy, copy, MIRROR))
+            if pins:
+                first, second = pins["inputs"]
+                nets[first], nets[second] = "in_" + state, "inn_" + state
+                for _, output in pins["arcs"]:
+                    nets[output] = node(output, copy)
+            lines.append(instance("xdut_" + copy, cell, order, nets))
+            figures.append(("supply_%s" % copy, "i(vs_%s)" % copy))
+
+        # bias pin held at the reference's VBN, with the AC source in series
+        copy = "%s_bias" % cell
+        nets = {SUPPLY: "vcc", GROUND: "0", BIAS: "vbn_" + copy}
+        if pins:
+            first, second = pins["inputs"]
+            nets[first], nets[second] = "in_low", "inn_low"
+            for _, output in pins["arcs"]:
+                nets[output] = node(output, copy)
+        lines += ["vac_%s vbn_set vbn_%s dc 0 ac 1" % (copy, copy), instance("xdut_" + copy, cell, order, nets)]
+
+    lines += ["", "* Analysis", ".control", "op"]
+    for name, vector in figures:
+        lines += ["let %s = %s" % (name, vector), 'echo "%s = $&%s"' % (name, name)]
+    lines.append("ac lin 1 %g %g" % (AC_FREQUENCY, AC_FREQUENCY))
+    for cell in cells:
+        name = "bias_cap_%s" % cell
+        # The pin sits at -1 V of AC and the source's current flows into it,
+        # so the pin's admittance is the negative of that current.
+        lines += ["let %s = -imag(i(vac_%s_bias)) / (2 * pi * %g)" % (name, cell, AC_FREQUENCY),
+                  'echo "%s = $&%s"' % (name, name)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def run_deck(folder, text):
+    """ngspice output of one deck in its own folder; an error line or status fails."""
+    os.makedirs(folder, exist_ok=True)
+    for name, content in ((".spiceinit", spiceinit()), ("deck.sp", text)):
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(content)
+    status, output = run_ngspice(folder, "deck.sp")
+    with open(os.path.join(folder, "ngspice.out"), "w") as handle:
+        handle.write(output)
+    check_output(output, status, folder)
+    return output
+
+
+def check_output(output, status, where):
+    for line in output.splitlines():
+        if NGSPICE_ERROR.search(line):
+            raise CharacteriseError("%s: ngspice reports '%s'" % (where, line.strip()))
+    if status != 0:
+        raise CharacteriseError("%s: ngspice exited with %d" % (where, status))
+
+
+def read_figures(text, names, where):
+    """Values printed as NAME = NUMBER, each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise CharacteriseError("%s: %s is printed twice" % (where, match.group(1)))
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise CharacteriseError("%s: %s is printed as '%s'" % (where, match.group(1), match.group(2)))
+            if not math.isfinite(value):
+                raise CharacteriseError("%s: %s is %s" % (where, match.group(1), match.group(2)))
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharacteriseError("%s: no value for %s" % (where, ", ".join(missing)))
+    return found
+
+
+def read_wave(path, names):
+    """Columns of an ngspice wrdata file with one time column and a header."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise CharacteriseError("%s: no such file" % path)
+    header_words = lines[0].split() if lines else []
+    if header_words != ["time"] + [name.lower() for name in names]:
+        raise CharacteriseError("%s: columns are %s, not time %s"
+                                % (path, " ".join(header_words) or "none", " ".join(names)))
+    columns = [[] for _ in header_words]
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header_words):
+            raise CharacteriseError("%s, line %d: %d columns, not %d" % (path, number, len(words), len(header_words)))
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise CharacteriseError("%s, line %d: '%s' is not a row of numbers" % (path, number, line.strip()))
+        if not all(math.isfinite(value) for value in row):
+            raise CharacteriseError("%s, line %d: '%s' is not finite" % (path, number, line.strip()))
+        if columns[0] and row[0] <= columns[0][-1]:
+            raise CharacteriseError("%s, line %d: time %g does not follow %g" % (path, number, row[0], columns[0][-1]))
+        for column, value in zip(columns, row):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise CharacteriseError("%s: fewer than two time points" % path)
+    return dict(zip(["time"] + [name.lower() for name in names], columns))
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def value_at(times, values, moment):
+    """Linear interpolation of one column at a time inside the run."""
+    if not times[0] <= moment <= times[-1]:
+        raise CharacteriseError("time %g s lies outside the run, %g to %g s" % (moment, times[0], times[-1]))
+    index = min(max(bisect.bisect_right(times, moment) - 1, 0), len(times) - 2)
+    share = (moment - times[index]) / (times[index + 1] - times[index])
+    return values[index] + share * (values[index + 1] - values[index])
+
+
+def integral(times, values, start, stop):
+    """Trapezoidal integral of one column from start to stop."""
+    moments = [start] + [moment for moment in times if start < moment < stop] + [stop]
+    points = [value_at(times, values, moment) for moment in moments]
+    return sum((moments[index + 1] - moments[index]) * (points[index] + points[index + 1]) / 2
+               for index in range(len(moments) - 1))
+
+
+def crossing(times, values, level, start, stop, rising):
+    """First crossing of a level in one direction between start and stop, interpolated."""
+    for index in range(len(times) - 1):
+        if times[index + 1] <= start:
+            continue
+        if times[index] > stop:
+            break
+        low, high = values[index] - level, values[index + 1] - level
+        if (rising and low < 0 <= high) or (not rising and low > 0 >= high):
+            moment = times[index] + (times[index + 1] - times[index]) * low / (low - high)
+            if start < moment <= stop:
+                return moment
+    raise CharacteriseError("no %s crossing of %.4g V between %.4g and %.4g ps"
+                            % ("rising" if rising else "falling", level, start * 1e12, stop * 1e12))
+
+
+def edge(times, drive, output, start, rising):
+    """Delay and 20-80% slew of one output after a drive ramp starting at start."""
+    stop = start + CROSS_WINDOW
+    first, last = drive[0], drive[-1]
+    drive_at = crossing(times, drive, first + DELAY_AT * (last - first), start, stop, rising)
+
+    # output's own swing, settled at the end of the run
+    before = value_at(times, output, start)
+    after = output[-1]
+    swing = after - before
+    if abs(swing) < MIN_SWING:
+        raise CharacteriseError("the output moves %.4g V, less than %g V" % (swing, MIN_SWING))
+    if (swing > 0) != rising:
+        raise CharacteriseError("the output %s where the drive %s" % ("rises" if swing > 0 else "falls",
+                                                                      "rises" if rising else "falls"))
+    drift = abs(after - value_at(times, output, times[-1] - SETTLE_SPAN))
+    if drift > SETTLED_PCT / 100 * abs(swing):
+        raise CharacteriseError("the output still moves %.3g mV in the last %g ps, more than %g%% of its swing"
+                                % (drift * 1e3, SETTLE_SPAN * 1e12, SETTLED_PCT))
+
+    def at(share):
+        return crossing(times, output, before + share * swing, start, stop, rising)
+
+    return Edge(at(DELAY_AT) - drive_at, abs(at(SLEW_HIGH) - at(SLEW_LOW)), before, after)
+
+
+def capacitance(times, drive, current, start, stop):
+    """Charge into a pin over its swing, static current taken off before and after the ramp middle."""
+    first, last = value_at(times, drive, start), value_at(times, drive, stop)
+    if abs(last - first) < MIN_SWING:
+        raise CharacteriseError("the drive moves %.4g V, less than %g V" % (last - first, MIN_SWING))
+    middle = crossing(times, drive, (first + last) / 2, start, stop, last > first)
+    charge = integral(times, current, start, stop)
+    charge -= value_at(times, current, start) * (middle - start) + value_at(times, current, stop) * (stop - middle)
+    value = charge / (last - first)
+    if value <= 0:
+        raise CharacteriseError("charge over swing is %.4g fF, not positive" % (value * 1e15))
+    return value
+
+
+def greatest(values):
+    return max(values)
+
+
+def least(values):
+    return min(values)
+
+
+def pin_capacitances(found):
+    """Each pin's greater capacitance of its rising and falling edge."""
+    return {pin: greatest(values) for pin, values in found.items()}
+
+
+# ----------------------------------------------------------------------------
+# Characterisation of one corner
+# ----------------------------------------------------------------------------
+
+def arcs_run(cell, corner, extracted, order, slew, loads, folder):
+    """Edges of every load in one transient, and the pin capacitances at the middle load."""
+    pins = LOGIC[cell]
+    text, save = arcs_deck(cell, corner, extracted, order, slew, loads)
+    run_deck(folder, text)
+    wave = read_wave(os.path.join(folder, "wave.txt"), save)
+    times = wave["time"]
+    start = RAMP_AT
+    edges = {}
+    caps = {}
+    for group in GROUPS:
+        rising = group == "rise"
+        for input_pin, output in pins["arcs"]:
+            drive = wave["v(%s)" % node(input_pin, group)]
+            # A_N moves against A, so its own arc rises in the other group
+            pin_rises = rising if input_pin == pins["inputs"][0] else not rising
+            for index in range(len(loads)):
+                column = wave["v(%s)" % node(output, copy_name(group, index))]
+                try:
+                    edges[(input_pin, output, pin_rises, index)] = edge(times, drive, column, start, pin_rises)
+                except CharacteriseError as error:
+                    raise CharacteriseError("%s: %s to %s, load %g fF: %s"
+                                            % (folder, input_pin, output, loads[index] * 1e15, error))
+        middle = copy_name(group, len(loads) // 2)
+        for input_pin in pins["inputs"]:
+            drive = wave["v(%s)" % node(input_pin, group)]
+            current = wave["i(vp%s)" % node(input_pin, middle)]
+            caps.setdefault(input_pin, []).append(
+                capacitance(times, drive, current, start, start + ramp(slew) + CHARGE_TAIL))
+    return edges, caps
+
+
+def pins_run(corner, extracted, cells, orders, folder):
+    output = run_deck(folder, pins_deck(corner, extracted, cells, orders))
+    names = []
+    for cell in cells:
+        names += ["supply_%s_%s" % (cell, state) for state in (("high", "low") if cell in LOGIC else ("idle",))]
+        names.append("bias_cap_%s" % cell)
+    return read_figures(output, names, folder)
+
+
+def tables(runs, cell, slews, loads):
+    """Delay and slew tables of every arc on the full grid with midpoints."""
+    found = {}
+    for input_pin, output in LOGIC[cell]["arcs"]:
+        for rising in (True, False):
+            grid = [[runs[slew][0][(input_pin, output, rising, index)] for index in range(len(loads))]
+                    for slew in slews]
+            found[(input_pin, output, rising)] = grid
+    return found
+
+
+def kept_points(arc_tables, slews, loads):
+    """Grid indices kept on each axis: the grid and every midpoint where a delay bends."""
+    slew_keep = set(range(0, len(slews), 2))
+    load_keep = set(range(0, len(loads), 2))
+    for grid in arc_tables.values():
+        delays = [[item.delay for item in row] for row in grid]
+        for row in delays:
+            load_keep.update(bends(loads, row))
+        for column in zip(*delays):
+            slew_keep.update(bends(slews, column))
+    return sorted(slew_keep), sorted(load_keep)
+
+
+def characterise(cells, corners, extracted, lef, work, jobs):
+    """Liberty text of every corner."""
+    orders = {cell: ports(os.path.join(extracted, cell + ".spice"), cell) for cell in cells}
+    areas = {cell: lef_area(os.path.join(lef, cell + ".lef"), cell) for cell in cells}
+    slews, loads = with_midpoints(SLEWS), with_midpoints(LOADS)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {}
+        for corner in corners:
+            folder = os.path.join(work, corner.name)
+            futures[(corner.name, "pins")] = pool.submit(pins_run, corner, extracted, cells, orders,
+                                                         os.path.join(folder, "pins"))
+            for cell in cells:
+                if cell not in LOGIC:
+                    continue
+                for slew in slews:
+                    futures[(corner.name, cell, slew)] = pool.submit(
+                        arcs_run, cell, corner, extracted, orders[cell], slew, loads,
+                        os.path.join(folder, "%s_%gps" % (cell, slew * 1e12)))
+        results = {key: future.result() for key, future in futures.items()}
+    texts = {}
+    for corner in corners:
+        views = []
+        figures = results[(corner.name, "pins")]
+        for cell in cells:
+            view = {"cell": cell, "area": areas[cell], "order": orders[cell],
+                    "bias_cap": figures["bias_cap_%s" % cell]}
+            if cell in LOGIC:
+                runs = {slew: results[(corner.name, cell, slew)] for slew in slews}
+                arc_tables = tables(runs, cell, slews, loads)
+                slew_keep, load_keep = kept_points(arc_tables, slews, loads)
+                middle = runs[slews[len(slews) // 2]][1]
+                view.update({
+                    "slews": [slews[index] for index in slew_keep],
+                    "loads": [loads[index] for index in load_keep],
+                    "arcs": {key: [[grid[row][column] for column in load_keep] for row in slew_keep]
+                             for key, grid in arc_tables.items()},
+                    "caps": pin_capacitances(middle),
+                    "leakage": {state: corner.vdd * figures["supply_%s_%s" % (cell, state)]
+                                for state in ("high", "low")},
+                })
+            else:
+                view["leakage"] = {"idle": corner.vdd * figures["supply_%s_idle" % cell]}
+            views.append(view)
+        texts[corner.name] = library_text(corner, views)
+    return texts
+
+
+# ----------------------------------------------------------------------------
+# Liberty text
+# ----------------------------------------------------------------------------
+
+def numbers(values, scale, form="%.4f"):
+    return ", ".join(form % (value * scale) for value in values)
+
+
+def level_lines(corner):
+    def at(offset):
+        return "VCC - %g %s %g" % (corner.vbe, "-" if offset < 0 else "+", abs(offset))
+
+    lines = ["  /* L1 levels at the corner's vbe of %g V */" % corner.vbe]
+    for group, names in (("input_voltage", ("vil", "vih", "vimin", "vimax")),
+                         ("output_voltage", ("vol", "voh", "vomin", "vomax"))):
+        lines.append("  %s (L1) {" % group)
+        for name, offset in zip(names, (OUTPUT_ZERO, OUTPUT_ONE, DRIVE_LOW, DRIVE_HIGH)):
+            lines.append("    %s : %s ;" % (name, at(offset)))
+        lines.append("  }")
+    return lines
+
+
+def table_lines(kind, slews, loads, grid, field):
+    lines = ["        %s (arc_template) {" % kind,
+             '          index_1 ("%s");' % numbers(slews, 1e12),
+             '          index_2 ("%s");' % numbers(loads, 1e15),
+             "          values ( \\"]
+    rows = ['            "%s"' % numbers([getattr(item, field) for item in row], 1e12) for row in grid]
+    lines += [row + (", \\" if number < len(rows) - 1 else " \\") for number, row in enumerate(rows)]
+    lines += ["          );", "        }"]
+    return lines
+
+
+def supply_lines():
+    return ["    pg_pin (%s) {" % SUPPLY, "      voltage_name : %s ;" % SUPPLY, "      pg_type : primary_power ;",
+            "    }", "    pg_pin (%s) {" % GROUND, "      voltage_name : %s ;" % GROUND,
+            "      pg_type : primary_ground ;", "    }"]
+
+
+def related_lines(indent):
+    return ["%srelated_power_pin : %s ;" % (indent, SUPPLY), "%srelated_ground_pin : %s ;" % (indent, GROUND)]
+
+
+def cell_lines(view):
+    cell = view["cell"]
+    pins = LOGIC.get(cell)
+    lines = ["", "  cell (%s) {" % cell, "    area : %.4f ;" % view["area"]]
+    if not pins:
+        lines.append("    dont_use : true ;")
+    lines.append("    cell_leakage_power : %.4f ;" % (greatest(view["leakage"].values()) * 1e6))
+    if pins:
+        first, second = pins["inputs"]
+        for state, when in (("high", '"%s & !%s"' % (first, second)), ("low", '"!%s & %s"' % (first, second))):
+            lines += ["    leakage_power () {", "      when : %s ;" % when,
+                      "      value : %.4f ;" % (view["leakage"][state] * 1e6),
+                      "      related_pg_pin : %s ;" % SUPPLY, "    }"]
+    lines += supply_lines()
+    for port in view["order"]:
+        if port in (SUPPLY, GROUND):
+            continue
+        if port == BIAS:
+            lines += ["    /* bias from bias_mirror, no arc */", "    pin (%s) {" % port, "      direction : input ;",
+                      "      capacitance : %.4f ;" % (view["bias_cap"] * 1e15)] + related_lines("      ") + ["    }"]
+        elif pins and port in pins["inputs"]:
+            lines += ["    pin (%s) {" % port, "      direction : input ;",
+                      "      capacitance : %.4f ;" % (view["caps"][port] * 1e15),
+                      "      input_voltage : L1 ;"] + related_lines("      ") + ["    }"]
+        elif pins and port in [output for _, output in pins["arcs"]]:
+            (input_pin,) = [source for source, output in pins["arcs"] if output == port]
+            lines += ["    pin (%s) {" % port, "      direction : output ;", '      function : "%s" ;' % input_pin,
+                      "      output_voltage : L1 ;", "      max_capacitance : %.4f ;" % (view["loads"][-1] * 1e15)]
+            lines += related_lines("      ")
+            lines += ["      timing () {", '        related_pin : "%s" ;' % input_pin,
+                      "        timing_sense : positive_unate ;", "        timing_type : combinational ;"]
+            for kind, rising, field in (("cell_rise", True, "delay"), ("cell_fall", False, "delay"),
+                                        ("rise_transition", True, "slew"), ("fall_transition", False, "slew")):
+                lines += table_lines(kind, view["slews"], view["loads"], view["arcs"][(input_pin, port, rising)], field)
+            lines += ["      }", "    }"]
+        else:
+            raise CharacteriseError("%s: port %s has no role" % (cell, port))
+    lines.append("  }")
+    return lines
+
+
+def library_text(corner, views):
+    lines = [
+        "/* Generated by %s from the netlists of signoff extract at %s. Do not edit. */" % (GENERATOR, corner.name),
+        "library (felane_%s) {" % corner.name,
+        '  comment : "felane CML cells, corner %s: process %s, %g V, %g C, vbe %g V" ;'
+        % (corner.name, corner.process, corner.vdd, corner.temp, corner.vbe),
+        "  delay_model : table_lookup ;",
+        '  time_unit : "1ps" ;',
+        '  voltage_unit : "1V" ;',
+        '  current_unit : "1mA" ;',
+        '  pulling_resistance_unit : "1kohm" ;',
+        '  leakage_power_unit : "1uW" ;',
+        "  capacitive_load_unit (1, ff) ;",
+        "  nom_process : 1 ;",
+        "  nom_voltage : %g ;" % corner.vdd,
+        "  nom_temperature : %g ;" % corner.temp,
+    ]
+    for kind in ("input_threshold_pct", "output_threshold_pct"):
+        lines += ["  %s_rise : %g ;" % (kind, DELAY_AT * 100), "  %s_fall : %g ;" % (kind, DELAY_AT * 100)]
+    for kind, share in (("slew_lower_threshold_pct", SLEW_LOW), ("slew_upper_threshold_pct", SLEW_HIGH)):
+        lines += ["  %s_rise : %g ;" % (kind, share * 100), "  %s_fall : %g ;" % (kind, share * 100)]
+    lines += [
+        "  slew_derate_from_library : 1 ;",
+        "  default_max_transition : %.4f ;" % (SLEWS[-1] * 1e12),
+        "  voltage_map (%s, %g) ;" % (SUPPLY, corner.vdd),
+        "  voltage_map (%s, 0) ;" % GROUND,
+        "  operating_conditions (%s) {" % corner.name,
+        "    process : 1 ;",
+        "    voltage : %g ;" % corner.vdd,
+        "    temperature : %g ;" % corner.temp,
+        "  }",
+        "  default_operating_conditions : %s ;" % corner.name,
+    ]
+    lines += level_lines(corner)
+    lines += ["  lu_table_template (arc_template) {", "    variable_1 : input_net_transition ;",
+              "    variable_2 : total_output_net_capacitance ;",
+              '    index_1 ("%s");' % numbers(SLEWS, 1e12), '    index_2 ("%s");' % numbers(LOADS, 1e15), "  }"]
+    for view in views:
+        lines += cell_lines(view)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Liberty reader
+# ----------------------------------------------------------------------------
+
+Group = collections.namedtuple("Group", "kind args attributes groups")
+TOKEN = re.compile(r'"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+')
+
+
+def tokens(text, path):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = text.replace("\\\n", " ")
+    found = TOKEN.findall(text)
+    leftover = TOKEN.sub("", text).strip()
+    if leftover:
+        raise CharacteriseError("%s: unread text '%s'" % (path, leftover[:40]))
+    return found
+
+
+def parse_group(words, position, path):
+    """Statements up to the closing brace, as a Group body."""
+    attributes, groups = {}, []
+    while position < len(words) and words[position] != "}":
+        name = words[position]
+        if position + 1 >= len(words):
+            raise CharacteriseError("%s: '%s' ends the file" % (path, name))
+        if words[position + 1] == ":":
+            end = position + 2
+            while end < len(words) and words[end] != ";":
+                if words[end] in "{}":
+                    raise CharacteriseError("%s: attribute %s has no ';'" % (path, name))
+                end += 1
+            if end >= len(words) or end == position + 2:
+                raise CharacteriseError("%s: attribute %s has no value" % (path, name))
+            attributes[name] = " ".join(word.strip('"') for word in words[position + 2:end])
+            position = end + 1
+        elif words[position + 1] == "(":
+            end = position + 2
+            while end < len(words) and words[end] != ")":
+                end += 1
+            if end >= len(words):
+                raise CharacteriseError("%s: %s has no ')'" % (path, name))
+            args = [word.strip('"') for word in words[position + 2:end] if word != ","]
+            position = end + 1
+            if position < len(words) and words[position] == "{":
+                body, position = parse_group(words, position + 1, path)
+                if position >= len(words):
+                    raise CharacteriseError("%s: group %s(%s) has no '}'" % (path, name, ", ".join(args)))
+                groups.append(Group(name, args, body.attributes, body.groups))
+                position += 1
+            elif position < len(words) and words[position] == ";":
+                attributes.setdefault(name, []).append(args)
+                position += 1
+            else:
+                raise CharacteriseError("%s: %s(%s) is followed by neither '{' nor ';'" % (path, name, ", ".join(args)))
+        else:
+            raise CharacteriseError("%s: '%s %s' is neither an attribute nor a group"
+                                    % (path, name, words[position + 1]))
+    return Group(None, [], attributes, groups), position
+
+
+def read_library(path):
+    """The library group of a Liberty file."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise CharacteriseError("%s: no such file" % path)
+    words = tokens(text, path)
+    body, position = parse_group(words, 0, path)
+    if position != len(words):
+        raise CharacteriseError("%s: a '}' closes nothing" % path)
+    libraries = [group for group in body.groups if group.kind == "library"]
+    if len(libraries) != 1 or body.attributes or len(body.groups) != 1:
+        raise CharacteriseError("%s: not one library group" % path)
+    return libraries[0]
+
+
+def members(group, kind):
+    return [member for member in group.groups if member.kind == kind]
+
+
+def table_values(table, path):
+    """Index 1, index 2 and rows of values of one timing table."""
+    try:
+        index_1 = [float(word) for word in table.attributes["index_1"][0][0].split(",")]
+        index_2 = [float(word) for word in table.attributes["index_2"][0][0].split(",")]
+        rows = [[float(word) for word in row.split(",")] for row in table.attributes["values"][0]]
+    except (KeyError, IndexError, ValueError):
+        raise CharacteriseError("%s: table %s has no numeric index_1, index_2 and values" % (path, table.kind))
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise CharacteriseError("%s: table %s is not %d by %d" % (path, table.kind, len(index_1), len(index_2)))
+    return index_1, index_2, rows
+
+
+def table_at(table, slew_ps, load_ff, path):
+    """Entry of a timing table at grid values of both indices."""
+    index_1, index_2, rows = table_values(table, path)
+    for values, wanted, what in ((index_1, slew_ps, "slew"), (index_2, load_ff, "load")):
+        if not any(abs(value - wanted) < 1e-6 for value in values):
+            raise CharacteriseError("%s: table %s has no %s %g in its index" % (path, table.kind, what, wanted))
+    row = [index for index, value in enumerate(index_1) if abs(value - slew_ps) < 1e-6][0]
+    column = [index for index, value in enumerate(index_2) if abs(value - load_ff) < 1e-6][0]
+    return rows[row][column]
+
+
+# ----------------------------------------------------------------------------
+# Entry point
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the extracted cells into Liberty files")
+    parser.add_argument("--extracted", required=True, help="folder of CELL.spice from signoff extract")
+    parser.add_argument("--limits", required=True, help="locked limits file with the corners")
+    parser.add_argument("--lef", required=True, help="folder of CELL.lef")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--work", required=True, help="folder of the run folders")
+    parser.add_argument("--out", required=True, help="folder of felane_CORNER.lib")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    args = parser.parse_args(argv)
+    began = time.monotonic()
+    try:
+        corners = read_corners(args.limits)
+        texts = characterise(args.cells, corners, args.extracted, args.lef, args.work, args.jobs)
+        os.makedirs(args.out, exist_ok=True)
+        for name, text in texts.items():
+            with open(os.path.join(args.out, "felane_%s.lib" % name), "w") as handle:
+                handle.write(text)
+    except (CharacteriseError, OSError) as error:
+        print("characterise: %s" % error, file=sys.stderr)
+        return 1
+    runs = len(corners) * (1 + len(with_midpoints(SLEWS)) * sum(1 for cell in args.cells if cell in LOGIC))
+    print("characterise: %d corners, %d ngspice runs on %d workers, %.1f s"
+          % (len(corners), runs, args.jobs, time.monotonic() - began))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
