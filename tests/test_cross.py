@@ -189,6 +189,71 @@ def test_delay_with_no_output_edge_fails():
 
 
 # ----------------------------------------------------------------------------
+# Liberty delay
+# ----------------------------------------------------------------------------
+
+ARC = {"diff_delay_ps": 3.0, "a_at_cross_v": 1.745, "y_at_cross_v": 1.74, "y_start_v": 1.64, "y_end_v": 1.90,
+       "y_slew_ps": 12.0}
+
+
+def test_single_ended_delay_follows_y_to_its_midpoint():
+    # Y lies 30 mV under its midpoint and moves 0.6 x 0.26 V in 12 ps
+    assert cross.single_ended_ps(ARC, 1.62, 1.87, 20.0) == pytest.approx(3.0 + 0.03 / (0.156 / 12.0))
+
+
+def test_single_ended_delay_follows_a_to_its_midpoint():
+    figures = dict(ARC, a_at_cross_v=1.7325, y_at_cross_v=1.77)
+    # A reaches its midpoint 12.5 mV later, at 0.25 V in 20 ps
+    assert cross.single_ended_ps(figures, 1.62, 1.87, 20.0) == pytest.approx(3.0 - 0.0125 / (0.25 / 20.0))
+
+
+@pytest.mark.parametrize("change", [{"y_end_v": 1.60}, {"y_slew_ps": 0.0}, {"y_slew_ps": -4.0}])
+def test_single_ended_delay_of_a_falling_or_still_y_fails(change):
+    with pytest.raises(cross.CrossError, match="not two rising edges"):
+        cross.single_ended_ps(dict(ARC, **change), 1.62, 1.87, 20.0)
+
+
+@pytest.mark.parametrize("text", ["diff_delay_ps = 3.1\n", "diff_delay_ps = 3.1\ny_slew_ps = nan\n",
+                                  "y_at_cross_v = $&y_at_cross\n"])
+def test_arc_deck_output_refused(text):
+    with pytest.raises(cross.CrossError):
+        cross.read_figures(text, cross.ARC_FIGURES, "arc deck")
+
+
+def test_liberty_delay_read_at_the_grid_point():
+    assert cross.liberty_delay_ps(cross.LIBERTY_TT) > 0
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"kind": "cell_late"}, "no single cell_late table"),
+    ({"output": "Z"}, "no single cell_rise table"),
+    ({"point": (37e-12, 4e-15)}, "no slew 37"),
+])
+def test_liberty_delay_off_the_tables_fails(kwargs, message):
+    with pytest.raises(cross.CrossError, match=message):
+        cross.liberty_delay_ps(cross.LIBERTY_TT, **kwargs)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(cross.CrossError, match="no such file"):
+        cross.liberty_delay_ps(str(tmp_path / "felane_tt.lib"))
+
+
+def test_liberty_band_catches_a_swapped_edge_and_a_factor_of_two():
+    rise = cross.liberty_delay_ps(cross.LIBERTY_TT)
+    fall = cross.liberty_delay_ps(cross.LIBERTY_TT, kind="cell_fall")
+    assert cross.in_band("cml_buf_x1_liberty_delay", rise, rise)
+    for wrong in (fall, 2 * rise, rise / 2):
+        assert not cross.in_band("cml_buf_x1_liberty_delay", wrong, rise)
+        assert not cross.in_band("cml_buf_x1_liberty_delay", rise, wrong)
+
+
+@pytest.mark.parametrize("value, met", [(5.4999, True), (5.5001, False), (4.5001, True), (4.4999, False)])
+def test_liberty_band_just_past_ten_percent(value, met):
+    assert cross.liberty_result(value, 5.0)["met"] is met
+
+
+# ----------------------------------------------------------------------------
 # Toggle rate
 # ----------------------------------------------------------------------------
 

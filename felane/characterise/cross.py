@@ -3,12 +3,12 @@
 # Cross-checks of signoff's figures
 # ----------------------------------------------------------------------------
 #
-# Each check compares one kind of figure, read from signoff's spec/values.csv
-# at one point, with a hand calculation or a second simulation that shares
-# none of the figure's measurement lines. Every band is narrower than the
-# figure's row, so a figure that the row passes can still miss. A check that
-# misses fails unless signoff/pending lists it as cross:NAME, and a listed
-# check that is met fails too.
+# Each check compares one kind of figure, read at one point from signoff's
+# spec/values.csv or from the tt Liberty file, with a hand calculation or a
+# second simulation that shares none of the figure's measurement lines.
+# Every band is narrower than the figure's row, so a figure that the row
+# passes can still miss. A check that misses fails unless signoff/pending
+# lists it as cross:NAME, and a listed check that is met fails too.
 
 import argparse
 import ast
@@ -22,7 +22,7 @@ import sys
 
 import numpy
 
-from felane.characterise import read_toml
+from felane.characterise import liberty, read_toml
 from felane.characterise.corners import CORNERS, NGSPICE_ERROR, kit_ngspice, model_lines, run_ngspice, spiceinit
 from felane.layout import sizes
 from felane.study import slice_compliance
@@ -91,6 +91,19 @@ HIGH_OFFSET   = 0.05              # V above VCC less the replica Vbe
 LOW_OFFSET    = -0.20
 WAVE          = ("v(a)", "v(a_n)", "v(y)", "v(y_n)")
 
+# ----------------------------------------------------------------------------
+# Liberty delay deck
+# ----------------------------------------------------------------------------
+
+# A to Y rising at tt is read at the largest grid slew and the least load,
+# where it lies about 2.3 ps above the falling delay, so that a swapped edge
+# falls outside the band as well as a factor of 2.
+LIBERTY_TT    = "lib/felane_tt.lib"
+ARC_DECK      = "benches/cml_buf_x1_arc.sp"
+ARC_POINT     = (36e-12, 4e-15)   # s and F
+ARC_FIGURES   = ("diff_delay_ps", "a_at_cross_v", "y_at_cross_v", "y_start_v", "y_end_v", "y_slew_ps")
+SLEW_SPAN     = 0.6               # 20% to 80%
+
 # The 1 GHz run steps at 1 ps, not at a hundredth of its period: at 10 ps
 # the tt swing of Y over the last six periods read 315 mV, against 287 mV
 # at 1 ps and 0.5 ps, which would move the 80% mark of the toggle check.
@@ -136,6 +149,7 @@ CHECKS = {
     "bias_mirror_compliance":       Check("bias_mirror_compliance", "tt", ratio_band(0.85, 1.15)),
     "bias_mirror_startup":          Check("bias_mirror_startup", "tt", ratio_band(0.75, 1.25)),
     "lane_tap_decoupling":          Check("lane_tap_decoupling", "tt", ratio_band(0.95, 1.05)),
+    "cml_buf_x1_liberty_delay":     Check("cml_buf_x1_delay", "tt", delay_band),
 }
 
 
@@ -779,13 +793,14 @@ def wave_run(folder, deck, where):
     return read_wave(os.path.join(folder, "wave.txt"))
 
 
-def simulate(deck, cells, corner_name, vdd, temp, folder, names):
-    """Figures of one of the project's decks on committed schematics."""
+def simulate(deck, cells, corner_name, vdd, temp, folder, names, params=None):
+    """Figures of one of the project's decks on committed schematics or extracted cells."""
     os.makedirs(folder, exist_ok=True)
     lines = ["* header of %s, written by %s" % (os.path.basename(deck), GENERATOR)]
     lines += header_lines(corner_name, temp)
     lines += [".include %s" % os.path.join(ROOT, cell) for cell in cells]
     lines += [".param vdd = %g" % vdd]
+    lines += [".param %s = %g" % (name, value) for name, value in sorted((params or {}).items())]
     with open(os.path.join(folder, "header.sp"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     try:
@@ -859,6 +874,49 @@ def swing_results(values, hands):
     return results
 
 
+def liberty_delay_ps(path, cell="cml_buf_x1", output="Y", source="A", kind="cell_rise", point=ARC_POINT):
+    """One entry of a Liberty delay table at grid values of slew and load."""
+    try:
+        library = liberty.read_library(os.path.join(ROOT, path))
+        cells = [group for group in liberty.members(library, "cell") if group.args == [cell]]
+        pins = [group for group in liberty.members(cells[0], "pin") if group.args == [output]] if cells else []
+        arcs = [group for group in liberty.members(pins[0], "timing")
+                if group.attributes.get("related_pin") == source] if pins else []
+        tables = [group for group in arcs[0].groups if group.kind == kind] if arcs else []
+        if len(tables) != 1:
+            raise CrossError("%s: no single %s table of %s %s to %s" % (path, kind, cell, source, output))
+        return liberty.table_at(tables[0], point[0] * 1e12, point[1] * 1e15, path)
+    except liberty.CharacteriseError as error:
+        raise CrossError(str(error))
+
+
+def single_ended_ps(figures, low, high, ramp_ps):
+    """Differential delay moved to the 50% crossings of A and of Y along their slopes.
+
+    Y lies y_at_cross off its own midpoint at the differential output
+    crossing and moves 60% of its swing in its 20-80% slew, so its midpoint
+    comes (midpoint - y_at_cross) / slope later. A ramps straight from low to
+    high, which moves the input crossing the same way.
+    """
+    swing = figures["y_end_v"] - figures["y_start_v"]
+    if swing <= 0 or figures["y_slew_ps"] <= 0 or ramp_ps <= 0 or high <= low:
+        raise CrossError("Y moves %.4g V in a %.4g ps slew, A %.4g V in %.4g ps: not two rising edges"
+                         % (swing, figures["y_slew_ps"], high - low, ramp_ps))
+    y_slope = SLEW_SPAN * swing / figures["y_slew_ps"]
+    a_slope = (high - low) / ramp_ps
+    y_late = (figures["y_start_v"] + swing / 2 - figures["y_at_cross_v"]) / y_slope
+    a_late = ((low + high) / 2 - figures["a_at_cross_v"]) / a_slope
+    return figures["diff_delay_ps"] + y_late - a_late
+
+
+def liberty_result(value, against):
+    low, high = delay_band(against)
+    return result("cml_buf_x1_liberty_delay", value, against, in_band("cml_buf_x1_liberty_delay", value, against),
+                  "Liberty A to Y rise at %g ps and %g fF within %.3g to %.3g ps (10%% or 0.3 ps) of an independent "
+                  "deck's differential delay moved to the 50%% crossings of A and Y, ps at tt"
+                  % (ARC_POINT[0] * 1e12, ARC_POINT[1] * 1e15, low, high))
+
+
 def startup_result(values, hand, terms, vbn):
     # The power-up figure is printed first; a second is the row's edge.
     value = values[0]
@@ -868,10 +926,11 @@ def startup_result(values, hand, terms, vbn):
                       terms["ramp_ns"], terms["gate_pf"], terms["row"], terms["oxide_ff_um2"], terms["wire_pf"], vbn))
 
 
-def run_checks(values_path, extracted, limits_path, work, jobs=2):
+def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=LIBERTY_TT):
     """Every cross-check, as a list of results."""
     values = read_values(values_path)
     vdd, temp, vbe = corner(limits_path, "tt")
+    table_delay = liberty_delay_ps(liberty_path)
     delays = figures(values, "cml_buf_x1_delay", "tt", values_path, count=2)
     rate = figures(values, "cml_buf_x1_toggle", "tt", values_path, count=1)[0]
     settled = figures(values, "cml_buf_x1_swing_settled", "tt", values_path, count=2)
@@ -902,10 +961,14 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2):
         study = pool.submit(compliance_study, temp, vdd, os.path.join(work, "slice_compliance"))
         tail_off = pool.submit(simulate, "benches/cml_buf_x1_tail_off.sp", [BUFFER[0]], "fast", STRESS_VDD,
                                STRESS_TEMP, os.path.join(work, "cml_buf_x1_tail_off"), ["tail_off_v"])
+        cells = [os.path.join(extracted, cell + ".spice") for cell in (BUFFER[1], MIRROR[1])]
+        arc = pool.submit(simulate, ARC_DECK, cells, "tt", vdd, temp, os.path.join(work, "cml_buf_x1_arc"),
+                          ARC_FIGURES, {"vbe": vbe, "slew": ARC_POINT[0], "load": ARC_POINT[1]})
         slow_wave = slow.result()
         fast_waves = [future.result() for future in fast]
         study_pct = study.result()
         tail_off_v = tail_off.result()["tail_off_v"]
+        arc_figures = arc.result()
 
     results = []
     results += delay_results(delays, delays_ps(slow_wave, (PERIODS - 2) / SLOW_RATE))
@@ -942,6 +1005,10 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2):
     for value in decaps:
         results.append(result("lane_tap_decoupling", value, hand, in_band("lane_tap_decoupling", value, hand),
                               "within 5% of the MIM's area and edge capacitance, pF at tt"))
+
+    low, high = vdd - vbe + LOW_OFFSET, vdd - vbe + HIGH_OFFSET
+    second = single_ended_ps(arc_figures, low, high, ARC_POINT[0] / SLEW_SPAN * 1e12)
+    results.append(liberty_result(table_delay, second))
     return results
 
 
@@ -996,9 +1063,10 @@ def main(argv=None):
     parser.add_argument("--pending", required=True)
     parser.add_argument("--work", required=True)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--liberty", default=LIBERTY_TT, help="Liberty file of the tt corner")
     args = parser.parse_args(argv)
     try:
-        results = run_checks(args.values, args.extracted, args.limits, args.work, args.jobs)
+        results = run_checks(args.values, args.extracted, args.limits, args.work, args.jobs, args.liberty)
         lines, failed = verdicts(results, listed(args.pending))
     except (CrossError, OSError, KeyError) as error:
         print("cross: %s" % error, file=sys.stderr)
