@@ -13,19 +13,38 @@ Two commands are used, both from the repository root.
 
 | command | effect |
 |---|---|
-| `make` | rebuilds every cell from source, routes the block, runs `signoff run signoff/felane.toml` and the cross-checks of its figures |
-| `make test` | sets up both venvs, rebuilds every cell, runs the unit tests, routes the block, runs signoff whole and the cross-checks, printing the time of each stage |
+| `make` | rebuilds every cell from source, characterises it, routes the block, runs `signoff run signoff/felane.toml` and the cross-checks of its figures |
+| `make test` | sets up both venvs, rebuilds every cell, characterises, runs the unit tests, routes the block, runs signoff whole and the cross-checks, printing the time of each stage |
 
 The cell list is taken from `felane/sticks/*.toml`, so a cell is added by
 adding its stick description. The stages can also be run alone with
 `make setup`, `make schematics`, `make currents`, `make layout`, `make lef`,
-`make doc-template`, `make unit`, `make block`, `make signoff` and
-`make cross`.
+`make doc-template`, `make characterise`, `make unit`, `make block`,
+`make signoff` and `make cross`.
 `make currents` solves each committed schematic at the stress corners, and
 `make layout` refuses a stick whose wires or vias are too narrow for those
 currents before it draws (`doc/current_check.rst`). Generated views go to
-`build/`. `make update-views` copies them into the committed `cells/` and
-`lef/`, and signoff's rebuilt check fails while the two differ.
+`build/`. `make update-views` copies them into the committed `cells/`,
+`lef/`, `lib/` and `verilog/`, and signoff's rebuilt check fails while the
+two differ.
+
+`make characterise` extracts every cell with `signoff extract` into
+`build/characterise` and writes `build/lib/felane_CORNER.lib` at tt, slow
+and fast (`felane/characterise/liberty.py`), then `build/verilog/CELL.v`
+(`felane/characterise/verilog.py`). The grid has input slews of 4, 12 and
+36 ps and loads of 4, 16 and 48 fF on each output. Each input slew is one
+ngspice transient, in which every load and the midpoint of every grid
+interval has its own copy of the cell and of bias_mirror, once with A
+rising and once with A falling from the operating point. A midpoint joins
+the tables where its delay lies more than 5% or 0.25 ps off the chord of
+its neighbours. Delays and slews are read single-ended at 50% of each pin's
+own swing, with 20-80% slews and a straight input ramp between the L1
+levels of the corner's vbe, as signoff's arcs check reads them. The supply
+current in each input state times VCC is the leakage power, and the VBN
+capacitance comes from a 100 MHz AC run. The Verilog models give the delays
+at 12 ps and 16 fF as min:typ:max over the three corners. bias_mirror and
+lane_tap stand in the Liberty files with their area, supplies and VBN pin
+only, marked dont_use.
 
 Every figure of a specification row is printed by a `[[bench]]` of
 `signoff/felane.toml` and judged by `signoff run` at every locked corner
@@ -44,8 +63,8 @@ signoff's routed check runs the kit's DRC and LVS on that block. A row
 cell that is not in `block/felane_block.v` fails the build.
 
 `make cross` compares one figure of each kind in signoff's
-`spec/values.csv` with a hand calculation or a second simulation
-(`felane/characterise/cross.py`). A cross-check that misses fails unless
+`spec/values.csv`, and one delay of `lib/felane_tt.lib`, with a hand
+calculation or a second simulation (`felane/characterise/cross.py`). A cross-check that misses fails unless
 `signoff/pending` lists it as `cross:NAME`.
 CI runs `.ci/run`, which installs what is missing, prints the version of
 every tool and calls `make test`.
@@ -79,11 +98,13 @@ The repository is laid out as given in the following table.
 | `felane/schematic/` | one Hdl21 module per leaf and the SPICE exporter, run in `.venv-hdl21` |
 | `felane/sticks/` | one stick description per leaf (TOML), wired on template tracks as `doc/stick_format.rst` describes |
 | `felane/layout/` | stick reader with its track claims, converter, current check, kit rule values, LEF writer, routed-block GDS merge and route summary |
-| `felane/characterise/` | terminal currents at the stress corners (`currents.py`, with port roles in `currents.toml`), the stress bench that signoff runs (`stress.py`) and the cross-checks (`cross.py`) |
+| `felane/characterise/` | terminal currents at the stress corners (`currents.py`, with port roles in `currents.toml`), the stress bench that signoff runs (`stress.py`), the characteriser with its Liberty writer and reader (`liberty.py`), the Verilog writer (`verilog.py`) and the cross-checks (`cross.py`) |
 | `block/` | structural netlist of the routed block and its OpenROAD script |
 | `benches/` | SPICE decks, named after the circuit they test |
 | `cells/` | committed SPICE netlists, copied from `build/cells` by `make update-views` |
 | `lef/` | committed site and cell LEF, copied from `build/lef` by `make update-views` |
+| `lib/` | committed Liberty files of tt, slow and fast, copied from `build/lib` by `make update-views` |
+| `verilog/` | committed Verilog models, copied from `build/verilog` by `make update-views` |
 | `signoff/` | `felane.toml`, `felane.limits.toml` (locked copy) and `pending` |
 | `tests/` | pytest, with `tests/cases`, `tests/fixtures` and `tests/faults` |
 | `doc/` | datasheet pages in reStructuredText; `template.rst` is generated into `build/doc` by `make doc-template` and copied by `make update-views` |
@@ -96,7 +117,7 @@ or not built yet stands in `signoff/pending`, a row each.
 | cell | function | drawn checks |
 |---|---|---|
 | bias_mirror | VBN source: the 50 uA reference from VCC into a diode-connected sg13_lv_nmos of a fifth of a tail slice over five slice resistors, and a 5 x 5 um MOS capacitor on VBN | drc, abutment, lvs, pex, lef, original and routed pass; its bench stands in for logic, and its compliance row stands in `signoff/pending` |
-| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; every specification row is judged and met |
+| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic, liberty and arcs pass at tt, slow and fast; every specification row is judged and met |
 | lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original and routed pass; its decoupling row passes, and its bench stands in for logic |
 
 The bleed of each active-inductor load, about 0.11 mA at tt, is an rhigh
