@@ -124,3 +124,105 @@ stepping, since no deck sets a nodeset on VBN, and the cold runs of bench
 cml_buf_x1 take longer than they did. The signoff stage has 6 minutes
 left of its 17, and the latches' and cml_buf_x2's benches must fit in
 them or in a larger share of the 48 minutes.
+
+3 Characterisation
+==================
+
+The characterise stage extracts the three cells with ``signoff extract``
+and runs ``felane/characterise/liberty.py`` at tt, slow and fast. For each
+corner it runs one transient for each of five input slews (the three grid
+slews and the midpoints between them), each holding ten copies of
+cml_buf_x1 with their own bias_mirror (five loads, A rising and A falling),
+and one operating point with a 100 MHz AC run for the supply currents and
+the VBN capacitance, so 18 ngspice runs of one thread each. The stage was
+timed on the tree of commit 55cbe1c with ``taskset -c 0,1 make
+characterise`` on 2026-12-20, after the other work on the machine had
+stopped. Its figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 34
+
+   * - run
+     - time
+     - note
+   * - whole stage, timed as ``make test`` times it
+     - 69 s
+     - two workers on two cores
+   * - characteriser, 18 ngspice runs
+     - 65.9 s
+     - 130 core-seconds
+   * - tt, five transients and one operating point
+     - 63.7 core-s
+     - each operating point needs gmin and source stepping
+   * - slow, the same runs
+     - 29.1 core-s
+     -
+   * - fast, the same runs
+     - 35.5 core-s
+     -
+
+One transient costs 7.9 core-seconds on average. Halving its settling
+time from 2 ns to 1 ns saved 0.2 s of 12.7 s in the 12 ps transient at tt
+and 0.7 s of 4.9 s at slow, so the runs keep 2 ns.
+
+The release 0.2 characterisation is projected from that average in the
+following table, counted in such transients at each corner. A cell's
+transient is scaled by its tail slices against the four of cml_buf_x1,
+which stands in for its size. A latch has a CK to Q and a D to Q grid of
+five transients each. Setup and hold, for D rising and falling, are four
+searches of six bisection steps at one grid point. Each step is one
+transient of four copies over about 1.2 ns, which counts as a quarter of a
+grid transient. The cells not drawn yet take their tail slices from the
+felane architecture, section 5, so their figures are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 40 14
+
+   * - cell
+     - tail slices
+     - transients at each corner
+     - core-s, three corners
+   * - cml_buf_x1
+     - 4
+     - 5
+     - 118
+   * - cml_buf_x2
+     - 8
+     - 5, at twice the size
+     - 237
+   * - ef_follower
+     - 4
+     - 5
+     - 118
+   * - ch_preamp
+     - 6
+     - 5, at 1.5 times
+     - 178
+   * - hbt_latch
+     - 4
+     - 10 and 6 steps of a quarter
+     - 272
+   * - qcml_latch
+     - 6
+     - 10 and 6 steps of a quarter, at 1.5 times
+     - 408
+   * - cml_dff
+     - 8
+     - 5 and 6 steps of a quarter, at twice the size
+     - 308
+   * - cml_div2
+     - 8
+     - 5, at twice the size
+     - 237
+   * - total
+     -
+     -
+     - 1,876
+
+The 1,876 core-seconds take about 16 minutes on two cores, against the
+12 minutes of the felane architecture, section 12. The simulated slew
+midpoints cost two of every five grid transients. Dropping them, and
+keeping the load midpoints, which ride in the same transient, brings the
+projection to about 10 minutes.
