@@ -65,11 +65,13 @@ SETTLE_SPAN   = 200e-12                     # s
 CHARGE_TAIL   = 200e-12                     # s after the ramp end
 AC_FREQUENCY  = 100e6                       # Hz, bias pin capacitance
 
-# The transient takes reltol 1e-4 and trtol 1 with a 10 ps largest step:
-# against a 0.25 ps step at tt and a 4 ps input slew, the delays moved by
-# 0.04 ps at most and the slews by 0.25 ps. At ngspice's default reltol and
-# trtol a 13.7 ps slew read 17.3 ps.
-TRAN_OPTIONS  = "reltol=1e-4 trtol=1"
+# The transient takes reltol 1e-4 and trtol 0.2 with a 10 ps largest step:
+# against a 0.25 ps step, at tt with a 4 ps input slew and at fast with
+# 12 ps, the delays moved by 0.02 ps at most and the slews by 0.21 ps
+# (2.7%). At trtol 1 the fast slews read up to 0.6 ps (8%) high, at a 2 ps
+# step as well, and at ngspice's default reltol and trtol a 13.7 ps slew
+# read 17.3 ps.
+TRAN_OPTIONS  = "reltol=1e-4 trtol=0.2"
 
 # ----------------------------------------------------------------------------
 # Cells
