@@ -13,7 +13,7 @@ module cml_buf_x1 (A, A_N, Y, Y_N, VBN);
 
   // rise and fall at 12 ps input slew and 16 fF load, min:typ:max over fast, slow, tt
   specify
-    (A => Y) = (4.294:5.343:6.687, 4.209:4.985:5.986);
-    (A_N => Y_N) = (4.398:5.458:6.819, 4.330:5.117:6.132);
+    (A => Y) = (4.251:5.301:6.659, 4.173:4.949:5.956);
+    (A_N => Y_N) = (4.356:5.417:6.791, 4.294:5.082:6.103);
   endspecify
 endmodule

@@ -96,7 +96,7 @@ WAVE          = ("v(a)", "v(a_n)", "v(y)", "v(y_n)")
 # ----------------------------------------------------------------------------
 
 # A to Y rising at tt is read at the largest grid slew and the least load,
-# where it lies about 2.3 ps above the falling delay, so that a swapped edge
+# where it lies about 2.4 ps above the falling delay, so that a swapped edge
 # falls outside the band as well as a factor of 2.
 LIBERTY_TT    = "lib/felane_tt.lib"
 ARC_DECK      = "benches/cml_buf_x1_arc.sp"
