@@ -135,9 +135,10 @@ slews and the midpoints between them), each holding ten copies of
 cml_buf_x1 with their own bias_mirror (five loads, A rising and A falling),
 and one operating point with a 100 MHz AC run for the supply currents and
 the VBN capacitance, so 18 ngspice runs of one thread each. The stage was
-timed on the tree of commit 55cbe1c with ``taskset -c 0,1 make
-characterise`` on 2026-12-20, after the other work on the machine had
-stopped. Its figures are listed in the following table.
+timed on the tree of commit 23c669f with ``taskset -c 0,1 make
+characterise`` on 2026-12-20, twice, while no other simulation ran on the
+machine. Both runs wrote the same files. The figures of the second run are
+listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -147,24 +148,26 @@ stopped. Its figures are listed in the following table.
      - time
      - note
    * - whole stage, timed as ``make test`` times it
-     - 69 s
-     - two workers on two cores
-   * - characteriser, 18 ngspice runs
-     - 65.9 s
-     - 130 core-seconds
+     - 84 s
+     - 81 s in the first run
+   * - characteriser, 18 ngspice runs on two workers
+     - 80.9 s
+     - 156 core-seconds
    * - tt, five transients and one operating point
-     - 63.7 core-s
+     - 77.7 core-s
      - each operating point needs gmin and source stepping
    * - slow, the same runs
-     - 29.1 core-s
+     - 36.7 core-s
      -
    * - fast, the same runs
-     - 35.5 core-s
+     - 39.5 core-s
      -
 
-One transient costs 7.9 core-seconds on average. Halving its settling
-time from 2 ns to 1 ns saved 0.2 s of 12.7 s in the 12 ps transient at tt
-and 0.7 s of 4.9 s at slow, so the runs keep 2 ns.
+One transient costs 9.5 core-seconds on average. At commit 55cbe1c, with
+trtol 1 in place of 0.2, the same stage took 69 s, but its slews at the
+fast corner read up to 0.6 ps high. Halving the settling time of a
+transient from 2 ns to 1 ns saved 0.2 s of 12.7 s in the 12 ps transient
+at tt and 0.7 s of 4.9 s at slow, so the runs keep 2 ns.
 
 The release 0.2 characterisation is projected from that average in the
 following table, counted in such transients at each corner. A cell's
@@ -187,42 +190,43 @@ felane architecture, section 5, so their figures are estimates.
    * - cml_buf_x1
      - 4
      - 5
-     - 118
+     - 142
    * - cml_buf_x2
      - 8
      - 5, at twice the size
-     - 237
+     - 284
    * - ef_follower
      - 4
      - 5
-     - 118
+     - 142
    * - ch_preamp
      - 6
      - 5, at 1.5 times
-     - 178
+     - 213
    * - hbt_latch
      - 4
      - 10 and 6 steps of a quarter
-     - 272
+     - 327
    * - qcml_latch
      - 6
      - 10 and 6 steps of a quarter, at 1.5 times
-     - 408
+     - 491
    * - cml_dff
      - 8
      - 5 and 6 steps of a quarter, at twice the size
-     - 308
+     - 370
    * - cml_div2
      - 8
      - 5, at twice the size
-     - 237
+     - 284
    * - total
      -
      -
-     - 1,876
+     - 2,254
 
-The 1,876 core-seconds take about 16 minutes on two cores, against the
+The 2,254 core-seconds take about 19 minutes on two cores, against the
 12 minutes of the felane architecture, section 12. The simulated slew
 midpoints cost two of every five grid transients. Dropping them, and
 keeping the load midpoints, which ride in the same transient, brings the
-projection to about 10 minutes.
+projection to about 12 minutes, with nothing to spare, so the grids or the
+run settings must be sized again before the latches are characterised.
