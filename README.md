@@ -117,7 +117,7 @@ or not built yet stands in `signoff/pending`, a row each.
 | cell | function | drawn checks |
 |---|---|---|
 | bias_mirror | VBN source: the 50 uA reference from VCC into a diode-connected sg13_lv_nmos of a fifth of a tail slice over five slice resistors, and a 5 x 5 um MOS capacitor on VBN | drc, abutment, lvs, pex, lef, original and routed pass; its bench stands in for logic, and its compliance row stands in `signoff/pending` |
-| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic, liberty and arcs pass at tt, slow and fast; every specification row is judged and met |
+| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the slow pin capacitance of A and A_N; every specification row is judged and met |
 | lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original and routed pass; its decoupling row passes, and its bench stands in for logic |
 
 The bleed of each active-inductor load, about 0.11 mA at tt, is an rhigh
