@@ -13,7 +13,7 @@ module cml_buf_x1 (A, A_N, Y, Y_N, VBN);
 
   // rise and fall at 12 ps input slew and 16 fF load, min:typ:max over fast, slow, tt
   specify
-    (A => Y) = (4.251:5.301:6.659, 4.173:4.949:5.956);
-    (A_N => Y_N) = (4.356:5.417:6.791, 4.294:5.082:6.103);
+    (A => Y) = (4.271:5.315:6.669, 4.139:4.918:5.933);
+    (A_N => Y_N) = (4.376:5.429:6.801, 4.260:5.049:6.080);
   endspecify
 endmodule
