@@ -128,7 +128,7 @@ def band_holds(band, low, high):
     return False
 
 
-@pytest.mark.parametrize("name", sorted(cross.CHECKS))
+@pytest.mark.parametrize("name", sorted(name for name, check in cross.CHECKS.items() if check.row is not None))
 def test_no_band_holds_its_rows(name):
     check = cross.CHECKS[name]
     rows = spec_rows()
@@ -139,6 +139,12 @@ def test_no_band_holds_its_rows(name):
     for row in held:
         low, high = row.get("min", 0.0), row.get("max", math.inf)
         assert not band_holds(check.band, low, high), "%s holds row %s" % (name, row["name"])
+
+
+@pytest.mark.parametrize("name", sorted(name for name, check in cross.CHECKS.items() if check.row is None))
+def test_band_without_a_row_catches_a_factor_of_two(name):
+    low, high = cross.CHECKS[name].band(1.0)
+    assert 0.5 < low <= 1.0 <= high < 2.0
 
 
 def test_band_test_sees_a_wide_band():
@@ -251,6 +257,53 @@ def test_liberty_band_catches_a_swapped_edge_and_a_factor_of_two():
 @pytest.mark.parametrize("value, met", [(5.4999, True), (5.5001, False), (4.5001, True), (4.4999, False)])
 def test_liberty_band_just_past_ten_percent(value, met):
     assert cross.liberty_result(value, 5.0)["met"] is met
+
+
+def test_pin_capacitance_read_from_the_liberty():
+    assert cross.liberty_capacitance_ff(cross.LIBERTY_SLOW) > 0
+    assert cross.liberty_capacitance_ff(cross.LIBERTY_SLOW, pin="A_N") > 0
+
+
+@pytest.mark.parametrize("pin", ["VBN_MISSING", "Y_Z"])
+def test_pin_without_capacitance_fails(pin):
+    with pytest.raises(cross.CrossError, match="has no capacitance"):
+        cross.liberty_capacitance_ff(cross.LIBERTY_SLOW, pin=pin)
+
+
+def test_garbled_liberty_capacitance_fails():
+    with pytest.raises(cross.CrossError):
+        cross.liberty_capacitance_ff(case("liberty_garbled.lib"))
+
+
+def test_swing_capacitance_is_the_trapezoid_mean():
+    # 2, 4, 6, 4 fF at even steps: (1 + 4 + 6 + 2) / 3 = 4.333 fF
+    assert cross.swing_capacitance_ff([2.0, 4.0, 6.0, 4.0]) == pytest.approx(13.0 / 3)
+    assert cross.swing_capacitance_ff([4.0, 6.0, 4.0, 2.0]) == pytest.approx(13.0 / 3)
+
+
+@pytest.mark.parametrize("points", [[5.0], [5.0, -1.0, 5.0], [5.0, float("nan"), 5.0], [5.0, 0.0]])
+def test_swing_capacitance_refuses_bad_points(points):
+    with pytest.raises(cross.CrossError):
+        cross.swing_capacitance_ff(points)
+
+
+@pytest.mark.parametrize("value, met", [(11.4999, True), (11.5001, False), (8.5001, True), (8.4999, False)])
+def test_capacitance_band_just_past_fifteen_percent(value, met):
+    assert cross.capacitance_result(value, 10.0, 1.545, 1.795)["met"] is met
+
+
+def test_capacitance_band_catches_the_base_current_taken_off_too_early():
+    # 7.77 fF, charge over swing with the settled base current taken off
+    # from the start of the run, against 10.32 fF from the small-signal mean
+    assert not cross.in_band("cml_buf_x1_pin_capacitance", 7.77, 10.32)
+
+
+def test_capacitance_deck_moves_a_n_against_a():
+    text = cross.capacitance_deck("build/cross/extracted", "slow", 125, 2.565, 1.545, 1.795)
+    assert "va A 0 dc 1.545 ac 1" in text and "vb A_N 0 dc 1.795 ac 1 180" in text
+    assert text.count("ac lin 1 1e+09 1e+09") == cross.CAP_POINTS
+    assert "alter va = 1.795" in text and "alter vb = 1.545" in text
+    assert "cy Y 0 1.6e-14" in text
 
 
 # ----------------------------------------------------------------------------

@@ -99,6 +99,10 @@ WAVE          = ("v(a)", "v(a_n)", "v(y)", "v(y_n)")
 # where it lies about 2.4 ps above the falling delay, so that a swapped edge
 # falls outside the band as well as a factor of 2.
 LIBERTY_TT    = "lib/felane_tt.lib"
+LIBERTY_SLOW  = "lib/felane_slow.lib"
+CAP_POINTS    = 11                # bias points along the legal pair's swing
+CAP_FREQUENCY = 1e9               # Hz
+CAP_LOAD      = 16e-15            # F on each output, the middle load of the grid
 ARC_DECK      = "benches/cml_buf_x1_arc.sp"
 ARC_POINT     = (36e-12, 4e-15)   # s and F
 ARC_FIGURES   = ("diff_delay_ps", "a_at_cross_v", "y_at_cross_v", "y_start_v", "y_end_v", "y_slew_ps")
@@ -150,6 +154,7 @@ CHECKS = {
     "bias_mirror_startup":          Check("bias_mirror_startup", "tt", ratio_band(0.75, 1.25)),
     "lane_tap_decoupling":          Check("lane_tap_decoupling", "tt", ratio_band(0.95, 1.05)),
     "cml_buf_x1_liberty_delay":     Check("cml_buf_x1_delay", "tt", delay_band),
+    "cml_buf_x1_pin_capacitance":   Check(None, "slow", ratio_band(0.85, 1.15)),
 }
 
 
@@ -906,11 +911,66 @@ def startup_result(values, hand, terms, vbn):
                       terms["ramp_ns"], terms["gate_pf"], terms["row"], terms["oxide_ff_um2"], terms["wire_pf"], vbn))
 
 
-def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=LIBERTY_TT):
+def liberty_capacitance_ff(path, cell="cml_buf_x1", pin="A"):
+    """The capacitance of one input pin in a Liberty file, in fF."""
+    try:
+        library = liberty.read_library(os.path.join(ROOT, path))
+    except liberty.CharacteriseError as error:
+        raise CrossError(str(error))
+    cells = [group for group in liberty.members(library, "cell") if group.args == [cell]]
+    pins = [group for group in liberty.members(cells[0], "pin") if group.args == [pin]] if cells else []
+    text = pins[0].attributes.get("capacitance") if pins else None
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise CrossError("%s: %s of %s has no capacitance" % (path, pin, cell))
+
+
+def capacitance_deck(extracted, corner_name, temp, vdd, low, high):
+    """Small-signal capacitance into A at points from low to high, A_N moving against it."""
+    lines = ["* cml_buf_x1 input capacitance along the legal pair's swing, written by %s" % GENERATOR]
+    lines += header_lines(corner_name, temp)
+    lines += [".include %s" % os.path.abspath(os.path.join(extracted, cell + ".spice"))
+              for cell in (BUFFER[1], MIRROR[1])]
+    lines += ["vcc VCC 0 %g" % vdd, "iref VCC VBN %g" % REFERENCE, "xbias VBN VCC 0 bias_mirror",
+              "va A 0 dc %.6g ac 1" % low, "vb A_N 0 dc %.6g ac 1 180" % high,
+              "xdut A A_N Y Y_N VBN VCC 0 cml_buf_x1",
+              "cy Y 0 %g" % CAP_LOAD, "cyn Y_N 0 %g" % CAP_LOAD, ".control"]
+    for index in range(CAP_POINTS):
+        level = low + (high - low) * index / (CAP_POINTS - 1)
+        lines += ["alter va = %.6g" % level, "alter vb = %.6g" % (low + high - level),
+                  "ac lin 1 %g %g" % (CAP_FREQUENCY, CAP_FREQUENCY),
+                  "let cap = -imag(i(va)) / (2 * pi * %g) * 1e15" % CAP_FREQUENCY,
+                  'echo "cap_%d_ff = $&cap"' % index, "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def swing_capacitance_ff(points):
+    """Charge over swing from capacitances at evenly spaced points: the trapezoid mean."""
+    if len(points) < 2:
+        raise CrossError("%d capacitance points, at least 2 needed" % len(points))
+    if any(not math.isfinite(value) or value <= 0 for value in points):
+        raise CrossError("capacitances %s are not all positive" % ", ".join("%.4g" % value for value in points))
+    return (sum(points) - (points[0] + points[-1]) / 2) / (len(points) - 1)
+
+
+def capacitance_result(value, against, low, high):
+    return result("cml_buf_x1_pin_capacitance", value, against,
+                  in_band("cml_buf_x1_pin_capacitance", value, against),
+                  "Liberty A capacitance within 15%% of the mean small-signal capacitance at %d points from "
+                  "%.3f to %.3f V with A_N against it, %g fF loads, fF at slow" % (
+                      CAP_POINTS, low, high, CAP_LOAD * 1e15))
+
+
+def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=LIBERTY_TT, slow_path=LIBERTY_SLOW):
     """Every cross-check, as a list of results."""
     values = read_values(values_path)
     vdd, temp, vbe = corner(limits_path, "tt")
     table_delay = liberty_delay_ps(liberty_path)
+    table_cap = liberty_capacitance_ff(slow_path)
+    slow_vdd, slow_temp, slow_vbe = corner(limits_path, "slow")
+    slow_low, slow_high = slow_vdd - slow_vbe + LOW_OFFSET, slow_vdd - slow_vbe + HIGH_OFFSET
     delays = figures(values, "cml_buf_x1_delay", "tt", values_path, count=2)
     rate = figures(values, "cml_buf_x1_toggle", "tt", values_path, count=1)[0]
     settled = figures(values, "cml_buf_x1_swing_settled", "tt", values_path, count=2)
@@ -948,7 +1008,13 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
         fast_waves = [future.result() for future in fast]
         study_pct = study.result()
         tail_off_v = tail_off.result()["tail_off_v"]
+        cap_names = ["cap_%d_ff" % index for index in range(CAP_POINTS)]
+        caps = pool.submit(lambda: read_figures(run_deck(
+            os.path.join(work, "cml_buf_x1_capacitance"),
+            capacitance_deck(extracted, "slow", slow_temp, slow_vdd, slow_low, slow_high), "capacitance"),
+            cap_names, "capacitance"))
         arc_figures = arc.result()
+        cap_figures = caps.result()
 
     results = []
     results += delay_results(delays, delays_ps(slow_wave, (PERIODS - 2) / SLOW_RATE))
@@ -989,6 +1055,9 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
     low, high = vdd - vbe + LOW_OFFSET, vdd - vbe + HIGH_OFFSET
     second = single_ended_ps(arc_figures, low, high, ARC_POINT[0] / SLEW_SPAN * 1e12)
     results.append(liberty_result(table_delay, second))
+
+    mean = swing_capacitance_ff([cap_figures[name] for name in cap_names])
+    results.append(capacitance_result(table_cap, mean, slow_low, slow_high))
     return results
 
 
