@@ -53,7 +53,7 @@ below with the change made to the design and the test or run that covers each.
      - Signoff levels written from the nominal 25 C swing fail the logic check on most cells. A slow-corner active-inductor 0 misses its bound, and an L0 bound of exactly VCC is never reached.
      - A vbe parameter for each locked corner, levels written in VCC and vbe, and output bounds 50 mV inside the nominal swing. The swing is held by its own specification row.
      - Signoff logic check at tt and slow, and the swing specification rows.
-     - swing rows built: bench cml_buf_x1 is judged at tt, slow and fast (section 7); the logic check comes with the characterisation issue
+     - built: bench cml_buf_x1 is judged at tt, slow and fast (section 7), and signoff's logic check passes cml_buf_x1 at tt, slow and fast with levels written in VCC and vbe
    * - R5
      - medium
      - A delay bench that loads ch_preamp with copies of itself puts an L0 output on inputs built for a common mode 0.75 V lower. The load then saturates at a forward Vbc of about 0.48 V and the delay is not that of the lane.
@@ -83,7 +83,7 @@ below with the change made to the design and the test or run that covers each.
      - A CI budget of the full 60 minutes left no room for the routed block or the macro, and latch setup and hold alone need about 14 minutes on 2 cores.
      - Budget lines for the routed block and the macro with 12 minutes free (the felane architecture, section 12). The CI budget probe times one ngspice transient and one kit DRC on 2 cores. Liberty is run only on the signoff netlist and the datasheet on klayout-pex with one cross-check point.
      - Stage times printed by every CI run.
-     - built: the budget probe and the CI stage times (CI budget, sections 1 and 2)
+     - built: the budget probe, the CI stage times and the characterisation time with its release-0.2 projection (CI budget, sections 1 to 3)
    * - R10
      - medium
      - A 1 mA collector current along the 0.24 um Metal1 strip of the npn13G2 PCell is more than the strip may carry, and neither signoff nor the stress bench measures current density.
@@ -119,7 +119,7 @@ below with the change made to the design and the test or run that covers each.
      - A Liberty delay taken at the differential crossing differs from the single-ended 50% measurement of signoff by about 1.4 ps on a 5.9 ps delay, which is most of the 2 ps allowance.
      - The characteriser measures as signoff does, and the differential delay of the datasheet is a separate, labelled figure.
      - Signoff arcs check at both corners.
-     - not built yet (issue: characterisation)
+     - built for cml_buf_x1: the characteriser measures each pin single-ended at 50% of its own swing, and signoff's arcs check passes every delay and slew at tt, slow and fast; the datasheet's differential delay comes with the datasheet issue
 
 A status changes only when the named test or run exists in the repository.
 
