@@ -11,7 +11,7 @@ module cml_buf_x1 (A, A_N, Y, Y_N, VBN);
   buf (Y, A);
   buf (Y_N, A_N);
 
-  // rise and fall at 12 ps input slew and 16 fF load, min:typ:max over fast, slow, tt
+  // rise and fall at 12 ps input slew and 16 fF load, least:tt:greatest over fast, slow and tt
   specify
     (A => Y) = (4.271:5.315:6.669, 4.139:4.918:5.933);
     (A_N => Y_N) = (4.376:5.429:6.801, 4.260:5.049:6.080);

@@ -88,8 +88,10 @@ def module_text(cell, views, typical, names):
         lines += [""] + gates
     arcs = sorted(views[typical][cell][1])
     if arcs:
-        lines += ["", "  // rise and fall at %g ps input slew and %g fF load, min:typ:max over %s"
-                  % (VERILOG_POINT[0] * 1e12, VERILOG_POINT[1] * 1e15, ", ".join(sorted(views))), "  specify"]
+        corners = sorted(views)
+        lines += ["", "  // rise and fall at %g ps input slew and %g fF load, least:%s:greatest over %s and %s"
+                  % (VERILOG_POINT[0] * 1e12, VERILOG_POINT[1] * 1e15, typical, ", ".join(corners[:-1]), corners[-1]),
+                  "  specify"]
         for arc in arcs:
             edges = []
             for edge in (0, 1):
