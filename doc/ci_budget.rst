@@ -59,71 +59,76 @@ run only on cells that set density, and antenna rules are not run.
 2 Stage times
 =============
 
-A clean clone of commit fc2f258 was run with
+A clean clone of commit 6be8def was run with
 ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-20,
 with the shared folder beside it. The stage times that ``make test``
 printed are listed in the following table, beside those of the same
-command on commit 58564d3, before bias_mirror. The views stage includes the
-terminal currents of the three cells (24 ngspice operating points, two at
-a time) and the current check. The unit stage makes sixteen conversions of
-test sticks under KLayout, each start of KLayout with the kit's PCells
-taking about 4 s, and solves the cross-coupled test case and bias_mirror
-at 18 and 6 operating points. The block stage places and routes six
-cml_buf_x1, one bias_mirror and four lane_tap with OpenROAD on two
-threads, and merges the cells' GDS. The signoff stage runs benches
-cml_buf_x1 (six runs, each a 6 ns transient and eight short toggle
-transients), cml_buf_x1_stress (six runs of three decks), bias_mirror
-(twelve runs of one 890 ns transient of nine extracted cells) and lane_tap
-at the locked corners and ``at`` points, bias_mirror's bench once more for
-its logic check, the kit's DRC and LVS of the routed block, and the fault
-pin_slice_only, which rebuilds the LEF and the block in a copy. The cross
-stage runs bench cml_buf_x1 again on the C-only netlist at tt and at
-2.565 V and -40 C, and one operating point of the schematic.
+command on commit fc2f258, before the characteriser and the 1 ps stress
+step. The views stage includes the terminal currents of the three cells
+and the current check, and the characterise stage the 18 ngspice runs of
+section 3. The unit stage makes sixteen conversions of test sticks under
+KLayout, each start of KLayout with the kit's PCells taking about 4 s, and
+solves the cross-coupled test case and bias_mirror at 18 and 6 operating
+points. The block stage places and routes six cml_buf_x1, one bias_mirror
+and four lane_tap with OpenROAD on two threads, and merges the cells' GDS.
+The signoff stage runs benches cml_buf_x1 (six runs, each a 6 ns transient
+and eight short toggle transients), cml_buf_x1_stress (six runs of three
+decks, every transient at a 1 ps step, the late-reference deck 60 ns long),
+bias_mirror (twelve runs of an 960 ns transient of nine extracted cells and
+a 5 ns kick transient at 1 ps) and lane_tap at the locked corners and
+``at`` points, bias_mirror's bench once more for its logic check, the arcs
+check at three corners, the kit's DRC and LVS of the routed block, and the
+fault pin_slice_only, which rebuilds the LEF and the block in a copy. The
+cross stage extracts cml_buf_x1 and bias_mirror and runs seven decks of its
+own, two at a time.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14
 
    * - stage
+     - 6be8def
      - fc2f258
-     - 58564d3
      - budget
    * - setup (both venvs, from PyPI)
+     - 38 s
      - 85 s
-     - 71 s
      - 4 min
    * - views (schematics, currents, layouts, LEF, template page)
+     - 13 s
      - 26 s
-     - 18 s
      - 2 min
+   * - characterise (Liberty and Verilog at three corners)
+     - 93 s
+     -
+     - 12 min, shared with the cross-checks
    * - unit tests
+     - 55 s
      - 106 s
-     - 94 s
      - 2 min
    * - routed block (OpenROAD, GDS merge, route summary)
+     - 9 s
      - 21 s
-     - 20 s
      - 3 min
    * - signoff run, whole, lock check, benches and faults included
+     - 661 s
      - 647 s
-     - 481 s
      - 17 min
-   * - cross-checks of signoff's figures
+   * - cross-checks of signoff's figures and of one Liberty delay
+     - 43 s
      - 77 s
-     - 39 s
-     - 10 min, shared with characterisation
+     -
    * - total of .ci/run
+     - 913 s
      - 965 s
-     - 725 s
      - 48 min
 
-signoff reported 619 s for its spec check and 526 s for its logic check,
-which ran beside it, in the run of fc2f258. At -40 C the operating points
-of the buffer's decks are now reached through ngspice's gmin and source
-stepping, since no deck sets a nodeset on VBN, and the cold runs of bench
-cml_buf_x1 take longer than they did. The signoff stage has 6 minutes
-left of its 17, and the latches' and cml_buf_x2's benches must fit in
-them or in a larger share of the 48 minutes.
+signoff reported 646 s for its spec check, 632 s for its logic check and
+154 s for its arcs check, which ran beside one another, in the run of
+6be8def. The setup stage found pip's downloads of the earlier run in the
+machine's cache, which the run of fc2f258 did not. The signoff stage has
+6 minutes left of its 17, and the benches of cml_buf_x2 and the latches
+must fit in them or in a larger share of the 48 minutes.
 
 3 Characterisation
 ==================
