@@ -74,7 +74,7 @@ and four lane_tap with OpenROAD on two threads, and merges the cells' GDS.
 The signoff stage runs benches cml_buf_x1 (six runs, each a 6 ns transient
 and eight short toggle transients), cml_buf_x1_stress (six runs of three
 decks, every transient at a 1 ps step, the late-reference deck 60 ns long),
-bias_mirror (twelve runs of an 960 ns transient of nine extracted cells and
+bias_mirror (twelve runs of a 960 ns transient of nine extracted cells and
 a 5 ns kick transient at 1 ps) and lane_tap at the locked corners and
 ``at`` points, bias_mirror's bench once more for its logic check, the arcs
 check at three corners, the kit's DRC and LVS of the routed block, and the
@@ -125,8 +125,7 @@ own, two at a time.
 
 signoff reported 646 s for its spec check, 632 s for its logic check and
 154 s for its arcs check, which ran beside one another, in the run of
-6be8def. The setup stage found pip's downloads of the earlier run in the
-machine's cache, which the run of fc2f258 did not. The signoff stage has
+6be8def. The signoff stage has
 6 minutes left of its 17, and the benches of cml_buf_x2 and the latches
 must fit in them or in a larger share of the 48 minutes.
 
