@@ -30,7 +30,6 @@ from felane.study import series_resistance, slice_compliance
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 GENERATOR = "felane/characterise/cross.py"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*('[^']*'|[^\s']+)")
 
 # ----------------------------------------------------------------------------
@@ -210,21 +209,10 @@ def read_figures(text, names, where):
     for line in text.splitlines():
         if NGSPICE_ERROR.search(line):
             raise CrossError("%s: ngspice reports '%s'" % (where, line.strip()))
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise CrossError("%s: %s is printed as '%s'" % (where, match.group(1), match.group(2)))
-            if not math.isfinite(value):
-                raise CrossError("%s: %s is %s" % (where, match.group(1), match.group(2)))
-            found[match.group(1)] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CrossError("%s: no value for %s" % (where, ", ".join(missing)))
-    return found
+    try:
+        return liberty.read_figures(text, names, where)
+    except liberty.CharacteriseError as error:
+        raise CrossError(str(error))
 
 
 def corner(limits_path, name):
@@ -637,31 +625,9 @@ def decap_hand_pf(path=TAP[0], cell=TAP[1]):
 def read_wave(path, names=WAVE):
     """Columns of an ngspice wrdata file with one time column and a header."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise CrossError("%s: no such file" % path)
-    header = lines[0].split() if lines else []
-    if header != ["time"] + list(names):
-        raise CrossError("%s: columns are %s, not time %s" % (path, " ".join(header) or "none", " ".join(names)))
-    columns = [[] for _ in header]
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise CrossError("%s, line %d: %d columns, not %d" % (path, number, len(words), len(header)))
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise CrossError("%s, line %d: '%s' is not a row of numbers" % (path, number, line.strip()))
-        if not all(math.isfinite(value) for value in row):
-            raise CrossError("%s, line %d: '%s' is not finite" % (path, number, line.strip()))
-        if columns[0] and row[0] <= columns[0][-1]:
-            raise CrossError("%s, line %d: time %g does not follow %g" % (path, number, row[0], columns[0][-1]))
-        for column, value in zip(columns, row):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise CrossError("%s: fewer than two time points" % path)
-    return dict(zip(header, columns))
+        return liberty.read_wave(path, names)
+    except liberty.CharacteriseError as error:
+        raise CrossError(str(error))
 
 
 def crossing(times, values, after, rising):
