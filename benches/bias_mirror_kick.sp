@@ -44,6 +44,9 @@ x6   A A_N Y6 Y6_N VBN VCC 0 cml_buf_x1
 x7   A A_N Y7 Y7_N VBN VCC 0 cml_buf_x1
 
 .control
+
+* KLU, and 1e12 ohm from every node to ground, without which KLU found
+* no operating point at the slow corner at 125 C
 option noinit klu rshunt=1e12
 tran 1p 5.02n 0 1p
 *@ mos mos_max_v xbm
