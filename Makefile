@@ -230,16 +230,13 @@ signoff:
 # Cross-checks of signoff's figures
 # ----------------------------------------------------------------------------
 
-# Each compares one figure of the last signoff run, or one delay of the tt
-# Liberty file, with a hand calculation or a second simulation of its own on
-# the extracted cells. The extraction must name its own --out, because the
-# default folder is signoff's, which holds the values read here and is
-# emptied first.
-cross: | $(VENV_STAMP)
+# Each compares one figure of the last signoff run, or one figure of the
+# Liberty files, with a hand calculation or a second simulation of its own
+# on the cells that the characterise stage extracted.
+cross: $(CHARACTERISED) | $(VENV_STAMP)
 	@test -f $(SIGNOFF_VALUES) || { echo "no $(SIGNOFF_VALUES): run make signoff first" >&2; exit 1; }
 	@rm -rf build/cross
-	signoff extract signoff/felane.toml cml_buf_x1 bias_mirror -j 2 --out build/cross/extract --to build/cross/extracted
-	$(PYTHON) -m felane.characterise.cross --values $(SIGNOFF_VALUES) --extracted build/cross/extracted \
+	$(PYTHON) -m felane.characterise.cross --values $(SIGNOFF_VALUES) --extracted build/characterise/extracted \
 	  --limits signoff/felane.limits.toml --pending signoff/pending --liberty lib/felane_tt.lib \
 	  --work build/cross/runs --jobs 2
 

@@ -79,8 +79,9 @@ a 5 ns kick transient at 1 ps) and lane_tap at the locked corners and
 ``at`` points, bias_mirror's bench once more for its logic check, the arcs
 check at three corners, the kit's DRC and LVS of the routed block, and the
 fault pin_slice_only, which rebuilds the LEF and the block in a copy. The
-cross stage extracts cml_buf_x1 and bias_mirror and runs seven decks of its
-own, two at a time.
+cross stage extracted cml_buf_x1 and bias_mirror again and ran seven decks
+of its own, two at a time. It now takes the netlists that the characterise
+stage extracted.
 
 .. list-table::
    :header-rows: 1
