@@ -15,6 +15,7 @@ from felane.schematic import export  # noqa: E402
 PORTS = {
     "bias_mirror": ["VBN", "VCC", "VEE"],
     "cml_buf_x1": ["A", "A_N", "Y", "Y_N", "VBN", "VCC", "VEE"],
+    "cml_buf_x2": ["A", "A_N", "Y", "Y_N", "VBN", "VCC", "VEE"],
     "lane_tap":   ["VBN", "VCC", "VEE"],
 }
 

@@ -12,11 +12,13 @@ import hdl21 as h
 
 from felane.schematic.bias_mirror import bias_mirror
 from felane.schematic.cml_buf_x1 import cml_buf_x1
+from felane.schematic.cml_buf_x2 import cml_buf_x2
 from felane.schematic.lane_tap import lane_tap
 
 CELLS = {
     "bias_mirror": bias_mirror,
     "cml_buf_x1": cml_buf_x1,
+    "cml_buf_x2": cml_buf_x2,
     "lane_tap": lane_tap,
 }
 
