@@ -10,14 +10,23 @@ import pytest
 from conftest import ROOT
 from felane.layout import sizes
 
-SCHEMATIC = os.path.join(ROOT, "cells", "cml_buf_x1.spice")
 BLEEDS = ("rby", "rbyn", "rtb")
-DECKS = ("benches/cml_buf_x1.sp", "benches/bias_mirror.sp")
+
+# Deck and the cell whose bleeds its replicas copy
+DECKS = (
+    ("benches/cml_buf_x1.sp",  "cml_buf_x1"),
+    ("benches/bias_mirror.sp", "cml_buf_x1"),
+    ("benches/cml_buf_x2.sp",  "cml_buf_x2"),
+)
 
 
-def bleed_sizes(text):
-    """w and l of every bleed of cml_buf_x1, in metres."""
-    found = sizes.instances(text, "cml_buf_x1")
+def schematic(cell):
+    return open(os.path.join(ROOT, "cells", cell + ".spice")).read()
+
+
+def bleed_sizes(text, cell):
+    """w and l of every bleed of a buffer, in metres."""
+    found = sizes.instances(text, cell)
     return {(sizes.value(found[name][1]["w"], "w"), sizes.value(found[name][1]["l"], "l")) for name in BLEEDS}
 
 
@@ -33,16 +42,16 @@ def replica_mismatches(deck_text, bleeds):
     return wrong
 
 
-@pytest.mark.parametrize("deck", DECKS)
-def test_replicas_take_the_drawn_bleed(deck):
-    bleeds = bleed_sizes(open(SCHEMATIC).read())
+@pytest.mark.parametrize("deck, cell", DECKS)
+def test_replicas_take_the_drawn_bleed(deck, cell):
+    bleeds = bleed_sizes(schematic(cell), cell)
     text = open(os.path.join(ROOT, deck)).read()
     assert "rhigh" in text
     assert replica_mismatches(text, bleeds) == []
 
 
 def test_replica_of_another_length_is_found():
-    bleeds = bleed_sizes(open(SCHEMATIC).read())
+    bleeds = bleed_sizes(schematic("cml_buf_x1"), "cml_buf_x1")
     (width, length), = bleeds
     deck = "xby by_m 0 0 rhigh w=%gu l=%gu\nxtb tb_m 0 0 rhigh w=%gu l=%gu\n" % (
         width * 1e6, length * 1e6, width * 1e6, length * 1e6 + 2)
@@ -52,3 +61,14 @@ def test_replica_of_another_length_is_found():
 def test_replica_without_a_unit_fails():
     with pytest.raises(sizes.SizeError, match="no unit"):
         replica_mismatches("xby by_m 0 0 rhigh w=0.5 l=5u\n", {(0.5e-6, 5e-6)})
+
+
+def test_bleeds_of_a_cell_the_netlist_lacks_fail():
+    with pytest.raises(sizes.SizeError, match="no instance of subcircuit cml_buf_x2"):
+        bleed_sizes(schematic("cml_buf_x1"), "cml_buf_x2")
+
+
+def test_cell_without_a_bleed_fails():
+    text = schematic("cml_buf_x2").replace("xrtb", "xrtail")
+    with pytest.raises(KeyError, match="rtb"):
+        bleed_sizes(text, "cml_buf_x2")

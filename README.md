@@ -160,6 +160,8 @@ netlists of those cells.
 |---|---|---|
 | cml_buf_x1 | `benches/cml_buf_x1.sp` | swing_mv, settled_swing_mv, tail_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
 | cml_buf_x1_stress | `felane/characterise/stress.py` on `benches/cml_buf_x1_stress.sp`, `cml_buf_x1_bias_off.sp` and `cml_buf_x1_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
+| cml_buf_x2 | `benches/cml_buf_x2.sp` | swing_mv, settled_swing_mv, tail_ma, tail_bleed_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
+| cml_buf_x2_stress | `felane/characterise/stress.py` on `benches/cml_buf_x2_stress.sp`, `cml_buf_x2_bias_off.sp` and `cml_buf_x2_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
 | bias_mirror | `felane/characterise/stress.py` on `benches/bias_mirror.sp` and `bias_mirror_kick.sp` | slice_ua, slice_spread_pct, vbn_settle_ns, vbn_kick_pct, mos_max_v |
 | lane_tap | `benches/lane_tap.sp` | decap_pf |
 
