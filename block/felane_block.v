@@ -3,28 +3,38 @@
 // Routed block of every row cell
 // ----------------------------------------------------------------------------
 //
-// Two rows, each with a lane_tap at both ends. Six cml_buf_x1 form one
-// chain from A, A_N to Y, Y_N; the placer puts them in the lower row and
-// the upper, flipped one. One bias_mirror makes VBN for every cell, from
-// the 50 uA reference that enters at the VBN pin. Single-bit wires only,
-// because escaped bus names are merged by netgen.
+// Two rows, each with a lane_tap at both ends. Two cml_buf_x1 form a chain
+// from A, A_N into one cml_buf_x2, which drives the inputs of four more
+// cml_buf_x1; their outputs leave at Y to Y3. One bias_mirror makes VBN for
+// every cell, from the 50 uA reference that enters at the VBN pin.
+// Single-bit wires only, because escaped bus names are merged by netgen.
 
-module felane_block (A, A_N, VBN, Y, Y_N);
+module felane_block (A, A_N, VBN, Y, Y_N, Y1, Y1_N, Y2, Y2_N, Y3, Y3_N);
   input  A;
   input  A_N;
   input  VBN;
   output Y;
   output Y_N;
+  output Y1;
+  output Y1_N;
+  output Y2;
+  output Y2_N;
+  output Y3;
+  output Y3_N;
 
-  wire s0, s0_n, s1, s1_n, s2, s2_n, s3, s3_n, s4, s4_n;
+  wire s0, s0_n, s1, s1_n, d, d_n;
 
   // buffer chain
   cml_buf_x1 buf0 (.A(A),  .A_N(A_N),  .Y(s0), .Y_N(s0_n), .VBN(VBN));
   cml_buf_x1 buf1 (.A(s0), .A_N(s0_n), .Y(s1), .Y_N(s1_n), .VBN(VBN));
-  cml_buf_x1 buf2 (.A(s1), .A_N(s1_n), .Y(s2), .Y_N(s2_n), .VBN(VBN));
-  cml_buf_x1 buf3 (.A(s2), .A_N(s2_n), .Y(s3), .Y_N(s3_n), .VBN(VBN));
-  cml_buf_x1 buf4 (.A(s3), .A_N(s3_n), .Y(s4), .Y_N(s4_n), .VBN(VBN));
-  cml_buf_x1 buf5 (.A(s4), .A_N(s4_n), .Y(Y),  .Y_N(Y_N),  .VBN(VBN));
+
+  // driver of four inputs
+  cml_buf_x2 drv0 (.A(s1), .A_N(s1_n), .Y(d), .Y_N(d_n), .VBN(VBN));
+
+  cml_buf_x1 load0 (.A(d), .A_N(d_n), .Y(Y),  .Y_N(Y_N),  .VBN(VBN));
+  cml_buf_x1 load1 (.A(d), .A_N(d_n), .Y(Y1), .Y_N(Y1_N), .VBN(VBN));
+  cml_buf_x1 load2 (.A(d), .A_N(d_n), .Y(Y2), .Y_N(Y2_N), .VBN(VBN));
+  cml_buf_x1 load3 (.A(d), .A_N(d_n), .Y(Y3), .Y_N(Y3_N), .VBN(VBN));
 
   // bias
   bias_mirror bias0 (.VBN(VBN));

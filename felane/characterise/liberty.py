@@ -81,6 +81,7 @@ TRAN_OPTIONS  = "reltol=1e-4 trtol=0.2"
 # arc per output, all positive unate.
 LOGIC = {
     "cml_buf_x1": {"inputs": ("A", "A_N"), "bias": "VBN", "arcs": (("A", "Y"), ("A_N", "Y_N"))},
+    "cml_buf_x2": {"inputs": ("A", "A_N"), "bias": "VBN", "arcs": (("A", "Y"), ("A_N", "Y_N"))},
 }
 SUPPLY        = "VCC"
 GROUND        = "VEE"
