@@ -16,13 +16,14 @@ from felane.schematic import (
 )
 
 # Device sizes. One Nx = 1 emitter a branch runs near its peak fT at 2 mA
-# (plan section 5). Rf is about 130 ohm, not the plan's 300 ohm: at 2 mA
-# the loads peak, and with 300 ohm the peak swing passed 320 mV while the
-# settled low still sat within 25 mV of its L1 bound. The slices and bleeds
-# are those of cml_buf_x1, so one bias_mirror feeds both cells.
+# (plan section 5). Rf is about 35 ohm, not the plan's 300 ohm: at 2 mA
+# the loads peak, and the peak swing row (320 mV at the cold slow point)
+# and the settled low margin (25 mV at the cold fast point) leave a window
+# of about 15 mV that only the lower Rf opens. The slices and bleeds are
+# those of cml_buf_x1, so one bias_mirror feeds both cells.
 hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
-feed         = IhpResParams(w=1.5 * µ, l=0.5 * µ)
-load         = IhpResParams(w=3.75 * µ, l=0.5 * µ)
+feed         = IhpResParams(w=6 * µ, l=0.5 * µ)
+load         = IhpResParams(w=4.1 * µ, l=0.5 * µ)
 bleed        = IhpResParams(w=0.5 * µ, l=5 * µ)
 tail_slice   = IhpMosParams(w=4 * µ, l=0.5 * µ, ng=2)
 degeneration = IhpResParams(w=1 * µ, l=1.27 * µ)
