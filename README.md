@@ -202,6 +202,14 @@ section 11.
 `bash felane/study/stress_at.sh MOS RES HBT TEMP DECK...` runs stress decks
 of cml_buf_x1 at 2.835 V at any mix of kit corners, such as hbt bcs with
 res wcs, which no locked corner pairs.
+`.venv/bin/python -m felane.study.buffer_ring --extracted build/characterise/extracted --corners tt slow --work build/study/buffer_ring`
+runs a ring of four extracted cml_buf_x2 with crossed feedback at each
+corner and prints its stage delay (the period over eight) and swing. From
+one further run at each corner it prints the fanout-4 delay of cml_buf_x2
+beside the fanout-2 delay of cml_buf_x1, and from the extracted netlist
+the wire capacitance of each cml_buf_x2 output and the wire resistance
+from its load to the pin. It fails unless the ring stage at tt lies within
+10% of the middle-stage delay of an open chain of five cml_buf_x2.
 
 ## 7 Specification limits
 
