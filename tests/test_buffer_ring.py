@@ -279,7 +279,7 @@ def test_report_fails_on_a_missed_cross_check():
     figures = {"tt": {"corner": (2.7, 25, 0.88), "ring": {"stage_ps": 6.6, "period_ps": 52.8, "swing_mv": 280.0,
                                                           "swing_node": "N1"},
                       "fanout": dict(zip(FANOUT_NAMES, (5.9, 5.5, 4.0, 3.8)))}}
-    wires = ring.wiring(ring.read_cell(EXTRACTED))
+    wires = {ring.RING_CELL: ring.wiring(ring.read_cell(EXTRACTED))}
     lines, met = ring.report(figures, wires, {"chain_3_rise_ps": 3.2, "chain_3_fall_ps": 3.4})
     assert not met and lines[-1].startswith("miss")
     _, met = ring.report(figures, wires, {"chain_3_rise_ps": 6.5, "chain_3_fall_ps": 6.7})

@@ -30,6 +30,9 @@ LOAD_CELL     = "cml_buf_x1"
 MIRROR_CELL   = "bias_mirror"
 CELLS         = (RING_CELL, LOAD_CELL, MIRROR_CELL)
 OUTPUTS       = ("Y", "Y_N")
+
+# cml_buf_x1 beside it, as the study that sized cml_buf_x2 was matched to it
+WIRED         = (RING_CELL, LOAD_CELL)
 REFERENCE     = 50e-6                       # A
 REPLICA       = "npn13G2 Nx=1 le=0.9u we=0.07u"
 HIGH_OFFSET   = 0.05                        # V above VCC less vbe, L1
@@ -452,7 +455,7 @@ def study(extracted, limits, corners, work, jobs):
     """Every figure: ring and fanout at each corner, wiring, and the chain at tt."""
     for cell in CELLS:
         netlist(extracted, cell)
-    wires = wiring(read_cell(os.path.join(extracted, RING_CELL + ".spice")))
+    wires = {cell: wiring(read_cell(os.path.join(extracted, cell + ".spice"))) for cell in WIRED}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         rings = {name: pool.submit(ring_run, extracted, limits, name, work) for name in corners}
         fanouts = {name: pool.submit(fanout_run, extracted, limits, name, work) for name in corners}
@@ -479,12 +482,13 @@ def report(figures, wires, chain_figures):
             name, vdd, temp, ring["stage_ps"], ring["period_ps"], ring["swing_mv"], ring["swing_node"],
             pairs[0], pairs[1]))
     lines.append("")
-    lines.append("%-6s %9s %14s %17s %19s" % ("output", "wire fF", "to other fF", "load to pin ohm",
-                                              "emitter to load ohm"))
-    for output in OUTPUTS:
-        found = wires[output]
-        lines.append("%-6s %9.3f %14.3f %17.2f %19.2f" % (output, found["wire_ff"], found["coupled_ff"],
-                                                          found["pin_ohm"], found["emitter_ohm"]))
+    lines.append("%-11s %-6s %9s %14s %17s %19s" % ("cell", "output", "wire fF", "to other fF",
+                                                     "load to pin ohm", "emitter to load ohm"))
+    for cell, outputs in wires.items():
+        for output in OUTPUTS:
+            found = outputs[output]
+            lines.append("%-11s %-6s %9.3f %14.3f %17.2f %19.2f" % (
+                cell, output, found["wire_ff"], found["coupled_ff"], found["pin_ohm"], found["emitter_ohm"]))
     chain_ps = mean([chain_figures[name] for name in delay_names(chain_name())])
     ring_ps = figures[CROSS_CORNER]["ring"]["stage_ps"]
     check = cross_check(ring_ps, chain_ps)
