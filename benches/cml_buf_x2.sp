@@ -48,13 +48,13 @@ xl2   Y Y_N Z2 Z2_N VBN VCC 0 cml_buf_x2
 * Bleed replicas: the rhigh of each bleed, held at its node's voltage
 bby   by_p  0 V = v(Y)
 vby   by_p  by_m  0
-xby   by_m  0 0 rhigh w=0.5u l=5u
+xby   by_m  0 0 rhigh w=0.5u l=3.5u
 bbyn  byn_p 0 V = v(Y_N)
 vbyn  byn_p byn_m 0
-xbyn  byn_m 0 0 rhigh w=0.5u l=5u
+xbyn  byn_m 0 0 rhigh w=0.5u l=3.5u
 btb   tb_p  0 V = v(xdut.tail)
 vtb   tb_p  tb_m  0
-xtb   tb_m  0 0 rhigh w=0.5u l=5u
+xtb   tb_m  0 0 rhigh w=0.5u l=3.5u
 
 * ----------------------------------------------------------------------------
 * Analysis

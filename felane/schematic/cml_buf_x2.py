@@ -19,12 +19,14 @@ from felane.schematic import (
 # (plan section 5). Rf is about 35 ohm, not the plan's 300 ohm: at 2 mA
 # the loads peak, and the peak swing row (320 mV at the cold slow point)
 # and the settled low margin (25 mV at the cold fast point) leave a window
-# of about 15 mV that only the lower Rf opens. The slices and bleeds are
-# those of cml_buf_x1, so one bias_mirror feeds both cells.
+# of about 15 mV that only the lower Rf opens. The bleeds are 3.5 um of
+# rhigh, about 0.15 mA a side, because a smaller high-side swing keeps the
+# forward Vbc of a driven twin under 0.35 V at slow and -40 C. The slices
+# are cml_buf_x1's, so one bias_mirror feeds both cells.
 hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 feed         = IhpResParams(w=6 * µ, l=0.5 * µ)
-load         = IhpResParams(w=4.1 * µ, l=0.5 * µ)
-bleed        = IhpResParams(w=0.5 * µ, l=5 * µ)
+load         = IhpResParams(w=4.3 * µ, l=0.5 * µ)
+bleed        = IhpResParams(w=0.5 * µ, l=3.5 * µ)
 tail_slice   = IhpMosParams(w=4 * µ, l=0.5 * µ, ng=2)
 degeneration = IhpResParams(w=1 * µ, l=1.27 * µ)
 
@@ -48,7 +50,7 @@ class cml_buf_x2:
     rly  = RPPD(load)(p=ey,  n=Y,   b=VEE)
     rlyn = RPPD(load)(p=eyn, n=Y_N, b=VEE)
 
-    # Bleed, about 0.1 mA a side
+    # Bleed, about 0.15 mA a side
     rby  = RHIGH(bleed)(p=Y,   n=VEE, b=VEE)
     rbyn = RHIGH(bleed)(p=Y_N, n=VEE, b=VEE)
 
