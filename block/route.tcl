@@ -109,13 +109,26 @@ set_voltage_domain -name CORE -power VCC -ground VEE
 # boundary, VCC and VEE in turn, stacked down to the Metal3 rails. Every
 # cell stitches its own Metal1 rail to Metal3. pdngen's Metal1 to Metal3
 # via arrays would land beside those stitches and break V1.b and V2.b, so
-# the block draws no Metal1 rail.
+# the Metal1 rails are drawn below as plain stripes.
 define_pdn_grid -name lanes -voltage_domains CORE -pins TopMetal1
 add_pdn_stripe -grid lanes -layer Metal3 -width 1.26 -followpins
 add_pdn_stripe -grid lanes -layer TopMetal1 -width 1.80 -spacing [expr {$lane - 1.80}] \
   -pitch [expr {2 * $lane}] -offset 0 -starts_with POWER -allow_out_of_core
 add_pdn_connect -grid lanes -layers {Metal3 TopMetal1}
 pdngen
+
+# Metal1 rails along every row edge, with no via of their own. Without
+# them the Metal1 rails of two cells in neighbouring rows, one ending where
+# the other starts, meet at a single corner (M1.a, M1.b).
+set metal1 [[ord::get_db_tech] findLayer Metal1]
+set rail   [expr {round(1.26 * $dbu)}]
+for {set edge 0} {$edge <= $rows} {incr edge} {
+  set net   [$block findNet [expr {$edge % 2 ? "VCC" : "VEE"}]]
+  set wire  [odb::dbSWire_create $net ROUTED]
+  set y     [expr {round(($margin_y + $edge * $row_height) * $dbu)}]
+  odb::dbSBox_create $wire $metal1 [expr {round($margin_x * $dbu)}] [expr {$y - $rail / 2}] \
+    [expr {round(($margin_x + $core_w) * $dbu)}] [expr {$y + $rail / 2}] STRIPE
+}
 
 # ----------------------------------------------------------------------------
 # Placement

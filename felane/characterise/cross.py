@@ -62,6 +62,9 @@ MOS_CORNERS   = ("cornerMOSlv.lib", "mos")
 BUFFER        = ("cells/cml_buf_x1.spice", "cml_buf_x1")
 MIRROR        = ("cells/bias_mirror.spice", "bias_mirror")
 TAP           = ("cells/lane_tap.spice", "lane_tap")
+
+# Cells whose slow input capacitance stands in for signoff's arcs item
+CAPACITANCE_CELLS = ("cml_buf_x1", "cml_buf_x2")
 MIRROR_BENCH  = "benches/bias_mirror.sp"
 OUTPUTS       = ("Y", "Y_N")
 REFERENCE     = 50e-6             # A
@@ -154,6 +157,7 @@ CHECKS = {
     "lane_tap_decoupling":          Check("lane_tap_decoupling", "tt", ratio_band(0.95, 1.05)),
     "cml_buf_x1_liberty_delay":     Check("cml_buf_x1_delay", "tt", delay_band),
     "cml_buf_x1_pin_capacitance":   Check(None, "slow", ratio_band(0.85, 1.15)),
+    "cml_buf_x2_pin_capacitance":   Check(None, "slow", ratio_band(0.85, 1.15)),
 }
 
 
@@ -892,15 +896,15 @@ def liberty_capacitance_ff(path, cell="cml_buf_x1", pin="A"):
         raise CrossError("%s: %s of %s has no capacitance" % (path, pin, cell))
 
 
-def capacitance_deck(extracted, corner_name, temp, vdd, low, high):
+def capacitance_deck(extracted, corner_name, temp, vdd, low, high, cell=BUFFER[1]):
     """Small-signal capacitance into A at points from low to high, A_N moving against it."""
-    lines = ["* cml_buf_x1 input capacitance along the legal pair's swing, written by %s" % GENERATOR]
+    lines = ["* %s input capacitance along the legal pair's swing, written by %s" % (cell, GENERATOR)]
     lines += header_lines(corner_name, temp)
-    lines += [".include %s" % os.path.abspath(os.path.join(extracted, cell + ".spice"))
-              for cell in (BUFFER[1], MIRROR[1])]
+    lines += [".include %s" % os.path.abspath(os.path.join(extracted, name + ".spice"))
+              for name in (cell, MIRROR[1])]
     lines += ["vcc VCC 0 %g" % vdd, "iref VCC VBN %g" % REFERENCE, "xbias VBN VCC 0 bias_mirror",
               "va A 0 dc %.6g ac 1" % low, "vb A_N 0 dc %.6g ac 1 180" % high,
-              "xdut A A_N Y Y_N VBN VCC 0 cml_buf_x1",
+              "xdut A A_N Y Y_N VBN VCC 0 %s" % cell,
               "cy Y 0 %g" % CAP_LOAD, "cyn Y_N 0 %g" % CAP_LOAD, ".control"]
     for index in range(CAP_POINTS):
         level = low + (high - low) * index / (CAP_POINTS - 1)
@@ -921,9 +925,9 @@ def swing_capacitance_ff(points):
     return (sum(points) - (points[0] + points[-1]) / 2) / (len(points) - 1)
 
 
-def capacitance_result(value, against, low, high):
-    return result("cml_buf_x1_pin_capacitance", value, against,
-                  in_band("cml_buf_x1_pin_capacitance", value, against),
+def capacitance_result(value, against, low, high, cell=BUFFER[1]):
+    name = "%s_pin_capacitance" % cell
+    return result(name, value, against, in_band(name, value, against),
                   "Liberty A capacitance within 15%% of the mean small-signal capacitance at %d points from "
                   "%.3f to %.3f V with A_N against it, %g fF loads, fF at slow" % (
                       CAP_POINTS, low, high, CAP_LOAD * 1e15))
@@ -934,7 +938,7 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
     values = read_values(values_path)
     vdd, temp, vbe = corner(limits_path, "tt")
     table_delay = liberty_delay_ps(liberty_path)
-    table_cap = liberty_capacitance_ff(slow_path)
+    table_caps = {cell: liberty_capacitance_ff(slow_path, cell) for cell in CAPACITANCE_CELLS}
     slow_vdd, slow_temp, slow_vbe = corner(limits_path, "slow")
     slow_low, slow_high = slow_vdd - slow_vbe + LOW_OFFSET, slow_vdd - slow_vbe + HIGH_OFFSET
     delays = figures(values, "cml_buf_x1_delay", "tt", values_path, count=2)
@@ -975,12 +979,12 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
         study_pct = study.result()
         tail_off_v = tail_off.result()["tail_off_v"]
         cap_names = ["cap_%d_ff" % index for index in range(CAP_POINTS)]
-        caps = pool.submit(lambda: read_figures(run_deck(
-            os.path.join(work, "cml_buf_x1_capacitance"),
-            capacitance_deck(extracted, "slow", slow_temp, slow_vdd, slow_low, slow_high), "capacitance"),
-            cap_names, "capacitance"))
+        caps = {cell: pool.submit(lambda cell: read_figures(run_deck(
+            os.path.join(work, "%s_capacitance" % cell),
+            capacitance_deck(extracted, "slow", slow_temp, slow_vdd, slow_low, slow_high, cell),
+            "%s capacitance" % cell), cap_names, "%s capacitance" % cell), cell) for cell in CAPACITANCE_CELLS}
         arc_figures = arc.result()
-        cap_figures = caps.result()
+        cap_figures = {cell: future.result() for cell, future in caps.items()}
 
     results = []
     results += delay_results(delays, delays_ps(slow_wave, (PERIODS - 2) / SLOW_RATE))
@@ -1022,8 +1026,9 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
     second = single_ended_ps(arc_figures, low, high, ARC_POINT[0] / SLEW_SPAN * 1e12)
     results.append(liberty_result(table_delay, second))
 
-    mean = swing_capacitance_ff([cap_figures[name] for name in cap_names])
-    results.append(capacitance_result(table_cap, mean, slow_low, slow_high))
+    for cell in CAPACITANCE_CELLS:
+        mean = swing_capacitance_ff([cap_figures[cell][name] for name in cap_names])
+        results.append(capacitance_result(table_caps[cell], mean, slow_low, slow_high, cell))
     return results
 
 
