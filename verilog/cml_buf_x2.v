@@ -13,7 +13,7 @@ module cml_buf_x2 (A, A_N, Y, Y_N, VBN);
 
   // rise and fall at 12 ps input slew and 16 fF load, least:tt:greatest over fast, slow and tt
   specify
-    (A => Y) = (3.705:4.642:5.643, 2.931:3.354:3.957);
-    (A_N => Y_N) = (3.731:4.672:5.679, 2.956:3.383:3.991);
+    (A => Y) = (3.507:4.380:5.330, 2.898:3.315:3.899);
+    (A_N => Y_N) = (3.533:4.410:5.366, 2.922:3.343:3.931);
   endspecify
 endmodule
