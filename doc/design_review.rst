@@ -1301,3 +1301,352 @@ The checks were also run on a copy of spec/values.csv in which each
 figure was moved to a value that its row still passes (the delay doubled,
 30 GHz of toggle rate, the swing times 1.15, 240 uA of slice current, 9.5%
 of compliance, 48 ns of power-up), and each of those six checks missed.
+
+14 cml_buf_x2
+=============
+
+cml_buf_x2 is the 2 mA buffer of the felane architecture, section 5: eight
+tail slices, one Nx = 1 npn13G2 a branch in the pair and in the
+active-inductor loads, and the tail bleed of cml_buf_x1. Its devices are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 34
+
+   * - element
+     - device
+     - value
+   * - tail
+     - eight sg13_lv_nmos w = 4 um, l = 0.5 um, one finger, each over
+       rppd 1 x 1.27 um
+     - 0.25 mA a slice, 2.0 mA
+   * - switching pair, loads
+     - npn13G2 Nx = 1, 0.07 x 0.9 um
+     -
+   * - RL
+     - rppd 4.3 x 0.5 um
+     - about 46 ohm
+   * - Rf
+     - rppd 6 x 0.5 um
+     - about 35 ohm
+   * - output bleeds, tail bleed
+     - rhigh 0.5 x 3.5 um
+     - about 0.15 mA a side at tt
+
+14.1 Sizing
+-----------
+
+The architecture names Rf about 300 ohm and a 0.1 mA bleed. Both were
+changed on the RC netlist, because three rows leave cml_buf_x2 a window of
+about 15 mV: the peak-to-peak swing at slow, 2.565 V and -40 C (320 mV),
+the settled low margin at fast, 2.565 V and -40 C (25 mV), and the forward
+Vbc of a driven twin at slow, 2.835 V and -40 C (0.35 V). At 2 mA the loads
+peak, and the peak adds 10 to 45 mV to the settled swing. The sizes were
+chosen from runs of the deck of bench cml_buf_x2 (without its toggle
+search) and of the stress deck on the netlists that ``signoff extract``
+wrote at 71595db (the first three rows) and at 3383fd8 (the rest), with the
+feed, load and bleed sizes changed in the netlist. The row of 3383fd8's own
+sizes comes from ``signoff sim`` on that commit. Those runs are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 19 19 20
+
+   * - Rf
+     - RL
+     - bleed
+     - peak swing, slow, -40 C
+     - low margin, fast, -40 C
+     - forward Vbc, slow, -40 C
+   * - 133 ohm
+     - 3.75 um
+     - 5 um
+     - 334.7 mV (slow, 125 C)
+     - 42.1 mV
+     - not run
+   * - 66 ohm
+     - 4.2 um
+     - 5 um
+     - 316.2 mV
+     - not run
+     - not run
+   * - 35 ohm
+     - 4.2 um
+     - 5 um
+     - 310.5 mV
+     - 30.3 mV
+     - not run
+   * - 35 ohm
+     - 4.1 um
+     - 5 um
+     - 312.0 mV
+     - 32.1 mV
+     - 0.351 V
+   * - 35 ohm
+     - 4.1 um
+     - 3.5 um
+     - 306.0 mV
+     - 37.0 mV
+     - 0.348 V
+   * - 35 ohm
+     - 4.3 um
+     - 3.5 um
+     - 301.1 mV
+     - 32.2 mV
+     - 0.341 V
+
+The peak follows Rf, and at 35 ohm the load is close to a plain emitter
+follower, which left the fanout-2 delay at tt at 3.1 ps in these runs. The forward Vbc of a twin is set on the
+edges, where the driver's high overshoots and the twin's low undershoots,
+and it moves less with RL than the two level rows do. The larger bleed
+lowers the high level, so it lowers the forward Vbc and the peak swing
+while it raises the low margin, at about 0.1 mA more supply current than a
+0.1 mA bleed. The 3.5 um bleed is drawn for the tail as well, so the three
+heads stay aligned.
+
+14.2 Layout and output wiring
+-----------------------------
+
+The eight slices stand in one row at a 1.44 um pitch, each drain on a
+Metal2 track and each source over its own degeneration resistor, whose
+row runs at 1.36 um so that neighbouring implants merge. The two HBT
+columns sit 6.385 um and 10.885 um from the left edge, so the Y and Y_N
+pin tracks (17 and 19) lie between the two collectors. Each output is one
+eight-track Metal2 strap, 3.7 um long, from its pair collector straight up
+to its load resistor, with the pin inside the strap. The bleeds stand
+beside the pair, and the feed resistors above the loads. Every 2 mA path
+passes the current check by construction (``make layout``, report
+build/current/cml_buf_x2.txt). The closest are the seven Via1 cuts at each
+head of the load resistors, 2.60 mA against 2.80 mA at fast and 125 C, and
+the two Via1 cuts of the bleeds' VEE drop, 0.75 mA against 0.80 mA.
+
+The output wiring of the extracted cml_buf_x2 is given in the following
+table, with cml_buf_x1 beside it because the schematic study was matched to
+it. The capacitance is the sum of the extracted capacitors from every piece
+of the output net to other nets, and the resistances are the extracted
+wires from the load rppd to the pin and from the load npn13G2's emitter to
+the rppd (``.venv/bin/python -m felane.study.buffer_ring --extracted
+build/characterise/extracted --corners tt slow --work
+build/study/buffer_ring`` at 0b3e806).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 18 16 16 12
+
+   * - output
+     - wire capacitance
+     - to the other output
+     - load to pin
+     - emitter to load
+     - goal
+   * - cml_buf_x2 Y
+     - 3.67 fF
+     - 1.01 fF
+     - 2.70 ohm
+     - 4.02 ohm
+     - 7.5 fF, about 5 ohm
+   * - cml_buf_x2 Y_N
+     - 3.69 fF
+     - 1.01 fF
+     - 2.69 ohm
+     - 4.01 ohm
+     - 7.5 fF, about 5 ohm
+   * - cml_buf_x1 Y
+     - 3.27 fF
+     - 1.21 fF
+     - 4.95 ohm
+     - 6.25 ohm
+     -
+   * - cml_buf_x1 Y_N
+     - 3.52 fF
+     - 1.21 fF
+     - 11.49 ohm
+     - 6.25 ohm
+     -
+
+The extracted sum of cml_buf_x1 (3.3 to 3.5 fF) is about half of the 6 fF
+by which the study matched its ring, so the study's 7.5 fF holds more than
+the wiring alone. Magic extracts no wire resistance at npn13G2 terminals,
+so the figures leave out the collector and emitter strips of the PCells.
+
+14.3 Sign-off figures
+---------------------
+
+The figures of benches cml_buf_x2 and cml_buf_x2_stress in
+``signoff run signoff/felane.toml`` at 69b9eb5 (SIGNOFF OPEN, every
+cml_buf_x2 row met) are listed in the following table. Where two values
+are given they are those of Y and Y_N, or of the rising and falling edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - row
+   * - swing
+     - 292.7 mV, 283.3 mV
+     - 296.2 mV, 294.0 mV
+     - 273.6 mV, 262.6 mV
+     - 200 to 320 mV
+   * - swing at 2.565 V, -40 C
+     - 287.4 mV, 277.3 mV
+     - 301.1 mV, 292.6 mV
+     - 269.1 mV, 257.9 mV
+     - 200 to 320 mV
+   * - settled swing
+     - 263.8 mV, 261.1 mV
+     - 287.3 mV, 286.1 mV
+     - 230.8 mV, 227.9 mV
+     - 200 to 320 mV
+   * - tail
+     - 2.167 mA, 2.168 mA
+     - 2.126 mA, 2.128 mA
+     - 2.197 mA, 2.199 mA
+     - 1.7 to 2.3 mA
+   * - least low margin, at 2.565 V and -40 C
+     - 54.4 mV, 46.9 mV
+     - 66.8 mV, 62.6 mV
+     - 41.3 mV, 32.3 mV
+     - 25 mV
+   * - least high margin, at 2.565 V and -40 C
+     - 86.1 mV, 85.5 mV
+     - 97.8 mV, 97.9 mV
+     - 61.9 mV, 66.5 mV
+     - 25 mV
+   * - delay, fanout 2
+     - 3.03 ps, 3.08 ps
+     - 4.00 ps, 4.06 ps
+     - 2.27 ps, 2.34 ps
+     - 20 ps (goal 8 ps)
+   * - toggle rate
+     - 48.1 GHz
+     - 35.7 GHz
+     - 66.5 GHz
+     - 20 GHz (goal 70 GHz)
+
+The toggle rate misses the 70 GHz goal at every corner. The highest device
+voltages at 2.835 V, over -40 C and 125 C, are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - row
+   * - Vce peak
+     - 1.070 V
+     - 1.098 V
+     - 1.041 V
+     - 1.6 V
+   * - Vce at the operating point
+     - 0.991 V
+     - 1.029 V
+     - 0.962 V
+     - 1.4 V
+   * - reverse Vbe
+     - 0.013 V
+     - 0.016 V
+     - 0.010 V
+     - 0.9 V
+   * - forward Vbc
+     - 0.312 V
+     - 0.341 V
+     - 0.286 V
+     - 0.35 V
+   * - mos_max_v
+     - 1.123 V
+     - 1.077 V
+     - 1.157 V
+     - 1.5 V
+   * - mos_off_v
+     - 1.415 V
+     - 1.411 V
+     - 1.409 V
+     - 1.5 V (1.475 V)
+
+The highest forward Vbc, 0.341 V at slow and -40 C, is that of a twin
+driven by cml_buf_x2 in the normal-operation deck, on an edge.
+
+signoff's logic and liberty checks pass cml_buf_x2 at tt, slow and fast,
+and its arcs check passes every item but the slow capacitance of A and
+A_N, where its charge over swing reads 5.0 to 5.6 fF against 12.55 fF and
+12.25 fF in the Liberty file. That is the reading of cml_buf_x1's slow
+items, which counts the settled base current (14.0 uA at slow, against
+cml_buf_x1's 5.2 uA), and both items stand in the pending list with a
+``tool:`` reason. The stand-in check of ``make cross`` at 69b9eb5 gives a
+mean small-signal capacitance of 12.32 fF along the swing at slow, 1.8%
+from the Liberty figure of A.
+
+14.4 Ring and fanout
+--------------------
+
+A ring of four extracted cml_buf_x2 with crossed feedback, each on the RC
+netlist and biased from the extracted bias_mirror with its 50 uA
+reference, was run at tt and slow by the command of section 14.2 at
+0b3e806. The ring is started by ``.ic`` and run for 2.5 ns at a 0.25 ps
+step, and its stage delay is the period over eight, averaged over 24
+periods after 0.5 ns. The stage delays are listed in the following table
+beside the schematic study's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 22 16
+
+   * - figure
+     - tt
+     - slow
+     - schematic study
+     - goal
+   * - ring stage
+     - 2.365 ps
+     - 3.198 ps
+     - 2.52 ps, 3.38 ps
+     - 2.4 ps
+   * - ring swing, least output
+     - 266.7 mV
+     - 273.8 mV
+     -
+     -
+
+The ring stage meets the 2.4 ps goal at tt by 0.035 ps. At tt it lies 1.7%
+from the middle-stage delay of an open chain of five cml_buf_x2 driven by
+an 8 ps ramp (2.406 ps). The chain is read at the 50% crossings of the
+input and output differences by ngspice's measure lines and shares no
+measurement code with the ring, and the run fails outside 10%.
+
+The fanout delays of the same command come from one run at each corner,
+in which one 1 GHz L1 drive from a replica npn13G2 at 1 mA, with straight
+8 ps ramps, feeds cml_buf_x2 loaded by four cml_buf_x1 inputs and
+cml_buf_x1 loaded by two, each cell on a bias_mirror of its own. The delay
+runs from the 50% crossing of the input difference to the 50% crossing of
+the output difference, taken midway between its settled levels, so it
+differs slightly from bench cml_buf_x1's delay_ps, which is read at zero.
+The delays are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 24 24
+
+   * - cell
+     - load
+     - tt, rise and fall
+     - slow, rise and fall
+   * - cml_buf_x2
+     - four cml_buf_x1 inputs
+     - 3.969 ps, 3.552 ps
+     - 5.124 ps, 4.783 ps
+   * - cml_buf_x1
+     - two cml_buf_x1 inputs
+     - 3.994 ps, 3.753 ps
+     - 5.206 ps, 4.977 ps
+
+cml_buf_x2 drives twice the load of cml_buf_x1 at the same delay.

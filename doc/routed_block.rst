@@ -15,11 +15,16 @@ joins the block in the issue that draws it.
 
 The block holds two rows of 8 lanes on LaneSite, the lower row R0 and the
 upper row MX, so that both rows share the VCC rail. A lane_tap is fixed at
-both ends of each row. Six cml_buf_x1 form one chain from the block inputs
-A and A_N to the outputs Y and Y_N, and one bias_mirror makes VBN for all
-of them from the 50 uA reference that enters at the block's VBN pin. Every
-VBN pin is on that net. The placer puts the buffers and the bias_mirror in
-both rows. The floorplan and supply
+both ends of each row. Two cml_buf_x1 form a chain from the block inputs
+A and A_N into one cml_buf_x2, which drives the inputs of four more
+cml_buf_x1, whose outputs leave at Y to Y3 and Y_N to Y3_N. One
+bias_mirror makes VBN for all of them from the 50 uA reference that enters
+at the block's VBN pin. Every VBN pin is on that net. The placer puts the
+buffers and the bias_mirror in both rows. The block draws a Metal1 rail
+along every row edge with no via of its own, because the Metal1 rails of
+two cells in neighbouring rows, one ending where the other starts, would
+otherwise meet at a single corner (M1.a, M1.b), as they did in the first
+placement with cml_buf_x2. The floorplan and supply
 grid are given in the following table.
 
 .. list-table::
@@ -105,39 +110,49 @@ as it is now drawn.
 4 Results
 =========
 
-The figures of ``build/block/route.txt`` from the clean-clone CI run of
-commit fc2f258 (``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``)
-are listed in the following table, beside those of the run of b75f066,
-before bias_mirror joined the block. The DEF of the b75f066 run, which two
+The figures of ``build/block/route.txt`` from ``make block`` at 69b9eb5,
+with cml_buf_x2 in the block, are listed in the following table beside
+those of the clean-clone CI run of commit fc2f258
+(``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``) and of the run
+of b75f066, before bias_mirror joined the block. The DEF of the b75f066 run, which two
 local runs of ``make block`` repeated, is kept as
 ``tests/cases/route_case.def``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 38 38
+   :widths: 22 26 26 26
 
    * - figure
+     - 69b9eb5
      - fc2f258
      - b75f066
    * - instances
+     - 12 (bias_mirror 1, cml_buf_x1 6, cml_buf_x2 1, lane_tap 4)
      - 11 (bias_mirror 1, cml_buf_x1 6, lane_tap 4)
      - 10 (cml_buf_x1 6, lane_tap 4)
    * - signal and bias pins
-     - 35, each on a net with another terminal, none without an access
+     - 40, each on a net with another terminal, none without an access
        point
+     - 35, the same
      - 34, the same
    * - router violations
      - 0
      - 0
+     - 0
    * - wire length
+     - 1077 um (Metal2 263, Metal3 472, Metal4 341)
      - 696 um (Metal2 71, Metal3 389, Metal4 235)
      - 620 um (Metal2 69, Metal3 327, Metal4 223); the DEF sum is 620.34 um
    * - vias
+     - 67 (Via2 39, Via3 28)
      - 39 (Via2 24, Via3 15)
      - 35 (Via2 26, Via3 9)
    * - signoff routed check
+     - DRC clean, LVS 152 devices matched, every cell used as now drawn
+       (``signoff run signoff/felane.toml`` at 69b9eb5)
      - DRC clean, LVS 125 devices matched, every cell used as now drawn
      - DRC clean, LVS 118 devices matched, both cells used as now drawn
    * - time of the block stage
+     - BLOCKTIME
      - 21 s on two cores, of which 16 s is pin access
      - 18 s on two cores, of which 14 s is pin access

@@ -22,12 +22,13 @@ from felane.schematic import (
 # of about 15 mV that only the lower Rf opens. The bleeds are 3.5 um of
 # rhigh, about 0.15 mA a side, because a smaller high-side swing keeps the
 # forward Vbc of a driven twin under 0.35 V at slow and -40 C. The slices
-# are cml_buf_x1's, so one bias_mirror feeds both cells.
+# have cml_buf_x1's width and length in one finger, so that eight fit in
+# one row, and one bias_mirror feeds both cells.
 hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 feed         = IhpResParams(w=6 * µ, l=0.5 * µ)
 load         = IhpResParams(w=4.3 * µ, l=0.5 * µ)
 bleed        = IhpResParams(w=0.5 * µ, l=3.5 * µ)
-tail_slice   = IhpMosParams(w=4 * µ, l=0.5 * µ, ng=2)
+tail_slice   = IhpMosParams(w=4 * µ, l=0.5 * µ, ng=1)
 degeneration = IhpResParams(w=1 * µ, l=1.27 * µ)
 
 SLICES = 8
