@@ -59,12 +59,13 @@ run only on cells that set density, and antenna rules are not run.
 2 Stage times
 =============
 
-A clean clone of commit 6be8def was run with
-``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-20,
-with the shared folder beside it. The stage times that ``make test``
-printed are listed in the following table, beside those of the same
-command on commit fc2f258, before the characteriser and the 1 ps stress
-step. The views stage includes the terminal currents of the three cells
+A clean clone of commit 9e271b3, with cml_buf_x2 in the library, was run
+with ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on
+2026-12-20, with the shared folder beside it. The stage times that
+``make test`` printed are listed in the following table, beside those of
+the same command on commit 6be8def, before cml_buf_x2, and on commit
+fc2f258, before the characteriser and the 1 ps stress step. The rest of
+this section describes the run of 6be8def. The views stage includes the terminal currents of the three cells
 and the current check, and the characterise stage the 18 ngspice runs of
 section 3. The unit stage makes sixteen conversions of test sticks under
 KLayout, each start of KLayout with the kit's PCells taking about 4 s, and
@@ -85,50 +86,61 @@ stage extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14
+   :widths: 30 12 12 12 12
 
    * - stage
+     - 9e271b3
      - 6be8def
      - fc2f258
      - budget
    * - setup (both venvs, from PyPI)
+     - 47 s
      - 38 s
      - 85 s
      - 4 min
    * - views (schematics, currents, layouts, LEF, template page)
+     - 22 s
      - 13 s
      - 26 s
      - 2 min
    * - characterise (Liberty and Verilog at three corners)
+     - 193 s
      - 93 s
      -
      - 12 min, shared with the cross-checks
    * - unit tests
+     - 91 s
      - 55 s
      - 106 s
      - 2 min
    * - routed block (OpenROAD, GDS merge, route summary)
+     - 21 s
      - 9 s
      - 21 s
      - 3 min
    * - signoff run, whole, lock check, benches and faults included
+     - 1500 s
      - 661 s
      - 647 s
      - 17 min
    * - cross-checks of signoff's figures and of one Liberty delay
+     - 41 s
      - 43 s
      - 77 s
      -
    * - total of .ci/run
+     - 1916 s
      - 913 s
      - 965 s
      - 48 min
 
 signoff reported 646 s for its spec check, 632 s for its logic check and
 154 s for its arcs check, which ran beside one another, in the run of
-6be8def. The signoff stage has
-6 minutes left of its 17, and the benches of cml_buf_x2 and the latches
-must fit in them or in a larger share of the 48 minutes.
+6be8def. The signoff stage had 6 minutes left of its 17 then. With
+cml_buf_x2's benches, stress decks and logic and arcs items it takes 25
+minutes, 8 over its budget, and the whole run 32 of the 48 minutes that
+the plan shares out. The latches' benches must come out of the rest, so
+the overrun stands as the pending row budget:signoff.
 
 3 Characterisation
 ==================

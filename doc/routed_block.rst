@@ -153,6 +153,6 @@ local runs of ``make block`` repeated, is kept as
      - DRC clean, LVS 125 devices matched, every cell used as now drawn
      - DRC clean, LVS 118 devices matched, both cells used as now drawn
    * - time of the block stage
-     - BLOCKTIME
+     - 21 s on two cores, in the clean-clone CI run of 9e271b3
      - 21 s on two cores, of which 16 s is pin access
      - 18 s on two cores, of which 14 s is pin access

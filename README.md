@@ -122,7 +122,7 @@ or not built yet stands in `signoff/pending`, a row each.
 |---|---|---|
 | bias_mirror | VBN source: the 50 uA reference from VCC into a diode-connected sg13_lv_nmos of a fifth of a tail slice over five slice resistors, and a 44.3 um2 MOS capacitor of 14 fingers on VBN | drc, abutment, lvs, pex, lef, original and routed pass; its bench stands in for logic, and its compliance row stands in `signoff/pending` |
 | cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the slow pin capacitance of A and A_N; every specification row is judged and met |
-| cml_buf_x2 | buffer, L1 in and out, one Nx = 1 npn13G2 a branch in the pair and in the loads, Rf about 35 ohm, 8 tail slices of 0.25 mA and a tail bleed, drawn for the least output wiring, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast; every specification row is judged, with its result in `doc/design_review.rst`, section 14 |
+| cml_buf_x2 | buffer, L1 in and out, one Nx = 1 npn13G2 a branch in the pair and in the loads, Rf about 35 ohm, 8 tail slices of 0.25 mA and a tail bleed, drawn for the least output wiring, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the slow pin capacitance of A and A_N; every specification row is judged and met (`doc/design_review.rst`, section 14) |
 | lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original and routed pass; its decoupling row passes, and its bench stands in for logic |
 
 The bleed of each active-inductor load, about 0.11 mA at tt, is an rhigh
