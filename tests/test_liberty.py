@@ -101,7 +101,7 @@ def test_output_swing_just_over_and_under_the_least(swing, moves):
 
 
 def test_output_against_the_drive_fails():
-    with pytest.raises(liberty.CharacteriseError, match="the output falls where the drive rises"):
+    with pytest.raises(liberty.CharacteriseError, match="the output falls where it should rise"):
         liberty.edge(times(), drive(), output(65e-12, swing=-0.26, before=1.9), 50e-12, True)
 
 
@@ -402,8 +402,8 @@ def test_specify_spread_is_least_typical_greatest_in_either_order(values):
 
 def test_pins_that_differ_between_corners_fail():
     views = verilog.read_views([committed_lib(corner) for corner in CORNERS])
-    pins, delays = views["slow"]["cml_buf_x1"]
-    views["slow"]["cml_buf_x1"] = (pins[:-1], delays)
+    pins, delays, latch = views["slow"]["cml_buf_x1"]
+    views["slow"]["cml_buf_x1"] = (pins[:-1], delays, latch)
     with pytest.raises(liberty.CharacteriseError, match="other pins at slow"):
         verilog.module_text("cml_buf_x1", views, "tt", ["felane_tt.lib"])
 

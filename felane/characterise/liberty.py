@@ -49,6 +49,10 @@ DRIVE_HIGH    = 0.05                        # V above VCC less vbe, L1
 DRIVE_LOW     = -0.20
 OUTPUT_ONE    = -0.02                       # lowest 1
 OUTPUT_ZERO   = -0.13                       # highest 0
+L0_HIGH       = 0.0                         # V above VCC, L0
+L0_LOW        = -0.25
+L0_ONE        = -0.05
+L0_ZERO       = -0.18
 IREF          = 50e-6                       # A, bias_mirror reference
 MIN_SWING     = 0.1                         # V, least swing read as an edge
 
@@ -88,6 +92,48 @@ GROUND        = "VEE"
 BIAS          = "VBN"
 MIRROR        = "bias_mirror"
 GROUPS        = ("rise", "fall")            # A rises or falls in the group
+
+# Latches: transparent while the enable pin is high, closing on its falling
+# edge. Data and outputs are at the data level, the enable at its own.
+LATCH = {
+    "hbt_latch": {"data": ("D", "D_N"), "enable": ("CK", "CK_N"), "outputs": ("Q", "Q_N"),
+                  "data_level": "L0", "enable_level": "L1"},
+}
+STATE         = ("IQ", "IQN")               # latch group variables
+
+# ----------------------------------------------------------------------------
+# Latch runs
+# ----------------------------------------------------------------------------
+
+# Every latch copy starts transparent, so its operating point is unique, and
+# is stored by a clock edge inside the run rather than by a nodeset.
+STORE_AT      = 100e-12                     # s, enable falls (50%) to store the old value
+DATA_AT       = 200e-12                     # s, data moves (50%) while stored
+OPEN_AT       = 300e-12                     # s, enable ramp under test starts
+PREP_SLEW     = 12e-12                      # s, 20-80% of the edges that set a copy up
+
+# Setup, hold and pulse width are searched at one grid point by a fixed count
+# of bisection steps, all searches of a step in one transient. A search that
+# has not seen the cell both capture and miss fails.
+CONSTRAINT_POINT = VERILOG_POINT            # data and enable slew, load on Q and Q_N
+CLOSE_AT      = 300e-12                     # s, closing edge (50%) of the setup and hold copies
+SEARCH_STEPS  = 6
+SETUP_RANGE   = (-24e-12, 40e-12)           # s, data edge before the closing edge
+HOLD_RANGE    = (-24e-12, 40e-12)           # s, data edge after the closing edge
+WIDTH_RANGE   = (0.0, 64e-12)               # s, enable high, 50% to 50%
+CAPTURE_WINDOW = 100e-12                    # s after the closing edge
+CONSTRAINT_STOP = 700e-12                   # s, run end
+CONSTRAINT_STEP = 2e-12                     # s, largest step
+SEARCHES = {
+    # name: (kind, data rises, value held afterwards)
+    "setup_rise": ("setup", True, 1),
+    "setup_fall": ("setup", False, 0),
+    "hold_rise":  ("hold", True, 0),
+    "hold_fall":  ("hold", False, 1),
+    "width_rise": ("width", True, 1),
+    "width_fall": ("width", False, 0),
+}
+RANGES = {"setup": SETUP_RANGE, "hold": HOLD_RANGE, "width": WIDTH_RANGE}
 
 Corner = collections.namedtuple("Corner", "name vdd temp vbe process")
 Edge = collections.namedtuple("Edge", "delay slew before after")
@@ -129,8 +175,14 @@ def read_corners(path):
     return found
 
 
-def levels(corner):
-    """Drive low, drive high, highest 0 and lowest 1 of L1 at a corner."""
+def levels(corner, level="L1"):
+    """Drive low, drive high, highest 0 and lowest 1 of L1 or L0 at a corner."""
+    if level == "L0":
+        base = corner.vdd
+        return {"drive_low": base + L0_LOW, "drive_high": base + L0_HIGH,
+                "zero": base + L0_ZERO, "one": base + L0_ONE}
+    if level != "L1":
+        raise CharacteriseError("level %s is neither L0 nor L1" % level)
     base = corner.vdd - corner.vbe
     return {"drive_low": base + DRIVE_LOW, "drive_high": base + DRIVE_HIGH,
             "zero": base + OUTPUT_ZERO, "one": base + OUTPUT_ONE}
@@ -274,6 +326,29 @@ def arcs_deck(cell, corner, extracted, order, slew, loads):
     return "\n".join(lines) + "\n", save
 
 
+def latch_static_sources(cell, corner):
+    """Data high and low and the enable on, for operating points of an open latch."""
+    pins = LATCH[cell]
+    data, enable = levels(corner, pins["data_level"]), levels(corner, pins["enable_level"])
+    lines = ["ven_%s en_%s 0 %.6g" % (cell, cell, enable["drive_high"]),
+             "venn_%s enn_%s 0 %.6g" % (cell, cell, enable["drive_low"])]
+    for state in ("high", "low"):
+        first, second = ((data["drive_high"], data["drive_low"]) if state == "high"
+                         else (data["drive_low"], data["drive_high"]))
+        lines += ["vd_%s_%s d_%s_%s 0 %.6g" % (cell, state, cell, state, first),
+                  "vdn_%s_%s dn_%s_%s 0 %.6g" % (cell, state, cell, state, second)]
+    return lines
+
+
+def latch_static_nets(cell, state, copy):
+    pins = LATCH[cell]
+    nets = {pins["enable"][0]: "en_" + cell, pins["enable"][1]: "enn_" + cell,
+            pins["data"][0]: "d_%s_%s" % (cell, state), pins["data"][1]: "dn_%s_%s" % (cell, state)}
+    for output in pins["outputs"]:
+        nets[output] = node(output, copy)
+    return nets
+
+
 def pins_deck(corner, extracted, cells, orders):
     """Supply current in each input state and bias pin capacitance, for every cell."""
     level = levels(corner)
@@ -286,13 +361,16 @@ def pins_deck(corner, extracted, cells, orders):
         a, a_n = ((level["drive_high"], level["drive_low"]) if state == "high"
                   else (level["drive_low"], level["drive_high"]))
         lines += ["vin_%s in_%s 0 %.6g" % (state, state, a), "vinn_%s inn_%s 0 %.6g" % (state, state, a_n)]
+    for cell in cells:
+        if cell in LATCH:
+            lines += latch_static_sources(cell, corner)
 
     lines += ["", "* Circuit"]
     figures = []
     for cell in cells:
         order = orders[cell]
         pins = LOGIC.get(cell)
-        for state in (("high", "low") if pins else ("idle",)):
+        for state in (("high", "low") if pins or cell in LATCH else ("idle",)):
             copy = "%s_%s" % (cell, state)
             nets = {SUPPLY: "vcc_" + copy, GROUND: "0", BIAS: "vbn_" + copy}
             lines += ["vs_%s vcc vcc_%s 0" % (copy, copy), "iref_%s vcc vbn_%s %g" % (copy, copy, IREF)]
@@ -303,6 +381,8 @@ def pins_deck(corner, extracted, cells, orders):
                 nets[first], nets[second] = "in_" + state, "inn_" + state
                 for _, output in pins["arcs"]:
                     nets[output] = node(output, copy)
+            if cell in LATCH:
+                nets.update(latch_static_nets(cell, state, copy))
             lines.append(instance("xdut_" + copy, cell, order, nets))
             figures.append(("supply_%s" % copy, "i(vs_%s)" % copy))
 
@@ -314,6 +394,8 @@ def pins_deck(corner, extracted, cells, orders):
             nets[first], nets[second] = "in_low", "inn_low"
             for _, output in pins["arcs"]:
                 nets[output] = node(output, copy)
+        if cell in LATCH:
+            nets.update(latch_static_nets(cell, "low", copy))
         lines += ["vac_%s vbn_set vbn_%s dc 0 ac 1" % (copy, copy), instance("xdut_" + copy, cell, order, nets)]
 
     lines += ["", "* Analysis", ".control", "op"]
@@ -447,11 +529,13 @@ def crossing(times, values, level, start, stop, rising):
                             % ("rising" if rising else "falling", level, start * 1e12, stop * 1e12))
 
 
-def edge(times, drive, output, start, rising):
+def edge(times, drive, output, start, rising, drive_levels=None, output_rising=None):
     """Delay and 20-80% slew of one output after a drive ramp starting at start."""
     stop = start + CROSS_WINDOW
-    first, last = drive[0], drive[-1]
+    first, last = drive_levels or (drive[0], drive[-1])
     drive_at = crossing(times, drive, first + DELAY_AT * (last - first), start, stop, rising)
+    if output_rising is not None:
+        rising = output_rising
 
     # output's own swing, settled at the end of the run
     before = value_at(times, output, start)
@@ -460,8 +544,8 @@ def edge(times, drive, output, start, rising):
     if abs(swing) < MIN_SWING:
         raise CharacteriseError("the output moves %.4g V, less than %g V" % (swing, MIN_SWING))
     if (swing > 0) != rising:
-        raise CharacteriseError("the output %s where the drive %s" % ("rises" if swing > 0 else "falls",
-                                                                      "rises" if rising else "falls"))
+        raise CharacteriseError("the output %s where it should %s" % ("rises" if swing > 0 else "falls",
+                                                                      "rise" if rising else "fall"))
     drift = abs(after - value_at(times, output, times[-1] - SETTLE_SPAN))
     if drift > SETTLED_PCT / 100 * abs(swing):
         raise CharacteriseError("the output still moves %.3g mV in the last %g ps, more than %g%% of its swing"
@@ -498,6 +582,264 @@ def least(values):
 def pin_capacitances(found):
     """Each pin's greater capacitance of its rising and falling edge."""
     return {pin: greatest(values) for pin, values in found.items()}
+
+
+# ----------------------------------------------------------------------------
+# Latch decks
+# ----------------------------------------------------------------------------
+
+def edge_points(middle, slew, begin, finish):
+    """Straight ramp from begin to finish whose 50% point lies at middle."""
+    length = ramp(slew)
+    return [(middle - length / 2, begin), (middle + length / 2, finish)]
+
+
+def pulse_points(rise_at, width, slew, low, high):
+    """High pulse between 50% points width apart; a pulse narrower than its ramp peaks short of high."""
+    length = ramp(slew)
+    start = rise_at - length / 2
+    if width >= length:
+        return [(start, low), (start + length, high), (start + width, high), (start + width + length, low)]
+    peak = low + (high - low) * (length + width) / (2 * length)
+    return [(start, low), (start + (length + width) / 2, peak), (start + width + length, low)]
+
+
+def mirrored(points, first, second):
+    """The complement of a waveform between two levels."""
+    return [(moment, first + second - value) for moment, value in points]
+
+
+def latch_waves(cell, corner, data_points, enable_points):
+    """Sources of all four inputs from the waveforms of D and CK."""
+    pins = LATCH[cell]
+    data, enable = levels(corner, pins["data_level"]), levels(corner, pins["enable_level"])
+    return {pins["data"][0]: data_points,
+            pins["data"][1]: mirrored(data_points, data["drive_low"], data["drive_high"]),
+            pins["enable"][0]: enable_points,
+            pins["enable"][1]: mirrored(enable_points, enable["drive_low"], enable["drive_high"])}
+
+
+def latch_deck(title, cell, corner, extracted, order, copies, stop, max_step, probed=()):
+    """One transient of latch copies, each with its own sources, loads and bias_mirror."""
+    pins = LATCH[cell]
+    lines = ["* %s %s at %s, written by %s" % (cell, title, corner.name, GENERATOR)]
+    lines += header(corner, extracted, [cell, MIRROR], TRAN_OPTIONS)
+    lines += ["", "* Sources", "vcc vcc 0 %.6g" % corner.vdd]
+    for place, waves, _ in copies:
+        for pin in pins["data"] + pins["enable"]:
+            points = waves[pin]
+            if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])) or points[0][0] != 0:
+                raise CharacteriseError("%s: source of %s in copy %s does not start at 0 and run forward"
+                                        % (cell, pin, place))
+            lines.append(pwl("v" + node(pin, place), "s" + node(pin, place), points))
+
+    lines += ["", "* Circuit"]
+    save = []
+    for place, _, load in copies:
+        nets = {SUPPLY: "vcc", GROUND: "0", BIAS: node(BIAS, place)}
+        lines += ["iref_%s vcc %s %g" % (place, nets[BIAS], IREF),
+                  "xbias_%s %s vcc 0 %s" % (place, nets[BIAS], MIRROR)]
+        for pin in pins["data"] + pins["enable"]:
+            nets[pin] = node(pin, place)
+            lines.append("vp%s s%s %s 0" % (node(pin, place), node(pin, place), node(pin, place)))
+            save.append("v(%s)" % node(pin, place))
+            if place in probed:
+                save.append("i(vp%s)" % node(pin, place))
+        for output in pins["outputs"]:
+            nets[output] = node(output, place)
+            lines.append("c%s %s 0 %.6g" % (node(output, place), node(output, place), load))
+            save.append("v(%s)" % node(output, place))
+        lines.append(instance("x" + place, cell, order, nets))
+    lines += ["", "* Analysis", ".control", "set wr_singlescale", "set wr_vecnames", "save %s" % " ".join(save),
+              "tran %.6g %.6g 0 %.6g" % (max_step / 2, stop, max_step),
+              "wrdata wave.txt %s" % " ".join(save), ".endc", ".end"]
+    return "\n".join(lines) + "\n", save
+
+
+def latch_arcs_copies(cell, corner, slew, loads, related):
+    """Copies of one grid transient and the start of the ramp under test.
+
+    From D, the latch is open throughout. From CK, each copy is stored by a
+    falling CK, its D moves while it holds, and CK opens it again."""
+    pins = LATCH[cell]
+    data, enable = levels(corner, pins["data_level"]), levels(corner, pins["enable_level"])
+    low, high = enable["drive_low"], enable["drive_high"]
+    copies = []
+    for group in GROUPS:
+        old, new = ((data["drive_low"], data["drive_high"]) if group == "rise"
+                    else (data["drive_high"], data["drive_low"]))
+        if related == pins["data"][0]:
+            start = RAMP_AT
+            data_points = [(0, old), (start, old), (start + ramp(slew), new)]
+            enable_points = [(0, high), (start, high)]
+        elif related == pins["enable"][0]:
+            start = OPEN_AT
+            data_points = [(0, old)] + edge_points(DATA_AT, PREP_SLEW, old, new)
+            enable_points = ([(0, high)] + edge_points(STORE_AT, PREP_SLEW, high, low)
+                             + [(start, low), (start + ramp(slew), high)])
+        else:
+            raise CharacteriseError("%s: no arcs from %s" % (cell, related))
+        waves = latch_waves(cell, corner, data_points, enable_points)
+        copies += [(copy_name(group, index), waves, load) for index, load in enumerate(loads)]
+    return copies, start
+
+
+def constraint_copies(cell, corner, candidates):
+    """One copy for each search at its candidate value, and each copy's closing edge."""
+    pins = LATCH[cell]
+    data, enable = levels(corner, pins["data_level"]), levels(corner, pins["enable_level"])
+    low, high = enable["drive_low"], enable["drive_high"]
+    slew, load = CONSTRAINT_POINT
+    copies, closing = [], {}
+    for name, value in sorted(candidates.items()):
+        if name not in SEARCHES:
+            raise CharacteriseError("%s: no search %s" % (cell, name))
+        kind, rises, _ = SEARCHES[name]
+        old, new = (data["drive_low"], data["drive_high"]) if rises else (data["drive_high"], data["drive_low"])
+        enable_points = [(0, high)]
+        if kind == "setup":
+            data_points = [(0, old)] + edge_points(CLOSE_AT - value, slew, old, new)
+            enable_points += edge_points(CLOSE_AT, slew, high, low)
+            closing[name] = CLOSE_AT
+        elif kind == "hold":
+            data_points = [(0, old)] + edge_points(CLOSE_AT + value, slew, old, new)
+            enable_points += edge_points(CLOSE_AT, slew, high, low)
+            closing[name] = CLOSE_AT
+        else:
+            data_points = [(0, old)] + edge_points(DATA_AT, PREP_SLEW, old, new)
+            enable_points += edge_points(STORE_AT, PREP_SLEW, high, low) + pulse_points(CLOSE_AT, value, slew, low, high)
+            closing[name] = CLOSE_AT + value
+        copies.append((name, latch_waves(cell, corner, data_points, enable_points), load))
+    return copies, closing
+
+
+# ----------------------------------------------------------------------------
+# Latch measurement
+# ----------------------------------------------------------------------------
+
+def captured(times, output, middle, closing, high):
+    """Whether an output holds a value: on its side of middle at the run end, its last crossing by the window's end."""
+    if times[-1] < closing + CAPTURE_WINDOW:
+        raise CharacteriseError("the run ends at %g ps, before the capture window ends at %g ps"
+                                % (times[-1] * 1e12, (closing + CAPTURE_WINDOW) * 1e12))
+    if (output[-1] > middle) != bool(high):
+        return False
+    last = None
+    for index in range(len(times) - 1):
+        if (output[index] > middle) != (output[index + 1] > middle):
+            last = times[index + 1]
+    return last is None or last <= closing + CAPTURE_WINDOW
+
+
+def judge_copy(cell, wave, place, closing, kept):
+    """Both outputs hold the kept value, each judged at the midpoint of the two at the operating point."""
+    first, second = LATCH[cell]["outputs"]
+    times = wave["time"]
+    true, complement = wave["v(%s)" % node(first, place)], wave["v(%s)" % node(second, place)]
+    if abs(true[0] - complement[0]) < MIN_SWING:
+        raise CharacteriseError("copy %s: %s and %s start %.4g V apart, less than %g V"
+                                % (place, first, second, abs(true[0] - complement[0]), MIN_SWING))
+    middle = (true[0] + complement[0]) / 2
+    return (captured(times, true, middle, closing, kept)
+            and captured(times, complement, middle, closing, not kept))
+
+
+def search(run_step, names, steps=SEARCH_STEPS):
+    """Least passing value of each search by bisection over its range, the searches stepped together."""
+    bounds = {name: list(RANGES[SEARCHES[name][0]]) for name in names}
+    seen = {name: set() for name in names}
+    for step in range(steps):
+        candidates = {name: (low + high) / 2 for name, (low, high) in bounds.items()}
+        results = run_step(step, candidates)
+        for name in names:
+            if name not in results:
+                raise CharacteriseError("step %d gave no result for %s" % (step, name))
+            passed = bool(results[name])
+            bounds[name][1 if passed else 0] = candidates[name]
+            seen[name].add(passed)
+    for name in names:
+        if seen[name] != {True, False}:
+            low, high = RANGES[SEARCHES[name][0]]
+            raise CharacteriseError("%s never brackets in %g to %g ps: every step %s"
+                                    % (name, low * 1e12, high * 1e12,
+                                       "captured" if True in seen[name] else "missed"))
+    return {name: bounds[name][1] for name in names}
+
+
+def latch_arcs_run(cell, corner, extracted, order, slew, loads, related, folder):
+    """Edges of every load from one related pin in one transient, and its pair's capacitances."""
+    pins = LATCH[cell]
+    data, enable = levels(corner, pins["data_level"]), levels(corner, pins["enable_level"])
+    copies, start = latch_arcs_copies(cell, corner, slew, loads, related)
+    middle = [copy_name(group, len(loads) // 2) for group in GROUPS]
+    text, save = latch_deck("arcs from %s, input slew %g ps" % (related, slew * 1e12), cell, corner, extracted,
+                            order, copies, start + ramp(slew) + SETTLE, MAX_STEP, middle)
+    run_deck(folder, text)
+    wave = read_wave(os.path.join(folder, "wave.txt"), save)
+    times = wave["time"]
+    pair = pins["data"] if related == pins["data"][0] else pins["enable"]
+    edges, caps = {}, {}
+    for group in GROUPS:
+        new_high = group == "rise"
+        for index, load in enumerate(loads):
+            place = copy_name(group, index)
+            if related == pins["data"][0]:
+                drive_levels = ((data["drive_low"], data["drive_high"]) if new_high
+                                else (data["drive_high"], data["drive_low"]))
+                drive_rises = new_high
+            else:
+                drive_levels, drive_rises = (enable["drive_low"], enable["drive_high"]), True
+            drive = wave["v(%s)" % node(related, place)]
+            for output, rises in zip(pins["outputs"], (new_high, not new_high)):
+                try:
+                    edges[(related, output, rises, index)] = edge(times, drive, wave["v(%s)" % node(output, place)],
+                                                                  start, drive_rises, drive_levels, rises)
+                except CharacteriseError as error:
+                    raise CharacteriseError("%s: %s to %s, load %g fF: %s"
+                                            % (folder, related, output, load * 1e15, error))
+        place = copy_name(group, len(loads) // 2)
+        for pin in pair:
+            caps.setdefault(pin, []).append(
+                capacitance(times, wave["v(%s)" % node(pin, place)], wave["i(vp%s)" % node(pin, place)],
+                            start, start + ramp(slew) + CHARGE_TAIL))
+    return edges, caps
+
+
+def constraint_run(cell, corner, extracted, order, candidates, folder):
+    """Capture or miss of every search copy at its candidate, from one transient."""
+    copies, closing = constraint_copies(cell, corner, candidates)
+    text, save = latch_deck("setup, hold and pulse width", cell, corner, extracted, order, copies,
+                            CONSTRAINT_STOP, CONSTRAINT_STEP)
+    run_deck(folder, text)
+    wave = read_wave(os.path.join(folder, "wave.txt"), save)
+    results = {}
+    for name in candidates:
+        try:
+            results[name] = judge_copy(cell, wave, name, closing[name], SEARCHES[name][2])
+        except CharacteriseError as error:
+            raise CharacteriseError("%s: %s" % (folder, error))
+    return results
+
+
+def constraints_run(cell, corner, extracted, order, folder):
+    """Setup, hold and pulse width of a latch at the constraint point."""
+    def step(number, candidates):
+        return constraint_run(cell, corner, extracted, order, candidates,
+                              os.path.join(folder, "step%d" % number))
+    return search(step, sorted(SEARCHES))
+
+
+def latch_tables(runs, cell, slews, loads):
+    """Delay and slew tables of every latch arc on the full grid with midpoints."""
+    pins = LATCH[cell]
+    found = {}
+    for related in (pins["enable"][0], pins["data"][0]):
+        for output in pins["outputs"]:
+            for rising in (True, False):
+                found[(related, output, rising)] = [
+                    [runs[(related, slew)][0][(related, output, rising, index)] for index in range(len(loads))]
+                    for slew in slews]
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -540,7 +882,8 @@ def pins_run(corner, extracted, cells, orders, folder):
     output = run_deck(folder, pins_deck(corner, extracted, cells, orders))
     names = []
     for cell in cells:
-        names += ["supply_%s_%s" % (cell, state) for state in (("high", "low") if cell in LOGIC else ("idle",))]
+        states = ("high", "low") if cell in LOGIC or cell in LATCH else ("idle",)
+        names += ["supply_%s_%s" % (cell, state) for state in states]
         names.append("bias_cap_%s" % cell)
     return read_figures(output, names, folder)
 
@@ -581,6 +924,16 @@ def characterise(cells, corners, extracted, lef, work, jobs):
             futures[(corner.name, "pins")] = pool.submit(pins_run, corner, extracted, cells, orders,
                                                          os.path.join(folder, "pins"))
             for cell in cells:
+                if cell in LATCH:
+                    # the searches go first, as their six steps run one after another
+                    futures[(corner.name, cell, "constraints")] = pool.submit(
+                        constraints_run, cell, corner, extracted, orders[cell],
+                        os.path.join(folder, "%s_constraints" % cell))
+                    for related in (LATCH[cell]["enable"][0], LATCH[cell]["data"][0]):
+                        for slew in slews:
+                            futures[(corner.name, cell, (related, slew))] = pool.submit(
+                                latch_arcs_run, cell, corner, extracted, orders[cell], slew, loads, related,
+                                os.path.join(folder, "%s_%s_%gps" % (cell, related, slew * 1e12)))
                 if cell not in LOGIC:
                     continue
                 for slew in slews:
@@ -609,11 +962,35 @@ def characterise(cells, corners, extracted, lef, work, jobs):
                     "leakage": {state: corner.vdd * figures["supply_%s_%s" % (cell, state)]
                                 for state in ("high", "low")},
                 })
+            elif cell in LATCH:
+                view.update(latch_view(cell, corner, figures, results, slews, loads))
             else:
                 view["leakage"] = {"idle": corner.vdd * figures["supply_%s_idle" % cell]}
             views.append(view)
         texts[corner.name] = library_text(corner, views)
     return texts
+
+
+def latch_view(cell, corner, figures, results, slews, loads):
+    """Tables, pin capacitances, leakage and constraints of a latch at one corner."""
+    pins = LATCH[cell]
+    runs = {key[2]: value for key, value in results.items()
+            if key[0] == corner.name and key[1] == cell and isinstance(key[2], tuple)}
+    arc_tables = latch_tables(runs, cell, slews, loads)
+    slew_keep, load_keep = kept_points(arc_tables, slews, loads)
+    middle = slews[len(slews) // 2]
+    caps = {}
+    for related in (pins["enable"][0], pins["data"][0]):
+        caps.update(pin_capacitances(runs[(related, middle)][1]))
+    return {
+        "slews": [slews[index] for index in slew_keep],
+        "loads": [loads[index] for index in load_keep],
+        "arcs": {key: [[grid[row][column] for column in load_keep] for row in slew_keep]
+                 for key, grid in arc_tables.items()},
+        "caps": caps,
+        "leakage": {state: corner.vdd * figures["supply_%s_%s" % (cell, state)] for state in ("high", "low")},
+        "constraints": results[(corner.name, cell, "constraints")],
+    }
 
 
 # ----------------------------------------------------------------------------
@@ -635,6 +1012,98 @@ def level_lines(corner):
         for name, offset in zip(names, (OUTPUT_ZERO, OUTPUT_ONE, DRIVE_LOW, DRIVE_HIGH)):
             lines.append("    %s : %s ;" % (name, at(offset)))
         lines.append("  }")
+    return lines
+
+
+def l0_lines():
+    def at(offset):
+        return "VCC" if offset == 0 else "VCC - %g" % abs(offset)
+
+    lines = ["  /* L0 levels */"]
+    for group, names in (("input_voltage", ("vil", "vih", "vimin", "vimax")),
+                         ("output_voltage", ("vol", "voh", "vomin", "vomax"))):
+        lines.append("  %s (L0) {" % group)
+        for name, offset in zip(names, (L0_ZERO, L0_ONE, L0_LOW, L0_HIGH)):
+            lines.append("    %s : %s ;" % (name, at(offset)))
+        lines.append("  }")
+    return lines
+
+
+def point_lines(kind, template, indices, value):
+    """A constraint table of one point."""
+    lines = ["        %s (%s) {" % (kind, template)]
+    lines += ['          index_%d ("%s");' % (number, numbers([index], 1e12)) for number, index in enumerate(indices, 1)]
+    lines += ['          values ("%s");' % numbers([value], 1e12), "        }"]
+    return lines
+
+
+def latch_cell_lines(view):
+    cell = view["cell"]
+    pins = LATCH[cell]
+    data, data_n = pins["data"]
+    enable, enable_n = pins["enable"]
+    found = view["constraints"]
+    slew = CONSTRAINT_POINT[0]
+    lines = ["", "  cell (%s) {" % cell, "    area : %.4f ;" % view["area"],
+             "    cell_leakage_power : %.4f ;" % (greatest(view["leakage"].values()) * 1e6)]
+    for state, when in (("high", '"%s & !%s & %s & !%s"' % (enable, enable_n, data, data_n)),
+                        ("low", '"%s & !%s & !%s & %s"' % (enable, enable_n, data, data_n))):
+        lines += ["    leakage_power () {", "      when : %s ;" % when,
+                  "      value : %.4f ;" % (view["leakage"][state] * 1e6),
+                  "      related_pg_pin : %s ;" % SUPPLY, "    }"]
+    lines += supply_lines()
+    lines += ['    latch ("%s", "%s") {' % STATE, '      enable : "%s" ;' % enable,
+              '      data_in : "%s" ;' % data, "    }"]
+    for port in view["order"]:
+        if port in (SUPPLY, GROUND):
+            continue
+        if port == BIAS:
+            lines += ["    /* bias from bias_mirror, no arc */", "    pin (%s) {" % port, "      direction : input ;",
+                      "      capacitance : %.4f ;" % (view["bias_cap"] * 1e15)] + related_lines("      ") + ["    }"]
+        elif port in pins["data"] + pins["enable"]:
+            level = pins["data_level"] if port in pins["data"] else pins["enable_level"]
+            lines += ["    pin (%s) {" % port, "      direction : input ;",
+                      "      capacitance : %.4f ;" % (view["caps"][port] * 1e15),
+                      "      input_voltage : %s ;" % level] + related_lines("      ")
+            if port == enable:
+                lines += ["      clock : true ;",
+                          "      /* least high pulse that stores either value, %g ps slew */" % (slew * 1e12),
+                          "      timing () {", '        related_pin : "%s" ;' % enable,
+                          "        timing_type : min_pulse_width ;"]
+                lines += point_lines("rise_constraint", "width_point", [slew],
+                                     greatest([found["width_rise"], found["width_fall"]]))
+                lines += ["      }"]
+            if port == data:
+                lines.append("      /* against the closing edge, at %g ps slews and %g fF on %s */"
+                             % (slew * 1e12, CONSTRAINT_POINT[1] * 1e15, " and ".join(pins["outputs"])))
+                for kind in ("setup", "hold"):
+                    lines += ["      timing () {", '        related_pin : "%s" ;' % enable,
+                              "        timing_type : %s_falling ;" % kind]
+                    for table, edge_name in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+                        lines += point_lines(table, "constraint_point", [slew, slew], found["%s_%s" % (kind, edge_name)])
+                    lines += ["      }"]
+            lines.append("    }")
+        elif port in pins["outputs"]:
+            true = port == pins["outputs"][0]
+            lines += ["    pin (%s) {" % port, "      direction : output ;",
+                      '      function : "%s" ;' % STATE[0 if true else 1],
+                      "      output_voltage : %s ;" % pins["data_level"],
+                      "      max_capacitance : %.4f ;" % (view["loads"][-1] * 1e15)]
+            lines += related_lines("      ")
+            for related, kind in ((enable, "timing_type : rising_edge"),
+                                  (data, "timing_sense : %s_unate" % ("positive" if true else "negative"))):
+                lines += ["      timing () {", '        related_pin : "%s" ;' % related, "        %s ;" % kind]
+                if related == data:
+                    lines.append("        timing_type : combinational ;")
+                for table, rising, field in (("cell_rise", True, "delay"), ("cell_fall", False, "delay"),
+                                             ("rise_transition", True, "slew"), ("fall_transition", False, "slew")):
+                    lines += table_lines(table, view["slews"], view["loads"], view["arcs"][(related, port, rising)],
+                                         field)
+                lines += ["      }"]
+            lines.append("    }")
+        else:
+            raise CharacteriseError("%s: port %s has no role" % (cell, port))
+    lines.append("  }")
     return lines
 
 
@@ -661,6 +1130,8 @@ def related_lines(indent):
 
 def cell_lines(view):
     cell = view["cell"]
+    if cell in LATCH:
+        return latch_cell_lines(view)
     pins = LOGIC.get(cell)
     lines = ["", "  cell (%s) {" % cell, "    area : %.4f ;" % view["area"]]
     if not pins:
@@ -734,9 +1205,19 @@ def library_text(corner, views):
         "  default_operating_conditions : %s ;" % corner.name,
     ]
     lines += level_lines(corner)
+    latches = any(view["cell"] in LATCH for view in views)
+    if latches:
+        lines += l0_lines()
     lines += ["  lu_table_template (arc_template) {", "    variable_1 : input_net_transition ;",
               "    variable_2 : total_output_net_capacitance ;",
               '    index_1 ("%s");' % numbers(SLEWS, 1e12), '    index_2 ("%s");' % numbers(LOADS, 1e15), "  }"]
+    if latches:
+        slew = numbers([CONSTRAINT_POINT[0]], 1e12)
+        lines += ["  lu_table_template (constraint_point) {", "    variable_1 : constrained_pin_transition ;",
+                  "    variable_2 : related_pin_transition ;", '    index_1 ("%s");' % slew,
+                  '    index_2 ("%s");' % slew, "  }",
+                  "  lu_table_template (width_point) {", "    variable_1 : related_pin_transition ;",
+                  '    index_1 ("%s");' % slew, "  }"]
     for view in views:
         lines += cell_lines(view)
     lines.append("}")
@@ -861,10 +1342,16 @@ def main(argv=None):
     parser.add_argument("--work", required=True, help="folder of the run folders")
     parser.add_argument("--out", required=True, help="folder of felane_CORNER.lib")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--corners", nargs="+", help="locked corners to run (default: every one)")
     args = parser.parse_args(argv)
     began = time.monotonic()
     try:
         corners = read_corners(args.limits)
+        if args.corners:
+            unknown = sorted(set(args.corners) - {corner.name for corner in corners})
+            if unknown:
+                raise CharacteriseError("%s has no corner %s" % (args.limits, ", ".join(unknown)))
+            corners = [corner for corner in corners if corner.name in args.corners]
         texts = characterise(args.cells, corners, args.extracted, args.lef, args.work, args.jobs)
         os.makedirs(args.out, exist_ok=True)
         for name, text in texts.items():
@@ -873,7 +1360,9 @@ def main(argv=None):
     except (CharacteriseError, OSError) as error:
         print("characterise: %s" % error, file=sys.stderr)
         return 1
-    runs = len(corners) * (1 + len(with_midpoints(SLEWS)) * sum(1 for cell in args.cells if cell in LOGIC))
+    grids = sum(1 for cell in args.cells if cell in LOGIC) + 2 * sum(1 for cell in args.cells if cell in LATCH)
+    runs = len(corners) * (1 + len(with_midpoints(SLEWS)) * grids
+                           + SEARCH_STEPS * sum(1 for cell in args.cells if cell in LATCH))
     print("characterise: %d corners, %d ngspice runs on %d workers, %.1f s"
           % (len(corners), runs, args.jobs, time.monotonic() - began))
     return 0
