@@ -46,6 +46,25 @@ at 12 ps and 16 fF as min:typ:max over the three corners. bias_mirror and
 lane_tap stand in the Liberty files with their area, supplies and VBN pin
 only, marked dont_use.
 
+A latch (hbt_latch, D and Q at L0, CK at L1) gets a Liberty `latch` group
+with CK as enable and D as data, CK to Q arcs on the rising edge of CK and
+D to Q arcs through the open latch, each on the same grid as a buffer, so
+ten transients at each corner. In the CK transients every copy starts open,
+is stored by a falling CK, sees its D move and is opened by the ramp under
+test, so no operating point is taken with the latch closed. Setup and hold
+against the falling CK (D rising and falling) and the least high pulse of
+CK are searched at 12 ps slews and 16 fF on Q and Q_N, by six bisection
+steps each, all six searches of a step in one transient of 0.7 ns. Setup
+and hold are searched over -24 to 40 ps and the pulse over 0 to 64 ps, so
+each bound is good to 1 ps, and the least passing value is written. A copy
+has stored its value when Q and Q_N each lie on that value's side of the
+midpoint of the two outputs at the operating point at the end of the run,
+and their last crossing of it comes no later than 100 ps after the closing
+edge of CK. A search whose steps all store, or all miss, fails. The
+Verilog model is a level-sensitive latch whose `$setup` and `$hold` take
+the greater of D rising and falling, and whose `$width` is the CK high
+pulse, as min:typ:max over the corners.
+
 Every figure of a specification row is printed by a `[[bench]]` of
 `signoff/felane.toml` and judged by `signoff run` at every locked corner
 and `at` point, on the netlists that `signoff extract` writes. The rows
