@@ -46,7 +46,9 @@ at 12 ps and 16 fF as min:typ:max over the three corners. bias_mirror and
 lane_tap stand in the Liberty files with their area, supplies and VBN pin
 only, marked dont_use.
 
-A latch (hbt_latch, D and Q at L0, CK at L1) gets a Liberty `latch` group
+The characteriser also writes latches, for hbt_latch once it joins the
+library; its tests run on a stand-in latch in `tests/cases`. A latch
+(hbt_latch, D and Q at L0, CK at L1) gets a Liberty `latch` group
 with CK as enable and D as data, CK to Q arcs on the rising edge of CK and
 D to Q arcs through the open latch, each on the same grid as a buffer, so
 ten transients at each corner. In the CK transients every copy starts open,
