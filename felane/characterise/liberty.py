@@ -1001,32 +1001,31 @@ def numbers(values, scale, form="%.4f"):
     return ", ".join(form % (value * scale) for value in values)
 
 
+def voltage_lines(level, comment, at, offsets):
+    """input_voltage and output_voltage groups of one level."""
+    lines = ["  /* %s */" % comment]
+    for group, names in (("input_voltage", ("vil", "vih", "vimin", "vimax")),
+                         ("output_voltage", ("vol", "voh", "vomin", "vomax"))):
+        lines.append("  %s (%s) {" % (group, level))
+        for name, offset in zip(names, offsets):
+            lines.append("    %s : %s ;" % (name, at(offset)))
+        lines.append("  }")
+    return lines
+
+
 def level_lines(corner):
     def at(offset):
         return "VCC - %g %s %g" % (corner.vbe, "-" if offset < 0 else "+", abs(offset))
 
-    lines = ["  /* L1 levels at the corner's vbe of %g V */" % corner.vbe]
-    for group, names in (("input_voltage", ("vil", "vih", "vimin", "vimax")),
-                         ("output_voltage", ("vol", "voh", "vomin", "vomax"))):
-        lines.append("  %s (L1) {" % group)
-        for name, offset in zip(names, (OUTPUT_ZERO, OUTPUT_ONE, DRIVE_LOW, DRIVE_HIGH)):
-            lines.append("    %s : %s ;" % (name, at(offset)))
-        lines.append("  }")
-    return lines
+    return voltage_lines("L1", "L1 levels at the corner's vbe of %g V" % corner.vbe, at,
+                         (OUTPUT_ZERO, OUTPUT_ONE, DRIVE_LOW, DRIVE_HIGH))
 
 
 def l0_lines():
     def at(offset):
         return "VCC" if offset == 0 else "VCC - %g" % abs(offset)
 
-    lines = ["  /* L0 levels */"]
-    for group, names in (("input_voltage", ("vil", "vih", "vimin", "vimax")),
-                         ("output_voltage", ("vol", "voh", "vomin", "vomax"))):
-        lines.append("  %s (L0) {" % group)
-        for name, offset in zip(names, (L0_ZERO, L0_ONE, L0_LOW, L0_HIGH)):
-            lines.append("    %s : %s ;" % (name, at(offset)))
-        lines.append("  }")
-    return lines
+    return voltage_lines("L0", "L0 levels", at, (L0_ZERO, L0_ONE, L0_LOW, L0_HIGH))
 
 
 def point_lines(kind, template, indices, value):
