@@ -62,12 +62,12 @@ MOS_CORNERS   = ("cornerMOSlv.lib", "mos")
 BUFFER        = ("cells/cml_buf_x1.spice", "cml_buf_x1")
 MIRROR        = ("cells/bias_mirror.spice", "bias_mirror")
 TAP           = ("cells/lane_tap.spice", "lane_tap")
-
-# Cells whose slow input capacitance stands in for signoff's arcs item
-CAPACITANCE_CELLS = ("cml_buf_x1", "cml_buf_x2")
 MIRROR_BENCH  = "benches/bias_mirror.sp"
 OUTPUTS       = ("Y", "Y_N")
 REFERENCE     = 50e-6             # A
+
+# Cells whose slow input capacitance stands in for signoff's arcs item
+CAPACITANCE_CELLS = ("cml_buf_x1", "cml_buf_x2")
 
 # Tail slice and reference device in the committed schematics
 SLICE_DEVICE     = ("cells/cml_buf_x1.spice", "cml_buf_x1", "m1")
