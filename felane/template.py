@@ -98,6 +98,8 @@ DATA_TRACKS = {
     "A": 10, "A_N": 12,
     "Y": 17, "Y_N": 19,
     "R": 3, "R_N": 5,
+    "D": 10, "D_N": 12,            # latch data in, on the input tracks
+    "Q": 17, "Q_N": 19,            # latch data out, on the output tracks
 }
 
 # Layers a cell may draw on; Metal4 and up are kept for lane wiring,

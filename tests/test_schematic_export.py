@@ -16,6 +16,7 @@ PORTS = {
     "bias_mirror": ["VBN", "VCC", "VEE"],
     "cml_buf_x1": ["A", "A_N", "Y", "Y_N", "VBN", "VCC", "VEE"],
     "cml_buf_x2": ["A", "A_N", "Y", "Y_N", "VBN", "VCC", "VEE"],
+    "hbt_latch":  ["D", "D_N", "CK", "CK_N", "Q", "Q_N", "VBN", "VCC", "VEE"],
     "lane_tap":   ["VBN", "VCC", "VEE"],
 }
 

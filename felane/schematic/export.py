@@ -13,12 +13,14 @@ import hdl21 as h
 from felane.schematic.bias_mirror import bias_mirror
 from felane.schematic.cml_buf_x1 import cml_buf_x1
 from felane.schematic.cml_buf_x2 import cml_buf_x2
+from felane.schematic.hbt_latch import hbt_latch
 from felane.schematic.lane_tap import lane_tap
 
 CELLS = {
     "bias_mirror": bias_mirror,
     "cml_buf_x1": cml_buf_x1,
     "cml_buf_x2": cml_buf_x2,
+    "hbt_latch": hbt_latch,
     "lane_tap": lane_tap,
 }
 
