@@ -54,6 +54,7 @@ L0_LOW        = -0.25
 L0_ONE        = -0.05
 L0_ZERO       = -0.18
 IREF          = 50e-6                       # A, bias_mirror reference
+VBN_GUESS     = 0.85                        # V, nodeset of each bias_mirror's VBN
 MIN_SWING     = 0.1                         # V, least swing read as an edge
 
 # ----------------------------------------------------------------------------
@@ -273,6 +274,15 @@ def header(corner, extracted, cells, options=""):
     return lines
 
 
+def bias_nodeset(nodes):
+    """A starting guess for each VBN. From all nodes at 0 V, the operating
+    point of a deck with the extracted hbt_latch on a bias_mirror ends in
+    npn13G2 self-heating NaN ("The temperature limiting function received
+    NaN"); from VBN near its value it converges. It is a guess only: the
+    operating point is the circuit's own."""
+    return [".nodeset %s" % " ".join("v(%s)=%g" % (name, VBN_GUESS) for name in nodes)] if nodes else []
+
+
 def pwl(name, node, points):
     return "%s %s 0 pwl(%s)" % (name, node, " ".join("%.6g %.6g" % point for point in points))
 
@@ -366,13 +376,14 @@ def pins_deck(corner, extracted, cells, orders):
             lines += latch_static_sources(cell, corner)
 
     lines += ["", "* Circuit"]
-    figures = []
+    figures, guessed = [], ["vbn_ref"]
     for cell in cells:
         order = orders[cell]
         pins = LOGIC.get(cell)
         for state in (("high", "low") if pins or cell in LATCH else ("idle",)):
             copy = "%s_%s" % (cell, state)
             nets = {SUPPLY: "vcc_" + copy, GROUND: "0", BIAS: "vbn_" + copy}
+            guessed.append("vbn_" + copy)
             lines += ["vs_%s vcc vcc_%s 0" % (copy, copy), "iref_%s vcc vbn_%s %g" % (copy, copy, IREF)]
             if cell != MIRROR:
                 lines.append("xbias_%s vbn_%s vcc 0 %s" % (copy, copy, MIRROR))
@@ -398,6 +409,7 @@ def pins_deck(corner, extracted, cells, orders):
             nets.update(latch_static_nets(cell, "low", copy))
         lines += ["vac_%s vbn_set vbn_%s dc 0 ac 1" % (copy, copy), instance("xdut_" + copy, cell, order, nets)]
 
+    lines += [""] + bias_nodeset(guessed)
     lines += ["", "* Analysis", ".control", "op"]
     for name, vector in figures:
         lines += ["let %s = %s" % (name, vector), 'echo "%s = $&%s"' % (name, name)]
@@ -650,6 +662,7 @@ def latch_deck(title, cell, corner, extracted, order, copies, stop, max_step, pr
             lines.append("c%s %s 0 %.6g" % (node(output, place), node(output, place), load))
             save.append("v(%s)" % node(output, place))
         lines.append(instance("x" + place, cell, order, nets))
+    lines += [""] + bias_nodeset([node(BIAS, place) for place, _, _ in copies])
     lines += ["", "* Analysis", ".control", "set wr_singlescale", "set wr_vecnames", "save %s" % " ".join(save),
               "tran %.6g %.6g 0 %.6g" % (max_step / 2, stop, max_step),
               "wrdata wave.txt %s" % " ".join(save), ".endc", ".end"]
