@@ -365,9 +365,12 @@ def test_committed_liberty_holds_every_library_cell(corner):
 @pytest.mark.parametrize("corner", liberty.read_corners(LIMITS), ids=lambda corner: corner.name)
 def test_committed_levels_use_the_corner_vbe(corner):
     library = liberty.read_library(committed_lib(corner.name))
-    (inputs,) = liberty.members(library, "input_voltage")
-    assert inputs.attributes["vimin"] == "VCC - %g - 0.2" % corner.vbe
-    assert inputs.attributes["vimax"] == "VCC - %g + 0.05" % corner.vbe
+    inputs = {group.args[0]: group for group in liberty.members(library, "input_voltage")}
+    assert sorted(inputs) == ["L0", "L1"]
+    assert inputs["L1"].attributes["vimin"] == "VCC - %g - 0.2" % corner.vbe
+    assert inputs["L1"].attributes["vimax"] == "VCC - %g + 0.05" % corner.vbe
+    assert inputs["L0"].attributes["vimin"] == "VCC - 0.25"
+    assert inputs["L0"].attributes["vimax"] == "VCC"
     assert library.attributes["voltage_map"] == [["VCC", "%g" % corner.vdd], ["VEE", "0"]]
 
 

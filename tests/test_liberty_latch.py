@@ -146,6 +146,77 @@ def test_both_outputs_must_hold_the_value():
     assert not liberty.judge_copy(CELL, judged_wave(true, step_wave(2.7, 2.45, 420e-12)), "setup_rise", CLOSING, 1)
 
 
+# L0 outputs: highest 0 at 2.52 V and lowest 1 at 2.65 V, so a held output may move by under 65 mV
+BAND = 0.065
+
+
+def bump(level, height, start=300e-12, stop=310e-12):
+    """A level with a bump between two moments."""
+    return [level + height if start <= moment < stop else level for moment in times()]
+
+
+def held_wave(true, complement, still_true, still_complement, place="hold_fall"):
+    wave = judged_wave(true, complement, place)
+    wave.update({"v(q_%s_still)" % place: still_true, "v(q_n_%s_still)" % place: still_complement})
+    return wave
+
+
+@pytest.mark.parametrize("dip, kept", [(2.636, True), (2.634, False)])
+def test_held_output_just_inside_and_past_its_band(dip, kept):
+    true = [dip if 320e-12 <= moment < 340e-12 else 2.7 for moment in times()]
+    wave = held_wave(true, [2.45] * len(times()), [2.7] * len(times()), [2.45] * len(times()))
+    assert liberty.judge_copy(CELL, wave, "hold_fall", CLOSING, 1, "hold", BAND) is kept
+
+
+def test_closing_bump_of_the_reference_is_taken_out():
+    # both copies see the same 66 mV bump at the closing edge; only the copy's own move counts
+    low = bump(2.45, 0.066)
+    wave = held_wave([2.7] * len(times()), low, [2.7] * len(times()), low)
+    assert liberty.judge_copy(CELL, wave, "hold_fall", CLOSING, 1, "hold", BAND)
+    wave = held_wave([2.7] * len(times()), low, [2.7] * len(times()), [2.45] * len(times()))
+    assert not liberty.judge_copy(CELL, wave, "hold_fall", CLOSING, 1, "hold", BAND)
+
+
+def test_hold_glitch_that_returns_is_a_miss():
+    # the capture rule would keep it; a held output must stand
+    true = [2.45 if 320e-12 <= moment < 340e-12 else 2.7 for moment in times()]
+    complement = [2.7 if 320e-12 <= moment < 340e-12 else 2.45 for moment in times()]
+    wave = held_wave(true, complement, [2.7] * len(times()), [2.45] * len(times()))
+    assert liberty.judge_copy(CELL, wave, "hold_fall", CLOSING, 1, "setup")
+    assert not liberty.judge_copy(CELL, wave, "hold_fall", CLOSING, 1, "hold", BAND)
+
+
+def test_hold_glitch_on_the_complement_alone_is_a_miss():
+    wave = held_wave([2.7] * len(times()), bump(2.45, 0.07, 320e-12, 340e-12),
+                     [2.7] * len(times()), [2.45] * len(times()))
+    assert not liberty.judge_copy(CELL, wave, "hold_fall", CLOSING, 1, "hold", BAND)
+
+
+def test_hold_copy_storing_the_other_value_is_a_miss():
+    wave = held_wave([2.45] * len(times()), [2.7] * len(times()), [2.45] * len(times()), [2.7] * len(times()))
+    assert not liberty.judge_copy(CELL, wave, "hold_fall", CLOSING, 1, "hold", BAND)
+
+
+def test_hold_copy_without_a_band_fails():
+    wave = held_wave([2.7] * len(times()), [2.45] * len(times()), [2.7] * len(times()), [2.45] * len(times()))
+    with pytest.raises(liberty.CharacteriseError, match="needs a band"):
+        liberty.judge_copy(CELL, wave, "hold_fall", CLOSING, 1, "hold")
+
+
+def test_hold_copy_without_its_reference_fails():
+    wave = judged_wave([2.7] * len(times()), [2.45] * len(times()), "hold_fall")
+    with pytest.raises(liberty.CharacteriseError, match="no reference copy hold_fall_still"):
+        liberty.judge_copy(CELL, wave, "hold_fall", CLOSING, 1, "hold", BAND)
+
+
+def test_hold_copies_come_with_a_still_reference():
+    copies, closing = liberty.constraint_copies(CELL, TT, {"hold_rise": 4e-12, "setup_rise": 4e-12})
+    names = [name for name, _, _ in copies]
+    assert sorted(names) == ["hold_rise", "hold_rise_still", "setup_rise"]
+    still = dict((name, waves) for name, waves, _ in copies)["hold_rise_still"]
+    assert len(still["D"]) == 1
+
+
 def test_outputs_that_start_together_fail():
     with pytest.raises(liberty.CharacteriseError, match="start 0.05 V apart"):
         liberty.judge_copy(CELL, judged_wave([2.6] * len(times()), [2.65] * len(times())), "setup_rise", CLOSING, 1)

@@ -115,8 +115,10 @@ PREP_SLEW     = 12e-12                      # s, 20-80% of the edges that set a 
 
 # Setup, hold and pulse width are searched at one grid point by a fixed count
 # of bisection steps, all searches of a step in one transient. A search that
-# has not seen the cell both capture and miss fails.
-CONSTRAINT_POINT = VERILOG_POINT            # data and enable slew, load on Q and Q_N
+# has not seen the cell both capture and miss fails. The tables have no load
+# axis, so the outputs carry the least load of the grid, as in signoff's arcs
+# check.
+CONSTRAINT_POINT = (VERILOG_POINT[0], LOADS[0])     # data and enable slew, load on Q and Q_N
 CLOSE_AT      = 300e-12                     # s, closing edge (50%) of the setup and hold copies
 SEARCH_STEPS  = 6
 SETUP_RANGE   = (-24e-12, 40e-12)           # s, data edge before the closing edge
@@ -697,6 +699,11 @@ def latch_arcs_copies(cell, corner, slew, loads, related):
     return copies, start
 
 
+def still(name):
+    """The reference copy of a hold search, whose D never moves."""
+    return name + "_still"
+
+
 def constraint_copies(cell, corner, candidates):
     """One copy for each search at its candidate value, and each copy's closing edge."""
     pins = LATCH[cell]
@@ -718,6 +725,9 @@ def constraint_copies(cell, corner, candidates):
             data_points = [(0, old)] + edge_points(CLOSE_AT + value, slew, old, new)
             enable_points += edge_points(CLOSE_AT, slew, high, low)
             closing[name] = CLOSE_AT
+
+            # the same closing edge with D still, the reference of the copy's glitch
+            copies.append((still(name), latch_waves(cell, corner, [(0, old)], enable_points), load))
         else:
             data_points = [(0, old)] + edge_points(DATA_AT, PREP_SLEW, old, new)
             enable_points += edge_points(STORE_AT, PREP_SLEW, high, low) + pulse_points(CLOSE_AT, value, slew, low, high)
@@ -744,8 +754,22 @@ def captured(times, output, middle, closing, high):
     return last is None or last <= closing + CAPTURE_WINDOW
 
 
-def judge_copy(cell, wave, place, closing, kept):
-    """Both outputs hold the kept value, each judged at the midpoint of the two at the operating point."""
+def stood(output, reference, band):
+    """Whether an output stays within band of its reference, the same copy with D still, through the whole run."""
+    if len(output) != len(reference):
+        raise CharacteriseError("an output of %d points against a reference of %d" % (len(output), len(reference)))
+    return max(abs(value - other) for value, other in zip(output, reference)) < band
+
+
+def judge_copy(cell, wave, place, closing, kept, kind="setup", band=None):
+    """Both outputs hold the kept value, each judged at the midpoint of the two at the operating point.
+
+    In a hold copy the latch was storing the kept value before its data
+    moved, so each output must stand: it may differ from the copy whose D
+    stays still by less than band, half of the span between the highest 0
+    and the lowest 1 of its level, and a glitch past that is a miss even
+    when the output returns. The reference takes out the bump that every
+    closing edge puts on the low output."""
     first, second = LATCH[cell]["outputs"]
     times = wave["time"]
     true, complement = wave["v(%s)" % node(first, place)], wave["v(%s)" % node(second, place)]
@@ -753,6 +777,14 @@ def judge_copy(cell, wave, place, closing, kept):
         raise CharacteriseError("copy %s: %s and %s start %.4g V apart, less than %g V"
                                 % (place, first, second, abs(true[0] - complement[0]), MIN_SWING))
     middle = (true[0] + complement[0]) / 2
+    if kind == "hold":
+        if band is None or band <= 0:
+            raise CharacteriseError("copy %s: a hold copy needs a band" % place)
+        reference = [wave.get("v(%s)" % node(output, still(place))) for output in (first, second)]
+        if None in reference:
+            raise CharacteriseError("copy %s: no reference copy %s" % (place, still(place)))
+        return ((true[0] > middle) == bool(kept) and stood(true, reference[0], band)
+                and stood(complement, reference[1], band))
     return (captured(times, true, middle, closing, kept)
             and captured(times, complement, middle, closing, not kept))
 
@@ -825,10 +857,12 @@ def constraint_run(cell, corner, extracted, order, candidates, folder):
                             CONSTRAINT_STOP, CONSTRAINT_STEP)
     run_deck(folder, text)
     wave = read_wave(os.path.join(folder, "wave.txt"), save)
+    output = levels(corner, LATCH[cell]["data_level"])
+    band = (output["one"] - output["zero"]) / 2
     results = {}
     for name in candidates:
         try:
-            results[name] = judge_copy(cell, wave, name, closing[name], SEARCHES[name][2])
+            results[name] = judge_copy(cell, wave, name, closing[name], SEARCHES[name][2], SEARCHES[name][0], band)
         except CharacteriseError as error:
             raise CharacteriseError("%s: %s" % (folder, error))
     return results

@@ -46,8 +46,10 @@ at 12 ps and 16 fF as min:typ:max over the three corners. bias_mirror and
 lane_tap stand in the Liberty files with their area, supplies and VBN pin
 only, marked dont_use.
 
-The characteriser also writes latches, for hbt_latch once it joins the
-library; its tests run on a stand-in latch in `tests/cases`. A latch
+The characteriser also writes latches; its tests run on a stand-in latch
+in `tests/cases`. Each bias_mirror's VBN starts from a nodeset at 0.85 V,
+because from all nodes at 0 V the operating point of the extracted
+hbt_latch ends in npn13G2 self-heating NaN. A latch
 (hbt_latch, D and Q at L0, CK at L1) gets a Liberty `latch` group
 with CK as enable and D as data, CK to Q arcs on the rising edge of CK and
 D to Q arcs through the open latch, each on the same grid as a buffer, so
@@ -55,14 +57,18 @@ ten transients at each corner. In the CK transients every copy starts open,
 is stored by a falling CK, sees its D move and is opened by the ramp under
 test, so no operating point is taken with the latch closed. Setup and hold
 against the falling CK (D rising and falling) and the least high pulse of
-CK are searched at 12 ps slews and 16 fF on Q and Q_N, by six bisection
+CK are searched at 12 ps slews and 4 fF on Q and Q_N, the least load of the grid, by six bisection
 steps each, all six searches of a step in one transient of 0.7 ns. Setup
 and hold are searched over -24 to 40 ps and the pulse over 0 to 64 ps, so
 each bound is good to 1 ps, and the least passing value is written. A copy
 has stored its value when Q and Q_N each lie on that value's side of the
 midpoint of the two outputs at the operating point at the end of the run,
 and their last crossing of it comes no later than 100 ps after the closing
-edge of CK. A search whose steps all store, or all miss, fails. The
+edge of CK. A hold copy, which stores its value before D moves, passes
+only when Q and Q_N each stay within half the span between the highest 0
+and the lowest 1 of L0 (65 mV) of their level, so a glitch past that is a
+miss even when the output returns. A search whose steps all store, or all
+miss, fails. The
 Verilog model is a level-sensitive latch whose `$setup` and `$hold` take
 the greater of D rising and falling, and whose `$width` is the CK high
 pulse, as min:typ:max over the corners.
