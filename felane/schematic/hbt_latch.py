@@ -17,7 +17,8 @@ from felane.schematic import (
 
 # Device sizes
 hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
-load         = IhpResParams(w=2 * µ, l=1.6 * µ)
+load         = IhpResParams(w=2 * µ, l=1.5 * µ)
+coupling     = IhpResParams(w=2 * µ, l=1.6 * µ)
 bleed        = IhpResParams(w=0.5 * µ, l=5 * µ)
 tail_slice   = IhpMosParams(w=4 * µ, l=0.5 * µ, ng=2)
 degeneration = IhpResParams(w=1 * µ, l=1.27 * µ)
@@ -26,7 +27,7 @@ degeneration = IhpResParams(w=1 * µ, l=1.27 * µ)
 @h.module
 class hbt_latch:
     D, D_N, CK, CK_N, Q, Q_N, VBN, VCC, VEE = h.Ports(9)
-    data, hold, tail, s1, s2, s3, s4 = h.Signals(7)
+    data, hold, tail, tail_n, s1, s2, s3, s4 = h.Signals(8)
 
     # Data pair, on while CK is high
     qd   = NPN13G2(hbt)(c=Q_N, b=D,    e=data, bn=VEE)
@@ -38,7 +39,7 @@ class hbt_latch:
 
     # Clock pair
     qc   = NPN13G2(hbt)(c=data, b=CK,   e=tail, bn=VEE)
-    qcn  = NPN13G2(hbt)(c=hold, b=CK_N, e=tail, bn=VEE)
+    qcn  = NPN13G2(hbt)(c=hold, b=CK_N, e=tail_n, bn=VEE)
 
     # Loads
     rlq  = RPPD(load)(p=VCC, n=Q,   b=VEE)
@@ -48,11 +49,17 @@ class hbt_latch:
     # slice drains, below 1.50 V (design review row F3)
     rtb  = RHIGH(bleed)(p=tail, n=VEE, b=VEE)
 
-    # Tail, four 0.25 mA slices
-    m1   = LV_NMOS(tail_slice)(d=tail, g=VBN, s=s1, b=VEE)
-    m2   = LV_NMOS(tail_slice)(d=tail, g=VBN, s=s2, b=VEE)
-    m3   = LV_NMOS(tail_slice)(d=tail, g=VBN, s=s3, b=VEE)
-    m4   = LV_NMOS(tail_slice)(d=tail, g=VBN, s=s4, b=VEE)
+    # Clock pair degeneration: each emitter has two slices, and the halves
+    # meet through rtc, about 240 ohm. A fully switched clock pair drops
+    # 0.12 V across it, which slows the tail's handover between the pairs
+    # and keeps the idle pair's emitter node from kicking both outputs.
+    rtc  = RPPD(coupling)(p=tail_n, n=tail, b=VEE)
+
+    # Tail, four 0.25 mA slices, two on each half
+    m1   = LV_NMOS(tail_slice)(d=tail,   g=VBN, s=s1, b=VEE)
+    m2   = LV_NMOS(tail_slice)(d=tail_n, g=VBN, s=s2, b=VEE)
+    m3   = LV_NMOS(tail_slice)(d=tail,   g=VBN, s=s3, b=VEE)
+    m4   = LV_NMOS(tail_slice)(d=tail_n, g=VBN, s=s4, b=VEE)
     rd1  = RPPD(degeneration)(p=s1, n=VEE, b=VEE)
     rd2  = RPPD(degeneration)(p=s2, n=VEE, b=VEE)
     rd3  = RPPD(degeneration)(p=s3, n=VEE, b=VEE)
