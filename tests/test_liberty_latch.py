@@ -84,8 +84,8 @@ def test_search_just_inside_and_past_the_upper_limit(threshold, bound):
         assert liberty.search(step, ["setup_fall"])["setup_fall"] == pytest.approx(bound)
 
 
-@pytest.mark.parametrize("threshold, bound", [(1.5e-12, 2e-12), (-0.5e-12, None)])
-def test_width_search_just_inside_and_past_zero(threshold, bound):
+@pytest.mark.parametrize("threshold, bound", [(-14.5e-12, -14e-12), (-15.5e-12, None)])
+def test_width_search_just_inside_and_past_its_low_end(threshold, bound):
     step = threshold_step({"width_rise": threshold})
     if bound is None:
         with pytest.raises(liberty.CharacteriseError, match="never brackets"):
@@ -371,6 +371,14 @@ def test_pulse_width_is_the_greater_of_either_value_in_either_order(tmp_path, wi
     assert 'values ("10.0000");' in text and 'values ("9.0000");' not in text
 
 
+@pytest.mark.parametrize("widths, written", [((-1e-12, -2e-12), "0.0000"), ((-1e-12, 1e-12), "1.0000")])
+def test_pulse_width_under_zero_is_written_as_zero(widths, written):
+    view = latch_view({"width_rise": widths[0], "width_fall": widths[1]})
+    text = "\n".join(liberty.latch_cell_lines(view))
+    block = text[text.index("min_pulse_width"):]
+    assert 'values ("%s");' % written in block[:block.index("}")]
+
+
 def three_corners(tmp_path, change=None):
     paths = []
     for name, scale in (("fast", 0.8), ("tt", 1.0), ("slow", 1.3)):
@@ -432,3 +440,9 @@ def test_unknown_corner_fails(capsys):
     status = liberty.main(["--extracted", "x", "--limits", os.path.join(ROOT, "signoff", "felane.limits.toml"),
                            "--lef", "x", "--cells", CELL, "--work", "x", "--out", "x", "--corners", "nokit"])
     assert status == 1 and "has no corner nokit" in capsys.readouterr().err
+
+
+def test_pulse_of_negative_width_peaks_under_half():
+    # 12 ps slew: a 20 ps ramp, so a -4 ps pulse peaks at 40% of the swing
+    points = liberty.pulse_points(300e-12, -4e-12, 12e-12, 1.0, 2.0)
+    assert max(value for _, value in points) == pytest.approx(1.4)

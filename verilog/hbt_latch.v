@@ -26,14 +26,14 @@ module hbt_latch (D, D_N, CK, CK_N, Q, Q_N, VBN);
 
   // rise and fall at 12 ps input slew and 16 fF load, least:tt:greatest over fast, slow and tt
   specify
-    (D => Q) = (6.341:7.484:9.005, 6.022:7.045:8.405);
-    (D => Q_N) = (6.362:7.506:9.029, 6.035:7.061:8.421);
-    (posedge CK => (Q +: D)) = (5.630:7.090:9.119, 6.851:8.518:10.643);
-    (posedge CK => (Q_N -: D)) = (5.632:7.087:9.107, 6.845:8.514:10.647);
+    (D => Q) = (6.099:7.258:8.905, 5.850:6.962:8.557);
+    (D => Q_N) = (6.125:7.290:8.944, 5.866:6.976:8.566);
+    (posedge CK => (Q +: D)) = (5.438:7.192:9.595, 6.458:8.234:10.613);
+    (posedge CK => (Q_N -: D)) = (5.433:7.184:9.580, 6.455:8.235:10.619);
 
     // greater of D rising and falling, against the closing edge
-    $setup(D, negedge CK, 1.000:1.000:1.000);
-    $hold(negedge CK, D, 1.000:2.000:3.000);
-    $width(posedge CK, 4.000:4.000:5.000);
+    $setup(D, negedge CK, 2.000:2.000:2.000);
+    $hold(negedge CK, D, 2.000:3.000:5.000);
+    $width(posedge CK, 0.000:0.000:0.000);
   endspecify
 endmodule

@@ -115,7 +115,9 @@ PREP_SLEW     = 12e-12                      # s, 20-80% of the edges that set a 
 
 # Setup, hold and pulse width are searched at one grid point by a fixed count
 # of bisection steps, all searches of a step in one transient. A search that
-# has not seen the cell both capture and miss fails. The tables have no load
+# has not seen the cell both capture and miss fails. A pulse of negative
+# width peaks under 50%, so the width search can miss below 0; a cell that
+# stores on any pulse past 50% gets a least pulse width of 0. The tables have no load
 # axis, so the outputs carry the least load of the grid, as in signoff's arcs
 # check.
 CONSTRAINT_POINT = (VERILOG_POINT[0], LOADS[0])     # data and enable slew, load on Q and Q_N
@@ -123,7 +125,7 @@ CLOSE_AT      = 300e-12                     # s, closing edge (50%) of the setup
 SEARCH_STEPS  = 6
 SETUP_RANGE   = (-24e-12, 40e-12)           # s, data edge before the closing edge
 HOLD_RANGE    = (-24e-12, 40e-12)           # s, data edge after the closing edge
-WIDTH_RANGE   = (0.0, 64e-12)               # s, enable high, 50% to 50%
+WIDTH_RANGE   = (-16e-12, 48e-12)           # s, enable high, 50% to 50%
 CAPTURE_WINDOW = 100e-12                    # s after the closing edge
 CONSTRAINT_STOP = 700e-12                   # s, run end
 CONSTRAINT_STEP = 2e-12                     # s, largest step
@@ -1117,7 +1119,7 @@ def latch_cell_lines(view):
                           "      timing () {", '        related_pin : "%s" ;' % enable,
                           "        timing_type : min_pulse_width ;"]
                 lines += point_lines("rise_constraint", "width_point", [slew],
-                                     greatest([found["width_rise"], found["width_fall"]]))
+                                     max(0.0, greatest([found["width_rise"], found["width_fall"]])))
                 lines += ["      }"]
             if port == data:
                 lines.append("      /* against the closing edge, at %g ps slews and %g fF on %s */"

@@ -57,10 +57,13 @@ ten transients at each corner. In the CK transients every copy starts open,
 is stored by a falling CK, sees its D move and is opened by the ramp under
 test, so no operating point is taken with the latch closed. Setup and hold
 against the falling CK (D rising and falling) and the least high pulse of
-CK are searched at 12 ps slews and 4 fF on Q and Q_N, the least load of the grid, by six bisection
-steps each, all six searches of a step in one transient of 0.7 ns. Setup
-and hold are searched over -24 to 40 ps and the pulse over 0 to 64 ps, so
-each bound is good to 1 ps, and the least passing value is written. A copy
+CK are searched at 12 ps slews and 4 fF on Q and Q_N, the least load of
+the grid, by six bisection steps each, all six searches of a step in one
+transient of 0.7 ns. Setup and hold are searched over -24 to 40 ps and the
+pulse over -16 to 48 ps, so each bound is good to 1 ps, and the least
+passing value is written. A pulse of negative width is a triangle that
+peaks under 50% of the clock swing, and a latch that stores on any pulse
+past 50% is written with a least pulse width of 0. A copy
 has stored its value when Q and Q_N each lie on that value's side of the
 midpoint of the two outputs at the operating point at the end of the run,
 and their last crossing of it comes no later than 100 ps after the closing
