@@ -10,13 +10,19 @@ import pytest
 from conftest import ROOT
 from felane.layout import sizes
 
-BLEEDS = ("rby", "rbyn", "rtb")
+# Bleeds of each cell
+BLEEDS = {
+    "cml_buf_x1": ("rby", "rbyn", "rtb"),
+    "cml_buf_x2": ("rby", "rbyn", "rtb"),
+    "hbt_latch":  ("rtb",),
+}
 
 # Deck and the cell whose bleeds its replicas copy
 DECKS = (
     ("benches/cml_buf_x1.sp",  "cml_buf_x1"),
     ("benches/bias_mirror.sp", "cml_buf_x1"),
     ("benches/cml_buf_x2.sp",  "cml_buf_x2"),
+    ("benches/hbt_latch.sp",   "hbt_latch"),
 )
 
 
@@ -25,9 +31,9 @@ def schematic(cell):
 
 
 def bleed_sizes(text, cell):
-    """w and l of every bleed of a buffer, in metres."""
+    """w and l of every bleed of a cell, in metres."""
     found = sizes.instances(text, cell)
-    return {(sizes.value(found[name][1]["w"], "w"), sizes.value(found[name][1]["l"], "l")) for name in BLEEDS}
+    return {(sizes.value(found[name][1]["w"], "w"), sizes.value(found[name][1]["l"], "l")) for name in BLEEDS[cell]}
 
 
 def replica_mismatches(deck_text, bleeds):
@@ -72,3 +78,14 @@ def test_cell_without_a_bleed_fails():
     text = schematic("cml_buf_x2").replace("xrtb", "xrtail")
     with pytest.raises(KeyError, match="rtb"):
         bleed_sizes(text, "cml_buf_x2")
+
+
+def test_latch_without_its_tail_bleed_fails():
+    text = schematic("hbt_latch").replace("xrtb", "xrtail")
+    with pytest.raises(KeyError, match="rtb"):
+        bleed_sizes(text, "hbt_latch")
+
+
+def test_latch_replica_of_another_width_is_found():
+    bleeds = bleed_sizes(schematic("hbt_latch"), "hbt_latch")
+    assert replica_mismatches("xtb tb_m 0 0 rhigh w=0.6u l=5u\n", bleeds) == ["xtb"]

@@ -110,6 +110,28 @@ ARC_POINT     = (36e-12, 4e-15)   # s and F
 ARC_FIGURES   = ("diff_delay_ps", "a_at_cross_v", "y_at_cross_v", "y_start_v", "y_end_v", "y_slew_ps")
 SLEW_SPAN     = 0.6               # 20% to 80%
 
+# ----------------------------------------------------------------------------
+# Latch deck
+# ----------------------------------------------------------------------------
+
+# One hbt_latch at each of the divide-by-two loop's loads: the master's, one
+# D input on the opposite phase, and the slave's, two. CK is high at the
+# operating point, falls at 0.25 ns, D moves at 0.5 ns and CK opens the
+# latch again at 0.75 ns, and once more a nanosecond later with D back.
+LATCH         = "hbt_latch"
+LATCH_LOADS   = {"qa": 1, "qb": 2}
+LATCH_PERIOD  = 1e-9              # s
+LATCH_STEP    = 1e-12             # s
+LATCH_OPENS   = (0.75e-9, 1.75e-9)
+DATA_LOW      = -0.25             # V from VCC, L0
+LATCH_WAVE    = ("v(ck)", "v(ck_n)", "v(qa)", "v(qa_n)", "v(qb)", "v(qb_n)")
+
+# The toggle rate may lie 4/3 either way of 1 / (2 t_CKQ). From 30 GHz up
+# the bench's list steps by a sixth of the rate or less, and near its limit
+# the loop divides with less than its full swing, which the hand rule leaves
+# out. A factor of 2 either way lies outside.
+LATCH_FACTOR  = 4 / 3
+
 # The 1 GHz run steps at 1 ps, not at a hundredth of its period: at 10 ps
 # the tt swing of Y over the last six periods read 315 mV, against 287 mV
 # at 1 ps and 0.5 ps, which would move the 80% mark of the toggle check.
@@ -137,6 +159,11 @@ def delay_band(against):
     return against - margin, against + margin
 
 
+def factor_band(factor):
+    """From the second figure over factor to the second figure times factor."""
+    return lambda against: (against / factor, against * factor)
+
+
 def toggle_band(rate):
     """Found rates accepted when Y stops reaching 80% at this rate."""
     return rate / ABOVE, rate
@@ -158,6 +185,7 @@ CHECKS = {
     "cml_buf_x1_liberty_delay":     Check("cml_buf_x1_delay", "tt", delay_band),
     "cml_buf_x1_pin_capacitance":   Check(None, "slow", ratio_band(0.85, 1.15)),
     "cml_buf_x2_pin_capacitance":   Check(None, "slow", ratio_band(0.85, 1.15)),
+    "cross_latch":                  Check("hbt_latch_toggle", "tt", factor_band(LATCH_FACTOR)),
 }
 
 
@@ -743,9 +771,43 @@ def buffer_deck(extracted, corner_name, temp, vdd, vbe, rate, step):
     return "\n".join(lines) + "\n"
 
 
-def wave_run(folder, deck, where):
+def latch_deck(extracted, corner_name, temp, vdd, vbe):
+    """hbt_latch opened twice with D set up, at the loads of the master and the slave."""
+    high, low = vdd - vbe + HIGH_OFFSET, vdd - vbe + LOW_OFFSET
+    one, zero = vdd, vdd + DATA_LOW
+    clock, inverse = [(0.0, high)], [(0.0, low)]
+    data, data_inverse = [(0.0, one)], [(0.0, zero)]
+    for index, opening in enumerate(LATCH_OPENS):
+        closing, moving = opening - LATCH_PERIOD / 2, opening - LATCH_PERIOD / 4
+        before, after = (one, zero) if index % 2 == 0 else (zero, one)
+        clock += [(closing, high), (closing + EDGE, low), (opening, low), (opening + EDGE, high)]
+        inverse += [(closing, low), (closing + EDGE, high), (opening, high), (opening + EDGE, low)]
+        data += [(moving, before), (moving + EDGE, after)]
+        data_inverse += [(moving, after), (moving + EDGE, before)]
+    stop = LATCH_OPENS[-1] + LATCH_PERIOD / 4
+    lines = ["* %s CK to Q at fanout 1 and 2, written by %s" % (LATCH, GENERATOR)]
+    lines += header_lines(corner_name, temp)
+    lines += [".include %s" % os.path.abspath(os.path.join(extracted, cell + ".spice")) for cell in (LATCH, MIRROR[1])]
+    lines += ["vcc VCC 0 %g" % vdd, "iref VCC VBN %g" % REFERENCE, "xbias VBN VCC 0 bias_mirror"]
+    lines += liberty.bias_nodeset(["VBN"])
+    for name, node, points in (("vck", "CK", clock), ("vckn", "CK_N", inverse),
+                               ("vd", "D", data), ("vdn", "D_N", data_inverse)):
+        lines += ["%s %s 0 pwl(" % (name, node)] + pwl(points) + ["+ )"]
+    for output, loads in sorted(LATCH_LOADS.items()):
+        node = output.upper()
+        lines.append("x%s D D_N CK CK_N %s %s_N VBN VCC 0 %s" % (output, node, node, LATCH))
+        for index in range(1, loads + 1):
+            load = "%s%d" % (node, index)
+            lines.append("x%s%d %s %s_N CK_N CK %s %s_N VBN VCC 0 %s" % (output, index, node, node, load, load, LATCH))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              "tran %.9g %.9g 0 %.9g" % (LATCH_STEP, stop, LATCH_STEP),
+              "wrdata wave.txt %s" % " ".join(LATCH_WAVE), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def wave_run(folder, deck, where, names=WAVE):
     run_deck(folder, deck, where)
-    return read_wave(os.path.join(folder, "wave.txt"))
+    return read_wave(os.path.join(folder, "wave.txt"), names)
 
 
 def simulate(deck, cells, corner_name, vdd, temp, folder, names, params=None):
@@ -815,6 +877,40 @@ def toggle_results(rate, reference_mv, reached_mv, above_mv):
                "Y reaches %.1f mV at %.4g GHz (%g times) against %.1f mV at 1 GHz, %% that must be under %g"
                % (above_mv, rate * ABOVE, ABOVE, reference_mv, REACH * 100)),
     ]
+
+
+def latch_delays_ps(wave):
+    """CK to Q of each latch at both openings: Q falling, then rising, in ps."""
+    times = wave["time"]
+    clock = [a - b for a, b in zip(wave["v(ck)"], wave["v(ck_n)"])]
+    found = {}
+    for output in sorted(LATCH_LOADS):
+        outputs = [a - b for a, b in zip(wave["v(%s)" % output], wave["v(%s_n)" % output])]
+        delays = []
+        for index, opening in enumerate(LATCH_OPENS):
+            edge = crossing(times, clock, opening - LATCH_PERIOD / 4, True)
+            moved = crossing(times, outputs, edge, index % 2 == 1)
+            if moved - edge > LATCH_PERIOD / 2:
+                raise CrossError("%s moves %g s after CK opens it, after CK has closed again" % (output, moved - edge))
+            delays.append((moved - edge) * 1e12)
+        found[output] = delays
+    return found
+
+
+def latch_hand_ghz(delays):
+    """1 / (2 t_CKQ) with the greatest CK to Q delay of the loop's two loads, in GHz."""
+    every = [value for values in delays.values() for value in values]
+    if not every or not all(value > 0 for value in every):
+        raise CrossError("CK to Q delays %s are not all positive" % delays)
+    worst = greatest(every)
+    return 1e3 / (2 * worst), worst
+
+
+def latch_result(value, hand, worst):
+    low, high = CHECKS["cross_latch"].band(hand)
+    return result("cross_latch", value, hand, in_band("cross_latch", value, hand),
+                  "divide-by-two toggle rate within %.3g to %.3g GHz (4/3 either way) of 1 / (2 t_CKQ), t_CKQ %.3f ps "
+                  "the greatest CK to Q delay of an own deck at fanout 1 and 2, GHz at tt" % (low, high, worst))
 
 
 def swing_results(values, hands):
@@ -951,14 +1047,12 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
     compliance = figures(values, "bias_mirror_compliance", "tt", values_path, count=1)[0]
     startup = figures(values, "bias_mirror_startup", "tt", values_path)
     decaps = figures(values, "lane_tap_decoupling", "tt", values_path)
+    latch_rate = figures(values, "hbt_latch_toggle", "tt", values_path, count=1)[0]
     buffer = read_extracted(os.path.join(extracted, BUFFER[1] + ".spice"))
     mirror = read_extracted(os.path.join(extracted, MIRROR[1] + ".spice"))
 
     # replica and VBN operating points first, the rest two at a time
-    devices = schematic(*BUFFER)
-    replica = only(BUFFER[0], devices, "npn13G2", lambda nodes: len(nodes) == 4 and nodes[1] == "A", "npn13G2 on A")
-    vbe_replica = read_figures(run_deck(os.path.join(work, "replica"), replica_deck("tt", temp, vdd, devices[replica][1]),
-                                        "replica"), ["vbe_v"], "replica")["vbe_v"]
+    vbe_replica = replica_vbe(work, temp, vdd)
     vbn = read_figures(run_deck(os.path.join(work, "vbn"), vbn_deck("tt", temp, vdd), "vbn"),
                        ["vbn_v"], "vbn")["vbn_v"]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -974,6 +1068,8 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
         cells = [os.path.join(extracted, cell + ".spice") for cell in (BUFFER[1], MIRROR[1])]
         arc = pool.submit(simulate, ARC_DECK, cells, "tt", vdd, temp, os.path.join(work, "cml_buf_x1_arc"),
                           ARC_FIGURES, {"vbe": vbe, "slew": ARC_POINT[0], "load": ARC_POINT[1]})
+        latch = pool.submit(wave_run, os.path.join(work, "hbt_latch_ckq"),
+                            latch_deck(extracted, "tt", temp, vdd, vbe_replica), "hbt_latch CK to Q", LATCH_WAVE)
         slow_wave = slow.result()
         fast_waves = [future.result() for future in fast]
         study_pct = study.result()
@@ -985,6 +1081,7 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
             "%s capacitance" % cell), cap_names, "%s capacitance" % cell), cell) for cell in CAPACITANCE_CELLS}
         arc_figures = arc.result()
         cap_figures = {cell: future.result() for cell, future in caps.items()}
+        latch_wave = latch.result()
 
     results = []
     results += delay_results(delays, delays_ps(slow_wave, (PERIODS - 2) / SLOW_RATE))
@@ -1029,7 +1126,26 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
     for cell in CAPACITANCE_CELLS:
         mean = swing_capacitance_ff([cap_figures[cell][name] for name in cap_names])
         results.append(capacitance_result(table_caps[cell], mean, slow_low, slow_high, cell))
+
+    results.append(latch_result(latch_rate, *latch_hand_ghz(latch_delays_ps(latch_wave))))
     return results
+
+
+def replica_vbe(work, temp, vdd):
+    """Vbe of the buffer's input npn13G2 at 1 mA at tt."""
+    devices = schematic(*BUFFER)
+    replica = only(BUFFER[0], devices, "npn13G2", lambda nodes: len(nodes) == 4 and nodes[1] == "A", "npn13G2 on A")
+    output = run_deck(os.path.join(work, "replica"), replica_deck("tt", temp, vdd, devices[replica][1]), "replica")
+    return read_figures(output, ["vbe_v"], "replica")["vbe_v"]
+
+
+def cross_latch(values_path, extracted, limits_path, work):
+    """The divide-by-two toggle rate alone, as a list of one result."""
+    rate = figures(read_values(values_path), "hbt_latch_toggle", "tt", values_path, count=1)[0]
+    vdd, temp, _ = corner(limits_path, "tt")
+    wave = wave_run(os.path.join(work, "hbt_latch_ckq"),
+                    latch_deck(extracted, "tt", temp, vdd, replica_vbe(work, temp, vdd)), "hbt_latch CK to Q", LATCH_WAVE)
+    return [latch_result(rate, *latch_hand_ghz(latch_delays_ps(wave)))]
 
 
 # ----------------------------------------------------------------------------

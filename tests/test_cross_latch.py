@@ -1,0 +1,183 @@
+# ----------------------------------------------------------------------------
+# tests/test_cross_latch.py
+# Divide-by-two toggle rate against the CK to Q delay
+# ----------------------------------------------------------------------------
+
+import os
+
+import numpy
+import pytest
+
+from conftest import CASES, ROOT
+from felane.characterise import cross
+
+VALUES = os.path.join(CASES, "cross_values.csv")
+LIMITS = os.path.join(ROOT, "signoff", "felane.limits.toml")
+
+# Differential CK opens at 0.754 and 1.754 ns, the middle of each 8 ps edge
+CLOCK = [(0.0, 1.0), (0.25e-9, 1.0), (0.258e-9, -1.0), (0.75e-9, -1.0), (0.758e-9, 1.0), (1.25e-9, 1.0),
+         (1.258e-9, -1.0), (1.75e-9, -1.0), (1.758e-9, 1.0), (2.0e-9, 1.0)]
+
+
+def output(fall, rise, span=10e-12):
+    """Q - Q_N falling through zero at fall and rising at rise, in s."""
+    return [(0.0, 1.0), (fall - span / 2, 1.0), (fall + span / 2, -1.0), (rise - span / 2, -1.0),
+            (rise + span / 2, 1.0), (2.0e-9, 1.0)]
+
+
+def wave(qa, qb, clock=CLOCK):
+    """A wave of the latch deck's columns from piecewise-linear differences."""
+    shapes = {"ck": clock, "qa": qa, "qb": qb}
+    times = sorted({time for shape in shapes.values() for time, _ in shape})
+    found = {"time": times}
+    for name, shape in shapes.items():
+        difference = numpy.interp(times, [time for time, _ in shape], [value for _, value in shape])
+        found["v(%s)" % name] = list(0.5 + difference / 2)
+        found["v(%s_n)" % name] = list(0.5 - difference / 2)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# CK to Q
+# ----------------------------------------------------------------------------
+
+def test_delays_of_a_known_wave():
+    delays = cross.latch_delays_ps(wave(output(0.760e-9, 1.7605e-9), output(0.762e-9, 1.7615e-9)))
+    assert delays["qa"] == pytest.approx([6.0, 6.5], abs=1e-6)
+    assert delays["qb"] == pytest.approx([8.0, 7.5], abs=1e-6)
+
+
+def test_output_that_never_moves_fails():
+    with pytest.raises(cross.CrossError, match="no falling zero crossing"):
+        cross.latch_delays_ps(wave([(0.0, 1.0), (2.0e-9, 1.0)], output(0.762e-9, 1.7615e-9)))
+
+
+def test_output_that_moves_the_wrong_way_fails():
+    # rising at the first opening and falling at the second
+    backwards = [(0.0, -1.0), (0.755e-9, -1.0), (0.765e-9, 1.0), (1.755e-9, 1.0), (1.765e-9, -1.0), (2.0e-9, -1.0)]
+    with pytest.raises(cross.CrossError, match="after CK has closed"):
+        cross.latch_delays_ps(wave(backwards, output(0.762e-9, 1.7615e-9)))
+
+
+@pytest.mark.parametrize("fall, met", [(1.2539e-9, True), (1.2541e-9, False)])
+def test_output_just_inside_and_past_the_open_phase(fall, met):
+    # 500 ps after the crossing of CK at 0.754 ns
+    shape = output(fall, 1.7605e-9, span=1e-12)
+    if met:
+        assert cross.latch_delays_ps(wave(shape, shape))["qa"][0] == pytest.approx((fall - 0.754e-9) * 1e12)
+    else:
+        with pytest.raises(cross.CrossError, match="after CK has closed"):
+            cross.latch_delays_ps(wave(shape, shape))
+
+
+def test_clock_that_never_opens_fails():
+    closed = [(0.0, 1.0), (0.25e-9, 1.0), (0.258e-9, -1.0), (2.0e-9, -1.0)]
+    with pytest.raises(cross.CrossError, match="no rising zero crossing"):
+        cross.latch_delays_ps(wave(output(0.760e-9, 1.7605e-9), output(0.762e-9, 1.7615e-9), clock=closed))
+
+
+def test_garbled_latch_wave_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time " + " ".join(cross.LATCH_WAVE) + "\n 0 1 0 1 0 1 0\n 1e-12 1 0 1 0 x 0\n")
+    with pytest.raises(cross.CrossError, match="not a row of numbers"):
+        cross.read_wave(str(path), cross.LATCH_WAVE)
+
+
+def test_buffer_wave_is_not_a_latch_wave():
+    with pytest.raises(cross.CrossError, match="columns are"):
+        cross.read_wave(os.path.join(CASES, "cross_wave_delay.txt"), cross.LATCH_WAVE)
+
+
+# ----------------------------------------------------------------------------
+# Hand calculation and band
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("delays", [{"qa": [6.0, 6.5], "qb": [8.0, 7.5]}, {"qa": [8.0, 7.5], "qb": [6.0, 6.5]},
+                                    {"qa": [6.5, 6.0], "qb": [7.5, 8.0]}])
+def test_hand_takes_the_greatest_delay_in_any_order(delays):
+    hand, worst = cross.latch_hand_ghz(delays)
+    assert worst == 8.0
+    assert hand == pytest.approx(62.5)
+
+
+@pytest.mark.parametrize("delays", [{"qa": [6.0, 0.0], "qb": [8.0, 7.5]}, {"qa": [6.0, 6.5], "qb": [-8.0, 7.5]},
+                                    {"qa": [], "qb": []}])
+def test_hand_refuses_delays_that_are_not_positive(delays):
+    with pytest.raises(cross.CrossError, match="not all positive"):
+        cross.latch_hand_ghz(delays)
+
+
+@pytest.mark.parametrize("value, met", [(44.999, False), (45.001, True), (79.999, True), (80.001, False)])
+def test_band_just_past_a_third_either_way(value, met):
+    # 60 GHz against 45 to 80 GHz
+    assert cross.latch_result(value, 60.0, 8.333)["met"] is met
+
+
+@pytest.mark.parametrize("value, hand", [(30.0, 60.0), (120.0, 60.0), (60.0, 30.0), (60.0, 120.0), (0.0, 60.0)])
+def test_band_catches_a_factor_of_two_and_a_loop_that_never_divides(value, hand):
+    assert not cross.latch_result(value, hand, 1e3 / (2 * hand))["met"]
+
+
+def test_result_names_the_check_and_its_terms():
+    item = cross.latch_result(60.0, 62.5, 8.0)
+    assert item["name"] == "cross_latch" and item["met"]
+    assert "t_CKQ 8.000 ps" in item["rule"] and "46.9 to 83.3 GHz" in item["rule"]
+
+
+# ----------------------------------------------------------------------------
+# Signoff's figure
+# ----------------------------------------------------------------------------
+
+def test_toggle_rate_read_from_the_values():
+    assert cross.read_values(VALUES)[("hbt_latch_toggle", "tt")] == [60.0]
+
+
+def test_missing_toggle_rate_stops_the_check(tmp_path):
+    values = tmp_path / "values.csv"
+    lines = open(VALUES).read().splitlines()
+    values.write_text("\n".join(line for line in lines if not line.startswith("hbt_latch_toggle")) + "\n")
+    with pytest.raises(cross.CrossError, match="no value of row hbt_latch_toggle at tt"):
+        cross.cross_latch(str(values), str(tmp_path), LIMITS, str(tmp_path / "work"))
+    with pytest.raises(cross.CrossError, match="hbt_latch_toggle"):
+        cross.run_checks(str(values), str(tmp_path), LIMITS, str(tmp_path / "work"))
+
+
+def test_two_toggle_rates_stop_the_check(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(open(VALUES).read() + "hbt_latch_toggle,tt,70,GHz,layout\n")
+    with pytest.raises(cross.CrossError, match="2 values of row hbt_latch_toggle at tt, not 1"):
+        cross.cross_latch(str(values), str(tmp_path), LIMITS, str(tmp_path / "work"))
+
+
+def test_garbled_toggle_rate_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(open(VALUES).read().replace("hbt_latch_toggle,tt,60,", "hbt_latch_toggle,tt,60GHz,"))
+    with pytest.raises(cross.CrossError, match="'60GHz' is not a number"):
+        cross.cross_latch(str(values), str(tmp_path), LIMITS, str(tmp_path / "work"))
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def deck():
+    return cross.latch_deck("build/cross/extracted", "tt", 25, 2.7, 0.88)
+
+
+def test_deck_loads_each_latch_as_in_the_loop():
+    lines = deck().splitlines()
+    assert "xqa D D_N CK CK_N QA QA_N VBN VCC 0 hbt_latch" in lines
+    assert "xqb D D_N CK CK_N QB QB_N VBN VCC 0 hbt_latch" in lines
+    assert [line for line in lines if line.startswith("xqa") and " QA QA_N CK_N CK " in line] == [
+        "xqa1 QA QA_N CK_N CK QA1 QA1_N VBN VCC 0 hbt_latch"]
+    assert len([line for line in lines if line.startswith("xqb") and " QB QB_N CK_N CK " in line]) == 2
+
+
+def test_deck_guesses_vbn_and_opens_from_the_operating_point():
+    text = deck()
+    assert ".nodeset v(VBN)=0.85" in text
+    # CK high at L1 and D high at L0 at the operating point
+    assert "vck CK 0 pwl(\n+ 0 1.87 2.5e-10 1.87 2.58e-10 1.62 7.5e-10 1.62 7.58e-10 1.87" in text
+    assert "vd D 0 pwl(\n+ 0 2.7 5e-10 2.7 5.08e-10 2.45 1.5e-09 2.45 1.508e-09 2.7" in text
+    assert "tran 1e-12 2e-09 0 1e-12" in text
+    assert "wrdata wave.txt v(ck) v(ck_n) v(qa) v(qa_n) v(qb) v(qb_n)" in text

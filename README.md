@@ -89,7 +89,9 @@ calculation or a second simulation (`felane/characterise/cross.py`). The
 second figure never reuses the bench's measurement lines: the delay and
 toggle rate come from decks that the script writes on the netlists of
 `signoff extract` and reads in Python, and each band is narrower than the
-row on its figure. A cross-check that misses fails unless
+row on its figure. The divide-by-two rate of hbt_latch is held against
+1 / (2 t_CKQ), with t_CKQ the greatest CK to Q delay of a latch at the
+loop's two loads. A cross-check that misses fails unless
 `signoff/pending` lists it as `cross:NAME`.
 CI runs `.ci/run`, which installs what is missing, prints the version of
 every tool and calls `make test`.
@@ -182,9 +184,11 @@ Every deck takes the corner, the supply and the extracted cells from
 signoff, and drives L1 from a replica npn13G2 at 1 mA at the run's own
 temperature. VBN comes from the extracted bias_mirror with its 50 uA
 reference from VCC, in the decks and in the fixture of cml_buf_x1's logic
-check, and no deck sets a nodeset. A `command` bench names in its `cell`
-key every cell that its decks use, because signoff hands it only the
-netlists of those cells.
+check. The hbt_latch deck sets a nodeset of 0.85 V on VBN, as the
+characteriser does, because from all nodes at 0 V the operating point of
+the extracted latch ends in npn13G2 self-heating NaN. No other deck sets a
+nodeset. A `command` bench names in its `cell` key every cell that its
+decks use, because signoff hands it only the netlists of those cells.
 
 | bench | deck | figures |
 |---|---|---|
@@ -192,8 +196,18 @@ netlists of those cells.
 | cml_buf_x1_stress | `felane/characterise/stress.py` on `benches/cml_buf_x1_stress.sp`, `cml_buf_x1_bias_off.sp` and `cml_buf_x1_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
 | cml_buf_x2 | `benches/cml_buf_x2.sp` | swing_mv, settled_swing_mv, tail_ma, tail_bleed_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
 | cml_buf_x2_stress | `felane/characterise/stress.py` on `benches/cml_buf_x2_stress.sp`, `cml_buf_x2_bias_off.sp` and `cml_buf_x2_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
+| hbt_latch | `benches/hbt_latch.sp` | swing_mv, settled_swing_mv, tail_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
 | bias_mirror | `felane/characterise/stress.py` on `benches/bias_mirror.sp` and `bias_mirror_kick.sp` | slice_ua, slice_spread_pct, vbn_settle_ns, vbn_kick_pct, mos_max_v |
 | lane_tap | `benches/lane_tap.sp` | decap_pf |
+
+The hbt_latch deck runs a divide-by-two loop of two latches, whose slave
+is the latch under test and drives the master's D and the D of a third
+latch, both on the opposite phase. Swing, settled levels, tail current and
+CK to Q delay are read from the slave at a 1 GHz clock. The loop is then
+clocked at each frequency of a fixed list from 10 to 100 GHz for 16
+periods, and divides when over the last 8 periods Q - Q_N crosses zero
+once a period and reaches half the settled swing in every period.
+toggle_ghz is the highest frequency below the first that fails.
 
 bias_mirror's decks feed a row of eight extracted cml_buf_x1 from one
 bias_mirror. The first runs one transient from zero. VCC and the reference
