@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # tests/test_cross_latch.py
-# Divide-by-two toggle rate against the CK to Q delay
+# Divide-by-two toggle rate and the clock pulse width of hbt_latch
 # ----------------------------------------------------------------------------
 
 import os
@@ -120,7 +120,7 @@ def test_band_catches_a_factor_of_two_and_a_loop_that_never_divides(value, hand)
 
 def test_result_names_the_check_and_its_terms():
     item = cross.latch_result(60.0, 62.5, 8.0)
-    assert item["name"] == "cross_latch" and item["met"]
+    assert item["name"] == "hbt_latch_toggle" and item["met"]
     assert "t_CKQ 8.000 ps" in item["rule"] and "46.9 to 83.3 GHz" in item["rule"]
 
 
@@ -137,7 +137,7 @@ def test_missing_toggle_rate_stops_the_check(tmp_path):
     lines = open(VALUES).read().splitlines()
     values.write_text("\n".join(line for line in lines if not line.startswith("hbt_latch_toggle")) + "\n")
     with pytest.raises(cross.CrossError, match="no value of row hbt_latch_toggle at tt"):
-        cross.cross_latch(str(values), str(tmp_path), LIMITS, str(tmp_path / "work"))
+        cross.latch_toggle(str(values), str(tmp_path), LIMITS, str(tmp_path / "work"))
     with pytest.raises(cross.CrossError, match="hbt_latch_toggle"):
         cross.run_checks(str(values), str(tmp_path), LIMITS, str(tmp_path / "work"))
 
@@ -146,14 +146,14 @@ def test_two_toggle_rates_stop_the_check(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text(open(VALUES).read() + "hbt_latch_toggle,tt,70,GHz,layout\n")
     with pytest.raises(cross.CrossError, match="2 values of row hbt_latch_toggle at tt, not 1"):
-        cross.cross_latch(str(values), str(tmp_path), LIMITS, str(tmp_path / "work"))
+        cross.latch_toggle(str(values), str(tmp_path), LIMITS, str(tmp_path / "work"))
 
 
 def test_garbled_toggle_rate_fails(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text(open(VALUES).read().replace("hbt_latch_toggle,tt,60,", "hbt_latch_toggle,tt,60GHz,"))
     with pytest.raises(cross.CrossError, match="'60GHz' is not a number"):
-        cross.cross_latch(str(values), str(tmp_path), LIMITS, str(tmp_path / "work"))
+        cross.latch_toggle(str(values), str(tmp_path), LIMITS, str(tmp_path / "work"))
 
 
 # ----------------------------------------------------------------------------
@@ -181,3 +181,70 @@ def test_deck_guesses_vbn_and_opens_from_the_operating_point():
     assert "vd D 0 pwl(\n+ 0 2.7 5e-10 2.7 5.08e-10 2.45 1.5e-09 2.45 1.508e-09 2.7" in text
     assert "tran 1e-12 2e-09 0 1e-12" in text
     assert "wrdata wave.txt v(ck) v(ck_n) v(qa) v(qa_n) v(qb) v(qb_n)" in text
+
+
+# ----------------------------------------------------------------------------
+# Pulse width
+# ----------------------------------------------------------------------------
+
+def pulse_wave(stored, standing):
+    """End values of the two copies: Q_N - Q of the wider pulse, Q - Q_N of the low one."""
+    return {"time": [0.0, 1e-9], "v(qw)": [2.7, 2.7 - stored], "v(qw_n)": [2.45, 2.7],
+            "v(qs)": [2.7, 2.7], "v(qs_n)": [2.45, 2.7 - standing]}
+
+
+@pytest.mark.parametrize("stored, met", [(0.101, True), (0.099, False)])
+def test_wider_pulse_just_inside_and_short_of_storing(stored, met):
+    first, second = cross.pulse_results(pulse_wave(stored, 0.25), 0.0)
+    assert first["met"] is met and second["met"]
+
+
+@pytest.mark.parametrize("standing, met", [(0.101, True), (0.099, False)])
+def test_low_pulse_just_inside_and_short_of_leaving_the_one(standing, met):
+    first, second = cross.pulse_results(pulse_wave(0.25, standing), 0.0)
+    assert first["met"] and second["met"] is met
+
+
+@pytest.mark.parametrize("width", [4e-12, 30e-12])
+def test_clock_pulse_crosses_half_width_apart(width):
+    points = cross.clock_pulse(1e-9, width, 1.0, 2.0)
+    times = [moment for moment, _ in points]
+    values = [value for _, value in points]
+    rising = numpy.interp(1.5, values[:2], times[:2])
+    falling = numpy.interp(1.5, values[-1:-3:-1], times[-1:-3:-1])
+    assert falling - rising == pytest.approx(width)
+
+
+def test_low_clock_pulse_peaks_at_forty_percent():
+    ramp = cross.PULSE_SLEW / 0.6
+    points = cross.clock_pulse(1e-9, (2 * cross.PULSE_LOW - 1) * ramp, 1.0, 2.0)
+    assert max(value for _, value in points) == pytest.approx(1.4)
+
+
+def test_liberty_width_of_the_committed_tt_file():
+    assert cross.liberty_width_ps("lib/felane_tt.lib") >= 0
+
+
+def test_liberty_without_a_pulse_width_fails(tmp_path):
+    path = tmp_path / "felane_tt.lib"
+    with open(os.path.join(ROOT, "lib", "felane_tt.lib")) as handle:
+        path.write_text(handle.read().replace("min_pulse_width", "min_period"))
+    with pytest.raises(cross.CrossError, match="no min_pulse_width"):
+        cross.liberty_width_ps(str(path))
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(cross.CrossError):
+        cross.liberty_width_ps(str(tmp_path / "nofile.lib"))
+
+
+def test_garbled_pulse_width_fails(tmp_path):
+    path = tmp_path / "felane_tt.lib"
+    with open(os.path.join(ROOT, "lib", "felane_tt.lib")) as handle:
+        text = handle.read()
+    at = text.index("min_pulse_width")
+    start = text.index('values ("', at)
+    end = text.index('")', start)
+    path.write_text(text[:start] + 'values ("0.0000, 1.0000' + text[end:])
+    with pytest.raises(cross.CrossError, match="not one number"):
+        cross.liberty_width_ps(str(path))

@@ -132,6 +132,21 @@ LATCH_WAVE    = ("v(ck)", "v(ck_n)", "v(qa)", "v(qa_n)", "v(qb)", "v(qb_n)")
 # out. A factor of 2 either way lies outside.
 LATCH_FACTOR  = 4 / 3
 
+# Pulse width: stands in for signoff's arcs item, whose pulse rises for the
+# width alone and so never crosses 50% while the width is under its ramp.
+# Two copies store 1, see D fall while closed and get one CK pulse. The
+# first pulse is 2 ps wider at 50% than the Liberty width and must store 0,
+# the second peaks at 40% of the clock swing and must leave the 1 standing.
+PULSE_SLEW    = 12e-12            # s, 20-80%, the constraint point
+PULSE_CLOSE   = 0.2e-9            # s, CK falls
+PULSE_DATA    = 0.4e-9            # s, D falls
+PULSE_AT      = 0.6e-9            # s, middle of each pulse
+PULSE_STOP    = 0.8e-9            # s
+PULSE_WIDER   = 2e-12             # s over the Liberty width
+PULSE_LOW     = 0.4               # peak of the second pulse, of the swing
+PULSE_SETTLED = 0.1               # V of Q_N - Q, either way, at the end
+PULSE_WAVE    = ("v(qw)", "v(qw_n)", "v(qs)", "v(qs_n)")
+
 # The 1 GHz run steps at 1 ps, not at a hundredth of its period: at 10 ps
 # the tt swing of Y over the last six periods read 315 mV, against 287 mV
 # at 1 ps and 0.5 ps, which would move the 80% mark of the toggle check.
@@ -185,7 +200,7 @@ CHECKS = {
     "cml_buf_x1_liberty_delay":     Check("cml_buf_x1_delay", "tt", delay_band),
     "cml_buf_x1_pin_capacitance":   Check(None, "slow", ratio_band(0.85, 1.15)),
     "cml_buf_x2_pin_capacitance":   Check(None, "slow", ratio_band(0.85, 1.15)),
-    "cross_latch":                  Check("hbt_latch_toggle", "tt", factor_band(LATCH_FACTOR)),
+    "hbt_latch_toggle":             Check("hbt_latch_toggle", "tt", factor_band(LATCH_FACTOR)),
 }
 
 
@@ -907,10 +922,84 @@ def latch_hand_ghz(delays):
 
 
 def latch_result(value, hand, worst):
-    low, high = CHECKS["cross_latch"].band(hand)
-    return result("cross_latch", value, hand, in_band("cross_latch", value, hand),
+    low, high = CHECKS["hbt_latch_toggle"].band(hand)
+    return result("hbt_latch_toggle", value, hand, in_band("hbt_latch_toggle", value, hand),
                   "divide-by-two toggle rate within %.3g to %.3g GHz (4/3 either way) of 1 / (2 t_CKQ), t_CKQ %.3f ps "
                   "the greatest CK to Q delay of an own deck at fanout 1 and 2, GHz at tt" % (low, high, worst))
+
+
+def clock_pulse(middle, width, low, high):
+    """CK with its 50% points width apart and straight edges of the pulse slew."""
+    ramp = PULSE_SLEW / 0.6
+    if width >= ramp:
+        return [(middle - (width + ramp) / 2, low), (middle - (width - ramp) / 2, high),
+                (middle + (width - ramp) / 2, high), (middle + (width + ramp) / 2, low)]
+    reach = (width + ramp) / 2
+    return [(middle - reach, low), (middle, low + (high - low) * reach / ramp), (middle + reach, low)]
+
+
+def pulse_deck(extracted, corner_name, temp, vdd, vbe, width):
+    """Two hbt_latch storing 1, one CK pulse each: width plus 2 ps, and one peaking at 40%."""
+    high, low = vdd - vbe + HIGH_OFFSET, vdd - vbe + LOW_OFFSET
+    one, zero = vdd, vdd + DATA_LOW
+    ramp = PULSE_SLEW / 0.6
+    closed = [(0.0, high), (PULSE_CLOSE, high), (PULSE_CLOSE + ramp, low)]
+    pulses = {"w": clock_pulse(PULSE_AT, width + PULSE_WIDER, low, high),
+              "s": clock_pulse(PULSE_AT, (2 * PULSE_LOW - 1) * ramp, low, high)}
+    lines = ["* %s clock pulses after storing 1, written by %s" % (LATCH, GENERATOR)]
+    lines += header_lines(corner_name, temp)
+    lines += [".include %s" % os.path.abspath(os.path.join(extracted, cell + ".spice")) for cell in (LATCH, MIRROR[1])]
+    lines += ["vcc VCC 0 %g" % vdd, "iref VCC VBN %g" % REFERENCE, "xbias VBN VCC 0 bias_mirror"]
+    lines += liberty.bias_nodeset(["VBN"])
+    data = [(0.0, one), (PULSE_DATA, one), (PULSE_DATA + ramp, zero)]
+    lines += ["vd D 0 pwl("] + pwl(data) + ["+ )"]
+    lines += ["vdn D_N 0 pwl("] + pwl([(moment, one + zero - value) for moment, value in data]) + ["+ )"]
+    for copy, pulse in sorted(pulses.items()):
+        clock = closed + [point for point in pulse if point[0] > closed[-1][0]]
+        lines += ["vck%s CK%s 0 pwl(" % (copy, copy)] + pwl(clock) + ["+ )"]
+        lines += ["vckn%s CK%s_N 0 pwl(" % (copy, copy)] + pwl([(moment, high + low - value)
+                                                                for moment, value in clock]) + ["+ )"]
+        lines.append("x%s D D_N CK%s CK%s_N Q%s Q%s_N VBN VCC 0 %s" % (copy, copy, copy, copy, copy, LATCH))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              "tran %.9g %.9g 0 %.9g" % (LATCH_STEP, PULSE_STOP, LATCH_STEP),
+              "wrdata wave.txt %s" % " ".join(PULSE_WAVE), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def liberty_width_ps(path, cell=LATCH, pin="CK"):
+    """The min_pulse_width of a latch's enable pin in a Liberty file, in ps."""
+    try:
+        library = liberty.read_library(os.path.join(ROOT, path))
+        cells = [group for group in liberty.members(library, "cell") if group.args == [cell]]
+        pins = [group for group in liberty.members(cells[0], "pin") if group.args == [pin]] if cells else []
+        checks = [group for group in liberty.members(pins[0], "timing")
+                  if group.attributes.get("timing_type") == "min_pulse_width"] if pins else []
+        tables = [group for group in liberty.members(checks[0], "rise_constraint")] if checks else []
+        values = tables[0].attributes["values"] if tables else None
+    except (OSError, liberty.CharacteriseError, KeyError) as error:
+        raise CrossError("%s: %s" % (path, error))
+    if values is None:
+        raise CrossError("%s: no min_pulse_width of %s/%s" % (path, cell, pin))
+    try:
+        ((text,),) = values
+        (width,) = [float(value) for value in text.split(",")]
+    except (TypeError, ValueError):
+        raise CrossError("%s: min_pulse_width of %s/%s is not one number: %s" % (path, cell, pin, values))
+    return width
+
+
+def pulse_results(wave, width_ps):
+    """The wider pulse stores 0 and the low one leaves 1, each by PULSE_SETTLED at the run end."""
+    stored = wave["v(qw_n)"][-1] - wave["v(qw)"][-1]
+    standing = wave["v(qs)"][-1] - wave["v(qs_n)"][-1]
+    return [
+        result("hbt_latch_pulse_width", stored, PULSE_SETTLED, stored >= PULSE_SETTLED,
+               "Q_N - Q after a %.1f ps pulse, 2 ps over the Liberty width, V that must be at least %g at tt"
+               % (width_ps + PULSE_WIDER * 1e12, PULSE_SETTLED)),
+        result("hbt_latch_pulse_width", standing, PULSE_SETTLED, standing >= PULSE_SETTLED,
+               "Q - Q_N after a pulse peaking at %d%% of the clock swing, V that must be at least %g at tt"
+               % (PULSE_LOW * 100, PULSE_SETTLED)),
+    ]
 
 
 def swing_results(values, hands):
@@ -1070,6 +1159,10 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
                           ARC_FIGURES, {"vbe": vbe, "slew": ARC_POINT[0], "load": ARC_POINT[1]})
         latch = pool.submit(wave_run, os.path.join(work, "hbt_latch_ckq"),
                             latch_deck(extracted, "tt", temp, vdd, vbe_replica), "hbt_latch CK to Q", LATCH_WAVE)
+        width_ps = liberty_width_ps(liberty_path)
+        pulse = pool.submit(wave_run, os.path.join(work, "hbt_latch_pulse"),
+                            pulse_deck(extracted, "tt", temp, vdd, vbe_replica, width_ps * 1e-12),
+                            "hbt_latch clock pulses", PULSE_WAVE)
         slow_wave = slow.result()
         fast_waves = [future.result() for future in fast]
         study_pct = study.result()
@@ -1082,6 +1175,7 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
         arc_figures = arc.result()
         cap_figures = {cell: future.result() for cell, future in caps.items()}
         latch_wave = latch.result()
+        pulse_wave = pulse.result()
 
     results = []
     results += delay_results(delays, delays_ps(slow_wave, (PERIODS - 2) / SLOW_RATE))
@@ -1128,6 +1222,7 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
         results.append(capacitance_result(table_caps[cell], mean, slow_low, slow_high, cell))
 
     results.append(latch_result(latch_rate, *latch_hand_ghz(latch_delays_ps(latch_wave))))
+    results += pulse_results(pulse_wave, width_ps)
     return results
 
 
@@ -1139,7 +1234,7 @@ def replica_vbe(work, temp, vdd):
     return read_figures(output, ["vbe_v"], "replica")["vbe_v"]
 
 
-def cross_latch(values_path, extracted, limits_path, work):
+def latch_toggle(values_path, extracted, limits_path, work):
     """The divide-by-two toggle rate alone, as a list of one result."""
     rate = figures(read_values(values_path), "hbt_latch_toggle", "tt", values_path, count=1)[0]
     vdd, temp, _ = corner(limits_path, "tt")
