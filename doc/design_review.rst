@@ -1650,3 +1650,107 @@ The delays are listed in the following table.
      - 5.206 ps, 4.977 ps
 
 cml_buf_x2 drives twice the load of cml_buf_x1 at the same delay.
+
+15 hbt_latch
+============
+
+hbt_latch is the plain two-level latch of the felane architecture,
+section 5: D and Q at L0, CK at L1, a data pair and a storage pair stacked
+on the clock pair, resistor loads and four tail slices. It is transparent
+while CK is high. Its devices are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 34
+
+   * - element
+     - device
+     - value
+   * - tail
+     - four sg13_lv_nmos w = 4 um, l = 0.5 um, two fingers, each over
+       rppd 1 x 1.27 um, two on each half of the tail
+     - 0.25 mA a slice, 1.0 mA
+   * - data, storage and clock pairs
+     - npn13G2 Nx = 1, 0.07 x 0.9 um
+     -
+   * - RL
+     - rppd 2 x 1.5 um
+     - about 230 ohm
+   * - rtc, between the two tail halves
+     - rppd 2 x 1.6 um
+     - about 240 ohm
+   * - tail bleed
+     - rhigh 0.5 x 5 um
+     - about 0.06 mA at tt
+
+15.1 Clock pair degeneration
+----------------------------
+
+In the first drawn latch both clock emitters sat on one tail node and the
+loads were rppd 2 x 1.6 um. Its settled swing met the row (270 mV at tt),
+but the peak-to-peak swing of bench hbt_latch read 371 mV at tt, 403 mV at
+slow and 353 mV at fast against 320 mV (``signoff sim`` at a75bedb, on the
+layout of 63643a9). While the latch is open, its storage pair carries no
+current and their common emitter node floats up to about 2.04 V at tt,
+0.24 V above its value in hold. When CK falls, the clock pair pulls that
+node down so fast that it passes its settled value by 0.17 V, and both
+storage devices conduct at once. The high output dipped by 150 mV and the
+low one fell 47 mV under its level. At the opening edge the released node
+rose and kicked the output through the base-emitter capacitance, 56 mV
+over VCC. Slower clock edges helped little (336 mV at tt with 16 ps
+edges), and a 50 uA bleed on each emitter node raised the swing.
+
+Degenerating the clock pair slows the tail's handover between the pairs.
+The runs that chose it used the same bench deck on the extracted netlist
+of 63643a9 with resistors written into the netlist, one in series with
+each clock emitter. They are listed in the following table, with the
+drawn result beside them. The high margin is the least settled high above
+the L0 lowest-1 bound, in hold at slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - clock pair
+     - peak swing, tt
+     - peak swing, slow
+     - peak swing, fast
+     - high margin, slow
+   * - one tail node, RL 1.6 um
+     - 373.9 mV
+     - 400.5 mV
+     - 348.8 mV
+     - 44.4 mV
+   * - 120 ohm an emitter, RL 1.6 um
+     - 301.3 mV
+     - 320.7 mV
+     - 279.7 mV
+     - 28.2 mV
+   * - 150 ohm an emitter, RL 1.6 um
+     - 281.0 mV
+     - 301.1 mV
+     - 261.8 mV
+     - 19.3 mV
+   * - 120 ohm an emitter, RL 1.5 um
+     - 284.3 mV
+     - 304.0 mV
+     - 266.0 mV
+     - 29.0 mV
+   * - drawn: rtc 240 ohm, RL 1.5 um
+     - 284.0 mV
+     - 292.2 mV
+     - 265.7 mV
+     - 19.2 mV
+
+The drawn cell splits the tail in two halves, each with two slices and one
+clock emitter, joined by rtc. With the pair fully switched, half the tail
+crosses rtc, so it acts as 120 ohm in each emitter without lowering the
+common tail node. Degeneration costs little speed: the CK to Q delay at tt
+moved from 7.9 ps to 7.1 ps in the bench, whose D comes from the master of
+the loop, and the divide-by-two rates stayed at 60, 45 and 90 GHz. It does
+leave the 0.25 V L1 clock short of switching the tail fully. In hold about
+a tenth of the tail stays in the data pair, so a D that has already moved
+pulls the stored high down, by 28 mV at slow and 125 C. The drawn cell's
+extra wiring in the emitter paths gave more of that than the runs above,
+and the project's high-margin row at slow stands in signoff/pending with
+19.2 mV against 25 mV. The locked rows do not hold a margin for the latch.
