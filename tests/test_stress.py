@@ -9,9 +9,10 @@ import shutil
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from felane.characterise import stress
 from felane.characterise.corners import model_lines
+from felane.layout import sizes
 
 HELD = os.path.join(CASES, "stress_held.spice")
 DECK = "xa d1 g1 d2 g2 s c1 b1 e1 c2 b2 e2 0 held_pair\n.control\n%s\n.endc\n"
@@ -174,3 +175,71 @@ def test_run_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert stress.main(["tests/cases/stress_held.sp"]) == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# hbt_latch decks
+# ----------------------------------------------------------------------------
+
+LATCH_DECKS = ("benches/hbt_latch_stress.sp", "benches/hbt_latch_bias_off.sp",
+               "benches/hbt_latch_late_reference.sp")
+LATCH_CELLS = ("hbt_latch", "bias_mirror")
+COMMITTED = ("hbt_latch", "bias_mirror", "cml_buf_x1")
+
+
+def deck(name):
+    return open(os.path.join(ROOT, name)).read()
+
+
+def committed_cells():
+    return "".join(open(os.path.join(ROOT, "cells", cell + ".spice")).read() for cell in COMMITTED)
+
+
+def unsearched(deck_text, netlist_text):
+    """Searches of a deck, and (figure, instance) of every hbt_latch or
+    bias_mirror instance holding that search's device that a marker leaves out."""
+    instances = stress.instance_cells(deck_text)
+    searches, missing = set(), []
+    for line in deck_text.splitlines():
+        if not line.startswith(stress.MARKER):
+            continue
+        search, figure, *named = line[len(stress.MARKER):].split()
+        searches.add(search)
+        model = stress.SEARCHES[search][0]
+        for instance, (cell, _) in sorted(instances.items()):
+            if cell.lower() not in LATCH_CELLS:
+                continue
+            models = {kind.lower() for kind, _ in sizes.instances(netlist_text, cell).values()}
+            if model in models and instance not in [word.lower() for word in named]:
+                missing.append((figure, instance))
+    return searches, missing
+
+
+@pytest.mark.parametrize("name", LATCH_DECKS)
+def test_latch_deck_expands_on_the_committed_cells(name):
+    text = stress.expand(deck(name), committed_cells())
+    assert not any(line.startswith(stress.MARKER) for line in text.splitlines())
+    assert "let felane_pair" in text
+
+
+@pytest.mark.parametrize("name", LATCH_DECKS)
+def test_latch_deck_searches_every_latch_and_mirror_device(name):
+    searches, missing = unsearched(deck(name), committed_cells())
+    assert searches == set(stress.SEARCHES)
+    assert missing == []
+
+
+def test_mirror_left_out_of_the_mos_search_is_found():
+    text = deck(LATCH_DECKS[0]).replace("mos_max_v xdut xl1 xl2 xbias", "mos_max_v xdut xl1 xl2")
+    assert unsearched(text, committed_cells())[1] == [("mos_max_v", "xbias")]
+
+
+def test_load_left_out_of_an_operating_point_is_found():
+    text = deck(LATCH_DECKS[0]).replace("*@ vce vce_dc_v xdut xl1 xl2", "*@ vce vce_dc_v xl2 xdut", 1)
+    assert unsearched(text, committed_cells())[1] == [("vce_dc_v", "xl1")]
+
+
+def test_unknown_search_in_a_latch_deck_fails():
+    text = deck(LATCH_DECKS[1]).replace("*@ vce     vce_max_v", "*@ vcb     vce_max_v")
+    with pytest.raises(KeyError, match="vcb"):
+        unsearched(text, committed_cells())

@@ -182,9 +182,12 @@ Every deck takes the corner, the supply and the extracted cells from
 signoff, and drives L1 from a replica npn13G2 at 1 mA at the run's own
 temperature. VBN comes from the extracted bias_mirror with its 50 uA
 reference from VCC, in the decks and in the fixture of cml_buf_x1's logic
-check, and no deck sets a nodeset. A `command` bench names in its `cell`
-key every cell that its decks use, because signoff hands it only the
-netlists of those cells.
+check. Only the hbt_latch decks that start with the supply on set a
+nodeset, on VBN and in the normal deck on the replica's emitter too,
+because from all nodes at 0 V their operating point ends in npn13G2
+self-heating NaN. A `command` bench names in its `cell` key every cell
+that its decks use, because signoff hands it only the netlists of those
+cells.
 
 | bench | deck | figures |
 |---|---|---|
@@ -192,6 +195,7 @@ netlists of those cells.
 | cml_buf_x1_stress | `felane/characterise/stress.py` on `benches/cml_buf_x1_stress.sp`, `cml_buf_x1_bias_off.sp` and `cml_buf_x1_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
 | cml_buf_x2 | `benches/cml_buf_x2.sp` | swing_mv, settled_swing_mv, tail_ma, tail_bleed_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
 | cml_buf_x2_stress | `felane/characterise/stress.py` on `benches/cml_buf_x2_stress.sp`, `cml_buf_x2_bias_off.sp` and `cml_buf_x2_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
+| hbt_latch_stress | `felane/characterise/stress.py` on `benches/hbt_latch_stress.sp`, `hbt_latch_bias_off.sp` and `hbt_latch_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
 | bias_mirror | `felane/characterise/stress.py` on `benches/bias_mirror.sp` and `bias_mirror_kick.sp` | slice_ua, slice_spread_pct, vbn_settle_ns, vbn_kick_pct, mos_max_v |
 | lane_tap | `benches/lane_tap.sp` | decap_pf |
 
@@ -210,7 +214,18 @@ vbn_kick_pct is the largest excursion of VBN from its value before the
 first edge, in percent of it, and mos_max_v the highest voltage of
 bias_mirror's own devices.
 
-The stress bench and bias_mirror are `command` benches. Their script reads
+The hbt_latch stress decks clock the latch at 1 GHz, with D at L0
+following VCC, so that each stored value is held both with D equal to it
+and with D opposite. The normal deck drives two further hbt_latch on the
+opposite phase. Its operating points take every latch open, because an
+operating point from scratch stops between the two states of a closed
+latch at slow and 125 C, and the held state mirrors the open one. In the
+bias-off and late-reference decks a master hbt_latch drives the latch
+under test, whose clock comes from a cml_buf_x1 on the same VBN. The
+searches cover every device of hbt_latch and bias_mirror, and the clock
+buffer is left to its own bench.
+
+The stress benches and bias_mirror are `command` benches. Their script reads
 the extracted netlist that signoff hands it, writes each deck with one
 search line for every device and terminal pair (Vgs, Vds and Vgd of every sg13_lv_nmos;
 Vce, reverse Vbe and forward Vbc of every npn13G2), includes signoff's
