@@ -17,7 +17,9 @@ The block holds two rows of 8 lanes on LaneSite, the lower row R0 and the
 upper row MX, so that both rows share the VCC rail. A lane_tap is fixed at
 both ends of each row. Two cml_buf_x1 form a chain from the block inputs
 A and A_N into one cml_buf_x2, which drives the inputs of four more
-cml_buf_x1, whose outputs leave at Y to Y3 and Y_N to Y3_N. One
+cml_buf_x1, whose outputs leave at Y to Y3 and Y_N to Y3_N. An hbt_latch
+takes its D and D_N from the block pins LD and LD_N and its CK and CK_N
+from the outputs of the first buffer, and drives LQ and LQ_N. One
 bias_mirror makes VBN for all of them from the 50 uA reference that enters
 at the block's VBN pin. Every VBN pin is on that net. The placer puts the
 buffers and the bias_mirror in both rows. The block draws a Metal1 rail

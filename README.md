@@ -155,6 +155,7 @@ or not built yet stands in `signoff/pending`, a row each.
 | bias_mirror | VBN source: the 50 uA reference from VCC into a diode-connected sg13_lv_nmos of a fifth of a tail slice over five slice resistors, and a 44.3 um2 MOS capacitor of 14 fingers on VBN | drc, abutment, lvs, pex, lef, original and routed pass; its bench stands in for logic, and its compliance row stands in `signoff/pending` |
 | cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the slow pin capacitance of A and A_N; every specification row is judged and met |
 | cml_buf_x2 | buffer, L1 in and out, one Nx = 1 npn13G2 a branch in the pair and in the loads, Rf about 35 ohm, 8 tail slices of 0.25 mA and a tail bleed, drawn for the least output wiring, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the slow pin capacitance of A and A_N; every specification row is judged and met (`doc/design_review.rst`, section 14) |
+| hbt_latch | latch, D and Q at L0, CK at L1, transparent while CK is high, data and storage pairs on a clock pair whose two tail halves of 2 slices meet through a 240 ohm rppd, rppd loads and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the pulse width of CK; every locked row is met, and the project's high-margin row at slow stands in `signoff/pending` (`doc/design_review.rst`, section 15) |
 | lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original and routed pass; its decoupling row passes, and its bench stands in for logic |
 
 The bleed of each active-inductor load, about 0.11 mA at tt, is an rhigh
@@ -174,6 +175,13 @@ for the 25 mV cold low margin with the larger Rf. Its bleeds are 3.5 um of
 rhigh, about 0.15 mA a side, which lowers the high level and keeps the
 forward Vbc of a driven twin under 0.35 V at slow and -40 C
 (`doc/design_review.rst`, section 14).
+
+hbt_latch degenerates its clock pair, which the architecture does not
+name. Its tail is split into two halves of two slices, one under each
+clock emitter, joined by an rppd of about 240 ohm. Without it, the storage
+pair's emitter node, which floats up while the latch is open, kicked both
+outputs at every clock edge, and the peak swing reached 403 mV at slow
+against 320 mV (`doc/design_review.rst`, section 15.1).
 
 cml_buf_x1 also bleeds its tail node to VEE through the same rhigh, which
 the architecture's device list does not name. With the bias off and no
