@@ -71,7 +71,7 @@ below with the change made to the design and the test or run that covers each.
      - Clock tracks that join at abutment short the L1 clock of an hbt_latch to the L2 clock of a neighbouring qcml_latch. A Metal3 clock row across 31 lanes also takes 76 ps end to end.
      - Clock pins stop one track inside each cell edge, which is a rule of the lane template. Each row is fed from a Metal5 clock spine with a via stack per lane (the felane architecture, section 4).
      - Routed block with an hbt_latch beside a qcml_latch through signoff DRC and LVS, and the macro post-layout run with the row clock wiring.
-     - not built yet (issue: routed block)
+     - hbt_latch built with CK and CK_N one track inside each edge (section 15.2); qcml_latch and the pair in the routed block not built yet (issue: latches)
    * - R8
      - high
      - A 1 mA ladder in 2 um rppd cannot step below 100 mV, against the 37.5 mV that eight lanes need. Preamp pairs without degeneration have almost no gain at a 262 mV threshold.
@@ -275,7 +275,7 @@ described in Current check of stick wiring.
      - A symmetric latch in hold, solved without a stored value, settles at its balanced point with 0.5 mA a side, so two cuts pass where the storing side carries 1.0 mA.
      - A cell with a storing loop is solved once for each stored value in each clock state, with .nodeset on the outputs and a pulling current swept to zero, because ngspice drops .nodeset when it falls back to gmin stepping (section 3 of Current check of stick wiring).
      - test_stored_values_hold_at_every_corner and test_unset_pair_settles_balanced in tests/test_currents.py, on the cross-coupled case currents_latch.spice. The currents of hbt_latch and qcml_latch come with the latches.
-     - built; latches not drawn yet
+     - built; hbt_latch drawn and checked (section 15.2), qcml_latch not drawn yet
    * - S5
      - high
      - An entry without carries held to the largest single terminal of its net lets a VEE bar gathering 1.2 mA pass at 0.25 mA.
@@ -1754,3 +1754,173 @@ pulls the stored high down, by 28 mV at slow and 125 C. The drawn cell's
 extra wiring in the emitter paths gave more of that than the runs above,
 and the project's high-margin row at slow stands in signoff/pending with
 19.2 mV against 25 mV. The locked rows do not hold a margin for the latch.
+
+15.2 Layout and currents
+------------------------
+
+The three HBT pairs stand in three rows 5.5 um apart, clock pair at the
+bottom, with their columns 6.385 um and 10.885 um from the left edge, as
+in cml_buf_x2, so the Q and Q_N pin tracks lie between the collectors.
+The slices stand in one row under the clock pair. m1 and m3 feed the qc
+emitter plate on a Metal3 bus on rows 16 to 18, and m2 and m4 the qcn plate
+on a second bus on rows 20 and 21. rtc stands in the left margin above the
+tail bleed, with one head on each bus. CK and CK_N come in on Metal3
+tracks 7 and 8, which run from 0.48 um to 13.92 um and so stop one track
+inside each cell edge (finding R7).
+
+The current check solves the schematic once for each stored value in each
+clock state (finding S4), and every one of its 78 wires, vias and devices
+passes by construction (``make layout``, report build/current/hbt_latch.txt).
+The closest are the Metal3 jogs of the data and hold nodes, 1.14 mA and
+1.11 mA against 1.24 mA, and the output wires at the load heads, 1.18 mA
+against 1.36 mA.
+
+15.3 Liberty
+------------
+
+The characteriser writes a latch group for hbt_latch at tt, slow and fast
+(README, section 3). The delays of the Verilog model, at 12 ps and 16 fF,
+and the constraints are listed in the following table, from ``make
+characterise`` at fe14d84.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - fast
+     - tt
+     - slow
+   * - CK to Q, Q rising and falling
+     - 5.44 ps, 6.46 ps
+     - 7.19 ps, 8.23 ps
+     - 9.60 ps, 10.61 ps
+   * - D to Q, Q rising and falling
+     - 6.10 ps, 5.85 ps
+     - 7.26 ps, 6.96 ps
+     - 8.91 ps, 8.56 ps
+   * - setup, greater of D rising and falling
+     - 2 ps
+     - 2 ps
+     - 2 ps
+   * - hold
+     - 2 ps
+     - 3 ps
+     - 5 ps
+   * - least CK pulse width
+     - 0 ps
+     - 0 ps
+     - 0 ps
+
+Two rules of the search were set against signoff's arcs check. A held
+output is compared with a copy of the latch whose D does not move, and
+may differ from it by less than half the span between the L0 highest 0
+and lowest 1 (65 mV). Judged against its own starting level, every hold
+copy failed, because each closing edge bumps the low output by up to
+66 mV at 4 fF whatever D does. The constraints are taken at 4 fF, the
+least load of the grid, because their tables have no load axis and
+signoff simulates them there. At 16 fF the hold read -3 ps, and signoff
+saw a glitch of 1.7 times the L0 span at -1 ps.
+
+The clock pulse has no least width. A pulse of any width whose peak
+passes 50% of the clock swing stores the new value, and one that peaks at
+45% does not, at every corner. signoff's pulse of W ps rises at the ramp's
+slope for W ps and then holds, so below 10 ps at a 12 ps slew it never
+reaches 50%. Its pulse items stand in signoff/pending with a ``tool:``
+reason, and cross-check hbt_latch_pulse_width stands in for them.
+
+15.4 Sign-off figures
+---------------------
+
+The figures of benches hbt_latch and hbt_latch_stress in ``signoff run
+signoff/felane.toml`` at 9ac9c5e (SIGNOFF OPEN) are listed in the
+following table. Where two values are given they are those of Q and Q_N,
+or of the rising and falling edge. The delay is read in the loop, so it
+holds the master's step on D. The stress figures are the greatest over
+the normal, bias-off and late-reference decks at 2.835 V and -40 C and
+125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - row
+   * - swing
+     - 282.8 mV, 284.0 mV
+     - 290.6 mV, 292.2 mV
+     - 264.3 mV, 265.7 mV
+     - 200 to 320 mV
+   * - swing at 2.565 V, -40 C
+     - 282.5 mV, 283.7 mV
+     - 300.9 mV, 302.0 mV
+     - 261.5 mV, 263.0 mV
+     - 200 to 320 mV
+   * - tail
+     - 1.042 mA, 1.043 mA
+     - 1.029 mA, 1.029 mA
+     - 1.054 mA, 1.055 mA
+     - 0.85 to 1.15 mA
+   * - CK to Q, fanout 2
+     - 7.13 ps, 7.11 ps
+     - 9.20 ps, 9.23 ps
+     - 5.62 ps, 5.60 ps
+     - 20 ps, goal 8 ps
+   * - divide-by-two toggle
+     - 60 GHz
+     - 45 GHz
+     - 90 GHz
+     - 20 GHz, goal 70 GHz
+   * - least high margin
+     - 37.2 mV
+     - 19.2 mV
+     - 45.9 mV
+     - 25 mV, the project's
+   * - highest Vce
+     - 1.166 V
+     - 1.177 V
+     - 1.158 V
+     - 1.6 V
+   * - highest forward Vbc
+     -
+     - 0.305 V
+     -
+     - 0.35 V
+   * - highest MOS voltage, bias off or reference late
+     - 1.437 V
+     -
+     -
+     - 1.5 V
+
+The toggle goal is missed at tt and slow and the delay goal at slow. The
+first drawn latch, without rtc, read a forward Vbc of 0.349 V at slow and
+-40 C in the stress helper's runs on 63643a9, from the master of the
+late-reference deck, whose D is an ideal L0 source. With rtc the greatest
+is 0.305 V.
+
+15.5 Cross-checks
+-----------------
+
+``make cross`` after that run compares the divide-by-two rate with a hand
+rate from a CK to Q delay that its own deck measures, and stands in for
+signoff's pulse items. Its results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - check
+     - figure
+     - against
+     - band
+   * - hbt_latch_toggle (tt)
+     - 60 GHz
+     - 76.5 GHz
+     - within 4/3 either way of 1 / (2 t_CKQ), t_CKQ 6.53 ps at fanout 1 and 2
+   * - hbt_latch_pulse_width (tt)
+     - 0.254 V, 0.223 V
+     - 0.1 V
+     - a pulse 2 ps wide at 50% stores 0, and one peaking at 40% leaves the 1
