@@ -1106,8 +1106,7 @@ def latch_cell_lines(view):
         if port in (SUPPLY, GROUND):
             continue
         if port == BIAS:
-            lines += ["    /* bias from bias_mirror, no arc */", "    pin (%s) {" % port, "      direction : input ;",
-                      "      capacitance : %.4f ;" % (view["bias_cap"] * 1e15)] + related_lines("      ") + ["    }"]
+            lines += bias_pin_lines(view)
         elif port in pins["data"] + pins["enable"]:
             level = pins["data_level"] if port in pins["data"] else pins["enable_level"]
             lines += ["    pin (%s) {" % port, "      direction : input ;",
@@ -1166,6 +1165,12 @@ def table_lines(kind, slews, loads, grid, field):
     return lines
 
 
+def bias_pin_lines(view):
+    """The VBN pin: an input with its capacitance and no arc."""
+    return (["    /* bias from bias_mirror, no arc */", "    pin (%s) {" % BIAS, "      direction : input ;",
+             "      capacitance : %.4f ;" % (view["bias_cap"] * 1e15)] + related_lines("      ") + ["    }"])
+
+
 def supply_lines():
     return ["    pg_pin (%s) {" % SUPPLY, "      voltage_name : %s ;" % SUPPLY, "      pg_type : primary_power ;",
             "    }", "    pg_pin (%s) {" % GROUND, "      voltage_name : %s ;" % GROUND,
@@ -1196,8 +1201,7 @@ def cell_lines(view):
         if port in (SUPPLY, GROUND):
             continue
         if port == BIAS:
-            lines += ["    /* bias from bias_mirror, no arc */", "    pin (%s) {" % port, "      direction : input ;",
-                      "      capacitance : %.4f ;" % (view["bias_cap"] * 1e15)] + related_lines("      ") + ["    }"]
+            lines += bias_pin_lines(view)
         elif pins and port in pins["inputs"]:
             lines += ["    pin (%s) {" % port, "      direction : input ;",
                       "      capacitance : %.4f ;" % (view["caps"][port] * 1e15),
