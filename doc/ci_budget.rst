@@ -59,12 +59,13 @@ run only on cells that set density, and antenna rules are not run.
 2 Stage times
 =============
 
-A clean clone of commit 9e271b3, with cml_buf_x2 in the library, was run
+A clean clone of commit 3d19a27, with hbt_latch in the library, was run
 with ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on
 2026-12-20, with the shared folder beside it. The stage times that
 ``make test`` printed are listed in the following table, beside those of
-the same command on commit 6be8def, before cml_buf_x2, and on commit
-fc2f258, before the characteriser and the 1 ps stress step. The rest of
+the same command on commit 9e271b3, with cml_buf_x2 and before
+hbt_latch, on commit 6be8def, before cml_buf_x2, and on commit fc2f258,
+before the characteriser and the 1 ps stress step. The rest of
 this section describes the run of 6be8def. The views stage includes the terminal currents of the three cells
 and the current check, and the characterise stage the 18 ngspice runs of
 section 3. The unit stage makes sixteen conversions of test sticks under
@@ -86,49 +87,58 @@ stage extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 12 12 12
+   :widths: 30 11 11 11 11 11
 
    * - stage
+     - 3d19a27
      - 9e271b3
      - 6be8def
      - fc2f258
      - budget
    * - setup (both venvs, from PyPI)
+     - 52 s
      - 47 s
      - 38 s
      - 85 s
      - 4 min
    * - views (schematics, currents, layouts, LEF, template page)
+     - 50 s
      - 22 s
      - 13 s
      - 26 s
      - 2 min
    * - characterise (Liberty and Verilog at three corners)
+     - 388 s
      - 193 s
      - 93 s
      -
      - 12 min, shared with the cross-checks
    * - unit tests
+     - 83 s
      - 91 s
      - 55 s
      - 106 s
      - 2 min
    * - routed block (OpenROAD, GDS merge, route summary)
+     - 46 s
      - 21 s
      - 9 s
      - 21 s
      - 3 min
    * - signoff run, whole, lock check, benches and faults included
+     - 2040 s
      - 1500 s
      - 661 s
      - 647 s
      - 17 min
    * - cross-checks of signoff's figures and of one Liberty delay
+     - 40 s
      - 41 s
      - 43 s
      - 77 s
      -
    * - total of .ci/run
+     - 2700 s
      - 1916 s
      - 913 s
      - 965 s
@@ -141,6 +151,15 @@ cml_buf_x2's benches, stress decks and logic and arcs items it takes 25
 minutes, 8 over its budget, and the whole run 32 of the 48 minutes that
 the plan shares out. The latches' benches must come out of the rest, so
 the overrun stands as the pending row budget:signoff.
+
+In the run of 3d19a27 signoff reported 2019 s for its spec check, 781 s
+for its logic check and 704 s for its arcs check. hbt_latch's two benches
+add 18 runs, of which the stress bench's late-reference deck, 60 ns at a
+1 ps step, is the longest, and its latch groups add the CK and D
+transients and six constraint steps at each corner to the characterise
+stage. The whole run took 45 of the 60 minutes, 3 over the 48 that the
+plan shares out, so qcml_latch's benches cannot join until the stress
+decks of every cell are made shorter.
 
 3 Characterisation
 ==================
