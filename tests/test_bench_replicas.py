@@ -15,6 +15,7 @@ BLEEDS = {
     "cml_buf_x1": ("rby", "rbyn", "rtb"),
     "cml_buf_x2": ("rby", "rbyn", "rtb"),
     "hbt_latch":  ("rtb",),
+    "qcml_latch": ("rbq", "rbqn", "rtb"),
 }
 
 # Deck and the cell whose bleeds its replicas copy
@@ -23,6 +24,7 @@ DECKS = (
     ("benches/bias_mirror.sp", "cml_buf_x1"),
     ("benches/cml_buf_x2.sp",  "cml_buf_x2"),
     ("benches/hbt_latch.sp",   "hbt_latch"),
+    ("benches/qcml_latch.sp",  "qcml_latch"),
 )
 
 
@@ -89,3 +91,18 @@ def test_latch_without_its_tail_bleed_fails():
 def test_latch_replica_of_another_width_is_found():
     bleeds = bleed_sizes(schematic("hbt_latch"), "hbt_latch")
     assert replica_mismatches("xtb tb_m 0 0 rhigh w=0.6u l=5u\n", bleeds) == ["xtb"]
+
+
+def test_qcml_latch_without_an_output_bleed_fails():
+    text = schematic("qcml_latch").replace("xrbqn", "xrbleed")
+    with pytest.raises(KeyError, match="rbqn"):
+        bleed_sizes(text, "qcml_latch")
+
+
+def test_qcml_latch_replica_of_another_length_is_found():
+    bleeds = bleed_sizes(schematic("qcml_latch"), "qcml_latch")
+    deck = "".join("x%d n%d 0 0 rhigh w=%gu l=%gu\n" % (index, index, width * 1e6, length * 1e6)
+                   for index, (width, length) in enumerate(sorted(bleeds)))
+    assert replica_mismatches(deck, bleeds) == []
+    deck += "xlong tb_m 0 0 rhigh w=0.5u l=%gu\n" % (max(length for _, length in bleeds) * 1e6 + 1)
+    assert replica_mismatches(deck, bleeds) == ["xlong"]

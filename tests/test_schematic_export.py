@@ -18,7 +18,11 @@ PORTS = {
     "cml_buf_x2": ["A", "A_N", "Y", "Y_N", "VBN", "VCC", "VEE"],
     "hbt_latch":  ["D", "D_N", "CK", "CK_N", "Q", "Q_N", "VBN", "VCC", "VEE"],
     "lane_tap":   ["VBN", "VCC", "VEE"],
+    "qcml_latch": ["D", "D_N", "CK", "CK_N", "Q", "Q_N", "VBN", "VCC", "VEE"],
 }
+
+# Cells with a schematic and no stick yet
+NO_STICK = {"qcml_latch": "qcml_latch has a schematic only; its stick is drawn in its layout issue"}
 
 
 @pytest.fixture(scope="module")
@@ -35,11 +39,13 @@ def test_header_and_ports(netlists):
         assert [words[1:] for words in subckts] == [[name] + PORTS[name]]
 
 
-def test_device_sizes(netlists):
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=stick.StickError, reason=NO_STICK[name])) if name in NO_STICK else name
+    for name in sorted(PORTS)])
+def test_device_sizes(netlists, name):
     # the exported text, not only the committed copy, matches each stick
-    for name, text in netlists.items():
-        data = stick.load(os.path.join(ROOT, "felane", "sticks", name + ".toml"))
-        assert sizes.compare(data, text) == [], name
+    data = stick.load(os.path.join(ROOT, "felane", "sticks", name + ".toml"))
+    assert sizes.compare(data, netlists[name]) == [], name
 
 
 def test_bare_size_refused(monkeypatch):

@@ -195,9 +195,9 @@ def committed_cells():
     return "".join(open(os.path.join(ROOT, "cells", cell + ".spice")).read() for cell in COMMITTED)
 
 
-def unsearched(deck_text, netlist_text):
-    """Searches of a deck, and (figure, instance) of every hbt_latch or
-    bias_mirror instance holding that search's device that a marker leaves out."""
+def unsearched(deck_text, netlist_text, kept=LATCH_CELLS):
+    """Searches of a deck, and (figure, instance) of every instance of a kept
+    cell holding that search's device that a marker leaves out."""
     instances = stress.instance_cells(deck_text)
     searches, missing = set(), []
     for line in deck_text.splitlines():
@@ -207,7 +207,7 @@ def unsearched(deck_text, netlist_text):
         searches.add(search)
         model = stress.SEARCHES[search][0]
         for instance, (cell, _) in sorted(instances.items()):
-            if cell.lower() not in LATCH_CELLS:
+            if cell.lower() not in kept:
                 continue
             models = {kind.lower() for kind, _ in sizes.instances(netlist_text, cell).values()}
             if model in models and instance not in [word.lower() for word in named]:
@@ -243,3 +243,59 @@ def test_unknown_search_in_a_latch_deck_fails():
     text = deck(LATCH_DECKS[1]).replace("*@ vce     vce_max_v", "*@ vcb     vce_max_v")
     with pytest.raises(KeyError, match="vcb"):
         unsearched(text, committed_cells())
+
+
+# ----------------------------------------------------------------------------
+# qcml_latch decks
+# ----------------------------------------------------------------------------
+
+QCML_DECKS = ("benches/qcml_latch_stress.sp", "benches/qcml_latch_bias_off.sp",
+              "benches/qcml_latch_late_reference.sp")
+QCML_CELLS = ("qcml_latch", "bias_mirror")
+
+
+def qcml_cells():
+    return "".join(open(os.path.join(ROOT, "cells", cell + ".spice")).read() for cell in QCML_CELLS)
+
+
+@pytest.mark.parametrize("name", QCML_DECKS)
+def test_qcml_deck_expands_on_the_committed_cells(name):
+    text = stress.expand(deck(name), qcml_cells())
+    assert not any(line.startswith(stress.MARKER) for line in text.splitlines())
+    assert "let felane_pair" in text
+
+
+@pytest.mark.parametrize("name", QCML_DECKS)
+def test_qcml_deck_searches_every_latch_and_mirror_device(name):
+    searches, missing = unsearched(deck(name), qcml_cells(), QCML_CELLS)
+    assert searches == set(stress.SEARCHES)
+    assert missing == []
+
+
+def test_qcml_clock_switches_are_searched_on_all_three_pairs():
+    # Vgs, Vds and Vgd of both clock switches, and no pair with the bulk
+    text = stress.expand(deck(QCML_DECKS[1]), qcml_cells())
+    for switch, gate in (("xmck", "ck"), ("xmckn", "ck_n")):
+        source = "xdut.tail"
+        drain = "xdut.data" if switch == "xmck" else "xdut.hold"
+        assert "vecmax(abs(v(%s) - v(%s)))" % (gate, source) in text
+        assert "vecmax(abs(v(%s) - v(%s)))" % (drain, source) in text
+        assert "vecmax(abs(v(%s) - v(%s)))" % (gate, drain) in text
+        assert "vecmax(abs(v(%s) - 0))" % gate not in text
+
+
+def test_qcml_latch_left_out_of_the_bias_off_search_is_found():
+    text = deck(QCML_DECKS[1]).replace("mos_off_v xdrv xdut xbias", "mos_off_v xdrv xbias")
+    assert unsearched(text, qcml_cells(), QCML_CELLS)[1] == [("mos_off_v", "xdut")]
+
+
+def test_qcml_deck_on_a_netlist_without_the_latch_fails():
+    text = open(os.path.join(ROOT, "cells", "bias_mirror.spice")).read()
+    with pytest.raises(stress.StressError, match="no subcircuit qcml_latch"):
+        stress.expand(deck(QCML_DECKS[0]), text)
+
+
+def test_qcml_deck_with_a_coarse_step_fails():
+    text = deck(QCML_DECKS[2]).replace("tran 1p 60n 0 1p", "tran 1p 60n 0 20p")
+    with pytest.raises(stress.StressError, match="largest step"):
+        stress.expand(text, qcml_cells())

@@ -15,6 +15,7 @@ from felane.schematic.cml_buf_x1 import cml_buf_x1
 from felane.schematic.cml_buf_x2 import cml_buf_x2
 from felane.schematic.hbt_latch import hbt_latch
 from felane.schematic.lane_tap import lane_tap
+from felane.schematic.qcml_latch import qcml_latch
 
 CELLS = {
     "bias_mirror": bias_mirror,
@@ -22,6 +23,7 @@ CELLS = {
     "cml_buf_x2": cml_buf_x2,
     "hbt_latch": hbt_latch,
     "lane_tap": lane_tap,
+    "qcml_latch": qcml_latch,
 }
 
 HEADER = (

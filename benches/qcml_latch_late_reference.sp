@@ -1,0 +1,43 @@
+* qcml_latch_late_reference.sp: device voltages with the reference 20 ns late
+* ----------------------------------------------------------------------------
+* benches/qcml_latch_late_reference.sp
+* qcml_latch pair power-up, supply before reference
+* ----------------------------------------------------------------------------
+*
+* Run by felane/characterise/stress.py. VCC ramps up in 10 ns and the 50 uA
+* reference reaches bias_mirror 20 ns later. A master qcml_latch takes L1
+* data from a powered neighbour, and the latch under test takes its D from
+* the master. Both are clocked at L2. The inputs toggle throughout, at
+* levels from a replica npn13G2 on a steady supply, shifted down with the
+* ramping one.
+
+vcc   VCC 0 {vdd}
+irep  rep 0 1m
+xrep  VCC VCC rep 0 npn13G2 Nx=1 le=0.9u we=0.07u
+bvbe  VBE_REP 0 V = v(VCC) - v(rep)
+
+vramp VCC_R 0 pwl(0 0 10n {vdd})
+iref  VCC_R VBN pwl(0 0 30n 0 30.1n 50u)
+xbias VBN VCC_R 0 bias_mirror
+
+* L2 clock at 1 GHz and L1 data at 0.5 GHz, 8 ps edges
+vclk  clk 0 pulse(0 1 0 8p 8p 492p 1n)
+vdat  dat 0 pulse(0 1 0.25n 8p 8p 992p 2n)
+bck   CK   0 V = max(v(VCC_R) - 2 * v(VBE_REP) + 0.05 + 0.50 * v(clk), 0)
+bckn  CK_N 0 V = max(v(VCC_R) - 2 * v(VBE_REP) + 0.55 - 0.50 * v(clk), 0)
+bd    I    0 V = max(v(VCC_R) - v(VBE_REP) - 0.20 + 0.25 * v(dat), 0)
+bdn   I_N  0 V = max(v(VCC_R) - v(VBE_REP) + 0.05 - 0.25 * v(dat), 0)
+
+xdrv  I I_N CK_N CK D D_N VBN VCC_R 0 qcml_latch
+xdut  D D_N CK CK_N Q Q_N VBN VCC_R 0 qcml_latch
+
+.control
+
+* Largest step 1 ps, as in the buffer decks
+tran 1p 60n 0 1p
+*@ mos     mos_off_v xdrv xdut xbias
+*@ vce     vce_max_v xdrv xdut
+*@ vbe_rev vbe_rev_v xdrv xdut
+*@ vbc_fwd vbc_fwd_v xdrv xdut
+.endc
+.end

@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# qcml_latch.py  MOS-clocked HBT latch with active-inductor loads
+# ----------------------------------------------------------------------------
+
+import hdl21 as h
+from hdl21.prefix import µ
+
+from felane.schematic import (
+    LV_NMOS,
+    NPN13G2,
+    RHIGH,
+    RPPD,
+    HbtParams,
+    IhpMosParams,
+    IhpResParams,
+)
+
+# Device sizes
+hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
+load_hbt     = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
+feed         = IhpResParams(w=0.5 * µ, l=0.7 * µ)
+load         = IhpResParams(w=8 * µ, l=0.4 * µ)
+bleed        = IhpResParams(w=0.5 * µ, l=5 * µ)
+clock_switch = IhpMosParams(w=30 * µ, l=0.13 * µ, ng=8)
+tail_slice   = IhpMosParams(w=4 * µ, l=0.5 * µ, ng=2)
+degeneration = IhpResParams(w=1 * µ, l=1.27 * µ)
+
+SLICES = 6
+
+
+@h.module
+class qcml_latch:
+    D, D_N, CK, CK_N, Q, Q_N, VBN, VCC, VEE = h.Ports(9)
+    data, hold, tail, bq, bqn, eq, eqn = h.Signals(7)
+
+    # Data pair, on while CK is high
+    qd   = NPN13G2(hbt)(c=Q_N, b=D,   e=data, bn=VEE)
+    qdn  = NPN13G2(hbt)(c=Q,   b=D_N, e=data, bn=VEE)
+
+    # Storage pair, on while CK is low
+    qs   = NPN13G2(hbt)(c=Q_N, b=Q,   e=hold, bn=VEE)
+    qsn  = NPN13G2(hbt)(c=Q,   b=Q_N, e=hold, bn=VEE)
+
+    # Clock switches, in triode while on
+    mck  = LV_NMOS(clock_switch)(d=data, g=CK,   s=tail, b=VEE)
+    mckn = LV_NMOS(clock_switch)(d=hold, g=CK_N, s=tail, b=VEE)
+
+    # Active-inductor loads
+    qlq  = NPN13G2(load_hbt)(c=VCC, b=bq,  e=eq,  bn=VEE)
+    qlqn = NPN13G2(load_hbt)(c=VCC, b=bqn, e=eqn, bn=VEE)
+    rfq  = RPPD(feed)(p=VCC, n=bq,  b=VEE)
+    rfqn = RPPD(feed)(p=VCC, n=bqn, b=VEE)
+    rlq  = RPPD(load)(p=eq,  n=Q,   b=VEE)
+    rlqn = RPPD(load)(p=eqn, n=Q_N, b=VEE)
+
+    # Output bleeds
+    rbq  = RHIGH(bleed)(p=Q,   n=VEE, b=VEE)
+    rbqn = RHIGH(bleed)(p=Q_N, n=VEE, b=VEE)
+
+    # Tail bleed: with the bias off it holds the tail node, and so the
+    # slice drains, below 1.50 V (design review rows F3 and P2)
+    rtb  = RHIGH(bleed)(p=tail, n=VEE, b=VEE)
+
+
+# Tail, six 0.25 mA slices, each over its own degeneration
+for index in range(1, SLICES + 1):
+    source = h.Signal(name=f"s{index}")
+    qcml_latch.add(source)
+    qcml_latch.add(LV_NMOS(tail_slice)(d=qcml_latch.tail, g=qcml_latch.VBN,
+                                       s=source, b=qcml_latch.VEE), name=f"m{index}")
+for index in range(1, SLICES + 1):
+    qcml_latch.add(RPPD(degeneration)(p=qcml_latch.get(f"s{index}"), n=qcml_latch.VEE,
+                                      b=qcml_latch.VEE), name=f"rd{index}")
