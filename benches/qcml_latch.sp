@@ -57,10 +57,10 @@ xl1   Q   Q_N CK_N CK   Z Z_N VBN VCC 0 qcml_latch
 * Bleed replicas: the rhigh of each bleed, held at its node's voltage
 bbq   bq_p  0 V = v(Q)
 vbq   bq_p  bq_m  0
-xbq   bq_m  0 0 rhigh w=0.5u l=5u
+xbq   bq_m  0 0 rhigh w=0.5u l=2.5u
 bbqn  bqn_p 0 V = v(Q_N)
 vbqn  bqn_p bqn_m 0
-xbqn  bqn_m 0 0 rhigh w=0.5u l=5u
+xbqn  bqn_m 0 0 rhigh w=0.5u l=2.5u
 btb   tb_p  0 V = v(xdut.tail)
 vtb   tb_p  tb_m  0
 xtb   tb_m  0 0 rhigh w=0.5u l=5u

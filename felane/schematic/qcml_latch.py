@@ -20,8 +20,10 @@ hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 load_hbt     = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 feed         = IhpResParams(w=0.5 * µ, l=0.7 * µ)
 load         = IhpResParams(w=8 * µ, l=0.4 * µ)
-bleed        = IhpResParams(w=0.5 * µ, l=5 * µ)
-clock_switch = IhpMosParams(w=30 * µ, l=0.13 * µ, ng=8)
+bleed        = IhpResParams(w=0.5 * µ, l=2.5 * µ)
+tail_bleed   = IhpResParams(w=0.5 * µ, l=5 * µ)
+shunt        = IhpResParams(w=0.5 * µ, l=2.5 * µ)
+clock_switch = IhpMosParams(w=20 * µ, l=0.13 * µ, ng=8)
 tail_slice   = IhpMosParams(w=4 * µ, l=0.5 * µ, ng=2)
 degeneration = IhpResParams(w=1 * µ, l=1.27 * µ)
 
@@ -45,6 +47,13 @@ class qcml_latch:
     mck  = LV_NMOS(clock_switch)(d=data, g=CK,   s=tail, b=VEE)
     mckn = LV_NMOS(clock_switch)(d=hold, g=CK_N, s=tail, b=VEE)
 
+    # Clock switch shunts. While a switch is off, its shunt draws about
+    # 60 uA through the idle pair, which holds that pair's emitter node
+    # near its on level. Left floating, the node rose 0.25 V above it and
+    # kicked both outputs up when the switch turned on again.
+    rsd  = RHIGH(shunt)(p=data, n=tail, b=VEE)
+    rsh  = RHIGH(shunt)(p=hold, n=tail, b=VEE)
+
     # Active-inductor loads
     qlq  = NPN13G2(load_hbt)(c=VCC, b=bq,  e=eq,  bn=VEE)
     qlqn = NPN13G2(load_hbt)(c=VCC, b=bqn, e=eqn, bn=VEE)
@@ -59,7 +68,7 @@ class qcml_latch:
 
     # Tail bleed: with the bias off it holds the tail node, and so the
     # slice drains, below 1.50 V (design review rows F3 and P2)
-    rtb  = RHIGH(bleed)(p=tail, n=VEE, b=VEE)
+    rtb  = RHIGH(tail_bleed)(p=tail, n=VEE, b=VEE)
 
 
 # Tail, six 0.25 mA slices, each over its own degeneration
