@@ -5,7 +5,7 @@
 #
 # Writes a copy of the qcml_latch subcircuit with the plan's wiring
 # estimates added and, optionally, device sizes changed, for
-#   signoff sim signoff/felane.toml qcml_latch --schematic -D qcml_schematic=OUT
+#   signoff sim signoff/felane_schematic.toml qcml_latch --schematic -D qcml_schematic=OUT
 # The copy is a study netlist only: it is never committed and never signed off.
 
 import argparse
@@ -80,7 +80,7 @@ def apply_change(body, names, key, value):
         raise WiringError("%s has no instance %s" % (CELL, ", ".join(name[1:] for name in missing)))
 
 
-def add_wiring(body):
+def add_wiring(body, series=LOAD_SERIES):
     """Series load wiring and node capacitance, before .ends."""
     nodes = {word for words in body[1:-1] for word in words[1:] if "=" not in word}
     for node in OUTPUTS + INNER_NODES:
@@ -96,7 +96,7 @@ def add_wiring(body):
                 break
         else:
             raise WiringError("%s has no instance %s" % (CELL, resistor[1:]))
-        lines.append(["rwire_%s" % output, "wire_" + output, output, str(LOAD_SERIES)])
+        lines.append(["rwire_%s" % output, "wire_" + output, output, "%g" % series])
     for node in OUTPUTS:
         lines.append(["cwire_%s" % node, node, "VEE", OUTPUT_CAP])
     for node in INNER_NODES:
@@ -104,15 +104,18 @@ def add_wiring(body):
     return body[:-1] + lines + body[-1:]
 
 
-def variant(netlist_text, changes=(), wiring=True):
+def variant(netlist_text, changes=(), wiring=True, series=LOAD_SERIES):
+    if series < 0:
+        raise WiringError("a series resistance of %g ohm is negative" % series)
     body = subcircuit_lines(netlist_text)
     for names, key, value in changes:
         apply_change(body, names, key, value)
     if wiring:
-        body = add_wiring(body)
+        body = add_wiring(body, series)
     described = ", ".join("%s %s=%s" % (",".join(names), key, value) for names, key, value in changes)
     header = "* Study netlist written by %s: %s%s\n" % (
-        GENERATOR, "wiring estimates" if wiring else "no wiring", "; " + described if described else "")
+        GENERATOR, "wiring estimates with %g ohm at each load" % series if wiring else "no wiring",
+        "; " + described if described else "")
     return header + "\n".join(" ".join(words) for words in body) + "\n"
 
 
@@ -121,12 +124,13 @@ def main(argv=None):
     parser.add_argument("--netlist", default="cells/qcml_latch.spice")
     parser.add_argument("--out", required=True)
     parser.add_argument("--size", action="append", default=[], metavar="NAMES:KEY=VALUE")
+    parser.add_argument("--series", type=float, default=LOAD_SERIES, help="ohm in series with each load")
     parser.add_argument("--no-wiring", action="store_true")
     arguments = parser.parse_args(argv)
     try:
         changes = [parse_change(text) for text in arguments.size]
         with open(arguments.netlist) as handle:
-            text = variant(handle.read(), changes, wiring=not arguments.no_wiring)
+            text = variant(handle.read(), changes, wiring=not arguments.no_wiring, series=arguments.series)
         with open(arguments.out, "w") as handle:
             handle.write(text)
     except (WiringError, OSError) as error:
