@@ -18,11 +18,11 @@ from felane.schematic import (
 # Device sizes
 hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 load_hbt     = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
-feed         = IhpResParams(w=0.5 * µ, l=0.7 * µ)
-load         = IhpResParams(w=8 * µ, l=0.4 * µ)
+feed         = IhpResParams(w=1 * µ, l=0.7 * µ)
+load         = IhpResParams(w=6.5 * µ, l=0.4 * µ)
 bleed        = IhpResParams(w=0.5 * µ, l=2.5 * µ)
 tail_bleed   = IhpResParams(w=0.5 * µ, l=5 * µ)
-shunt        = IhpResParams(w=0.5 * µ, l=2.5 * µ)
+shunt        = IhpResParams(w=0.5 * µ, l=5 * µ)
 clock_switch = IhpMosParams(w=20 * µ, l=0.13 * µ, ng=8)
 tail_slice   = IhpMosParams(w=4 * µ, l=0.5 * µ, ng=2)
 degeneration = IhpResParams(w=1 * µ, l=1.27 * µ)
@@ -48,7 +48,7 @@ class qcml_latch:
     mckn = LV_NMOS(clock_switch)(d=hold, g=CK_N, s=tail, b=VEE)
 
     # Clock switch shunts. While a switch is off, its shunt draws about
-    # 60 uA through the idle pair, which holds that pair's emitter node
+    # 25 uA through the idle pair, which holds that pair's emitter node
     # near its on level. Left floating, the node rose 0.25 V above it and
     # kicked both outputs up when the switch turned on again.
     rsd  = RHIGH(shunt)(p=data, n=tail, b=VEE)

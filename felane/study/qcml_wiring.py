@@ -3,10 +3,10 @@
 # qcml_latch netlist with wiring estimates, for sizing studies
 # ----------------------------------------------------------------------------
 #
-# Writes a copy of the qcml_latch subcircuit with the plan's wiring
-# estimates added and, optionally, device sizes changed, for
-#   signoff sim signoff/felane_schematic.toml qcml_latch --schematic -D qcml_schematic=OUT
-# The copy is a study netlist only: it is never committed and never signed off.
+# The copy carries the wiring estimates of the latch study, and may have
+# sizes changed or devices left out. It is written under build/ for
+#   signoff sim signoff/felane_schematic.toml BENCH --schematic -D qcml_schematic=OUT
+# and is never signed off.
 
 import argparse
 import sys
@@ -80,6 +80,15 @@ def apply_change(body, names, key, value):
         raise WiringError("%s has no instance %s" % (CELL, ", ".join(name[1:] for name in missing)))
 
 
+def drop_devices(body, names):
+    """The body without the named devices, which must all be there."""
+    wanted = {"x" + name.lower() for name in names}
+    missing = sorted(wanted - {words[0].lower() for words in body})
+    if missing:
+        raise WiringError("%s has no instance %s" % (CELL, ", ".join(name[1:] for name in missing)))
+    return [words for words in body if words[0].lower() not in wanted]
+
+
 def add_wiring(body, series=LOAD_SERIES):
     """Series load wiring and node capacitance, before .ends."""
     nodes = {word for words in body[1:-1] for word in words[1:] if "=" not in word}
@@ -104,15 +113,18 @@ def add_wiring(body, series=LOAD_SERIES):
     return body[:-1] + lines + body[-1:]
 
 
-def variant(netlist_text, changes=(), wiring=True, series=LOAD_SERIES):
+def variant(netlist_text, changes=(), wiring=True, series=LOAD_SERIES, dropped=()):
     if series < 0:
         raise WiringError("a series resistance of %g ohm is negative" % series)
     body = subcircuit_lines(netlist_text)
     for names, key, value in changes:
         apply_change(body, names, key, value)
+    if dropped:
+        body = drop_devices(body, dropped)
     if wiring:
         body = add_wiring(body, series)
-    described = ", ".join("%s %s=%s" % (",".join(names), key, value) for names, key, value in changes)
+    described = ", ".join(["%s %s=%s" % (",".join(names), key, value) for names, key, value in changes]
+                          + ["without %s" % name for name in dropped])
     header = "* Study netlist written by %s: %s%s\n" % (
         GENERATOR, "wiring estimates with %g ohm at each load" % series if wiring else "no wiring",
         "; " + described if described else "")
@@ -124,13 +136,15 @@ def main(argv=None):
     parser.add_argument("--netlist", default="cells/qcml_latch.spice")
     parser.add_argument("--out", required=True)
     parser.add_argument("--size", action="append", default=[], metavar="NAMES:KEY=VALUE")
+    parser.add_argument("--drop", action="append", default=[], metavar="NAME", help="leave a device out")
     parser.add_argument("--series", type=float, default=LOAD_SERIES, help="ohm in series with each load")
     parser.add_argument("--no-wiring", action="store_true")
     arguments = parser.parse_args(argv)
     try:
         changes = [parse_change(text) for text in arguments.size]
         with open(arguments.netlist) as handle:
-            text = variant(handle.read(), changes, wiring=not arguments.no_wiring, series=arguments.series)
+            text = variant(handle.read(), changes, wiring=not arguments.no_wiring, series=arguments.series,
+                           dropped=arguments.drop)
         with open(arguments.out, "w") as handle:
             handle.write(text)
     except (WiringError, OSError) as error:
