@@ -15,7 +15,13 @@ from felane.schematic import (
     IhpResParams,
 )
 
-# Device sizes
+# Device sizes. RL, about 27 ohm, counts on about 60 ohm of load wiring in
+# series, as the latch study assumed, so the schematic alone settles to
+# only about 120 mV of swing. The 20 um clock switches, their shunts and
+# an Rf of about 250 ohm hold the peak swing at slow to 319 mV with that
+# wiring, against 385 mV with 30 um switches, no shunts and 495 ohm. The
+# output bleeds are 2.5 um of rhigh, about 0.2 mA a side, which moves both
+# levels down for the margin of the low level.
 hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 load_hbt     = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 feed         = IhpResParams(w=1 * µ, l=0.7 * µ)
