@@ -1924,3 +1924,127 @@ signoff's pulse items. Its results are listed in the following table.
      - 0.254 V, 0.223 V
      - 0.1 V
      - a pulse 2 ps wide at 50% stores 0, and one peaking at 40% leaves the 1
+
+16 qcml_latch, schematic study
+==============================
+
+qcml_latch has a schematic, its benches and its stress decks, and no
+layout yet. Its devices follow the felane architecture, section 5, with
+the changes listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 48
+
+   * - element
+     - architecture
+     - schematic
+   * - clock switches
+     - sg13_lv_nmos 30 x 0.13 um
+     - 20 x 0.13 um, eight fingers, each with an rhigh 0.5 x 5 um shunt to the tail
+   * - Rf
+     - rppd 0.5 x 0.7 um, about 495 ohm
+     - rppd 1 x 0.7 um, about 250 ohm
+   * - RL
+     - rppd about 22 ohm
+     - rppd 6.5 x 0.4 um, about 27 ohm
+   * - output bleeds
+     - 0.1 mA a side
+     - rhigh 0.5 x 2.5 um, about 0.2 mA a side
+   * - tail bleed
+     - none
+     - rhigh 0.5 x 5 um (finding P2)
+   * - load npn13G2
+     - Nx = 1, or Nx = 2 stacked (finding P1)
+     - Nx = 1
+
+The plan's 264 mV and 301 mV were settled swings. The locked swing row is
+peak to peak, and with the plan's sizing the idle pair's emitter node
+floated 0.25 V up while its switch was off and kicked both outputs when it
+turned on, to 348 mV at tt and 385 mV at slow. The shunts hold that node
+near its on level with about 25 uA, and the narrower switches and smaller
+Rf kick and peak less. Nx = 2 loads raised the low level past its L1 bound
+(low margin -3 to -36 mV), and two Nx = 2 devices side by side need 14.9 um
+of a 14.4 um lane. The kit's rppd PCell draws no body shorter than 0.5 um,
+so RL must be drawn 0.5 um long or more when it is set on the RC
+extraction.
+
+The study runs add the wiring that the plan's study assumed, 8 fF on each
+output, 4 fF on each inner node and 60 ohm in series with each load
+resistor (``.venv/bin/python -m felane.study.qcml_wiring --out
+build/study/final/wired.spice``), and run both benches on that netlist with
+``signoff sim signoff/felane_schematic.toml BENCH --corner CORNER
+--schematic -D qcml_schematic=build/study/final/wired.spice`` at 817547f.
+Their figures are listed in the following table, each as the corner and
+then its cold point (2.565 V, -40 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - peak swing
+     - 300.9 mV, 287.2 mV
+     - 318.7 mV, 301.3 mV
+     - 273.9 mV, 266.3 mV
+   * - least settled swing
+     - 229.0 mV, 219.0 mV
+     - 241.0 mV, 230.9 mV
+     - 209.5 mV, 202.5 mV
+   * - tail
+     - 1.510 mA, 1.460 mA
+     - 1.468 mA, 1.423 mA
+     - 1.538 mA, 1.475 mA
+   * - CK to Q
+     - 9.8 ps, 9.6 ps
+     - 11.9 ps, 10.6 ps
+     - 8.4 ps, 8.7 ps
+   * - divide-by-two
+     - 80 GHz, 90 GHz
+     - 60 GHz, 75 GHz
+     - 110 GHz, 110 GHz
+   * - least low and high margin
+     - 43.1 mV, 60.6 mV
+     - 40.8 mV, 70.2 mV
+     - 43.9 mV, 37.5 mV
+
+Without the 60 ohm the schematic settles to 109 to 149 mV and misses the
+low margin by 48 to 60 mV, and with 10 ohm, near what the drawn buffers
+show (section 14.2), by 28 to 38 mV. RL is therefore set on the RC
+extraction. The findings of the latch study are listed in the following
+table in the project's terms, with the study's figures at 2.835 V and
+-40 C and 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - id
+     - finding
+     - schematic study
+     - status
+   * - L1
+     - at 1.0 mA no sizing divided 80 GHz at tt and 55 GHz at slow; at 1.5 mA the plan's sizing divided 90 and 65 GHz before extraction
+     - the plan's sizing 85 GHz at tt and 60 GHz at slow, the chosen one 80 and 60 GHz (90 and 75 GHz at the cold points)
+     - extracted ceiling not measured: no layout (issue: latches)
+   * - L2
+     - the L2 clock high puts 1.77 to 1.82 V between a clock switch's gate and the substrate, which the oxide does not see
+     - Vgs, Vds and Vgd of every sg13_lv_nmos at most 0.974 V, and 1.294 V with the bias off; gate to bulk 1.75 to 1.82 V at 125 C, not counted
+     - stress decks built; judged on the schematic only
+   * - P1
+     - forward Vbc 0.366 V on edges at 2.835 V and 125 C against 0.35 V
+     - 0.293, 0.309 and 0.290 V at tt, slow and fast and 125 C, against 0.320, 0.337 and 0.305 V with the plan's sizing
+     - met on the schematic with wiring, under the 0.33 V aim
+   * - P2
+     - with the bias off the tail node reached 1.52 to 1.59 V
+     - with rtb the greatest MOS voltage is 1.249, 1.195 and 1.294 V, and without it 1.685, 1.697 and 1.661 V
+     - met on the schematic with wiring
+
+A floorplan count from the PCell extents finds that the cell does not fit
+one 30.24 um row. Beside three HBT rows and two clock switches, the one
+free strip holds RL or the bleeds and Rf, never all of them. The cell therefore takes
+two rows as a block-class cell, which the stick converter, the LEF writer,
+the lane template and the routed block do not yet support.

@@ -216,6 +216,8 @@ cells.
 | cml_buf_x2_stress | `felane/characterise/stress.py` on `benches/cml_buf_x2_stress.sp`, `cml_buf_x2_bias_off.sp` and `cml_buf_x2_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
 | hbt_latch | `benches/hbt_latch.sp` | swing_mv, settled_swing_mv, tail_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
 | hbt_latch_stress | `felane/characterise/stress.py` on `benches/hbt_latch_stress.sp`, `hbt_latch_bias_off.sp` and `hbt_latch_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
+| qcml_latch | `benches/qcml_latch.sp` | swing_mv, settled_swing_mv, tail_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
+| qcml_latch_stress | `felane/characterise/stress.py` on `benches/qcml_latch_stress.sp`, `qcml_latch_bias_off.sp` and `qcml_latch_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
 | bias_mirror | `felane/characterise/stress.py` on `benches/bias_mirror.sp` and `bias_mirror_kick.sp` | slice_ua, slice_spread_pct, vbn_settle_ns, vbn_kick_pct, mos_max_v |
 | lane_tap | `benches/lane_tap.sp` | decap_pf |
 
@@ -227,6 +229,15 @@ clocked at each frequency of a fixed list from 10 to 100 GHz for 16
 periods, and divides when over the last 8 periods Q - Q_N crosses zero
 once a period and reaches half the settled swing in every period.
 toggle_ghz is the highest frequency below the first that fails.
+
+qcml_latch has a schematic only, so `signoff run` reports its rows as not
+measured. Its two benches run on the schematic through
+`signoff/felane_schematic.toml`, which adds its `[[cell]]` entry to the
+sign-off configuration, for example `signoff sim
+signoff/felane_schematic.toml qcml_latch --corner tt --schematic`.
+`felane/study/qcml_wiring.py` writes the study netlist with the wiring of
+the latch study, which `-D qcml_schematic=PATH` puts in its place
+(`doc/design_review.rst`, section 16).
 
 bias_mirror's decks feed a row of eight extracted cml_buf_x1 from one
 bias_mirror. The first runs one transient from zero. VCC and the reference
