@@ -11,8 +11,9 @@ reads and checks the stick, places the PCells, claims the metal of each net
 and writes a GDS whose top cell has the cell name and a prBoundary of the
 cell size. The converter knows no cell by name. The supply rails, the bias
 rail and its guards of the lane template (Lane template, section 2) are
-drawn for every cell and are not written in a stick. A stick that can't be
-drawn is refused with a message, and no GDS is written.
+drawn for every cell, in each row of a two-row cell (Lane template, section
+6), and are not written in a stick. A stick that can't be drawn is refused
+with a message, and no GDS is written.
 
 1 Cell keys
 ===========
@@ -37,6 +38,10 @@ is refused. The keys are listed in the following table.
    * - sites
      - positive integer
      - cell width in sites of 0.48 um (30 for a lane cell)
+   * - site_rows
+     - 1 or 2
+     - cell height in rows of 30.24 um (default 1). A two-row cell is a
+       block-class cell, whose upper row is mirrored
    * - ports
      - list of strings
      - port names in the order of the schematic subcircuit. A pin may be
@@ -55,7 +60,8 @@ is refused. The keys are listed in the following table.
        (lane_tap only)
    * - rows
      - table
-     - origin y in um of each named device row
+     - origin y in um of each named device row, from the cell origin and
+       inside the cell, so up to 60.48 um in a two-row cell
    * - device, rect, wire, via, pin
      - arrays of tables
      - the entries of section 3
@@ -116,8 +122,17 @@ centre line on the position of track 16.5 (y = 6.93 um).
 
 Positions and lengths in a stick are in um from the cell origin and must lie
 on the 0.005 um manufacturing grid. The cell is sites times 0.48 um wide and
-30.24 um high (Lane template, section 1). Rects, wires, pins, via pads and
-PCell extents must lie inside it.
+site_rows times 30.24 um high (Lane template, section 1). Rects, wires, pins,
+via pads and PCell extents must lie inside it.
+
+A device of the upper row of a two-row cell gives the y of its row from the
+cell origin, as any other device does. That row is mirrored, so its VCC rail
+is at the bottom, and a device drawn as in the lower row is usually turned by
+MX there. The ptap1 tie under the top VEE rail, for example, has its row at
+60.295 um with orient MX, which mirrors the tie at 0.185 um of the lower row.
+Metal3 tracks count on from the bottom of the cell, so track n of the upper
+row, counted as in a one-row cell, is track 144 - n of the cell. The bias
+rail of the upper row is on track 140 (y = 58.80 um).
 
 3 Entries
 =========
@@ -161,7 +176,7 @@ keys are listed in the following table.
      - A via stack over layers = [bottom, top], with a pad on each layer.
        The bottom is Activ, GatPoly or a metal, and the top is a higher
        metal. column and row are track indices, in which halves are
-       allowed, and row may also be VEE or VCC. at names a device terminal
+       allowed, and row may also be a rail name. at names a device terminal
        (dev.term) or a named rect. cuts = [columns, rows] gives the cut
        array (default [1, 1]). enclose gives x or y for a layer
        (``enclose = { Metal3 = "x" }``) whose pad lies inside a wire along
@@ -176,9 +191,28 @@ keys are listed in the following table.
 A via is placed at a track crossing, at a terminal, or at both. Its x is the
 column on the vertical layer nearest the top of its stack, and its y is the
 row on the horizontal layer nearest the top. A Metal1 to Metal2 via thus takes
-its row from Metal1 and a Metal2 to Metal3 via from Metal3. A row of VEE or
-VCC puts the via on the centre line of that rail inside the cell (y = 0.315 um
-or 29.925 um). A via with at is centred on the pin rectangle of the terminal
+its row from Metal1 and a Metal2 to Metal3 via from Metal3. A row given as a
+rail name puts the via on the centre line of the part of that rail inside the
+cell. The rail names are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20
+
+   * - row
+     - one-row cell
+     - two-row cell
+   * - VEE
+     - y = 0.315 um
+     - y = 0.315 um
+   * - VCC
+     - y = 29.925 um
+     - y = 30.24 um
+   * - VEE_TOP
+     - refused
+     - y = 60.165 um
+
+A via with at is centred on the pin rectangle of the terminal
 or on the named rect, rounded to the manufacturing grid, and column or row
 replace its x or y where given. A via without at needs both column and row.
 A half index such as 16.5 centres the via on a two-track wire.
@@ -405,10 +439,19 @@ one net may overlap and touch.
      - wires, then pins, in file order
      - the entry net
 
+The stitches of the shared VCC rail of a two-row cell are not claimed ahead
+of the stick. A stitch whose Metal2 pad would come closer than Mn.b to a
+Metal2 wire or pin of another net is left out, so that signals pass between
+the rows. A wire on an even Metal2 track takes out the two stitches beside
+it, and one on an odd track the stitch on its own track. Via pads and PCell
+metal do not take out stitches and are claimed against them as usual.
+
 The template keeps Metal3 tracks for its nets. A wire of another net on one
 of them is refused when the stick is read, and any other shape of another net
 is held off by the claim. Tracks 6 to 9 are kept although the template draws
-nothing on them. The reserved tracks are listed in the following table.
+nothing on them. The reserved tracks of a one-row cell are listed in the
+following table. A two-row cell keeps them in its lower row and keeps track
+144 - n for each of them in its upper row.
 
 .. list-table::
    :header-rows: 1
@@ -516,6 +559,9 @@ when the stick is read are listed in the following table.
    * - sites not a positive whole number
      - sites
      - the rule
+   * - site_rows other than 1 or 2
+     - site_rows
+     - the rule and the value
    * - an unknown top-level key
      - the key
      - the keys allowed
@@ -523,6 +569,9 @@ when the stick is read are listed in the following table.
        origin, device x, rect box, wire or pin span)
      - row NAME or the entry
      - the value
+   * - a row origin below 0 or above the cell height
+     - row NAME
+     - the origin and the cell height
    * - a device without name or names, pcell, params, row or x
      - device
      - the key
@@ -610,7 +659,7 @@ when the stick is read are listed in the following table.
      - wire, via
      - the key
    * - a column or row that is not a whole or half track index (row may
-       also be VEE or VCC)
+       also be a rail name of the cell)
      - via
      - the key
    * - cuts that are not [columns, rows] of positive whole numbers

@@ -61,6 +61,8 @@ LANE_PITCH    = 14.40          # every lane cell is exactly this wide
 LANE_ROWS     = ("preamp", "follower", "latch", "latch")
 LANE_HEIGHT   = 120.96
 ROW_ORIENT    = ("R0", "MX")   # alternating, so neighbouring rows share a rail
+CELL_ROWS_MAX = 2              # a two-row cell is a block-class macro
+CELL_CLASS    = {1: "CORE", 2: "BLOCK"}
 
 # ----------------------------------------------------------------------------
 # Supply rails
@@ -157,6 +159,25 @@ def wire_centre(layer, track, tracks=1):
 def rail_inner_width():
     """Part of a rail that lies inside one cell."""
     return RAIL_WIDTH / 2
+
+
+def cell_height(rows=1):
+    return round(rows * SITE_HEIGHT, 4)
+
+
+def edge_nets(rows=1):
+    """Supply net on each row edge of a cell, bottom up."""
+    return [RAIL_NET_BOTTOM if edge % 2 == 0 else RAIL_NET_TOP for edge in range(rows + 1)]
+
+
+def row_track(track, row):
+    """Cell Metal3 track of a one-row track in one row of a taller cell.
+
+    Odd rows are mirrored, as the MX rows of a lane are.
+    """
+    if row % 2 == 0:
+        return row * ROW_TRACKS + track
+    return (row + 1) * ROW_TRACKS - track
 
 
 ROW_TRACKS = round(SITE_HEIGHT / TRACK_PITCH["Metal1"])

@@ -197,6 +197,63 @@ def slice_and_pitch():
                    ["item", "value", "note"], rows, [28, 18, 40])
 
 
+def two_rows():
+    rows = t.CELL_ROWS_MAX
+    height = t.cell_height(rows)
+
+    def listed(items):
+        items = [str(item) for item in items]
+        return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else items[0]
+
+    def both(*numbers):
+        return listed(sorted(t.row_track(number, row) for row in range(rows) for number in numbers))
+
+    def positions(number):
+        return " and ".join(um(t.track_position("Metal3", t.row_track(number, row))) for row in range(rows))
+
+    edges = [(net, um(t.cell_height(edge))) for edge, net in enumerate(t.edge_nets(rows))]
+    vee = " and ".join(y for net, y in edges if net == t.RAIL_NET_BOTTOM)
+    vcc = " and ".join(y for net, y in edges if net == t.RAIL_NET_TOP)
+    gaps = listed(f"{number} ({net})" for number, net in
+                  sorted((t.row_track(number, row), net) for row in range(rows)
+                         for number, net in t.RAIL_GAP_TRACKS.items()))
+    clocks = ", ".join(f"{net} on {both(number)}" for net, number in t.CLOCK_TRACKS.items())
+    rows_table = [
+        ["cell height", um(height),
+         f"{rows} rows, {rows * t.ROW_TRACKS} Metal3 tracks"],
+        ["LEF class", t.CELL_CLASS[rows], f"one-row cells are {t.CELL_CLASS[1]}"],
+        [f"{t.RAIL_NET_BOTTOM} rails", f"y = {vee}", f"{um(t.rail_inner_width())} inside the cell"],
+        [f"{t.RAIL_NET_TOP} rail", f"y = {vcc}", f"shared, all {um(t.RAIL_WIDTH)} inside the cell"],
+        [f"{t.BIAS_NET} bias rails", f"tracks {both(t.BIAS_TRACK)}", f"y = {positions(t.BIAS_TRACK)}"],
+        [f"{t.RAIL_NET_BOTTOM} bias guards", f"tracks {both(*t.BIAS_GUARD_TRACKS)}", t.BIAS_LAYER],
+        ["clock tracks", clocks, "a clock pin takes the track of one row"],
+        [f"{t.RAIL_NET_BOTTOM} clock guards", f"tracks {both(*t.CLOCK_GUARD_TRACKS)}", t.BIAS_LAYER],
+        ["rail gap tracks", gaps, "kept for the rail beside them"],
+    ]
+    inset = t.CLOCK_EDGE_INSET_TRACKS
+    text = paragraph(
+        f"A cell that does not fit one row may take {rows} rows ({um(height)}).",
+        "It is then a block-class cell rather than a row cell, and its LEF",
+        f"gives CLASS {t.CELL_CLASS[rows]} and SIZE {t.LANE_PITCH:.2f} BY {height:.2f}.",
+        f"Its lower row is drawn as an {t.ROW_ORIENT[0]} row and its upper row",
+        f"as an {t.ROW_ORIENT[1]} row, so a cell placed on the {t.RAIL_NET_BOTTOM}",
+        "edge of an R0 row lines up its rails, bias rails and guards with",
+        "one-row cells beside it in both rows.",
+        "Data pins keep their Metal2 tracks in either row.",
+        "Clock pins take the clock tracks of either row and stop",
+        f"{inset} track{'' if inset == 1 else 's'} inside each cell edge, as in a",
+        "one-row cell.",
+        f"The shared {t.RAIL_NET_TOP} rail is stitched like the others, but a",
+        "stitch is left out where a Metal2 wire of another net crosses the",
+        f"rail, because the stitches sit {um(t.RAIL_STITCH_PITCH)} apart, too close",
+        "for a wire and its spacing between them.",
+        "The rails and tracks of a two-row cell are listed in the following",
+        "table, with track numbers counted from the bottom of the cell.",
+    )
+    return section("6 Two-row block cells", text,
+                   ["item", "value", "note"], rows_table, [22, 34, 30])
+
+
 # ----------------------------------------------------------------------------
 # Page
 # ----------------------------------------------------------------------------
@@ -217,6 +274,7 @@ def page():
         routing_tracks(),
         pin_tracks(),
         slice_and_pitch(),
+        two_rows(),
     ]
     return "\n".join(parts)
 

@@ -12,7 +12,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT
-from felane.layout import stick
+from felane.layout import lef, stick
 
 KLAYOUT_PATH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 
@@ -66,6 +66,7 @@ def test_clock_pin_inset_loads():
 def test_good_stick_loads():
     data = stick.load(os.path.join(CASES, "stick_good.toml"))
     assert stick.cell_width(data) == pytest.approx(14.40)
+    assert stick.cell_height(data) == pytest.approx(30.24)
 
 
 # ----------------------------------------------------------------------------
@@ -124,11 +125,21 @@ def test_claim_clear(name, tmp_path):
 
 
 def layer_regions(gds):
+    """Flat copy of every layer.
+
+    A Region made straight from the shape iterator is empty once its
+    layout is freed, so the shapes are copied in.
+    """
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
-    return {(info.layer, info.datatype): db.Region(top.begin_shapes_rec(index))
-            for index, info in ((index, layout.get_info(index)) for index in layout.layer_indexes())}
+    regions = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = db.Region()
+        region.insert(top.begin_shapes_rec(index))
+        regions[(info.layer, info.datatype)] = region
+    return regions
 
 
 def test_array_draws_as_written_list(tmp_path):
@@ -146,10 +157,96 @@ def test_array_draws_as_written_list(tmp_path):
 def test_committed_stick_converts(path, tmp_path):
     data = stick.load(path)
     assert stick.cell_width(data) == pytest.approx(14.40)
+    assert stick.site_rows(data) == 1
     name = os.path.splitext(os.path.basename(path))[0]
     code, output, gds = convert(name, tmp_path, folder=os.path.dirname(path))
     assert code == 0, output
     assert gds.exists()
+
+
+# ----------------------------------------------------------------------------
+# Two-row cells
+# ----------------------------------------------------------------------------
+
+def boxes(region):
+    return sorted((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+                  for box in (polygon.bbox() for polygon in region.merged().each()))
+
+
+def labels(gds, layer):
+    layout = db.Layout()
+    layout.read(str(gds))
+    shapes = layout.top_cell().shapes(layout.layer(layer, stick.TEXT_DATATYPE))
+    return sorted((shape.text.string, round(shape.text.y * layout.dbu, 3)) for shape in shapes.each())
+
+
+@pytest.fixture(scope="module")
+def two_rows(tmp_path_factory):
+    code, output, gds = convert("stick_two_rows", tmp_path_factory.mktemp("two_rows"))
+    assert code == 0, output
+    return gds
+
+
+def test_two_row_rails(two_rows):
+    regions = layer_regions(two_rows)
+    rails = [(0.0, 0.0, 14.4, 0.63), (0.0, 29.61, 14.4, 30.87), (0.0, 59.85, 14.4, 60.48)]
+    assert boxes(regions[(8, stick.PIN_DATATYPE)]) == rails
+    assert labels(two_rows, 8) == [("VCC", 30.24), ("VEE", 0.315), ("VEE", 60.165)]
+    metal3 = boxes(regions[(30, stick.PIN_DATATYPE)])
+    for rail in rails:
+        assert rail in metal3
+    assert boxes(regions[stick.BOUNDARY]) == [(0.0, 0.0, 14.4, 60.48)]
+
+
+def test_two_row_bias_rail_in_each_row(two_rows):
+    found = labels(two_rows, 30)
+    assert ("VBN", 1.68) in found and ("VBN", 58.8) in found
+    assert [y for net, y in found if net == "VEE"] == [0.315, 1.26, 2.1, 58.38, 59.22, 60.165]
+    assert ("CK", 57.54) in found
+
+
+def test_two_row_stitches_clear_the_crossing_wire(two_rows):
+    metal2 = layer_regions(two_rows)[(10, 0)]
+    band = metal2 & db.Region(db.Box(0, 29610, 14400, 30870))
+    wire = db.Region(db.Box(4700, 20000, 4900, 40000))
+    pads = (band - wire).merged()
+    assert pads.count() == 13
+    assert pads.separation_check(wire, 210).is_empty()
+
+
+def test_two_row_lef(two_rows):
+    text = lef.cell_lef(str(two_rows), stick.load(os.path.join(CASES, "stick_two_rows.toml")))
+    assert "  CLASS BLOCK ;\n" in text
+    assert "  SIZE 14.400 BY 60.480 ;\n" in text
+    vcc = text.split("  PIN VCC\n")[1].split("  END VCC\n")[0]
+    assert vcc.count("RECT 0.000 29.610 14.400 30.870 ;") == 2
+    vee = text.split("  PIN VEE\n")[1].split("  END VEE\n")[0]
+    assert "RECT 0.000 59.850 14.400 60.480 ;" in vee
+    assert "RECT 4.700 20.000 4.900 40.000 ;" in text.split("  PIN A\n")[1]
+
+
+def test_one_row_lef_stays_core(tmp_path):
+    code, output, gds = convert("stick_good", tmp_path)
+    assert code == 0, output
+    text = lef.cell_lef(str(gds), stick.load(os.path.join(CASES, "stick_good.toml")))
+    assert "  CLASS CORE ;\n" in text
+    assert "  SIZE 14.400 BY 30.240 ;\n" in text
+    assert boxes(layer_regions(gds)[stick.BOUNDARY]) == [(0.0, 0.0, 14.4, 30.24)]
+
+
+def test_three_rows_refused(tmp_path):
+    code, output, gds = convert("stick_three_rows", tmp_path)
+    assert code == 1
+    assert "stick_three_rows.toml: site_rows: site_rows must be a whole number from 1 to 2, not 3" in output
+    assert not gds.exists()
+
+
+def test_device_past_top_refused(tmp_path):
+    code, output, gds = convert("stick_two_rows_past_top", tmp_path)
+    assert code == 1
+    assert "stick_two_rows_past_top.toml: device tie_top: extent" in output
+    assert "lies outside the cell (0, 0; 14.400, 60.480)" in output
+    assert not gds.exists()
 
 
 # ----------------------------------------------------------------------------

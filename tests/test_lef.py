@@ -46,6 +46,20 @@ def test_pins_and_size(tmp_path):
     assert "USE GROUND ;" in text and "USE POWER ;" in text
 
 
+def test_one_row_is_core(tmp_path):
+    gds = layout_with(tmp_path, RAILS + [("Metal2", (4.7, 8.4, 4.9, 10.6), "A")])
+    assert "  CLASS CORE ;\n" in lef.cell_lef(gds, STICK)
+
+
+def test_two_rows_are_a_block(tmp_path):
+    rails = RAILS[:1] + [("Metal1", (0, 29.61, 14.4, 30.87), "VCC"), ("Metal1", (0, 59.85, 14.4, 60.48), "VEE")]
+    gds = layout_with(tmp_path, rails + [("Metal2", (4.7, 20.0, 4.9, 40.0), "A")])
+    text = lef.cell_lef(gds, dict(STICK, site_rows=2))
+    assert "  CLASS BLOCK ;\n" in text
+    assert "SIZE 14.400 BY 60.480 ;" in text
+    assert "RECT 0.000 59.850 14.400 60.480 ;" in pin_block(text, "VEE")
+
+
 def test_unlabelled_pin_refused(tmp_path):
     gds = layout_with(tmp_path, RAILS + [("Metal2", (4.7, 8.4, 4.9, 10.6), None)])
     with pytest.raises(lef.LefError, match="has no label"):

@@ -318,3 +318,158 @@ def test_output_must_be_port():
 
 def test_bias_rail_must_be_boolean():
     refused("bias_rail must be true or false", bias_rail="no")
+
+
+# ----------------------------------------------------------------------------
+# Two-row cells
+# ----------------------------------------------------------------------------
+
+def two_rows(**entries):
+    return minimal(site_rows=2, **entries)
+
+
+def test_two_row_stick_loads():
+    data = stick.load(case("stick_two_rows"))
+    assert stick.cell_height(data) == pytest.approx(60.48)
+    assert stick.cell_height(minimal()) == pytest.approx(30.24)
+
+
+@pytest.mark.parametrize("rows", [0, 3, -1, 1.5, 2.0, True, "2", "two"])
+def test_site_rows_other_than_one_or_two_refused(rows):
+    message = refused("site_rows must be a whole number from 1 to 2", site_rows=rows)
+    assert message.startswith("inline.toml: site_rows: ")
+
+
+@pytest.mark.parametrize("rows, y, good", [
+    (1, 30.24, True), (1, 30.245, False),
+    (2, 60.48, True), (2, 60.485, False),
+    (2, 0.0, True), (2, -0.005, False),
+])
+def test_row_origin_inside_cell(rows, y, good):
+    entries = {"site_rows": rows, "rows": {"top": y}}
+    if good:
+        minimal(**entries)
+    else:
+        message = refused("lies outside the cell", **entries)
+        assert "inline.toml: row top: origin y = %.3f um" % y in message
+
+
+def test_wire_past_top_of_one_row_refused():
+    refused("lies outside the cell (0, 0; 14.400, 30.240)",
+            wire=[{"net": "A", "layer": "Metal2", "track": 10, "span": [20.0, 40.0]}])
+
+
+def test_rails_of_two_rows():
+    nets = [(net, round(y0, 4), round(y1, 4)) for net, y0, y1 in stick.rails(two_rows())]
+    assert nets == [("VEE", 0.0, 0.63), ("VCC", 29.61, 30.87), ("VEE", 59.85, 60.48)]
+
+
+def test_rails_of_one_row():
+    nets = [(net, round(y0, 4), round(y1, 4)) for net, y0, y1 in stick.rails(minimal())]
+    assert nets == [("VEE", 0.0, 0.63), ("VCC", 29.61, 30.24)]
+
+
+def test_via_rows_of_two_rows():
+    assert stick.rail_rows(two_rows()) == pytest.approx({"VEE": 0.315, "VCC": 30.24, "VEE_TOP": 60.165})
+    assert stick.rail_rows(minimal()) == pytest.approx({"VEE": 0.315, "VCC": 29.925})
+    via = {"entry": "via", "layers": ["Metal2", "Metal3"], "column": 7, "row": "VEE_TOP"}
+    assert stick.via_centre(via, {}, two_rows()) == pytest.approx((3.36, 60.165))
+
+
+def test_top_vee_row_refused_in_one_row():
+    refused("row must be a track index, halves allowed or a rail name (VEE, VCC)",
+            via=[{"net": "VEE", "layers": ["Metal2", "Metal3"], "column": 3, "row": "VEE_TOP"}])
+
+
+@pytest.mark.parametrize("track, owner", [
+    (4, "VBN"), (70, "VCC"), (74, "VCC"), (142, "VEE"), (140, "VBN"), (139, "VEE"), (141, "VEE"),
+    (137, "CK"), (136, "CK_N"), (135, "VEE"), (138, "VEE"),
+])
+def test_upper_row_tracks_mirrored(track, owner):
+    message = refused("track %d is the template's %s track" % (track, owner), site_rows=2,
+                      wire=[{"net": "P", "layer": "Metal3", "track": track, "span": [1.0, 2.0]}])
+    assert message.startswith("inline.toml: wire 1 (P): ")
+
+
+def test_free_track_between_rows_loads():
+    two_rows(wire=[{"net": "P", "layer": "Metal3", "track": 69, "span": [1.0, 2.0]},
+                   {"net": "Q", "layer": "Metal3", "track": 75, "span": [1.0, 2.0]}])
+
+
+CLOCK = {"net": "CK", "layer": "Metal3", "track": 137, "span": [0.48, 13.92]}
+
+
+@pytest.mark.parametrize("track", [7, 137])
+def test_clock_pin_on_either_row_of_two(track):
+    data = {"ports": ["CK", "VBN", "VCC", "VEE"], "pin": [dict(CLOCK, track=track)]}
+    two_rows(**data)
+
+
+@pytest.mark.parametrize("span", [[0.475, 13.92], [0.48, 13.925]])
+def test_upper_clock_pin_at_edge_refused(span):
+    refused("clock pin must stop 0.48 um inside each cell edge", site_rows=2,
+            ports=["CK", "VBN", "VCC", "VEE"], pin=[dict(CLOCK, span=span)])
+
+
+def test_upper_clock_track_refused_in_one_row():
+    refused("track 137 is not allowed for CK (allowed [7])",
+            ports=["CK", "VBN", "VCC", "VEE"], pin=[dict(CLOCK)])
+
+
+# ----------------------------------------------------------------------------
+# Template shapes of two rows
+# ----------------------------------------------------------------------------
+
+def stitches(shapes, net, y):
+    """Metal2 stitch pads of one rail, by their centre line."""
+    return [box for layer, box, owner, _ in shapes
+            if layer == "Metal2" and owner == net and abs((box[1] + box[3]) / 2 - y) < 1e-6]
+
+
+def test_upper_row_mirrors_lower():
+    shapes = [(layer, tuple(round(value, 4) for value in box), net, pin)
+              for layer, box, net, pin in stick.template_shapes(two_rows())]
+    lower = {shape for shape in shapes if shape[1][3] < 29.61}
+    upper = {shape for shape in shapes if shape[1][1] > 30.87}
+    mirrored = {(layer, (box[0], round(60.48 - box[3], 4), box[2], round(60.48 - box[1], 4)), net, pin)
+                for layer, box, net, pin in lower}
+    assert len(lower) > 20
+    assert upper == mirrored
+
+
+def test_one_row_shapes_stay_in_row():
+    shapes = stick.template_shapes({"sites": 30})
+    assert max(box[3] for _, box, _, _ in shapes) == pytest.approx(30.24)
+    assert len(stitches(shapes, "VEE", 0.315)) == 15
+    assert len(stitches(shapes, "VCC", 29.925)) == 15
+
+
+@pytest.mark.parametrize("net, track, kept", [
+    ("A", 10, 13),      # even track: stitches on tracks 9 and 11 left out
+    ("A", 11, 14),      # odd track: its own stitch left out
+    ("VCC", 10, 15),    # the rail's own net passes every stitch
+])
+def test_shared_rail_stitches_give_way(net, track, kept):
+    data = two_rows(wire=[{"net": net, "layer": "Metal2", "track": track, "span": [20.0, 40.0]}])
+    shapes = stick.template_shapes(data)
+    assert len(stitches(shapes, "VCC", 30.24)) == kept
+    assert len(stitches(shapes, "VEE", 0.315)) == 15
+    assert len(stitches(shapes, "VEE", 60.165)) == 15
+
+
+def test_stitch_left_out_just_inside_spacing():
+    data = two_rows(wire=[{"net": "A", "layer": "Metal2", "track": 10, "span": [20.0, 40.0]}])
+    # the wire spans x = 4.70 to 4.90 um
+    clear = [("Metal2", (4.10, 30.05, 4.49, 30.43))]
+    close = [("Metal2", (4.10, 30.05, 4.495, 30.43))]
+    assert not stick.stitch_blocked(data, clear, "VCC")
+    assert stick.stitch_blocked(data, close, "VCC")
+    assert not stick.stitch_blocked(data, close, "A")
+
+
+def test_stitch_below_a_crossing_wire_kept():
+    data = two_rows(wire=[{"net": "A", "layer": "Metal2", "track": 10, "span": [30.64, 40.0]}])
+    # the pad ends at y = 30.43, 0.21 um below the wire
+    assert not stick.stitch_blocked(data, [("Metal2", (4.61, 30.05, 4.99, 30.43))], "VCC")
+    data = two_rows(wire=[{"net": "A", "layer": "Metal2", "track": 10, "span": [30.635, 40.0]}])
+    assert stick.stitch_blocked(data, [("Metal2", (4.61, 30.05, 4.99, 30.43))], "VCC")

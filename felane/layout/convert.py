@@ -61,7 +61,7 @@ def place_devices(layout, top, data):
         y = data["rows"][device["row"]]
         transform = pya.Trans(TRANSFORMS[device["orient"]], to_dbu(device["x"]), to_dbu(y))
         extent = pcell.bbox().transformed(transform)
-        stick.check_inside(path, entry, microns(extent), width, template.SITE_HEIGHT)
+        stick.check_inside(path, entry, microns(extent), width, stick.cell_height(data))
         top.insert(pya.CellInstArray(pcell.cell_index(), transform))
         placed[device["name"]] = (pcell, transform)
     return placed
@@ -151,7 +151,7 @@ def build(data, out):
         raise stick.StickError(path, "kit", "SG13_dev PCells not found; set KLAYOUT_PATH to the kit")
     top = layout.create_cell(data["cell"])
     width = stick.cell_width(data)
-    height = template.SITE_HEIGHT
+    height = stick.cell_height(data)
 
     def shapes(name, datatype=None):
         return top.shapes(layer_index(layout, name, datatype))

@@ -54,7 +54,7 @@ def cell_lef(gds, data):
         raise LefError("%s holds no cell %s" % (gds, data["cell"]))
     dbu = layout.dbu
     width = stick.cell_width(data)
-    height = template.SITE_HEIGHT
+    height = stick.cell_height(data)
     outputs = set(data.get("outputs", []))
 
     pins = {}
@@ -98,7 +98,7 @@ def cell_lef(gds, data):
     lines = [HEADER, "VERSION 5.8 ;\n", "BUSBITCHARS \"[]\" ;\n", "DIVIDERCHAR \"/\" ;\n",
              "USEMINSPACING OBS OFF ;\n\n"]
     lines.append("MACRO %s\n" % data["cell"])
-    lines.append("  CLASS CORE ;\n")
+    lines.append("  CLASS %s ;\n" % template.CELL_CLASS[stick.site_rows(data)])
     lines.append("  ORIGIN 0 0 ;\n")
     lines.append("  FOREIGN %s 0 0 ;\n" % data["cell"])
     lines.append("  SIZE %.3f BY %.3f ;\n" % (width, height))

@@ -78,7 +78,7 @@ CUTS = {
 }
 RECT_LAYERS = ("Metal1", "GatPoly")
 ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY")
-TOP_KEYS = ("cell", "kit", "sites", "ports", "outputs", "bias_rail", "extra_layers", "rows",
+TOP_KEYS = ("cell", "kit", "sites", "site_rows", "ports", "outputs", "bias_rail", "extra_layers", "rows",
             "device", "rect", "wire", "via", "pin")
 
 
@@ -124,8 +124,16 @@ def check(data):
     for key in data:
         if key not in TOP_KEYS and key != "_path":
             raise StickError(path, key, "unknown key; entries are %s" % ", ".join(TOP_KEYS))
+    rows = data.get("site_rows", 1)
+    if not isinstance(rows, int) or isinstance(rows, bool) or not 1 <= rows <= template.CELL_ROWS_MAX:
+        raise StickError(path, "site_rows", "site_rows must be a whole number from 1 to %d, not %r"
+                         % (template.CELL_ROWS_MAX, rows))
+    height = cell_height(data)
     for name, y in data.get("rows", {}).items():
         check_grid(path, "row %s" % name, y)
+        if not 0 <= y <= height:
+            raise StickError(path, "row %s" % name, "origin y = %.3f um lies outside the cell (0 to %.3f um)"
+                             % (y, height))
     for port in data.get("outputs", []):
         if port not in data["ports"]:
             raise StickError(path, "outputs", "output %s is not a port" % port)
@@ -155,7 +163,7 @@ def check(data):
     width = cell_width(data)
     for kind in ("rect", "wire", "pin"):
         for item in data.get(kind, []):
-            check_inside(path, item["entry"], item_box(item), width, template.SITE_HEIGHT)
+            check_inside(path, item["entry"], item_box(item), width, height)
 
 
 def expand_devices(path, data):
@@ -383,14 +391,15 @@ def check_via(path, via, data, devices, shapes):
         raise StickError(path, entry, "no terminal or named rect '%s'" % via["at"])
     if "at" in via and "." in via["at"]:
         check_terminals(path, entry, [via["at"]], data, "at")
+    rails = rail_rows(data)
     for key in ("column", "row"):
         value = via.get(key)
-        if value is None or (key == "row" and value in (template.RAIL_NET_BOTTOM, template.RAIL_NET_TOP)):
+        if value is None or (key == "row" and isinstance(value, str) and value in rails):
             continue
         if not isinstance(value, (int, float)) or isinstance(value, bool) or abs(value * 2 - round(value * 2)) > 1e-9:
-            rails = " or a rail name (%s, %s)" % (template.RAIL_NET_BOTTOM, template.RAIL_NET_TOP)
+            names = " or a rail name (%s)" % ", ".join(rails)
             raise StickError(path, entry, "%s must be a track index, halves allowed%s"
-                             % (key, rails if key == "row" else ""))
+                             % (key, names if key == "row" else ""))
     cuts = via.setdefault("cuts", [1, 1])
     if len(cuts) != 2 or not all(isinstance(count, int) and count >= 1 for count in cuts):
         raise StickError(path, entry, "cuts must be [columns, rows]")
@@ -428,7 +437,8 @@ def check_pin(path, entry, pin, data):
     if net in template.DATA_TRACKS:
         allowed = (template.DATA_LAYER, [template.DATA_TRACKS[net]])
     elif net in template.CLOCK_TRACKS:
-        allowed = (template.BIAS_LAYER, [template.CLOCK_TRACKS[net]])
+        allowed = (template.BIAS_LAYER, [template.row_track(template.CLOCK_TRACKS[net], row)
+                                         for row in range(site_rows(data))])
     else:
         raise StickError(path, entry, "net %s has no pin track in the template" % net)
     if pin["layer"] != allowed[0]:
@@ -463,14 +473,18 @@ def check_inside(path, entry, box, width, height):
 
 
 def reserved_tracks(data):
-    """Metal3 tracks the template keeps, as {track: net}."""
-    tracks = dict(template.RAIL_GAP_TRACKS)
+    """Metal3 tracks the template keeps, as {track: net}, in every row."""
+    row_tracks = dict(template.RAIL_GAP_TRACKS)
     if data.get("bias_rail", True):
-        tracks[template.BIAS_TRACK] = template.BIAS_NET
+        row_tracks[template.BIAS_TRACK] = template.BIAS_NET
         for track in template.BIAS_GUARD_TRACKS + template.CLOCK_GUARD_TRACKS:
-            tracks[track] = template.RAIL_NET_BOTTOM
+            row_tracks[track] = template.RAIL_NET_BOTTOM
         for net, track in template.CLOCK_TRACKS.items():
-            tracks[track] = net
+            row_tracks[track] = net
+    tracks = {}
+    for row in range(site_rows(data)):
+        for track, net in row_tracks.items():
+            tracks[template.row_track(track, row)] = net
     return tracks
 
 
@@ -487,6 +501,37 @@ def reserved_track(layer, track, data):
 
 def cell_width(data):
     return round(data["sites"] * template.SITE_WIDTH, 4)
+
+
+def site_rows(data):
+    return data.get("site_rows", 1)
+
+
+def cell_height(data):
+    return template.cell_height(site_rows(data))
+
+
+def rails(data):
+    """Supply rails as (net, y0, y1): the part of each that lies inside the cell."""
+    height = cell_height(data)
+    half = template.rail_inner_width()
+    pieces = []
+    for edge, net in enumerate(template.edge_nets(site_rows(data))):
+        y = template.cell_height(edge)
+        pieces.append((net, max(0.0, y - half), min(height, y + half)))
+    return pieces
+
+
+def rail_rows(data):
+    """Via row names of the rails and the centre line of each inside the cell.
+
+    The upper VEE rail of a two-row cell is VEE_TOP.
+    """
+    names = {}
+    for net, y0, y1 in rails(data):
+        name = net if net not in names else net + "_TOP"
+        names[name] = round((y0 + y1) / 2, 4)
+    return names
 
 
 def via_layers(layers):
@@ -539,10 +584,8 @@ def via_centre(via, terminals, data):
             raise StickError(path, via["entry"], "no vertical layer in the stack to take column from")
         x = template.track_position(layer, via["column"])
     if "row" in via:
-        if via["row"] == template.RAIL_NET_BOTTOM:
-            y = template.rail_inner_width() / 2
-        elif via["row"] == template.RAIL_NET_TOP:
-            y = template.SITE_HEIGHT - template.rail_inner_width() / 2
+        if isinstance(via["row"], str):
+            y = rail_rows(data)[via["row"]]
         else:
             layer = crossing_layer(via["layers"], "horizontal")
             if layer is None:
@@ -619,24 +662,36 @@ def snap_box(box, outward=False):
 def template_shapes(data):
     """Rails, stitching, bias rail and guards as (layer, box, net, is_pin)."""
     width = cell_width(data)
-    height = template.SITE_HEIGHT
-    half = template.rail_inner_width()
+    height = cell_height(data)
     shapes = []
 
     # supply rails
-    for net, (y0, y1) in ((template.RAIL_NET_BOTTOM, (0.0, half)),
-                          (template.RAIL_NET_TOP, (height - half, height))):
+    for net, y0, y1 in rails(data):
         for layer in template.RAIL_LAYERS:
             shapes.append((layer, (0.0, y0, width, y1), net, True))
+        inner = 0.0 < y0 and y1 < height
         x = template.RAIL_STITCH_START
         while x < width - template.RAIL_STITCH_START / 2:
             stack = {"layers": ["Metal1", "Metal3"]}
-            for layer, box in via_shapes(stack, (x, (y0 + y1) / 2)):
-                shapes.append((layer, box, net, False))
+            stitch = via_shapes(stack, (x, (y0 + y1) / 2))
+            if not (inner and stitch_blocked(data, stitch, net)):
+                for layer, box in stitch:
+                    shapes.append((layer, box, net, False))
             x = round(x + template.RAIL_STITCH_PITCH, 4)
 
     if not data.get("bias_rail", True):
         return shapes
+
+    for row in range(site_rows(data)):
+        for layer, box, net, is_pin in bias_shapes(width):
+            shapes.append((layer, row_box(box, row), net, is_pin))
+    return shapes
+
+
+def bias_shapes(width):
+    """Bias rail, its guards and their tie-down in an R0 row."""
+    shapes = []
+    half = template.rail_inner_width()
 
     # bias rail between two VEE guards
     wire = template.WIRE_WIDTH[template.BIAS_LAYER]
@@ -656,6 +711,36 @@ def template_shapes(data):
         for layer, box in via_shapes(guard_via, (x, y)):
             shapes.append((layer, box, template.RAIL_NET_BOTTOM, False))
     return shapes
+
+
+def row_box(box, row):
+    """A box of an R0 row moved into one row of the cell, odd rows mirrored."""
+    if row == 0:
+        return box
+    x0, y0, x1, y1 = box
+    if row % 2 == 0:
+        base = template.cell_height(row)
+        return (x0, round(base + y0, 4), x1, round(base + y1, 4))
+    top = template.cell_height(row + 1)
+    return (x0, round(top - y1, 4), x1, round(top - y0, 4))
+
+
+def stitch_blocked(data, stitch, net):
+    """True where a Metal2 wire or pin of another net crosses a stitch.
+
+    The shared rail of a two-row cell must let signals between its rows
+    pass on Metal2, and its stitches sit closer together than a Metal2
+    wire and its spacing, so a stitch in the way is left out.
+    """
+    pads = [box for layer, box in stitch if layer == "Metal2"]
+    for item in data.get("wire", []) + data.get("pin", []):
+        if item["layer"] != "Metal2" or item["net"] == net:
+            continue
+        for pad in pads:
+            gap, needed = clearance("Metal2", pad, item_box(item))
+            if gap < needed - 1e-6:
+                return True
+    return False
 
 
 def template_claims(data):
