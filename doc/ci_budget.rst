@@ -159,7 +159,11 @@ add 18 runs, of which the stress bench's late-reference deck, 60 ns at a
 transients and six constraint steps at each corner to the characterise
 stage. The whole run took 45 of the 60 minutes, 3 over the 48 that the
 plan shares out, so qcml_latch's benches cannot join until the stress
-decks of every cell are made shorter.
+decks of every cell are made shorter. The same command on f1d50df, which
+adds qcml_latch's schematic, benches and unit tests and the two-row cell
+support, took 2997 s while other simulations ran on the machine's other
+cores: setup 43 s, views 43 s, characterise 457 s, unit 145 s, block 62 s,
+signoff 2190 s and cross 56 s.
 
 3 Characterisation
 ==================
