@@ -116,10 +116,10 @@ PREP_SLEW     = 12e-12                      # s, 20-80% of the edges that set a 
 # Setup, hold and pulse width are searched at one grid point by a fixed count
 # of bisection steps, all searches of a step in one transient. A search that
 # has not seen the cell both capture and miss fails. A pulse of negative
-# width peaks under 50%, so the width search can miss below 0; a cell that
-# stores on any pulse past 50% gets a least pulse width of 0. The tables have no load
-# axis, so the outputs carry the least load of the grid, as in signoff's arcs
-# check.
+# width peaks under 50%, so the width search can miss below 0, and a cell
+# that stores on any pulse past 50% gets a least pulse width of 0. The
+# tables have no load axis, so the outputs carry the least load of the
+# grid, as in signoff's arcs check.
 CONSTRAINT_POINT = (VERILOG_POINT[0], LOADS[0])     # data and enable slew, load on Q and Q_N
 CLOSE_AT      = 300e-12                     # s, closing edge (50%) of the setup and hold copies
 SEARCH_STEPS  = 6
