@@ -1736,7 +1736,7 @@ the L0 lowest-1 bound, in hold at slow.
      - 304.0 mV
      - 266.0 mV
      - 29.0 mV
-   * - drawn: rtc 240 ohm, RL 1.5 um
+   * - drawn: rtc 240 ohm, RL 1.5 um (``signoff run`` at 9ac9c5e)
      - 284.0 mV
      - 292.2 mV
      - 265.7 mV
@@ -1770,7 +1770,8 @@ inside each cell edge (finding R7).
 
 The current check solves the schematic once for each stored value in each
 clock state (finding S4), and every one of its 78 wires, vias and devices
-passes by construction (``make layout``, report build/current/hbt_latch.txt).
+passes by construction (``make layout`` at 5907235, report
+build/current/hbt_latch.txt).
 The closest are the Metal3 jogs of the data and hold nodes, 1.14 mA and
 1.11 mA against 1.24 mA, and the output wires at the load heads, 1.18 mA
 against 1.36 mA.

@@ -112,6 +112,14 @@ as it is now drawn.
 4 Results
 =========
 
+With hbt_latch in the block, ``make block`` at 5907235 placed and routed
+13 instances (bias_mirror 1, cml_buf_x1 6, cml_buf_x2 1, hbt_latch 1,
+lane_tap 4) with 47 signal and bias pins, each on a net with another
+terminal and none without an access point, and 0 router violations, in
+1279 um of wire (Metal2 198, Metal3 633, Metal4 446) and 72 vias (Via2 45,
+Via3 27). signoff's routed check passed on it in ``signoff run`` at
+9ac9c5e.
+
 The figures of ``build/block/route.txt`` from ``make block`` at 69b9eb5,
 with cml_buf_x2 in the block, are listed in the following table beside
 those of the clean-clone CI run of commit fc2f258
