@@ -15,17 +15,17 @@ from felane.schematic import (
     IhpResParams,
 )
 
-# Device sizes. RL, about 27 ohm, counts on about 60 ohm of load wiring in
-# series, as the latch study assumed, so the schematic alone settles to
-# only about 120 mV of swing. The 20 um clock switches, their shunts and
-# an Rf of about 250 ohm hold the peak swing at slow to 319 mV with that
-# wiring, against 385 mV with 30 um switches, no shunts and 495 ohm. The
-# output bleeds are 2.5 um of rhigh, about 0.2 mA a side, which moves both
+# Device sizes. RL, about 74 ohm, is sized for the drawn cell, whose load
+# wiring is far less than the 60 ohm that the latch study put in series
+# with a 27 ohm RL. The 20 um clock switches, their shunts and an Rf of
+# about 250 ohm hold the peak swing at slow to 319 mV in that study,
+# against 385 mV with 30 um switches, no shunts and 495 ohm. The output
+# bleeds are 2.5 um of rhigh, about 0.2 mA a side, which moves both
 # levels down for the margin of the low level.
 hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 load_hbt     = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 feed         = IhpResParams(w=1 * µ, l=0.7 * µ)
-load         = IhpResParams(w=6.5 * µ, l=0.4 * µ)
+load         = IhpResParams(w=2.7 * µ, l=0.5 * µ)
 bleed        = IhpResParams(w=0.5 * µ, l=2.5 * µ)
 tail_bleed   = IhpResParams(w=0.5 * µ, l=5 * µ)
 shunt        = IhpResParams(w=0.5 * µ, l=5 * µ)
