@@ -19,6 +19,9 @@ KLAYOUT_PATH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"
 
 STICKS = sorted(glob.glob(os.path.join(ROOT, "felane", "sticks", "*.toml")))
 
+# Committed cells drawn over two rows, as block-class macros
+TWO_ROW_CELLS = ("qcml_latch",)
+
 
 def convert(name, tmp_path, folder=CASES):
     """Run the converter under KLayout; returns (exit code, output, gds)."""
@@ -156,9 +159,9 @@ def test_array_draws_as_written_list(tmp_path):
 @pytest.mark.parametrize("path", STICKS, ids=os.path.basename)
 def test_committed_stick_converts(path, tmp_path):
     data = stick.load(path)
-    assert stick.cell_width(data) == pytest.approx(14.40)
-    assert stick.site_rows(data) == 1
     name = os.path.splitext(os.path.basename(path))[0]
+    assert stick.cell_width(data) == pytest.approx(14.40)
+    assert stick.site_rows(data) == (2 if name in TWO_ROW_CELLS else 1)
     code, output, gds = convert(name, tmp_path, folder=os.path.dirname(path))
     assert code == 0, output
     assert gds.exists()

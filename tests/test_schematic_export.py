@@ -21,9 +21,6 @@ PORTS = {
     "qcml_latch": ["D", "D_N", "CK", "CK_N", "Q", "Q_N", "VBN", "VCC", "VEE"],
 }
 
-# Cells with a schematic and no stick yet
-NO_STICK = {"qcml_latch": "qcml_latch has a schematic only; its stick is drawn in its layout issue"}
-
 
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
@@ -39,9 +36,7 @@ def test_header_and_ports(netlists):
         assert [words[1:] for words in subckts] == [[name] + PORTS[name]]
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=stick.StickError, reason=NO_STICK[name])) if name in NO_STICK else name
-    for name in sorted(PORTS)])
+@pytest.mark.parametrize("name", sorted(PORTS))
 def test_device_sizes(netlists, name):
     # the exported text, not only the committed copy, matches each stick
     data = stick.load(os.path.join(ROOT, "felane", "sticks", name + ".toml"))
