@@ -57,6 +57,11 @@ LEAST_STORED_DIFFERENCE = 0.10
 KCL_ABSOLUTE = 1e-9
 KCL_RELATIVE = 1e-6
 
+# Every run takes reltol 1e-4, because at ngspice's default of 1e-3 a
+# stored state of qcml_latch stopped with 62 nA left over on a 1.5 mA HBT.
+# At 1e-6 hbt_latch finds no operating point at fast and -40 C.
+RELTOL = 1e-4
+
 EXPRESSION = re.compile(r"^[0-9vcbe.+\-*/() ]+$")
 
 
@@ -187,6 +192,7 @@ def deck(cell, netlist_lines, levels, entry, corner, temperature, inputs, stored
     lines = ["* currents of %s at %s, %d C, %s" % (cell, corner, temperature, state_label(inputs, stored))]
     lines += model_lines(corner)
     lines.append(".temp %d" % temperature)
+    lines.append(".options reltol=%g" % RELTOL)
     lines += [
         "vcc o_VCC 0 %.3f" % VCC,
         "vvee o_VEE 0 0",
