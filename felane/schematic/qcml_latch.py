@@ -15,16 +15,14 @@ from felane.schematic import (
     IhpResParams,
 )
 
-# Device sizes. RL, about 74 ohm, is sized for the drawn cell, whose load
-# wiring is far less than the 60 ohm that the latch study put in series
-# with a 27 ohm RL. The 20 um clock switches, their shunts and an Rf of
-# about 250 ohm hold the peak swing at slow to 319 mV in that study,
-# against 385 mV with 30 um switches, no shunts and 495 ohm. The output
-# bleeds are 2.5 um of rhigh, about 0.2 mA a side, which moves both
-# levels down for the margin of the low level.
+# Device sizes. RL, about 74 ohm, suits the short load wiring of the drawn
+# cell. Rf, about 126 ohm, lowers the peaking of the loads, so that the
+# peak swing at slow stays under 320 mV on the RC extraction. The output
+# bleeds are 2.5 um of rhigh, about 0.2 mA a side, which moves both levels
+# down for the margin of the low level.
 hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 load_hbt     = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
-feed         = IhpResParams(w=1 * µ, l=0.7 * µ)
+feed         = IhpResParams(w=2 * µ, l=0.7 * µ)
 load         = IhpResParams(w=2.7 * µ, l=0.5 * µ)
 bleed        = IhpResParams(w=0.5 * µ, l=2.5 * µ)
 tail_bleed   = IhpResParams(w=0.5 * µ, l=5 * µ)
