@@ -39,9 +39,26 @@ def test_l0_levels_of_section_3():
     assert liberty.levels(TT, "L0") == pytest.approx({"drive_low": 2.45, "drive_high": 2.7, "zero": 2.52, "one": 2.65})
 
 
+def test_l2_levels_of_section_3():
+    assert liberty.levels(TT, "L2") == pytest.approx({"drive_low": 0.99, "drive_high": 1.49})
+
+
+def test_l2_has_no_output_bounds():
+    with pytest.raises(KeyError):
+        liberty.levels(TT, "L2")["zero"]
+
+
 def test_unknown_level_fails():
-    with pytest.raises(liberty.CharacteriseError, match="neither L0 nor L1"):
-        liberty.levels(TT, "L2")
+    with pytest.raises(liberty.CharacteriseError, match="not L0, L1 or L2"):
+        liberty.levels(TT, "L3")
+
+
+def test_l2_lines_hold_the_drive_levels_and_no_output_group():
+    lines = liberty.l2_lines(TT)
+    assert "  input_voltage (L2) {" in lines
+    assert "    vimin : VCC - 1.76 + 0.05 ;" in lines
+    assert "    vimax : VCC - 1.76 + 0.55 ;" in lines
+    assert not any("output_voltage" in line for line in lines)
 
 
 # ----------------------------------------------------------------------------

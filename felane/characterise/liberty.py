@@ -53,6 +53,8 @@ L0_HIGH       = 0.0                         # V above VCC, L0
 L0_LOW        = -0.25
 L0_ONE        = -0.05
 L0_ZERO       = -0.18
+L2_HIGH       = 0.55                        # V above VCC less 2 vbe, L2 clock
+L2_LOW        = 0.05
 IREF          = 50e-6                       # A, bias_mirror reference
 VBN_GUESS     = 0.85                        # V, nodeset of each bias_mirror's VBN
 MIN_SWING     = 0.1                         # V, least swing read as an edge
@@ -99,6 +101,8 @@ GROUPS        = ("rise", "fall")            # A rises or falls in the group
 LATCH = {
     "hbt_latch": {"data": ("D", "D_N"), "enable": ("CK", "CK_N"), "outputs": ("Q", "Q_N"),
                   "data_level": "L0", "enable_level": "L1"},
+    "qcml_latch": {"data": ("D", "D_N"), "enable": ("CK", "CK_N"), "outputs": ("Q", "Q_N"),
+                   "data_level": "L1", "enable_level": "L2"},
 }
 STATE         = ("IQ", "IQN")               # latch group variables
 
@@ -181,13 +185,19 @@ def read_corners(path):
 
 
 def levels(corner, level="L1"):
-    """Drive low, drive high, highest 0 and lowest 1 of L1 or L0 at a corner."""
+    """Drive low, drive high, highest 0 and lowest 1 of L0, L1 or L2 at a corner.
+
+    L2 is a clock level that no cell drives yet, so it has no output bounds.
+    """
     if level == "L0":
         base = corner.vdd
         return {"drive_low": base + L0_LOW, "drive_high": base + L0_HIGH,
                 "zero": base + L0_ZERO, "one": base + L0_ONE}
+    if level == "L2":
+        base = corner.vdd - 2 * corner.vbe
+        return {"drive_low": base + L2_LOW, "drive_high": base + L2_HIGH}
     if level != "L1":
-        raise CharacteriseError("level %s is neither L0 nor L1" % level)
+        raise CharacteriseError("level %s is not L0, L1 or L2" % level)
     base = corner.vdd - corner.vbe
     return {"drive_low": base + DRIVE_LOW, "drive_high": base + DRIVE_HIGH,
             "zero": base + OUTPUT_ZERO, "one": base + OUTPUT_ONE}
@@ -1050,13 +1060,15 @@ def numbers(values, scale, form="%.4f"):
     return ", ".join(form % (value * scale) for value in values)
 
 
-def voltage_lines(level, comment, at, offsets):
+def voltage_lines(level, comment, at, offsets, groups=("input_voltage", "output_voltage")):
     """input_voltage and output_voltage groups of one level."""
     lines = ["  /* %s */" % comment]
-    for group, names in (("input_voltage", ("vil", "vih", "vimin", "vimax")),
-                         ("output_voltage", ("vol", "voh", "vomin", "vomax"))):
+    names = {"input_voltage": ("vil", "vih", "vimin", "vimax"),
+             "output_voltage": ("vol", "voh", "vomin", "vomax")}
+    for group in groups:
+        names_of_group = names[group]
         lines.append("  %s (%s) {" % (group, level))
-        for name, offset in zip(names, offsets):
+        for name, offset in zip(names_of_group, offsets):
             lines.append("    %s : %s ;" % (name, at(offset)))
         lines.append("  }")
     return lines
@@ -1077,6 +1089,15 @@ def l0_lines():
     return voltage_lines("L0", "L0 levels", at, (L0_ZERO, L0_ONE, L0_LOW, L0_HIGH))
 
 
+def l2_lines(corner):
+    """L2 is driven from outside and read only, so its thresholds are its drive levels."""
+    def at(offset):
+        return "VCC - %g + %g" % (2 * corner.vbe, offset)
+
+    return voltage_lines("L2", "L2 clock levels at the corner's vbe of %g V" % corner.vbe, at,
+                         (L2_LOW, L2_HIGH, L2_LOW, L2_HIGH), groups=("input_voltage",))
+
+
 def point_lines(kind, template, indices, value):
     """A constraint table of one point."""
     lines = ["        %s (%s) {" % (kind, template)]
@@ -1093,11 +1114,11 @@ def latch_cell_lines(view):
     found = view["constraints"]
     slew = CONSTRAINT_POINT[0]
     lines = ["", "  cell (%s) {" % cell, "    area : %.4f ;" % view["area"],
-             "    cell_leakage_power : %.4f ;" % (greatest(view["leakage"].values()) * 1e6)]
+             "    cell_leakage_power : %.4f ;" % microwatts(greatest(view["leakage"].values()))]
     for state, when in (("high", '"%s & !%s & %s & !%s"' % (enable, enable_n, data, data_n)),
                         ("low", '"%s & !%s & !%s & %s"' % (enable, enable_n, data, data_n))):
         lines += ["    leakage_power () {", "      when : %s ;" % when,
-                  "      value : %.4f ;" % (view["leakage"][state] * 1e6),
+                  "      value : %.4f ;" % microwatts(view["leakage"][state]),
                   "      related_pg_pin : %s ;" % SUPPLY, "    }"]
     lines += supply_lines()
     lines += ['    latch ("%s", "%s") {' % STATE, '      enable : "%s" ;' % enable,
@@ -1171,6 +1192,11 @@ def bias_pin_lines(view):
              "      capacitance : %.4f ;" % (view["bias_cap"] * 1e15)] + related_lines("      ") + ["    }"])
 
 
+def microwatts(watts):
+    """Power in uW to four places, a solver's -0.0000 written as 0."""
+    return round(watts * 1e6, 4) + 0.0
+
+
 def supply_lines():
     return ["    pg_pin (%s) {" % SUPPLY, "      voltage_name : %s ;" % SUPPLY, "      pg_type : primary_power ;",
             "    }", "    pg_pin (%s) {" % GROUND, "      voltage_name : %s ;" % GROUND,
@@ -1189,12 +1215,12 @@ def cell_lines(view):
     lines = ["", "  cell (%s) {" % cell, "    area : %.4f ;" % view["area"]]
     if not pins:
         lines.append("    dont_use : true ;")
-    lines.append("    cell_leakage_power : %.4f ;" % (greatest(view["leakage"].values()) * 1e6))
+    lines.append("    cell_leakage_power : %.4f ;" % microwatts(greatest(view["leakage"].values())))
     if pins:
         first, second = pins["inputs"]
         for state, when in (("high", '"%s & !%s"' % (first, second)), ("low", '"!%s & %s"' % (first, second))):
             lines += ["    leakage_power () {", "      when : %s ;" % when,
-                      "      value : %.4f ;" % (view["leakage"][state] * 1e6),
+                      "      value : %.4f ;" % microwatts(view["leakage"][state]),
                       "      related_pg_pin : %s ;" % SUPPLY, "    }"]
     lines += supply_lines()
     for port in view["order"]:
@@ -1258,8 +1284,12 @@ def library_text(corner, views):
     ]
     lines += level_lines(corner)
     latches = any(view["cell"] in LATCH for view in views)
-    if latches:
+    used = {LATCH[view["cell"]][key] for view in views if view["cell"] in LATCH
+            for key in ("data_level", "enable_level")}
+    if "L0" in used:
         lines += l0_lines()
+    if "L2" in used:
+        lines += l2_lines(corner)
     lines += ["  lu_table_template (arc_template) {", "    variable_1 : input_net_transition ;",
               "    variable_2 : total_output_net_capacitance ;",
               '    index_1 ("%s");' % numbers(SLEWS, 1e12), '    index_2 ("%s");' % numbers(LOADS, 1e15), "  }"]
