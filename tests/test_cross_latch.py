@@ -183,6 +183,26 @@ def test_deck_guesses_vbn_and_opens_from_the_operating_point():
     assert "wrdata wave.txt v(ck) v(ck_n) v(qa) v(qa_n) v(qb) v(qb_n)" in text
 
 
+def test_qcml_deck_drives_d_at_l1_and_ck_at_l2():
+    text = cross.latch_deck("build/cross/extracted", "tt", 25, 2.7, 0.88, "qcml_latch")
+    assert "xqa D D_N CK CK_N QA QA_N VBN VCC 0 qcml_latch" in text.splitlines()
+    # CK high at L2, 2.7 - 1.76 + 0.55, and D high at L1, 2.7 - 0.88 + 0.05
+    assert "vck CK 0 pwl(\n+ 0 1.49 2.5e-10 1.49 2.58e-10 0.99 7.5e-10 0.99 7.58e-10 1.49" in text
+    assert "vd D 0 pwl(\n+ 0 1.87 5e-10 1.87 5.08e-10 1.62 1.5e-09 1.62 1.508e-09 1.87" in text
+    assert "qcml_latch.spice" in text and "hbt_latch.spice" not in text
+
+
+def test_latch_without_levels_fails():
+    with pytest.raises(cross.CrossError, match="no drive levels for latch nolatch"):
+        cross.latch_deck("build/cross/extracted", "tt", 25, 2.7, 0.88, "nolatch")
+
+
+@pytest.mark.parametrize("value, met", [(80.0, True), (60.0 / (4 / 3) - 0.1, False)])
+def test_qcml_toggle_band(value, met):
+    item = cross.latch_result(value, 60.0, 8.333, "qcml_latch")
+    assert item["name"] == "qcml_latch_toggle" and item["met"] is met
+
+
 # ----------------------------------------------------------------------------
 # Pulse width
 # ----------------------------------------------------------------------------

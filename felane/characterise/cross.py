@@ -120,6 +120,14 @@ SLEW_SPAN     = 0.6               # 20% to 80%
 # latch again at 0.75 ns, and once more a nanosecond later with D back.
 LATCH         = "hbt_latch"
 LATCH_LOADS   = {"qa": 1, "qb": 2}
+
+# Drive levels of each latch as (data low, data high, clock low, clock
+# high), each an offset and the vbe count below VCC: hbt_latch has D at
+# L0 and CK at L1, qcml_latch D at L1 and CK at L2.
+LATCH_LEVELS  = {
+    "hbt_latch":  ((-0.25, 0), (0.0, 0), (-0.20, 1), (0.05, 1)),
+    "qcml_latch": ((-0.20, 1), (0.05, 1), (0.05, 2), (0.55, 2)),
+}
 LATCH_PERIOD  = 1e-9              # s
 LATCH_STEP    = 1e-12             # s
 LATCH_OPENS   = (0.75e-9, 1.75e-9)
@@ -201,6 +209,7 @@ CHECKS = {
     "cml_buf_x1_pin_capacitance":   Check(None, "slow", ratio_band(0.85, 1.15)),
     "cml_buf_x2_pin_capacitance":   Check(None, "slow", ratio_band(0.85, 1.15)),
     "hbt_latch_toggle":             Check("hbt_latch_toggle", "tt", factor_band(LATCH_FACTOR)),
+    "qcml_latch_toggle":            Check("qcml_latch_toggle", "tt", factor_band(LATCH_FACTOR)),
 }
 
 
@@ -786,10 +795,16 @@ def buffer_deck(extracted, corner_name, temp, vdd, vbe, rate, step):
     return "\n".join(lines) + "\n"
 
 
-def latch_deck(extracted, corner_name, temp, vdd, vbe):
-    """hbt_latch opened twice with D set up, at the loads of the master and the slave."""
-    high, low = vdd - vbe + HIGH_OFFSET, vdd - vbe + LOW_OFFSET
-    one, zero = vdd, vdd + DATA_LOW
+def latch_levels(cell, vdd, vbe):
+    """Data low and high and clock low and high of a latch, in V."""
+    if cell not in LATCH_LEVELS:
+        raise CrossError("no drive levels for latch %s" % cell)
+    return [vdd - count * vbe + offset for offset, count in LATCH_LEVELS[cell]]
+
+
+def latch_deck(extracted, corner_name, temp, vdd, vbe, cell=LATCH):
+    """A latch opened twice with D set up, at the loads of the master and the slave."""
+    zero, one, low, high = latch_levels(cell, vdd, vbe)
     clock, inverse = [(0.0, high)], [(0.0, low)]
     data, data_inverse = [(0.0, one)], [(0.0, zero)]
     for index, opening in enumerate(LATCH_OPENS):
@@ -800,9 +815,9 @@ def latch_deck(extracted, corner_name, temp, vdd, vbe):
         data += [(moving, before), (moving + EDGE, after)]
         data_inverse += [(moving, after), (moving + EDGE, before)]
     stop = LATCH_OPENS[-1] + LATCH_PERIOD / 4
-    lines = ["* %s CK to Q at fanout 1 and 2, written by %s" % (LATCH, GENERATOR)]
+    lines = ["* %s CK to Q at fanout 1 and 2, written by %s" % (cell, GENERATOR)]
     lines += header_lines(corner_name, temp)
-    lines += [".include %s" % os.path.abspath(os.path.join(extracted, cell + ".spice")) for cell in (LATCH, MIRROR[1])]
+    lines += [".include %s" % os.path.abspath(os.path.join(extracted, name + ".spice")) for name in (cell, MIRROR[1])]
     lines += ["vcc VCC 0 %g" % vdd, "iref VCC VBN %g" % REFERENCE, "xbias VBN VCC 0 bias_mirror"]
     lines += liberty.bias_nodeset(["VBN"])
     for name, node, points in (("vck", "CK", clock), ("vckn", "CK_N", inverse),
@@ -810,10 +825,10 @@ def latch_deck(extracted, corner_name, temp, vdd, vbe):
         lines += ["%s %s 0 pwl(" % (name, node)] + pwl(points) + ["+ )"]
     for output, loads in sorted(LATCH_LOADS.items()):
         node = output.upper()
-        lines.append("x%s D D_N CK CK_N %s %s_N VBN VCC 0 %s" % (output, node, node, LATCH))
+        lines.append("x%s D D_N CK CK_N %s %s_N VBN VCC 0 %s" % (output, node, node, cell))
         for index in range(1, loads + 1):
             load = "%s%d" % (node, index)
-            lines.append("x%s%d %s %s_N CK_N CK %s %s_N VBN VCC 0 %s" % (output, index, node, node, load, load, LATCH))
+            lines.append("x%s%d %s %s_N CK_N CK %s %s_N VBN VCC 0 %s" % (output, index, node, node, load, load, cell))
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "tran %.9g %.9g 0 %.9g" % (LATCH_STEP, stop, LATCH_STEP),
               "wrdata wave.txt %s" % " ".join(LATCH_WAVE), ".endc", ".end"]
@@ -921,9 +936,10 @@ def latch_hand_ghz(delays):
     return 1e3 / (2 * worst), worst
 
 
-def latch_result(value, hand, worst):
-    low, high = CHECKS["hbt_latch_toggle"].band(hand)
-    return result("hbt_latch_toggle", value, hand, in_band("hbt_latch_toggle", value, hand),
+def latch_result(value, hand, worst, cell=LATCH):
+    name = "%s_toggle" % cell
+    low, high = CHECKS[name].band(hand)
+    return result(name, value, hand, in_band(name, value, hand),
                   "divide-by-two toggle rate within %.3g to %.3g GHz (4/3 either way) of 1 / (2 t_CKQ), t_CKQ %.3f ps "
                   "the greatest CK to Q delay of an own deck at fanout 1 and 2, GHz at tt" % (low, high, worst))
 
@@ -1137,6 +1153,7 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
     startup = figures(values, "bias_mirror_startup", "tt", values_path)
     decaps = figures(values, "lane_tap_decoupling", "tt", values_path)
     latch_rate = figures(values, "hbt_latch_toggle", "tt", values_path, count=1)[0]
+    qcml_rate = figures(values, "qcml_latch_toggle", "tt", values_path, count=1)[0]
     buffer = read_extracted(os.path.join(extracted, BUFFER[1] + ".spice"))
     mirror = read_extracted(os.path.join(extracted, MIRROR[1] + ".spice"))
 
@@ -1159,6 +1176,9 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
                           ARC_FIGURES, {"vbe": vbe, "slew": ARC_POINT[0], "load": ARC_POINT[1]})
         latch = pool.submit(wave_run, os.path.join(work, "hbt_latch_ckq"),
                             latch_deck(extracted, "tt", temp, vdd, vbe_replica), "hbt_latch CK to Q", LATCH_WAVE)
+        qcml = pool.submit(wave_run, os.path.join(work, "qcml_latch_ckq"),
+                           latch_deck(extracted, "tt", temp, vdd, vbe_replica, "qcml_latch"), "qcml_latch CK to Q",
+                           LATCH_WAVE)
         width_ps = liberty_width_ps(liberty_path)
         pulse = pool.submit(wave_run, os.path.join(work, "hbt_latch_pulse"),
                             pulse_deck(extracted, "tt", temp, vdd, vbe_replica, width_ps * 1e-12),
@@ -1175,6 +1195,7 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
         arc_figures = arc.result()
         cap_figures = {cell: future.result() for cell, future in caps.items()}
         latch_wave = latch.result()
+        qcml_wave = qcml.result()
         pulse_wave = pulse.result()
 
     results = []
@@ -1222,6 +1243,7 @@ def run_checks(values_path, extracted, limits_path, work, jobs=2, liberty_path=L
         results.append(capacitance_result(table_caps[cell], mean, slow_low, slow_high, cell))
 
     results.append(latch_result(latch_rate, *latch_hand_ghz(latch_delays_ps(latch_wave))))
+    results.append(latch_result(qcml_rate, *latch_hand_ghz(latch_delays_ps(qcml_wave)), "qcml_latch"))
     results += pulse_results(pulse_wave, width_ps)
     return results
 
@@ -1234,13 +1256,14 @@ def replica_vbe(work, temp, vdd):
     return read_figures(output, ["vbe_v"], "replica")["vbe_v"]
 
 
-def latch_toggle(values_path, extracted, limits_path, work):
-    """The divide-by-two toggle rate alone, as a list of one result."""
-    rate = figures(read_values(values_path), "hbt_latch_toggle", "tt", values_path, count=1)[0]
+def latch_toggle(values_path, extracted, limits_path, work, cell=LATCH):
+    """The divide-by-two toggle rate of one latch alone, as a list of one result."""
+    rate = figures(read_values(values_path), "%s_toggle" % cell, "tt", values_path, count=1)[0]
     vdd, temp, _ = corner(limits_path, "tt")
-    wave = wave_run(os.path.join(work, "hbt_latch_ckq"),
-                    latch_deck(extracted, "tt", temp, vdd, replica_vbe(work, temp, vdd)), "hbt_latch CK to Q", LATCH_WAVE)
-    return [latch_result(rate, *latch_hand_ghz(latch_delays_ps(wave)))]
+    wave = wave_run(os.path.join(work, "%s_ckq" % cell),
+                    latch_deck(extracted, "tt", temp, vdd, replica_vbe(work, temp, vdd), cell),
+                    "%s CK to Q" % cell, LATCH_WAVE)
+    return [latch_result(rate, *latch_hand_ghz(latch_delays_ps(wave)), cell)]
 
 
 # ----------------------------------------------------------------------------
