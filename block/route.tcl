@@ -21,7 +21,7 @@ set_thread_count $::env(THREADS)
 
 set lane       14.40
 set row_height 30.24
-set lanes      8
+set lanes      12
 set rows       2
 
 # margins on the Metal2 and Metal3 pitches, so that every cell track lies
@@ -79,12 +79,14 @@ make_tracks TopMetal1 -x_offset 1.64 -x_pitch 3.28 -y_offset 1.64 -y_pitch 3.28
 place_pins -hor_layers Metal3 -ver_layers Metal4 -corner_avoidance 10 -min_distance 2
 
 # ----------------------------------------------------------------------------
-# Taps at both row ends
+# Taps at both row ends and in lane 6
 # ----------------------------------------------------------------------------
 
+# Taps stand at most eight lanes apart, so the twelve-lane rows take a third.
 foreach row_index {0 1} orient {R0 MX} {
   set y [expr {round(($margin_y + $row_index * $row_height) * $dbu)}]
-  foreach side {left right} x [list $margin_x [expr {$margin_x + $core_w - $lane}]] {
+  foreach side {left mid right} x [list $margin_x [expr {$margin_x + 6 * $lane}] \
+                                    [expr {$margin_x + $core_w - $lane}]] {
     set inst [$block findInst "tap${row_index}_$side"]
     if {$inst == "NULL"} {
       puts stderr "ERROR: no instance tap${row_index}_$side"
@@ -94,6 +96,24 @@ foreach row_index {0 1} orient {R0 MX} {
     $inst setLocation [expr {round($x * $dbu)}] $y
     $inst setPlacementStatus FIRM
   }
+}
+
+# ----------------------------------------------------------------------------
+# Latch pair
+# ----------------------------------------------------------------------------
+
+# The two-row qcml_latch is fixed in lane 2, and the hbt_latch one site to
+# its right in row 0, so that their clock pins on tracks 7 and 8 end 1.44 um
+# apart. Abutted, their bias rails would touch end to end (see Placement).
+foreach name {mlat0 lat0} x [list [expr {$margin_x + 2 * $lane}] [expr {$margin_x + 3 * $lane + 0.48}]] {
+  set inst [$block findInst $name]
+  if {$inst == "NULL"} {
+    puts stderr "ERROR: no instance $name"
+    exit 1
+  }
+  $inst setOrient R0
+  $inst setLocation [expr {round($x * $dbu)}] [expr {round($margin_y * $dbu)}]
+  $inst setPlacementStatus FIRM
 }
 
 # ----------------------------------------------------------------------------
