@@ -34,6 +34,12 @@ BLOCK_THREADS   := 2
 CORNERS         := tt slow fast
 LIBERTY         := $(CORNERS:%=build/lib/felane_%.lib)
 CHARACTERISED   := build/lib/.characterised
+
+# qcml_latch is drawn and signed off, but its latch runs on the RC netlist
+# take about an hour of one core a corner, more than CI holds, so it has
+# no Liberty or Verilog yet (signoff/pending).
+UNCHARACTERISED := qcml_latch
+LIBERTY_CELLS   := $(filter-out $(UNCHARACTERISED),$(CELLS))
 LIBERTY_JOBS    := 2
 SIGNOFF_VALUES  := build/signoff/felane/spec/values.csv
 
@@ -183,7 +189,7 @@ $(CHARACTERISED): $(GDS) $(LEF) $(LIBERTY_CODE) signoff/felane.toml signoff/fela
 	signoff extract signoff/felane.toml $(CELLS) -j 2 --out build/characterise/extract \
 	  --to build/characterise/extracted
 	$(PYTHON) -m felane.characterise.liberty --extracted build/characterise/extracted \
-	  --limits signoff/felane.limits.toml --lef build/lef --cells $(CELLS) \
+	  --limits signoff/felane.limits.toml --lef build/lef --cells $(LIBERTY_CELLS) \
 	  --work build/characterise/runs --jobs $(LIBERTY_JOBS) --out build/lib
 	$(PYTHON) -m felane.characterise.verilog --lib $(LIBERTY) --typical tt --out build/verilog
 	@touch $@

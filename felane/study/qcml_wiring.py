@@ -5,7 +5,7 @@
 #
 # The copy carries the wiring estimates of the latch study, and may have
 # sizes changed or devices left out. It is written under build/ for
-#   signoff sim signoff/felane_schematic.toml BENCH --schematic -D qcml_schematic=OUT
+#   signoff sim signoff/felane.toml BENCH --schematic -D qcml_schematic=OUT
 # and is never signed off.
 
 import argparse

@@ -157,6 +157,7 @@ or not built yet stands in `signoff/pending`, a row each.
 | cml_buf_x2 | buffer, L1 in and out, one Nx = 1 npn13G2 a branch in the pair and in the loads, Rf about 35 ohm, 8 tail slices of 0.25 mA and a tail bleed, drawn for the least output wiring, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the slow pin capacitance of A and A_N; every specification row is judged and met (`doc/design_review.rst`, section 14) |
 | hbt_latch | latch, D and Q at L0, CK at L1, transparent while CK is high, data and storage pairs on a clock pair whose two tail halves of 2 slices meet through a 240 ohm rppd, rppd loads and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the pulse width of CK; every locked row is met, and the project's high-margin row at slow stands in `signoff/pending` (`doc/design_review.rst`, section 15) |
 | lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original and routed pass; its decoupling row passes, and its bench stands in for logic |
+| qcml_latch | latch, D and Q at L1, CK at L2, transparent while CK is high, sg13_lv_nmos clock switches of 20 um with rhigh shunts steering 6 tail slices between an input pair and a cross-coupled pair, active-inductor loads (RL about 74 ohm, Rf about 126 ohm) with rhigh bleeds and a tail bleed; two rows tall, a block-class cell, signed off on RC extraction | see `signoff/pending` and `doc/design_review.rst`, section 16 |
 
 The bleed of each active-inductor load, about 0.11 mA at tt, is an rhigh
 resistor (about 16.5 kOhm in 5 um) rather than rppd, which would need about
@@ -230,14 +231,13 @@ periods, and divides when over the last 8 periods Q - Q_N crosses zero
 once a period and reaches half the settled swing in every period.
 toggle_ghz is the highest frequency below the first that fails.
 
-qcml_latch has a schematic only, so `signoff run` reports its rows as not
-measured. Its two benches run on the schematic through
-`signoff/felane_schematic.toml`, which adds its `[[cell]]` entry to the
-sign-off configuration, for example `signoff sim
-signoff/felane_schematic.toml qcml_latch --corner tt --schematic`.
-`felane/study/qcml_wiring.py` writes the study netlist with the wiring of
-the latch study, which `-D qcml_schematic=PATH` puts in its place
-(`doc/design_review.rst`, section 16).
+The qcml_latch deck runs the same loop of three qcml_latch with D at L1
+and CK at L2, over a fixed list from 10 to 120 GHz. Its stress decks
+clock it at L2 from sources, because no cell of the library drives L2 yet.
+`signoff sim signoff/felane.toml qcml_latch --corner tt --schematic`
+runs the deck on the schematic, and `felane/study/qcml_wiring.py` writes a
+study netlist with wiring estimates, which `-D qcml_schematic=PATH` puts
+in place of the committed schematic (`doc/design_review.rst`, section 16).
 
 bias_mirror's decks feed a row of eight extracted cml_buf_x1 from one
 bias_mirror. The first runs one transient from zero. VCC and the reference
