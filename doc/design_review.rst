@@ -1926,11 +1926,11 @@ signoff's pulse items. Its results are listed in the following table.
      - 0.1 V
      - a pulse 2 ps wide at 50% stores 0, and one peaking at 40% leaves the 1
 
-16 qcml_latch, schematic study
-==============================
+16 qcml_latch
+=============
 
-qcml_latch has a schematic, its benches and its stress decks, and no
-layout yet. Its devices follow the felane architecture, section 5, with
+qcml_latch is drawn as a two-row block-class cell and signed off on RC
+extraction. Its devices follow the felane architecture, section 5, with
 the changes listed in the following table.
 
 .. list-table::
@@ -1939,16 +1939,16 @@ the changes listed in the following table.
 
    * - element
      - architecture
-     - schematic
+     - drawn
    * - clock switches
      - sg13_lv_nmos 30 x 0.13 um
      - 20 x 0.13 um, eight fingers, each with an rhigh 0.5 x 5 um shunt to the tail
    * - Rf
      - rppd 0.5 x 0.7 um, about 495 ohm
-     - rppd 1 x 0.7 um, about 250 ohm
+     - rppd 2 x 0.7 um, about 126 ohm (section 16.3)
    * - RL
      - rppd about 22 ohm
-     - rppd 6.5 x 0.4 um, about 27 ohm
+     - rppd 2.7 x 0.5 um, about 74 ohm (section 16.3)
    * - output bleeds
      - 0.1 mA a side
      - rhigh 0.5 x 2.5 um, about 0.2 mA a side
@@ -1959,12 +1959,15 @@ the changes listed in the following table.
      - Nx = 1, or Nx = 2 stacked (finding P1)
      - Nx = 1
 
+16.1 Schematic study
+--------------------
+
 The plan's 264 mV and 301 mV were settled swings. The locked swing row is
 peak to peak, and with the plan's sizing the idle pair's emitter node
 floated 0.25 V up while its switch was off and kicked both outputs when it
 turned on, to 348 mV at tt and 385 mV at slow. The shunts hold that node
 near its on level with about 25 uA, and the narrower switches and smaller
-Rf kick and peak less. Nx = 2 loads raised the low level past its L1 bound
+Rf kick and peak less. The study netlists held the schematic of that time, with Rf at rppd 1 x 0.7 um and RL at rppd 6.5 x 0.4 um. Nx = 2 loads raised the low level past its L1 bound
 (low margin -3 to -36 mV), and two Nx = 2 devices side by side need 14.9 um
 of a 14.4 um lane. The kit's rppd PCell draws no body shorter than 0.5 um,
 so RL must be drawn 0.5 um long or more when it is set on the RC
@@ -2015,9 +2018,189 @@ then its cold point (2.565 V, -40 C).
 Without the 60 ohm the schematic settles to 109 to 149 mV and misses the
 low margin by 48 to 60 mV, and with 10 ohm, near what the drawn buffers
 show (section 14.2), by 28 to 38 mV. RL is therefore set on the RC
-extraction. The findings of the latch study are listed in the following
-table in the project's terms, with the study's figures at 2.835 V and
--40 C and 125 C.
+extraction.
+
+16.2 Layout and currents
+------------------------
+
+Beside three HBT rows and two clock switches, one 30.24 um row has room
+for RL or for the bleeds and Rf, never for all of them. The cell is
+therefore drawn from ``felane/sticks/qcml_latch.toml`` as a two-row
+block-class cell, 14.40 x 60.48 um, so it spans one lane and two rows. Its floor plan is listed in the following table,
+by the origin of each device row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - y (um)
+     - devices
+   * - 0.19
+     - ptap1 along the VEE rail
+   * - 2.77, 3.80
+     - rd1 to rd6 under the slices m1 to m6, one VBN poly bar
+   * - 8.35 to 13.35
+     - clock switches mck and mckn, shunts rsd and rsh, tail bleed rtb, with their gates on CK and CK_N tracks 7 and 8
+   * - 17.85, 23.35
+     - data pair qdn and qd, storage pair qsn and qs, in columns 3.5 and 10.9 um from the left edge, the Q branch on the left
+   * - 28.75
+     - RL (rlq, rlqn), under the shared VCC rail
+   * - 33.60
+     - load npn13G2 qlq and qlqn, collectors on the VCC rail
+   * - 38.00, 39.40
+     - output bleeds rbq and rbqn, Rf (rfq, rfqn)
+   * - 60.30
+     - ptap1 under the upper VEE rail
+
+Q and Q_N run on three-track Metal2 wires between the HBT columns, from the
+collectors up to RL, with their pins on tracks 17 and 19. A four-track
+Metal2 wire joins the two VEE rails inside the cell, and VBN runs up Metal2
+track 14 from the row 0 bias rail to the row 1 bias rail, so the two pieces
+of the VBN pin are one net. Without that wire signoff's lvs reports the
+port VBN open, with its two labels unconnected. The current check passes
+all 68 wires, vias and devices. The closest are the Q, Q_N, eq and eqn
+wires, 2.005 mA against 2.32 mA, and their six-cut Via1 arrays, 2.005 mA
+against 2.40 mA (``make layout``). The cell passes the kit DRC with
+extra rules and signoff's drc, lvs, pex, lef and original. abutment judges
+row cells only, and the routed block places the cell beside an hbt_latch.
+
+16.3 Sizing on the RC extraction
+--------------------------------
+
+On the extracted netlist of commit 7c7bbc0, with RL at 2.7 x 0.5 um and Rf
+at 1 x 0.7 um, the peak swing at slow read 323.2 mV against the 320 mV
+row and the settled swing at fast 194.3 mV against the project's 200 mV.
+The sizes of RL and Rf were then edited in that netlist and in the
+schematic it is matched against, and qcml_latch's bench was run with
+``signoff sim`` at slow and fast. The figures are listed in the following
+table, peak and settled swing in mV and the low margin at fast, 2.565 V
+and -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 14
+
+   * - RL, Rf (rppd, um)
+     - slow peak
+     - slow settled
+     - fast peak
+     - fast settled
+     - fast cold low margin
+   * - 2.7 x 0.5, 1 x 0.7
+     - 323.2
+     - 233.9
+     - 269.0
+     - 194.3
+     - 26.9
+   * - 2.7 x 0.5, 1.5 x 0.7
+     - 317.8
+     - 233.1
+     - 263.7
+     - 194.3
+     - 22.6
+   * - 2.7 x 0.5, 1.5 x 0.5
+     - 315.7
+     - 232.8
+     - 261.7
+     - 194.3
+     - 22.6
+   * - 2.7 x 0.5, 2 x 0.7
+     - 315.5
+     - 232.7
+     - 261.3
+     - 194.2
+     - 26.8
+
+A smaller Rf peaks less and leaves the settled swing where it was, so Rf
+is drawn at 2 x 0.7 um. The two Rf of 1.5 um width leave Q and Q_N about
+8 mV apart in their settled low level at that cold point, which the other
+two do not, and no cause was found. The settled swing at fast cannot rise
+without the peak at slow. A waveform of the slow bench shows why: at each
+opening clock edge both outputs rise by about 50 mV together, Q to 1.871 V
+against its settled 1.800 V, because the tail node falls while the clock
+switches hand the current over and its capacitance carries part of the
+slice current. The fast settled swing therefore stands in
+``signoff/pending``.
+
+16.4 Sign-off figures
+---------------------
+
+The figures of the drawn cell, from ``signoff run signoff/felane.toml
+--only spec`` on 2026-12-21 on the cells of commit ed18132, are listed in
+the following table, each as the corner and then its cold or stress
+points. Every locked row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - peak swing (mV), corner and 2.565 V, -40 C
+     - 290.1 to 294.6, 279.4 to 283.7
+     - 309.5 to 314.3, 299.0 to 303.3
+     - 256.4 to 259.6, 251.9 to 255.2
+   * - least settled swing (mV)
+     - 217.9
+     - 232.9
+     - 194.4
+   * - tail (mA), corner and 2.565 V, -40 C
+     - 1.507, 1.457
+     - 1.464, 1.419
+     - 1.534, 1.472
+   * - CK to Q (ps)
+     - 12.4
+     - 14.9
+     - 10.7
+   * - divide-by-two (GHz)
+     - 70
+     - 40
+     - 95
+   * - least low margin (mV), corner and cold
+     - 44.0, 31.8
+     - 47.4, 34.4
+     - 39.3, 27.0
+   * - least high margin (mV), corner and cold
+     - 62.3, 66.8
+     - 71.1, 80.3
+     - 40.4, 46.4
+   * - greatest forward Vbc at 2.835 V (V)
+     - 0.275
+     - 0.297
+     - 0.263
+   * - greatest Vce peak at 2.835 V (V)
+     - 1.005
+     - 1.030
+     - 0.977
+   * - greatest sg13_lv_nmos voltage, bias on and off (V)
+     - 0.904, 1.250
+     - 0.976, 1.195
+     - 0.898, 1.294
+
+The divide-by-two ceiling of the study and of the drawn cell are listed
+side by side in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - run
+     - tt
+     - slow
+     - fast
+   * - schematic with the study's wiring, 817547f (section 16.1)
+     - 80 GHz
+     - 60 GHz
+     - 110 GHz
+   * - RC extraction, cells of ed18132
+     - 70 GHz
+     - 40 GHz
+     - 95 GHz
+
+The findings of the latch study are listed in the following table in the
+project's terms, with the figures at 2.835 V and -40 C and 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -2026,26 +2209,50 @@ table in the project's terms, with the study's figures at 2.835 V and
    * - id
      - finding
      - schematic study
-     - status
+     - drawn cell, RC extraction
    * - L1
      - at 1.0 mA no sizing divided 80 GHz at tt and 55 GHz at slow; at 1.5 mA the plan's sizing divided 90 and 65 GHz before extraction
      - the plan's sizing 85 GHz at tt and 60 GHz at slow, the chosen one 80 and 60 GHz (90 and 75 GHz at the cold points)
-     - extracted ceiling not measured: no layout (issue: latches)
+     - 70 GHz at tt, 40 GHz at slow and 95 GHz at fast; under the 80 GHz goal, which stands in ``signoff/pending``
    * - L2
      - the L2 clock high puts 1.77 to 1.82 V between a clock switch's gate and the substrate, which the oxide does not see
      - Vgs, Vds and Vgd of every sg13_lv_nmos at most 0.974 V, and 1.294 V with the bias off; gate to bulk 1.75 to 1.82 V at 125 C, not counted
-     - stress decks built; judged on the schematic only
+     - Vgs, Vds and Vgd at most 0.976 V, and 1.294 V with the bias off, against 1.50 V; gate to bulk not counted
    * - P1
      - forward Vbc 0.366 V on edges at 2.835 V and 125 C against 0.35 V
      - 0.293, 0.309 and 0.290 V at tt, slow and fast and 125 C, against 0.320, 0.337 and 0.305 V with the plan's sizing
-     - met on the schematic with wiring, under the 0.33 V aim
+     - 0.275, 0.297 and 0.263 V at tt, slow and fast and 125 C, under the 0.33 V aim
    * - P2
      - with the bias off the tail node reached 1.52 to 1.59 V
      - with rtb the greatest MOS voltage is 1.249, 1.195 and 1.294 V, and without it 1.685, 1.697 and 1.661 V
-     - met on the schematic with wiring
+     - 1.250, 1.195 and 1.294 V at 125 C with the bias off, against 1.50 V
 
-A floorplan count from the PCell extents finds that the cell does not fit
-one 30.24 um row. Beside three HBT rows and two clock switches, the one
-free strip holds RL or the bleeds and Rf, never all of them. The cell therefore takes
-two rows as a block-class cell, which the stick converter, the LEF writer,
-the lane template and the routed block do not yet support.
+16.5 Liberty and Verilog
+------------------------
+
+qcml_latch has no Liberty or Verilog yet, so signoff's liberty, logic and
+arcs checks stand in ``signoff/pending`` for it. The characteriser takes
+D at L1 and CK at L2, which it writes as an input_voltage group of its
+own, but a latch run on the extracted qcml_latch costs far more than one
+on hbt_latch. Each run holds ten copies with their own bias_mirror, and
+the extracted cell has 28 sg13_lv_nmos, its 20 um switches split into
+fingers, against 8 in hbt_latch. At tt the CK and D runs took 440 to
+540 s each under KLU, on eight busy cores, against about 10 s for
+hbt_latch. Under Sparse 1.3 the first nanosecond of the 12 ps CK run took
+30.5 s with 206 time points, against 862 under KLU, so a corner of 16 runs
+needs about 20 minutes of one core. ``make characterise`` leaves the cell
+out until the budget of CI holds it.
+
+16.6 Cross-check
+----------------
+
+The divide-by-two rate at tt, 70 GHz, is compared with 1 / (2 t_CKQ), where
+t_CKQ is the greatest CK to Q delay of the latch at fanout 1 and 2 in a
+deck that ``felane/characterise/cross.py`` writes on the extracted cells.
+That delay is 11.96 ps, so the hand figure is 41.8 GHz and the rate lies
+1.67 times above it, outside the band of 4/3 either way that holds for
+hbt_latch. The deck's L2 clock has 8 ps edges, while the bench clocks the
+loop at 70 GHz with edges of a quarter period, 3.6 ps, and the MOS clock
+switches answer the edge rate more than an HBT clock pair does. The check
+still tells a factor of 2 from the figure, and it stands in
+``signoff/pending`` until its hand rule takes the edge rate.

@@ -13,13 +13,20 @@ joins the block in the issue that draws it.
 1 Design
 ========
 
-The block holds two rows of 8 lanes on LaneSite, the lower row R0 and the
+The block holds two rows of 12 lanes on LaneSite, the lower row R0 and the
 upper row MX, so that both rows share the VCC rail. A lane_tap is fixed at
-both ends of each row. Two cml_buf_x1 form a chain from the block inputs
+both ends of each row and in lane 6, so that no two taps of a row stand
+more than eight lanes apart. Two cml_buf_x1 form a chain from the block inputs
 A and A_N into one cml_buf_x2, which drives the inputs of four more
 cml_buf_x1, whose outputs leave at Y to Y3 and Y_N to Y3_N. An hbt_latch
 takes its D and D_N from the block pins LD and LD_N and its CK and CK_N
-from the outputs of the first buffer, and drives LQ and LQ_N. One
+from the outputs of the first buffer, and drives LQ and LQ_N. The
+two-row qcml_latch is fixed in lane 2 across both rows, with its D and
+D_N on MD and MD_N, its CK and CK_N on the L2 clock pins MCK and MCK_N and
+its outputs on MQ and MQ_N. The hbt_latch is fixed one site to its right
+in row 0, so that the clock pins of the two latches, on the same Metal3
+tracks 7 and 8 and on different nets, end 1.44 um apart. Abutted, the two
+bias rails would touch end to end (see below). One
 bias_mirror makes VBN for all of them from the 50 uA reference that enters
 at the block's VBN pin. Every VBN pin is on that net. The placer puts the
 buffers and the bias_mirror in both rows. The block draws a Metal1 rail
@@ -36,14 +43,14 @@ grid are given in the following table.
    * - item
      - value
    * - die
-     - 124.80 x 70.56 um, core at (4.80, 5.04), a whole number of Metal2
+     - 182.40 x 70.56 um, core at (4.80, 5.04), a whole number of Metal2
        and Metal3 pitches, so that every cell track lies on a block track
    * - rows
-     - 2 of 240 sites, R0 and MX
+     - 2 of 360 sites, R0 and MX
    * - rails
      - Metal3, 1.26 um, along every row edge and across every gap
    * - straps
-     - TopMetal1, 1.80 um, centred on each of the 9 lane boundaries, VCC
+     - TopMetal1, 1.80 um, centred on each of the 13 lane boundaries, VCC
        and VEE in turn, with a Via3, Via4 and TopVia1 stack onto each
        Metal3 rail of the same net; they are the block's VCC and VEE pins
    * - placement padding
@@ -111,6 +118,15 @@ as it is now drawn.
 
 4 Results
 =========
+
+With qcml_latch in the block, ``make block`` at a7f1d69 placed and routed
+16 instances (bias_mirror 1, cml_buf_x1 6, cml_buf_x2 1, hbt_latch 1,
+lane_tap 6, qcml_latch 1) with 56 signal and bias pins, each on a net with
+another terminal and none without an access point, and 0 router
+violations, in 2217 um of wire (Metal2 260, Metal3 1108, Metal4 848) and
+90 vias (Via2 51, Via3 39). The 49 access points it counts are those of
+the row cells, because the router counts the pins of a block-class cell
+apart.
 
 With hbt_latch in the block, ``make block`` at 5907235 placed and routed
 13 instances (bias_mirror 1, cml_buf_x1 6, cml_buf_x2 1, hbt_latch 1,
