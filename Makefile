@@ -36,8 +36,8 @@ LIBERTY         := $(CORNERS:%=build/lib/felane_%.lib)
 CHARACTERISED   := build/lib/.characterised
 
 # qcml_latch is drawn and signed off, but its latch runs on the RC netlist
-# take about an hour of one core a corner, more than CI holds, so it has
-# no Liberty or Verilog yet (signoff/pending).
+# take about 20 minutes of one core a corner, more than CI holds beside its
+# benches, so it has no Liberty or Verilog yet (signoff/pending).
 UNCHARACTERISED := qcml_latch
 LIBERTY_CELLS   := $(filter-out $(UNCHARACTERISED),$(CELLS))
 LIBERTY_JOBS    := 2
