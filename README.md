@@ -157,7 +157,7 @@ or not built yet stands in `signoff/pending`, a row each.
 | cml_buf_x2 | buffer, L1 in and out, one Nx = 1 npn13G2 a branch in the pair and in the loads, Rf about 35 ohm, 8 tail slices of 0.25 mA and a tail bleed, drawn for the least output wiring, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the slow pin capacitance of A and A_N; every specification row is judged and met (`doc/design_review.rst`, section 14) |
 | hbt_latch | latch, D and Q at L0, CK at L1, transparent while CK is high, data and storage pairs on a clock pair whose two tail halves of 2 slices meet through a 240 ohm rppd, rppd loads and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the pulse width of CK; every locked row is met, and the project's high-margin row at slow stands in `signoff/pending` (`doc/design_review.rst`, section 15) |
 | lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original and routed pass; its decoupling row passes, and its bench stands in for logic |
-| qcml_latch | latch, D and Q at L1, CK at L2, transparent while CK is high, sg13_lv_nmos clock switches of 20 um with rhigh shunts steering 6 tail slices between an input pair and a cross-coupled pair, active-inductor loads (RL about 74 ohm, Rf about 126 ohm) with rhigh bleeds and a tail bleed; two rows tall, a block-class cell, signed off on RC extraction | see `signoff/pending` and `doc/design_review.rst`, section 16 |
+| qcml_latch | latch, D and Q at L1, CK at L2, transparent while CK is high, sg13_lv_nmos clock switches of 20 um with rhigh shunts steering 6 tail slices between an input pair and a cross-coupled pair, active-inductor loads (RL about 74 ohm, Rf about 126 ohm) with rhigh bleeds and a tail bleed; two rows tall, a block-class cell, signed off on RC extraction | drc, lvs, pex, lef, original and routed pass; every locked row is met; its settled swing at fast, its toggle cross-check and its Liberty and Verilog, and so logic, liberty and arcs, stand in `signoff/pending` (`doc/design_review.rst`, section 16) |
 
 The bleed of each active-inductor load, about 0.11 mA at tt, is an rhigh
 resistor (about 16.5 kOhm in 5 um) rather than rppd, which would need about
