@@ -29,8 +29,8 @@ xdut  A A_N Y Y_N VBN VCC_R 0 cml_buf_x1
 * Largest step 1 ps: at 20 ps, against 8 ps edges, forward Vbc read 17 mV
 * high and the Vce peak 26 mV low.
 * KLU, which ran this deck in about 60% of the time of Sparse 1.3. It is
-* no general choice: under KLU the cml_buf_x2 deck, and qcml_latch's runs
-* at a largest step over 1 ps, ran several times slower.
+* no general choice: under KLU the cml_buf_x2 deck and the qcml_latch
+* transients ran several times slower.
 option klu
 tran 1p 60n 0 1p
 *@ mos     mos_off_v xdrv xdut

@@ -36,8 +36,8 @@ xdut  D D_N CK CK_N Q Q_N VBN VCC_R 0 hbt_latch
 
 * Largest step 1 ps, as in the buffer decks
 * KLU, which ran this deck in about 60% of the time of Sparse 1.3. It is
-* no general choice: under KLU the cml_buf_x2 deck, and qcml_latch's runs
-* at a largest step over 1 ps, ran several times slower.
+* no general choice: under KLU the cml_buf_x2 deck and the qcml_latch
+* transients ran several times slower.
 option klu
 tran 1p 60n 0 1p
 *@ mos     mos_off_v xdrv xdut xbias

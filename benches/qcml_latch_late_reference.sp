@@ -34,11 +34,6 @@ xdut  D D_N CK CK_N Q Q_N VBN VCC_R 0 qcml_latch
 .control
 
 * Largest step 1 ps, as in the buffer decks
-* KLU, which ran this deck at tt and 125 C in about 55% of the time of
-* Sparse 1.3 with the same figures. At a coarser largest step it took many
-* more time steps on this cell, so the benches and the characteriser keep
-* Sparse.
-option klu
 tran 1p 60n 0 1p
 *@ mos     mos_off_v xdrv xdut xbias
 *@ vce     vce_max_v xdrv xdut

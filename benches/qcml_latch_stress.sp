@@ -59,9 +59,6 @@ op
 * six clock periods, from D low
 alterparam data = 0
 reset
-* KLU, as in the late-reference deck. At tt and 125 C it printed the same
-* figures as Sparse 1.3 here.
-option klu
 tran 1p 6n 0 1p
 *@ vce     vce_max_v xdut xl1 xl2
 *@ vbe_rev vbe_rev_v xdut xl1 xl2
