@@ -1,15 +1,17 @@
 * qcml_latch_late_reference.sp: device voltages with the reference 20 ns late
 * ----------------------------------------------------------------------------
 * benches/qcml_latch_late_reference.sp
-* qcml_latch pair power-up, supply before reference
+* qcml_latch power-up, supply before reference
 * ----------------------------------------------------------------------------
 *
 * Run by felane/characterise/stress.py. VCC ramps up in 10 ns and the 50 uA
-* reference reaches bias_mirror 20 ns later. A master qcml_latch takes L1
-* data from a powered neighbour, and the latch under test takes its D from
-* the master. Both are clocked at L2. The inputs toggle throughout, at
-* levels from a replica npn13G2 on a steady supply, shifted down with the
-* ramping one.
+* reference reaches bias_mirror 20 ns later. The latch under test takes L1
+* data from a powered neighbour and is clocked at L2. The inputs toggle
+* throughout, at levels from a replica npn13G2 on a steady supply, shifted
+* down with the ramping one. D from an unbiased master is the case of the
+* bias-off deck. With such a master here as well, the six runs of this
+* deck took about 1,900 core-seconds, more than CI holds beside the other
+* benches.
 
 vcc   VCC 0 {vdd}
 irep  rep 0 1m
@@ -28,16 +30,15 @@ bckn  CK_N 0 V = max(v(VCC_R) - 2 * v(VBE_REP) + 0.55 - 0.50 * v(clk), 0)
 bd    I    0 V = max(v(VCC_R) - v(VBE_REP) - 0.20 + 0.25 * v(dat), 0)
 bdn   I_N  0 V = max(v(VCC_R) - v(VBE_REP) + 0.05 - 0.25 * v(dat), 0)
 
-xdrv  I I_N CK_N CK D D_N VBN VCC_R 0 qcml_latch
-xdut  D D_N CK CK_N Q Q_N VBN VCC_R 0 qcml_latch
+xdut  I I_N CK CK_N Q Q_N VBN VCC_R 0 qcml_latch
 
 .control
 
 * Largest step 1 ps, as in the buffer decks
 tran 1p 60n 0 1p
-*@ mos     mos_off_v xdrv xdut xbias
-*@ vce     vce_max_v xdrv xdut
-*@ vbe_rev vbe_rev_v xdrv xdut
-*@ vbc_fwd vbc_fwd_v xdrv xdut
+*@ mos     mos_off_v xdut xbias
+*@ vce     vce_max_v xdut
+*@ vbe_rev vbe_rev_v xdut
+*@ vbc_fwd vbc_fwd_v xdut
 .endc
 .end
