@@ -165,6 +165,26 @@ support, took 2997 s while other simulations ran on the machine's other
 cores: setup 43 s, views 43 s, characterise 457 s, unit 145 s, block 62 s,
 signoff 2190 s and cross 56 s.
 
+With qcml_latch drawn, a clean clone of commit 2ef12c6 was run with the
+same command on 2026-12-21 while a second clone ran on two other cores.
+Its stages took setup 35 s, views 51 s, characterise 375 s, unit 147 s and
+block 58 s, and it was stopped after 56 minutes with the last qcml_latch
+stress runs still going. In ``signoff run signoff/felane.toml --only
+spec`` on eight cores the same day, the benches took the following
+core-seconds, summed over their run folders: cml_buf_x1 327,
+cml_buf_x1_stress 537, cml_buf_x2 352, hbt_latch 192, hbt_latch_stress 726,
+qcml_latch 731, qcml_latch_stress 2152 and bias_mirror 264. Of each
+qcml_latch stress run, the late-reference deck with two latches took
+about three quarters. Three changes followed. The late-reference decks of
+cml_buf_x1 and hbt_latch run under KLU, with which the hbt_latch deck
+printed the same figures as under Sparse 1.3 in about half the time.
+KLU is set per deck, not in ``[spice]``, because it ran the cml_buf_x2
+late-reference deck, qcml_latch's bias-off deck and every qcml_latch run
+with a largest step over 1 ps several times slower. qcml_latch's
+late-reference deck holds the latch under test alone, with D from a
+powered neighbour, and the case of D from an unbiased master is left to
+its bias-off deck. qcml_latch has no Liberty yet (section 3).
+
 3 Characterisation
 ==================
 
@@ -270,3 +290,15 @@ midpoints cost two of every five grid transients. Dropping them, and
 keeping the load midpoints, which ride in the same transient, brings the
 projection to about 12 minutes, with nothing to spare, so the grids or the
 run settings must be sized again before the latches are characterised.
+
+The drawn qcml_latch is far dearer than the projection's 491
+core-seconds. Its extracted netlist holds 28 sg13_lv_nmos, the 20 um clock
+switches split into their fingers, against 8 in hbt_latch. With KLU in the
+characteriser's options, as tried on 2026-12-21, its CK and D transients at
+tt took 440 to 540 s each on eight busy cores. Under Sparse 1.3 the first
+nanosecond of the 12 ps CK transient took 30.5 s on one core, with 206 time
+points against 862 under KLU, so its 16 runs a corner come to about 20
+minutes of one core, and the three corners to an hour. ``make
+characterise`` therefore leaves qcml_latch out (UNCHARACTERISED in the
+Makefile), and its Liberty, logic and arcs items stand in
+``signoff/pending``.
