@@ -183,7 +183,12 @@ late-reference deck, qcml_latch's bias-off deck and every qcml_latch run
 with a largest step over 1 ps several times slower. qcml_latch's
 late-reference deck holds the latch under test alone, with D from a
 powered neighbour, and the case of D from an unbiased master is left to
-its bias-off deck. qcml_latch has no Liberty yet (section 3).
+its bias-off deck. qcml_latch has no Liberty yet (section 3). A clean
+clone of commit e1e1815, with those changes, was then run alone on the
+machine with the same command. It passed in 3295 s: setup 47 s, views
+56 s, characterise 311 s, unit 108 s, block 41 s, signoff 2641 s and
+cross 90 s. That is 55 of the 60 minutes and 7 over the 48 that the plan
+shares out, which stands as the pending row budget:signoff.
 
 3 Characterisation
 ==================
