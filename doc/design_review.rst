@@ -2179,6 +2179,12 @@ points. Every locked row is met.
      - 0.976, 1.195
      - 0.898, 1.294
 
+The late-reference stress deck then lost its master latch (CI budget,
+section 2). In the clean-clone CI run of e1e1815 that followed, the
+greatest Vce peak read 1.072 V at slow, 2.835 V and -40 C, against 1.6 V,
+while the greatest forward Vbc, the greatest voltage with the bias off,
+the swings and the divide-by-two rates read as in the table.
+
 The divide-by-two ceiling of the study and of the drawn cell are listed
 side by side in the following table.
 
