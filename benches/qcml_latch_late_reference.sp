@@ -10,8 +10,8 @@
 * throughout, at levels from a replica npn13G2 on a steady supply, shifted
 * down with the ramping one. D from an unbiased master is the case of the
 * bias-off deck. With such a master here as well, the six runs of this
-* deck took about 1,900 core-seconds, more than CI holds beside the other
-* benches.
+* deck took about 1,600 core-seconds on eight busy cores, more than CI
+* holds beside the other benches.
 
 vcc   VCC 0 {vdd}
 irep  rep 0 1m

@@ -2060,7 +2060,7 @@ of the VBN pin are one net. Without that wire signoff's lvs reports the
 port VBN open, with its two labels unconnected. The current check passes
 all 68 wires, vias and devices. The closest are the Q, Q_N, eq and eqn
 wires, 2.005 mA against 2.32 mA, and their six-cut Via1 arrays, 2.005 mA
-against 2.40 mA (``make layout``). The cell passes the kit DRC with
+against 2.40 mA (``make layout`` at ed18132). The cell passes the kit DRC with
 extra rules and signoff's drc, lvs, pex, lef and original. abutment judges
 row cells only, and the routed block places the cell beside an hbt_latch.
 

@@ -78,6 +78,11 @@ def test_cells_take_vbn_from_bias_mirror():
     assert "xbias o_VBN o_VCC 0 bias_mirror" in text
 
 
+def test_every_deck_takes_the_tighter_reltol():
+    text = currents.deck("cml_buf_x1", [], {}, {}, "tt", 125, {}, {})
+    assert ".options reltol=0.0001" in text.splitlines()
+
+
 def test_bias_mirror_takes_the_reference_alone():
     text = currents.deck("bias_mirror", [], {}, {}, "tt", 125, {}, {})
     assert "iref o_VCC o_VBN 5e-05" in text
