@@ -157,7 +157,7 @@ or not built yet stands in `signoff/pending`, a row each.
 | cml_buf_x2 | buffer, L1 in and out, one Nx = 1 npn13G2 a branch in the pair and in the loads, Rf about 35 ohm, 8 tail slices of 0.25 mA and a tail bleed, drawn for the least output wiring, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the slow pin capacitance of A and A_N; every specification row is judged and met (`doc/design_review.rst`, section 14) |
 | hbt_latch | latch, D and Q at L0, CK at L1, transparent while CK is high, data and storage pairs on a clock pair whose two tail halves of 2 slices meet through a 240 ohm rppd, rppd loads and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the pulse width of CK; every locked row is met, and the project's high-margin row at slow stands in `signoff/pending` (`doc/design_review.rst`, section 15) |
 | lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original and routed pass; its decoupling row passes, and its bench stands in for logic |
-| qcml_latch | latch, D and Q at L1, CK at L2, transparent while CK is high, sg13_lv_nmos clock switches of 20 um with rhigh shunts steering 6 tail slices between an input pair and a cross-coupled pair, active-inductor loads (RL about 74 ohm, Rf about 126 ohm) with rhigh bleeds and a tail bleed; two rows tall, a block-class cell, signed off on RC extraction | drc, lvs, pex, lef, original and routed pass; every locked row is met; its settled swing at fast, its toggle cross-check and its Liberty and Verilog, and so logic, liberty and arcs, stand in `signoff/pending` (`doc/design_review.rst`, section 16) |
+| qcml_latch | latch, D and Q at L1, CK at L2, transparent while CK is high, sg13_lv_nmos clock switches of 20 um with rhigh shunts steering 6 tail slices between an input pair and a cross-coupled pair, active-inductor loads (RL about 74 ohm, Rf about 126 ohm) with rhigh bleeds and a tail bleed; two rows tall, a block-class cell, signed off on RC extraction | drc, lvs, pex, lef, original and routed pass; every locked row is met on the benches' divide-by-two loop, but its peak swing with data that repeats (qcml_latch_repeat) misses 320 mV at slow and tt; that swing, its settled swing at fast, its toggle cross-check and its Liberty and Verilog, and so logic, liberty and arcs, stand in `signoff/pending` (`doc/design_review.rst`, section 16) |
 
 The bleed of each active-inductor load, about 0.11 mA at tt, is an rhigh
 resistor (about 16.5 kOhm in 5 um) rather than rppd, which would need about
@@ -218,6 +218,7 @@ cells.
 | hbt_latch | `benches/hbt_latch.sp` | swing_mv, settled_swing_mv, tail_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
 | hbt_latch_stress | `felane/characterise/stress.py` on `benches/hbt_latch_stress.sp`, `hbt_latch_bias_off.sp` and `hbt_latch_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
 | qcml_latch | `benches/qcml_latch.sp` | swing_mv, settled_swing_mv, tail_ma, delay_ps, toggle_ghz, low_margin_mv, high_margin_mv |
+| qcml_latch_repeat | `benches/qcml_latch_repeat.sp` | swing_mv, stored_wrong |
 | qcml_latch_stress | `felane/characterise/stress.py` on `benches/qcml_latch_stress.sp`, `qcml_latch_bias_off.sp` and `qcml_latch_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
 | bias_mirror | `felane/characterise/stress.py` on `benches/bias_mirror.sp` and `bias_mirror_kick.sp` | slice_ua, slice_spread_pct, vbn_settle_ns, vbn_kick_pct, mos_max_v |
 | lane_tap | `benches/lane_tap.sp` | decap_pf |
@@ -238,6 +239,14 @@ clock it at L2 from sources, because no cell of the library drives L2 yet.
 runs the deck on the schematic, and `felane/study/qcml_wiring.py` writes a
 study netlist with wiring estimates, which `-D qcml_schematic=PATH` puts
 in place of the committed schematic (`doc/design_review.rst`, section 16).
+
+The qcml_latch_repeat deck drives D of one qcml_latch from a cml_buf_x1
+at L1 with the data 1, 1, 0, 0, 1, moving in the middle of each hold
+phase of a 300 ps L2 clock, with the load of the qcml_latch deck. The
+latch then opens with D equal to its stored Q as well as opposite, which
+the divide-by-two loop never does. swing_mv is the peak-to-peak of each
+output from the second opening edge on, at a largest step of 0.5 ps, and
+stored_wrong counts the bits not held 20 ps before each closing edge.
 
 bias_mirror's decks feed a row of eight extracted cml_buf_x1 from one
 bias_mirror. The first runs one transient from zero. VCC and the reference
