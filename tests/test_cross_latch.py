@@ -268,3 +268,39 @@ def test_garbled_pulse_width_fails(tmp_path):
     path.write_text(text[:start] + 'values ("0.0000, 1.0000' + text[end:])
     with pytest.raises(cross.CrossError, match="not one number"):
         cross.liberty_width_ps(str(path))
+
+
+# ----------------------------------------------------------------------------
+# Power-up with the clock low
+# ----------------------------------------------------------------------------
+
+def test_powerup_deck_ramps_supply_and_reference_and_holds_ck_low():
+    lines = cross.powerup_deck("build/cross/extracted", "tt", 25, 2.7, 0.88).splitlines()
+    assert "vcc VCC 0 pwl(0 0 1e-09 2.7)" in lines
+    assert "iref VCC VBN pwl(0 0 1e-09 5e-05)" in lines
+    # D high and D_N low at L0, CK low and CK_N high at L1, all from VCC
+    assert "bd D 0 V = max(v(VCC) - 0, 0)" in lines
+    assert "bdn D_N 0 V = max(v(VCC) - 0.25, 0)" in lines
+    assert "bck CK 0 V = max(v(VCC) - 1.08, 0)" in lines
+    assert "bckn CK_N 0 V = max(v(VCC) - 0.83, 0)" in lines
+    assert "xdut D D_N CK CK_N Q Q_N VBN VCC 0 hbt_latch" in lines
+    assert not [line for line in lines if line.startswith((".nodeset", ".ic"))]
+
+
+def test_powerup_deck_of_a_latch_without_levels_fails():
+    with pytest.raises(cross.CrossError, match="no drive levels for latch nolatch"):
+        cross.powerup_deck("build/cross/extracted", "tt", 25, 2.7, 0.88, "nolatch")
+
+
+@pytest.mark.parametrize("state, reached", [(50.0, "Q = 1"), (49.9, "no state"), (-49.9, "no state"),
+                                            (-50.0, "Q = 0")])
+def test_powerup_state_just_either_side_of_a_decision(monkeypatch, tmp_path, state, reached):
+    monkeypatch.setattr(cross, "run_deck", lambda folder, text, where: "state_mv = %g\n" % state)
+    line = cross.powerup_line("x", LIMITS, str(tmp_path))
+    assert line.endswith(reached) and ("%+.1f mV" % state) in line
+
+
+def test_garbled_powerup_output_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(cross, "run_deck", lambda folder, text, where: "state_mv = about zero\n")
+    with pytest.raises(cross.CrossError):
+        cross.powerup_line("x", LIMITS, str(tmp_path))

@@ -134,6 +134,16 @@ LATCH_OPENS   = (0.75e-9, 1.75e-9)
 DATA_LOW      = -0.25             # V from VCC, L0
 LATCH_WAVE    = ("v(ck)", "v(ck_n)", "v(qa)", "v(qa_n)", "v(qb)", "v(qb_n)")
 
+# One hbt_latch powered up with its clock low: VCC and the reference ramp
+# up together from 0 V, CK and CK_N follow VCC at the clock's low level and
+# D at its high level. The latch has no power-up state of its own, so the
+# state it reaches is printed and gates nothing.
+POWERUP_RAMP  = 1e-9              # s
+POWERUP_STOP  = 60e-9             # s
+POWERUP_STEP  = 10e-12            # s
+POWERUP_LOAD  = 16e-15            # F on Q and on Q_N
+POWERUP_DECIDED = 50.0            # mV of Q - Q_N, either way, for a state
+
 # The toggle rate may lie 4/3 either way of 1 / (2 t_CKQ). From 30 GHz up
 # the bench's list steps by a sixth of the rate or less, and near its limit
 # the loop divides with less than its full swing, which the hand rule leaves
@@ -835,6 +845,39 @@ def latch_deck(extracted, corner_name, temp, vdd, vbe, cell=LATCH):
     return "\n".join(lines) + "\n"
 
 
+def powerup_deck(extracted, corner_name, temp, vdd, vbe, cell=LATCH):
+    """A latch held closed while VCC and its reference ramp up, D high."""
+    if cell not in LATCH_LEVELS:
+        raise CrossError("no drive levels for latch %s" % cell)
+    zero, one, low, high = [count * vbe - offset for offset, count in LATCH_LEVELS[cell]]
+    lines = ["* %s power-up with CK low, written by %s" % (cell, GENERATOR)]
+    lines += header_lines(corner_name, temp)
+    lines += [".include %s" % os.path.abspath(os.path.join(extracted, name + ".spice")) for name in (cell, MIRROR[1])]
+    lines += ["vcc VCC 0 pwl(0 0 %.9g %g)" % (POWERUP_RAMP, vdd),
+              "iref VCC VBN pwl(0 0 %.9g %g)" % (POWERUP_RAMP, REFERENCE),
+              "xbias VBN VCC 0 bias_mirror"]
+    for name, node, drop in (("bd", "D", one), ("bdn", "D_N", zero), ("bck", "CK", low), ("bckn", "CK_N", high)):
+        lines.append("%s %s 0 V = max(v(VCC) - %.6g, 0)" % (name, node, drop))
+    lines += ["xdut D D_N CK CK_N Q Q_N VBN VCC 0 %s" % cell,
+              "cq Q 0 %g" % POWERUP_LOAD, "cqn Q_N 0 %g" % POWERUP_LOAD,
+              ".control", "tran %.9g %.9g" % (POWERUP_STEP, POWERUP_STOP),
+              "let q_diff = v(q) - v(q_n)", "meas tran state find q_diff at=%.9g" % POWERUP_STOP,
+              "let state_mv = state * 1000", 'echo "state_mv = $&state_mv"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def powerup_line(extracted, limits_path, work, cell=LATCH):
+    """The state a latch reaches at tt with CK low from power-up, as a note."""
+    vdd, temp, vbe = corner(limits_path, "tt")
+    where = "%s power-up" % cell
+    state = read_figures(run_deck(os.path.join(work, "%s_powerup" % cell),
+                                  powerup_deck(extracted, "tt", temp, vdd, vbe, cell), where),
+                         ["state_mv"], where)["state_mv"]
+    reached = "Q = 1" if state >= POWERUP_DECIDED else "Q = 0" if state <= -POWERUP_DECIDED else "no state"
+    return "note  %s at tt, CK low and D high from power-up: Q - Q_N = %+.1f mV after %g ns, %s" % (
+        cell, state, POWERUP_STOP * 1e9, reached)
+
+
 def wave_run(folder, deck, where, names=WAVE):
     run_deck(folder, deck, where)
     return read_wave(os.path.join(folder, "wave.txt"), names)
@@ -1322,6 +1365,7 @@ def main(argv=None):
     try:
         results = run_checks(args.values, args.extracted, args.limits, args.work, args.jobs, args.liberty)
         lines, failed = verdicts(results, listed(args.pending))
+        lines.append(powerup_line(args.extracted, args.limits, args.work))
     except (CrossError, OSError, KeyError) as error:
         print("cross: %s" % error, file=sys.stderr)
         return 1

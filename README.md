@@ -101,7 +101,10 @@ toggle rate come from decks that the script writes on the netlists of
 row on its figure. The divide-by-two rate of hbt_latch is held against
 1 / (2 t_CKQ), with t_CKQ the greatest CK to Q delay of a latch at the
 loop's two loads. A cross-check that misses fails unless
-`signoff/pending` lists it as `cross:NAME`.
+`signoff/pending` lists it as `cross:NAME`. Last, it powers up one
+extracted hbt_latch at tt with CK held low and D high and prints the
+state that the latch reaches, as a note that gates nothing, because the
+circuit has no power-up state of its own.
 CI runs `.ci/run`, which installs what is missing, prints the version of
 every tool and calls `make test`.
 
