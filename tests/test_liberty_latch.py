@@ -409,13 +409,25 @@ def three_corners(tmp_path, change=None):
 def test_verilog_latch_with_checks_from_the_liberty(tmp_path):
     paths = three_corners(tmp_path)
     text = verilog.module_text(CELL, verilog.read_views(paths), "tt", [os.path.basename(path) for path in paths])
-    assert "  always @(CK or D)\n    if (CK)\n      IQ <= D;\n" in text
+    assert "  // Q unknown until CK has first been high\n  always @(CK or D)\n    if (CK)\n      IQ <= D;\n" in text
+    assert "initial" not in text
     assert "    (posedge CK => (Q +: D)) = (5.000:5.000:5.000, 5.000:5.000:5.000);" in text
     assert "    (posedge CK => (Q_N -: D)) = " in text
     assert "    (D => Q_N) = " in text
     assert "    $setup(D, negedge CK, 4.000:5.000:6.500);" in text
     assert "    $hold(negedge CK, D, 1.600:2.000:2.600);" in text
     assert "    $width(posedge CK, 8.000:10.000:13.000);" in text
+
+
+def test_verilog_latch_without_an_output_of_its_stored_value_fails(tmp_path):
+    paths = three_corners(tmp_path)
+    views = verilog.read_views(paths)
+    for cells in views.values():
+        pins, arcs, latch = cells[CELL]
+        cells[CELL] = ([(name, direction, "IQN" if name == "Q" else function)
+                        for name, direction, function in pins], arcs, latch)
+    with pytest.raises(liberty.CharacteriseError, match="cell hbt_latch has 0 outputs of its stored value"):
+        verilog.module_text(CELL, views, "tt", ["felane_tt.lib"])
 
 
 @pytest.mark.parametrize("setup", [(4e-12, 6e-12), (6e-12, 4e-12)])

@@ -36,8 +36,6 @@ def unknown_until_open(states):
 # Committed models
 # ----------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="listed miss: verilog/hbt_latch.v stores 0 at power-up, "
-                                        "where the extracted latch has no defined state")
 def test_hbt_latch_is_unknown_until_the_clock_is_first_high(tmp_path):
     states = simulate(tmp_path, os.path.join(ROOT, "verilog", "hbt_latch.v"), "hbt_latch")
     assert unknown_until_open(states), states

@@ -13,8 +13,7 @@ module hbt_latch (D, D_N, CK, CK_N, Q, Q_N, VBN);
   reg IQ;
   wire IQN;
 
-  initial IQ = 1'b0;
-
+  // Q unknown until CK has first been high
   always @(CK or D)
     if (CK)
       IQ <= D;

@@ -142,10 +142,12 @@ def corner_spread(views, cell, typical, pick, what):
     return ":".join("%.3f" % value for value in spread(values, typical))
 
 
-def latch_lines(latch):
-    """Behavioural latch, opening while the enable is high, stored 0 at the start."""
+def latch_lines(latch, output):
+    """Behavioural latch, opening while the enable is high. The stored value
+    starts unknown, as the circuit has no power-up state of its own."""
     state, state_n = latch["state"]
-    return ["", "  reg %s;" % state, "  wire %s;" % state_n, "", "  initial %s = 1'b0;" % state, "",
+    return ["", "  reg %s;" % state, "  wire %s;" % state_n, "",
+            "  // %s unknown until %s has first been high" % (output, latch["enable"]),
             "  always @(%s or %s)" % (latch["enable"], latch["data"]),
             "    if (%s)" % latch["enable"], "      %s <= %s;" % (state, latch["data"]), "",
             "  not (%s, %s);" % (state_n, state)]
@@ -162,7 +164,10 @@ def module_text(cell, views, typical, names):
              "`timescale 1ps/1fs", "", "module %s (%s);" % (cell, ", ".join(name for name, _, _ in pins))]
     lines += ["  %-6s %s;" % (direction, name) for name, direction, _ in pins]
     if latch:
-        lines += latch_lines(latch)
+        stored = [name for name, direction, function in pins if direction == "output" and function == latch["state"][0]]
+        if len(stored) != 1:
+            raise CharacteriseError("cell %s has %d outputs of its stored value" % (cell, len(stored)))
+        lines += latch_lines(latch, stored[0])
     gates = ["  " + gate(name, function, cell) for name, direction, function in pins if direction == "output"]
     if gates:
         lines += [""] + gates

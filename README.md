@@ -74,7 +74,8 @@ miss even when the output returns. A search whose steps all store, or all
 miss, fails. The
 Verilog model is a level-sensitive latch whose `$setup` and `$hold` take
 the greater of D rising and falling, and whose `$width` is the CK high
-pulse, as min:typ:max over the corners.
+pulse, as min:typ:max over the corners. Its Q is unknown until CK has
+first been high, because the circuit has no power-up state of its own.
 
 Every figure of a specification row is printed by a `[[bench]]` of
 `signoff/felane.toml` and judged by `signoff run` at every locked corner
