@@ -157,8 +157,8 @@ or not built yet stands in `signoff/pending`, a row each.
 | cell | function | drawn checks |
 |---|---|---|
 | bias_mirror | VBN source: the 50 uA reference from VCC into a diode-connected sg13_lv_nmos of a fifth of a tail slice over five slice resistors, and a 44.3 um2 MOS capacitor of 14 fingers on VBN | drc, abutment, lvs, pex, lef, original and routed pass; its bench stands in for logic, and its compliance row stands in `signoff/pending` |
-| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the slow pin capacitance of A and A_N; every specification row is judged and met |
-| cml_buf_x2 | buffer, L1 in and out, one Nx = 1 npn13G2 a branch in the pair and in the loads, Rf about 35 ohm, 8 tail slices of 0.25 mA and a tail bleed, drawn for the least output wiring, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the slow pin capacitance of A and A_N; every specification row is judged and met (`doc/design_review.rst`, section 14) |
+| cml_buf_x1 | buffer, L1 in and out, active-inductor loads, 4 tail slices of 0.25 mA and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the slow pin capacitance of A and A_N; every specification row is judged and met at the benches' loads (section 5) |
+| cml_buf_x2 | buffer, L1 in and out, one Nx = 1 npn13G2 a branch in the pair and in the loads, Rf about 35 ohm, 8 tail slices of 0.25 mA and a tail bleed, drawn for the least output wiring, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the slow pin capacitance of A and A_N; every specification row is judged and met at the benches' loads (section 5) (`doc/design_review.rst`, section 14) |
 | hbt_latch | latch, D and Q at L0, CK at L1, transparent while CK is high, data and storage pairs on a clock pair whose two tail halves of 2 slices meet through a 240 ohm rppd, rppd loads and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the pulse width of CK; every locked row is met, and the project's high-margin row at slow stands in `signoff/pending` (`doc/design_review.rst`, section 15) |
 | lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original and routed pass; its decoupling row passes, and its bench stands in for logic |
 | qcml_latch | latch, D and Q at L1, CK at L2, transparent while CK is high, sg13_lv_nmos clock switches of 20 um with rhigh shunts steering 6 tail slices between an input pair and a cross-coupled pair, active-inductor loads (RL about 74 ohm, Rf about 126 ohm) with rhigh bleeds and a tail bleed; two rows tall, a block-class cell, signed off on RC extraction | drc, lvs, pex, lef, original and routed pass; every locked row is met on the benches' divide-by-two loop, but its peak swing with data that repeats (qcml_latch_repeat) misses 320 mV at slow and tt; that swing, its settled swing at fast, its toggle cross-check and its Liberty and Verilog, and so logic, liberty and arcs, stand in `signoff/pending` (`doc/design_review.rst`, section 16) |
@@ -226,6 +226,11 @@ cells.
 | qcml_latch_stress | `felane/characterise/stress.py` on `benches/qcml_latch_stress.sp`, `qcml_latch_bias_off.sp` and `qcml_latch_late_reference.sp` | vce_max_v, vce_dc_v, vbe_rev_v, vbc_fwd_v, mos_max_v, mos_off_v |
 | bias_mirror | `felane/characterise/stress.py` on `benches/bias_mirror.sp` and `bias_mirror_kick.sp` | slice_ua, slice_spread_pct, vbn_settle_ns, vbn_kick_pct, mos_max_v |
 | lane_tap | `benches/lane_tap.sp` | decap_pf |
+
+The swing rows are measured with each output of a buffer driving two
+inputs of a further copy of itself, from a straight 8 ps ramp. A
+cml_buf_x1 output with wiring alone on it, such as the Liberty's least
+load of 4 fF, overshoots past 320 mV at slow.
 
 The hbt_latch deck runs a divide-by-two loop of two latches, whose slave
 is the latch under test and drives the master's D and the D of a third
