@@ -1958,6 +1958,9 @@ the changes listed in the following table.
    * - load npn13G2
      - Nx = 1, or Nx = 2 stacked (finding P1)
      - Nx = 1
+   * - cross-neutralisation
+     - none
+     - four cap_cmim 1.2 x 1.2 um, from Q and Q_N to data and from D and D_N to hold
 
 16.1 Schematic study
 --------------------
@@ -2041,6 +2044,8 @@ by the origin of each device row.
      - rd1 to rd6 under the slices m1 to m6, one VBN poly bar
    * - 8.35 to 13.35
      - clock switches mck and mckn, shunts rsd and rsh, tail bleed rtb, with their gates on CK and CK_N tracks 7 and 8
+   * - 13.60, 18.50
+     - MIMs cdn and cd on one Metal5 plate on hold, between the switch drains and the data pair, and cqn and cq on data, over the data pair, centred 4.80 and 8.16 um from the left edge, with their top plates on TopMetal1 tracks 1 and 2, clear of the lane straps
    * - 17.85, 23.35
      - data pair qdn and qd, storage pair qsn and qs, in columns 3.5 and 10.9 um from the left edge, the Q branch on the left
    * - 28.75

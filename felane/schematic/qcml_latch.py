@@ -6,6 +6,7 @@ import hdl21 as h
 from hdl21.prefix import µ
 
 from felane.schematic import (
+    CAP_CMIM,
     LV_NMOS,
     NPN13G2,
     RHIGH,
@@ -13,13 +14,15 @@ from felane.schematic import (
     HbtParams,
     IhpMosParams,
     IhpResParams,
+    MimParams,
 )
 
 # Device sizes. RL, about 74 ohm, suits the short load wiring of the drawn
 # cell. Rf, about 126 ohm, lowers the peaking of the loads, so that the
 # peak swing at slow stays under 320 mV on the RC extraction. The output
 # bleeds are 2.5 um of rhigh, about 0.2 mA a side, which moves both levels
-# down for the margin of the low level.
+# down for the margin of the low level. The neutralising MIMs, 1.2 x
+# 1.2 um or about 2.3 fF, lie just above the kit's least MIM area.
 hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 load_hbt     = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 feed         = IhpResParams(w=2 * µ, l=0.7 * µ)
@@ -30,6 +33,7 @@ shunt        = IhpResParams(w=0.5 * µ, l=5 * µ)
 clock_switch = IhpMosParams(w=20 * µ, l=0.13 * µ, ng=8)
 tail_slice   = IhpMosParams(w=4 * µ, l=0.5 * µ, ng=2)
 degeneration = IhpResParams(w=1 * µ, l=1.27 * µ)
+neutraliser  = MimParams(w=1.2 * µ, l=1.2 * µ)
 
 SLICES = 6
 
@@ -73,6 +77,14 @@ class qcml_latch:
     # Tail bleed: with the bias off it holds the tail node, and so the
     # slice drains, below 1.50 V (design review rows F3 and P2)
     rtb  = RHIGH(tail_bleed)(p=tail, n=VEE, b=VEE)
+
+    # Cross-neutralisation. Each pair's emitter node is coupled to the
+    # bases of the other pair, so that the edge that turns one pair off
+    # does not lift both outputs through its base-emitter capacitance.
+    cq   = CAP_CMIM(neutraliser)(p=Q,   n=data)
+    cqn  = CAP_CMIM(neutraliser)(p=Q_N, n=data)
+    cd   = CAP_CMIM(neutraliser)(p=D,   n=hold)
+    cdn  = CAP_CMIM(neutraliser)(p=D_N, n=hold)
 
 
 # Tail, six 0.25 mA slices, each over its own degeneration
