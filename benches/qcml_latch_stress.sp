@@ -42,6 +42,12 @@ xdut  D D_N CK CK_N Q Q_N   VBN VCC 0 qcml_latch
 xl1   Q Q_N LK LK_N Z1 Z1_N VBN VCC 0 qcml_latch
 xl2   Q_N Q LK LK_N Z2 Z2_N VBN VCC 0 qcml_latch
 
+* From all nodes at 0 V the operating point ends in npn13G2 self-heating
+* NaN, and at 2.835 V and -40 C gmin stepping then drove the replica's
+* emitter to infinity, with a nodeset on VBN and the replica too. A 1 Tohm
+* shunt on every node, a few pA, bounds it.
+.option rshunt=1e12
+
 .control
 
 * Operating points with every latch open, D low and high. A closed latch

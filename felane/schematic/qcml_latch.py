@@ -18,14 +18,14 @@ from felane.schematic import (
 )
 
 # Device sizes. RL, about 74 ohm, suits the short load wiring of the drawn
-# cell. Rf, about 126 ohm, lowers the peaking of the loads, so that the
-# peak swing at slow stays under 320 mV on the RC extraction. The output
-# bleeds are 2.5 um of rhigh, about 0.2 mA a side, which moves both levels
-# down for the margin of the low level. The neutralising MIMs, 1.2 x
-# 1.2 um or about 2.3 fF, lie just above the kit's least MIM area.
+# cell. Rf, about 250 ohm, sets the peaking of the loads, which keeps the
+# divide-by-two rate at fast with the neutralising MIMs in place. The
+# output bleeds are 2.5 um of rhigh, about 0.2 mA a side, which moves both
+# levels down for the margin of the low level. The neutralising MIMs,
+# 1.2 x 1.2 um or about 2.35 fF, lie just above the kit's least MIM area.
 hbt          = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
 load_hbt     = HbtParams(Nx=1, le=0.9 * µ, we=0.07 * µ)
-feed         = IhpResParams(w=2 * µ, l=0.7 * µ)
+feed         = IhpResParams(w=1 * µ, l=0.7 * µ)
 load         = IhpResParams(w=2.7 * µ, l=0.5 * µ)
 bleed        = IhpResParams(w=0.5 * µ, l=2.5 * µ)
 tail_bleed   = IhpResParams(w=0.5 * µ, l=5 * µ)

@@ -161,7 +161,7 @@ or not built yet stands in `signoff/pending`, a row each.
 | cml_buf_x2 | buffer, L1 in and out, one Nx = 1 npn13G2 a branch in the pair and in the loads, Rf about 35 ohm, 8 tail slices of 0.25 mA and a tail bleed, drawn for the least output wiring, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the slow pin capacitance of A and A_N; every specification row is judged and met at the benches' loads (section 5) (`doc/design_review.rst`, section 14) |
 | hbt_latch | latch, D and Q at L0, CK at L1, transparent while CK is high, data and storage pairs on a clock pair whose two tail halves of 2 slices meet through a 240 ohm rppd, rppd loads and a tail bleed, signed off on RC extraction | drc, abutment, lvs, pex, lef, original and routed pass; logic and liberty pass at tt, slow and fast, and arcs but for the pulse width of CK; every locked row is met, and the project's high-margin row at slow stands in `signoff/pending` (`doc/design_review.rst`, section 15) |
 | lane_tap | substrate tie, rail stacks to Metal5 and TopMetal1, 9 x 26.5 um MIM decoupling | drc, abutment, lvs, pex, lef, original and routed pass; its decoupling row passes, and its bench stands in for logic |
-| qcml_latch | latch, D and Q at L1, CK at L2, transparent while CK is high, sg13_lv_nmos clock switches of 20 um with rhigh shunts steering 6 tail slices between an input pair and a cross-coupled pair, active-inductor loads (RL about 74 ohm, Rf about 126 ohm) with rhigh bleeds and a tail bleed; two rows tall, a block-class cell, signed off on RC extraction | drc, lvs, pex, lef, original and routed pass; every locked row is met on the benches' divide-by-two loop, but its peak swing with data that repeats (qcml_latch_repeat) misses 320 mV at slow and tt; that swing, its settled swing at fast, its toggle cross-check and its Liberty and Verilog, and so logic, liberty and arcs, stand in `signoff/pending` (`doc/design_review.rst`, section 16) |
+| qcml_latch | latch, D and Q at L1, CK at L2, transparent while CK is high, sg13_lv_nmos clock switches of 20 um with rhigh shunts steering 6 tail slices between an input pair and a cross-coupled pair, active-inductor loads (RL about 74 ohm, Rf about 250 ohm) with rhigh bleeds and a tail bleed, four cap_cmim of about 2.35 fF from each pair's emitter node to the bases of the other pair; two rows tall, a block-class cell, signed off on RC extraction | drc, lvs, pex, lef, original and routed pass; every locked row is met, and the peak swing with data that repeats (qcml_latch_repeat) too; its settled swing at fast, its toggle cross-check and its Liberty and Verilog, and so logic, liberty and arcs, stand in `signoff/pending` (`doc/design_review.rst`, section 16) |
 
 The bleed of each active-inductor load, about 0.11 mA at tt, is an rhigh
 resistor (about 16.5 kOhm in 5 um) rather than rppd, which would need about
@@ -206,10 +206,13 @@ Every deck takes the corner, the supply and the extracted cells from
 signoff, and drives L1 from a replica npn13G2 at 1 mA at the run's own
 temperature. VBN comes from the extracted bias_mirror with its 50 uA
 reference from VCC, in the decks and in the fixture of cml_buf_x1's logic
-check. Only the hbt_latch decks that start with the supply on, and the
-hbt_latch fixture of the logic and arcs checks, set a nodeset, on VBN and
-in the normal stress deck on the replica's emitter too, because from all
-nodes at 0 V their operating point ends in npn13G2 self-heating NaN. A `command` bench names in its `cell` key every cell
+check. The hbt_latch decks that start with the supply on and the
+hbt_latch fixture of the logic and arcs checks set a nodeset near the
+operating point, on VBN and in the normal stress deck on the replica's
+emitter too, because from all nodes at 0 V their operating point ends in
+npn13G2 self-heating NaN. qcml_latch's normal stress deck shunts every
+node with 1 Tohm (`.option rshunt`) for the same reason, and the bias-off
+decks of both latches set VBN to 0 V, where it rests with no reference. A `command` bench names in its `cell` key every cell
 that its decks use, because signoff hands it only the netlists of those
 cells.
 
