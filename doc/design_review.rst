@@ -1945,7 +1945,7 @@ the changes listed in the following table.
      - 20 x 0.13 um, eight fingers, each with an rhigh 0.5 x 5 um shunt to the tail
    * - Rf
      - rppd 0.5 x 0.7 um, about 495 ohm
-     - rppd 2 x 0.7 um, about 126 ohm (section 16.3)
+     - rppd 1 x 0.7 um, about 250 ohm (section 16.3)
    * - RL
      - rppd about 22 ohm
      - rppd 2.7 x 0.5 um, about 74 ohm (section 16.3)
@@ -1960,7 +1960,7 @@ the changes listed in the following table.
      - Nx = 1
    * - cross-neutralisation
      - none
-     - four cap_cmim 1.2 x 1.2 um, from Q and Q_N to data and from D and D_N to hold
+     - four cap_cmim 1.2 x 1.2 um, about 2.35 fF, from Q and Q_N to data and from D and D_N to hold (section 16.3)
 
 16.1 Schematic study
 --------------------
@@ -2116,24 +2116,31 @@ and -40 C.
      - 194.2
      - 26.8
 
-A smaller Rf peaks less and leaves the settled swing where it was, so Rf
-is drawn at 2 x 0.7 um. The two Rf of 1.5 um width leave Q and Q_N about
-8 mV apart in their settled low level at that cold point, which the other
-two do not, and no cause was found. The settled swing at fast cannot rise
-without the peak at slow. A waveform of the slow bench shows why: at each
-opening clock edge both outputs rise by about 50 mV together, Q to 1.871 V
-against its settled 1.800 V, because the tail node falls while the clock
-switches hand the current over and its capacitance carries part of the
-slice current. The fast settled swing therefore stands in
-``signoff/pending``.
+The cell of those runs had no neutralising MIMs. A smaller Rf peaked less
+and left the settled swing where it was. The two Rf of 1.5 um width left
+Q and Q_N about 8 mV apart in their settled low level at that cold point,
+which the other two did not, and no cause was found.
+
+At each clock edge the emitter node of the pair that turns off rises by
+about 0.2 V while that of the other pair falls as far. At an opening edge
+at slow, data falls from 1.18 V to 0.98 V and hold rises from 0.94 V to
+1.16 V. The rising node lifts both outputs together through the
+base-emitter capacitance of every npn13G2 whose base lies on Q or Q_N,
+the storage pair and the data pairs of the latches that Q drives. Each of
+the four MIMs couples one emitter node to a base of the other pair, so the
+falling node draws that charge back. With them Rf is drawn at 1 x 0.7 um,
+whose peaking lifts the divide-by-two rate at fast to 80 GHz, against
+75 GHz with Rf at 2 x 0.7 um (``signoff sim`` on the extracted cell of
+14d2d99). RL sets the settled swing, which at fast stands in
+``signoff/pending``, and it has not been raised since the MIMs were added.
 
 16.4 Sign-off figures
 ---------------------
 
-The figures of the drawn cell, from ``signoff run signoff/felane.toml
---only spec`` on 2026-12-21 on the cells of commit ed18132, are listed in
-the following table, each as the corner and then its cold or stress
-points. Every locked row is met.
+The figures of the drawn cell, from ``signoff sim signoff/felane.toml
+qcml_latch qcml_latch_repeat qcml_latch_stress`` on 2026-12-21 on the
+cells of commit 4086484, are listed in the following table, each as the
+corner and then its cold or stress points. Every locked row is met.
 
 .. list-table::
    :header-rows: 1
@@ -2144,51 +2151,49 @@ points. Every locked row is met.
      - slow
      - fast
    * - peak swing (mV), corner and 2.565 V, -40 C
-     - 290.1 to 294.6, 279.4 to 283.7
-     - 309.5 to 314.3, 299.0 to 303.3
-     - 256.4 to 259.6, 251.9 to 255.2
+     - 260.5 to 262.7, 253.0 to 254.9
+     - 282.3 to 284.1, 270.8 to 275.3
+     - 235.6 to 238.0, 229.1 to 231.5
+   * - peak swing with repeating data (mV), corner and 2.565 V, -40 C
+     - 283.2, 272.8
+     - 302.7, 289.9
+     - 257.1, 248.7
    * - least settled swing (mV)
-     - 217.9
-     - 232.9
-     - 194.4
+     - 218.2
+     - 234.1
+     - 194.5
    * - tail (mA), corner and 2.565 V, -40 C
      - 1.507, 1.457
-     - 1.464, 1.419
+     - 1.464, 1.417
      - 1.534, 1.472
    * - CK to Q (ps)
-     - 12.4
-     - 14.9
-     - 10.7
+     - 13.4
+     - 16.2
+     - 11.6
    * - divide-by-two (GHz)
-     - 70
+     - 60
      - 40
-     - 95
+     - 80
    * - least low margin (mV), corner and cold
-     - 44.0, 31.8
-     - 47.4, 34.4
-     - 39.3, 27.0
+     - 44.4, 32.0
+     - 48.6, 29.9
+     - 39.4, 27.1
    * - least high margin (mV), corner and cold
      - 62.3, 66.8
-     - 71.1, 80.3
+     - 71.0, 75.4
      - 40.4, 46.4
    * - greatest forward Vbc at 2.835 V (V)
-     - 0.275
-     - 0.297
-     - 0.263
+     - 0.279
+     - 0.302
+     - 0.273
    * - greatest Vce peak at 2.835 V (V)
-     - 1.005
-     - 1.030
-     - 0.977
+     - 1.032
+     - 1.060
+     - 1.003
    * - greatest sg13_lv_nmos voltage, bias on and off (V)
-     - 0.904, 1.250
-     - 0.976, 1.195
-     - 0.898, 1.294
-
-The late-reference stress deck then lost its master latch (CI budget,
-section 2). In the clean-clone CI run of e1e1815 that followed, the
-greatest Vce peak read 1.072 V at slow, 2.835 V and -40 C, against 1.6 V,
-while the greatest forward Vbc, the greatest voltage with the bias off,
-the swings and the divide-by-two rates read as in the table.
+     - 0.903, 1.248
+     - 0.976, 1.194
+     - 0.898, 1.293
 
 The divide-by-two ceiling of the study and of the drawn cell are listed
 side by side in the following table.
@@ -2209,6 +2214,10 @@ side by side in the following table.
      - 70 GHz
      - 40 GHz
      - 95 GHz
+   * - RC extraction with the neutralising MIMs, cells of 4086484
+     - 60 GHz
+     - 40 GHz
+     - 80 GHz
 
 The findings of the latch study are listed in the following table in the
 project's terms, with the figures at 2.835 V and -40 C and 125 C.
@@ -2224,19 +2233,23 @@ project's terms, with the figures at 2.835 V and -40 C and 125 C.
    * - L1
      - at 1.0 mA no sizing divided 80 GHz at tt and 55 GHz at slow; at 1.5 mA the plan's sizing divided 90 and 65 GHz before extraction
      - the plan's sizing 85 GHz at tt and 60 GHz at slow, the chosen one 80 and 60 GHz (90 and 75 GHz at the cold points)
-     - 70 GHz at tt, 40 GHz at slow and 95 GHz at fast; under the 80 GHz goal, which stands in ``signoff/pending``
+     - 60 GHz at tt, 40 GHz at slow and 80 GHz at fast; under the 80 GHz goal at tt and slow, which stands in ``signoff/pending``
    * - L2
      - the L2 clock high puts 1.77 to 1.82 V between a clock switch's gate and the substrate, which the oxide does not see
      - Vgs, Vds and Vgd of every sg13_lv_nmos at most 0.974 V, and 1.294 V with the bias off; gate to bulk 1.75 to 1.82 V at 125 C, not counted
-     - Vgs, Vds and Vgd at most 0.976 V, and 1.294 V with the bias off, against 1.50 V; gate to bulk not counted
+     - Vgs, Vds and Vgd at most 0.976 V, and 1.293 V with the bias off, against 1.50 V; gate to bulk not counted
    * - P1
      - forward Vbc 0.366 V on edges at 2.835 V and 125 C against 0.35 V
      - 0.293, 0.309 and 0.290 V at tt, slow and fast and 125 C, against 0.320, 0.337 and 0.305 V with the plan's sizing
-     - 0.275, 0.297 and 0.263 V at tt, slow and fast and 125 C, under the 0.33 V aim
+     - 0.279, 0.302 and 0.273 V at tt, slow and fast and 125 C, under the 0.33 V aim
    * - P2
      - with the bias off the tail node reached 1.52 to 1.59 V
      - with rtb the greatest MOS voltage is 1.249, 1.195 and 1.294 V, and without it 1.685, 1.697 and 1.661 V
-     - 1.250, 1.195 and 1.294 V at 125 C with the bias off, against 1.50 V
+     - 1.248, 1.194 and 1.293 V at 125 C with the bias off, against 1.50 V
+   * - K1
+     - opening with D equal to its stored Q, the peak swing reached 360.9 mV at slow, past 320 mV
+     - not run
+     - with the four neutralising MIMs 302.7 mV (qcml_latch_repeat)
 
 16.5 Liberty and Verilog
 ------------------------
@@ -2257,13 +2270,13 @@ out until the budget of CI holds it.
 16.6 Cross-check
 ----------------
 
-The divide-by-two rate at tt, 70 GHz, is compared with 1 / (2 t_CKQ), where
+The divide-by-two rate at tt, 60 GHz, is compared with 1 / (2 t_CKQ), where
 t_CKQ is the greatest CK to Q delay of the latch at fanout 1 and 2 in a
 deck that ``felane/characterise/cross.py`` writes on the extracted cells.
-That delay is 11.96 ps, so the hand figure is 41.8 GHz and the rate lies
-1.67 times above it, outside the band of 4/3 either way that holds for
+That delay is 13.16 ps, so the hand figure is 38.0 GHz and the rate lies
+1.58 times above it, outside the band of 4/3 either way that holds for
 hbt_latch. The deck's L2 clock has 8 ps edges, while the bench clocks the
-loop at 70 GHz with edges of a quarter period, 3.6 ps, and the MOS clock
+loop at 60 GHz with edges of a quarter period, 4.2 ps, and the MOS clock
 switches answer the edge rate more than an HBT clock pair does. The check
 still tells a factor of 2 from the figure, and it stands in
 ``signoff/pending`` until its hand rule takes the edge rate.
