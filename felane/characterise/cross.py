@@ -142,7 +142,7 @@ POWERUP_RAMP  = 1e-9              # s
 POWERUP_STOP  = 60e-9             # s
 POWERUP_STEP  = 10e-12            # s
 POWERUP_LOAD  = 16e-15            # F on Q and on Q_N
-POWERUP_DECIDED = 50.0            # mV of Q - Q_N, either way, for a state
+POWERUP_LEVEL = 50.0              # mV of Q - Q_N, either way, for a state
 
 # The toggle rate may lie 4/3 either way of 1 / (2 t_CKQ). From 30 GHz up
 # the bench's list steps by a sixth of the rate or less, and near its limit
@@ -873,7 +873,7 @@ def powerup_line(extracted, limits_path, work, cell=LATCH):
     state = read_figures(run_deck(os.path.join(work, "%s_powerup" % cell),
                                   powerup_deck(extracted, "tt", temp, vdd, vbe, cell), where),
                          ["state_mv"], where)["state_mv"]
-    reached = "Q = 1" if state >= POWERUP_DECIDED else "Q = 0" if state <= -POWERUP_DECIDED else "no state"
+    reached = "Q = 1" if state >= POWERUP_LEVEL else "Q = 0" if state <= -POWERUP_LEVEL else "no state"
     return "note  %s at tt, CK low and D high from power-up: Q - Q_N = %+.1f mV after %g ns, %s" % (
         cell, state, POWERUP_STOP * 1e9, reached)
 
