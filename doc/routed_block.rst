@@ -119,6 +119,12 @@ as it is now drawn.
 4 Results
 =========
 
+With qcml_latch's four neutralising MIMs, whose plates add Metal5 and
+TopMetal1 obstructions over its data pair, ``make block`` at 4086484
+placed and routed the same 16 instances and 56 pins with 0 router
+violations, in 2203 um of wire (Metal2 261, Metal3 1112, Metal4 830) and
+85 vias (Via2 50, Via3 35). No route used Metal5.
+
 With qcml_latch in the block, ``make block`` at a7f1d69 placed and routed
 16 instances (bias_mirror 1, cml_buf_x1 6, cml_buf_x2 1, hbt_latch 1,
 lane_tap 6, qcml_latch 1) with 56 signal and bias pins, each on a net with
