@@ -190,6 +190,18 @@ machine with the same command. It passed in 3295 s: setup 47 s, views
 cross 90 s. That is 55 of the 60 minutes and 7 over the 48 that the plan
 shares out, which stands as the pending row budget:signoff.
 
+A clean clone of commit 5db2d70, which adds qcml_latch's neutralising
+MIMs, the qcml_latch_repeat bench (six runs of a 1.5 ns transient at a
+0.5 ps step) and the power-up note of the cross stage, was run alone with
+the same command on 2026-12-21. It passed in 6547 s: setup 71 s, views
+99 s, characterise 603 s, unit 208 s, block 113 s, signoff 5312 s and
+cross 139 s. signoff reported 5276 s for its spec check, 1924 s for its
+logic check and 1472 s for its arcs check.
+The characterise stage did the same work as in the run of e1e1815 and
+took 1.94 times as long, and the signoff stage took 2.01 times as long,
+so the machine ran at about half the speed of that run and the new bench
+adds little beside it. On this machine the run is 49 minutes over the 60.
+
 3 Characterisation
 ==================
 
