@@ -44,8 +44,8 @@ xl2   Q_N Q LK LK_N Z2 Z2_N VBN VCC 0 qcml_latch
 
 * From all nodes at 0 V the operating point ends in npn13G2 self-heating
 * NaN, and at 2.835 V and -40 C gmin stepping then drove the replica's
-* emitter to infinity, with a nodeset on VBN and the replica too. A 1 Tohm
-* shunt on every node, a few pA, bounds it.
+* emitter to infinity, also with a nodeset on VBN and the replica as in
+* hbt_latch's deck. A 1 Tohm shunt on every node, a few pA, bounds it.
 .option rshunt=1e12
 
 .control

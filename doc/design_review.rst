@@ -2124,7 +2124,8 @@ which the other two did not, and no cause was found.
 At each clock edge the emitter node of the pair that turns off rises by
 about 0.2 V while that of the other pair falls as far. At an opening edge
 at slow, data falls from 1.18 V to 0.98 V and hold rises from 0.94 V to
-1.16 V. The rising node lifts both outputs together through the
+1.16 V (the qcml_latch_repeat case in its first form, 400 ps periods, on
+the extracted cell of 58c938f, run in ngspice with every node saved). The rising node lifts both outputs together through the
 base-emitter capacitance of every npn13G2 whose base lies on Q or Q_N,
 the storage pair and the data pairs of the latches that Q drives. Each of
 the four MIMs couples one emitter node to a base of the other pair, so the
@@ -2247,9 +2248,9 @@ project's terms, with the figures at 2.835 V and -40 C and 125 C.
      - with rtb the greatest MOS voltage is 1.249, 1.195 and 1.294 V, and without it 1.685, 1.697 and 1.661 V
      - 1.248, 1.194 and 1.293 V at 125 C with the bias off, against 1.50 V
    * - K1
-     - opening with D equal to its stored Q, the peak swing reached 360.9 mV at slow, past 320 mV
+     - opening with D equal to its stored Q, the peak swing reached 360.9 mV at slow, past 320 mV (cells of 58c938f)
      - not run
-     - with the four neutralising MIMs 302.7 mV (qcml_latch_repeat)
+     - with the four neutralising MIMs 302.7 mV (qcml_latch_repeat, cells of 4086484)
 
 16.5 Liberty and Verilog
 ------------------------
